@@ -1,0 +1,48 @@
+PYTHON_BASE ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_mux2 predriver driver bias
+NETLISTS := $(CELLS:%=build/cells/%.sp)
+CORNER ?= tt
+
+.PHONY: all venv netlists channel lane plots unit signoff test clean
+
+all: netlists channel
+
+$(VENV)/stamp: requirements.txt
+	$(PYTHON_BASE) -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+venv: $(VENV)/stamp
+
+build/cells/%.sp: xschem/cells/%.sch tx16/netlist.py xschem/symbols/nmos_lvt.sym xschem/symbols/pmos_lvt.sym | venv
+	$(PYTHON) -m tx16.netlist $* --out build/cells
+
+netlists: $(NETLISTS)
+
+build/channel.sp: tx16/channel.py | venv
+	$(PYTHON) -m tx16.channel --spice build/channel.sp --touchstone build/channel.s4p
+
+channel: build/channel.sp
+
+# whole transistor lane at one corner, both clock duty errors
+lane: all
+	signoff sim signoff/tx16.toml lane --corner $(CORNER)
+
+plots: all
+	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
+	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/tx16.toml
+
+test: unit signoff
+
+clean:
+	rm -rf build/cells build/channel.sp build/channel.s4p build/signoff

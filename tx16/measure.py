@@ -1,0 +1,404 @@
+"""Waveform measurements for the tx16 benches and the model.
+
+Every function raises ValueError on an input it cannot measure (empty, NaN,
+too short, out of order, or not a bit sequence) rather than return zero.
+"""
+
+from dataclasses import dataclass
+from numbers import Integral
+
+import numpy as np
+
+MIN_PHASES = 64
+MIN_EYE_BITS = 16
+
+
+@dataclass(frozen=True)
+class Eye:
+    height: float
+    width: float
+    delay: float
+    center: float
+    samples: int
+    errors: int
+
+
+# input checks
+
+def _waveform(t, v, name="v"):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or v.ndim != 1:
+        raise ValueError("t and %s must be one-dimensional" % name)
+    if t.size != v.size:
+        raise ValueError("t has %d points but %s has %d" % (t.size, name, v.size))
+    if t.size < 2:
+        raise ValueError("waveform has fewer than two points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("waveform contains NaN or infinity")
+    if np.any(np.diff(t) < 0) or t[-1] <= t[0]:
+        raise ValueError("time must be increasing")
+    return t, v
+
+
+def _positive(value, name):
+    value = float(value)
+    if not np.isfinite(value) or value <= 0:
+        raise ValueError("%s must be positive and finite, got %r" % (name, value))
+    return value
+
+
+def _finite(value, name):
+    value = float(value)
+    if not np.isfinite(value):
+        raise ValueError("%s must be finite, got %r" % (name, value))
+    return value
+
+
+def _count(value, name, minimum=1):
+    if isinstance(value, bool) or not isinstance(value, Integral) or value < minimum:
+        raise ValueError("%s must be an integer of at least %d, got %r" % (name, minimum, value))
+    return int(value)
+
+
+def _bits(bits, name="bits"):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError("%s must be a non-empty one-dimensional sequence" % name)
+    if array.dtype == bool:
+        return array.astype(np.int8)
+    if not np.issubdtype(array.dtype, np.number):
+        raise ValueError("%s must hold the numbers 0 and 1" % name)
+    if not np.all(np.isin(array, (0, 1))):
+        raise ValueError("%s must hold only 0 and 1" % name)
+    return array.astype(np.int8)
+
+
+# crossings and clocks
+
+def edges(t, v, threshold, direction):
+    """Times at which v crosses threshold in the given direction ("rise" or "fall").
+
+    Each time is linearly interpolated between the two samples on either side
+    of the crossing, and a sample exactly at the threshold counts as below it.
+    """
+    t, v = _waveform(t, v)
+    threshold = _finite(threshold, "threshold")
+    above = v > threshold
+    if direction == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif direction == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise ValueError("direction must be 'rise' or 'fall', got %r" % (direction,))
+    span = v[index + 1] - v[index]
+    return t[index] + (threshold - v[index]) / span * (t[index + 1] - t[index])
+
+
+def _cycles(t, v, threshold, minimum):
+    rises = edges(t, v, threshold, "rise")
+    falls = edges(t, v, threshold, "fall")
+    if rises.size < minimum + 1:
+        raise ValueError("need %d whole periods, found %d" % (minimum, max(rises.size - 1, 0)))
+    starts = rises[:-1]
+    ends = rises[1:]
+    after = np.searchsorted(falls, starts, side="right")
+    if np.any(after >= falls.size) or np.any(falls[np.minimum(after, falls.size - 1)] >= ends):
+        raise ValueError("a period has no falling edge")
+    return starts, falls[after], ends
+
+
+def duty_per_cycle(t, v, threshold):
+    """High fraction of each whole period of a clock, from one rising crossing to the next."""
+    starts, falls, ends = _cycles(t, v, threshold, 1)
+    return (falls - starts) / (ends - starts)
+
+
+def duty(t, v, threshold):
+    """High fraction of a clock over all whole periods, from its first to its last rising crossing."""
+    starts, falls, ends = _cycles(t, v, threshold, 1)
+    return float(np.sum(falls - starts) / (ends[-1] - starts[0]))
+
+
+def cycle_to_cycle_duty_step(t, v, threshold):
+    """Largest absolute change of per-period duty between consecutive periods."""
+    starts, falls, ends = _cycles(t, v, threshold, 2)
+    per_cycle = (falls - starts) / (ends - starts)
+    return float(np.max(np.abs(np.diff(per_cycle))))
+
+
+# decisions and alignment
+
+def sample_bits(t, v, ui, t_first, count, threshold=0.0):
+    """Decisions v > threshold taken at t_first + n*ui for n = 0 .. count-1.
+
+    Values are linearly interpolated, and every sampling time must lie within
+    the waveform.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    t_first = _finite(t_first, "t_first")
+    count = _count(count, "count")
+    threshold = _finite(threshold, "threshold")
+    times = t_first + ui * np.arange(count)
+    if times[0] < t[0] or times[-1] > t[-1]:
+        raise ValueError("sampling times %.4g to %.4g s fall outside the waveform %.4g to %.4g s"
+                         % (times[0], times[-1], t[0], t[-1]))
+    return (np.interp(times, t, v) > threshold).astype(np.int8)
+
+
+def count_errors(sent, received, lag):
+    """Bits where received[n + lag] differs from sent[n], over every n where both exist."""
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    lag = _count(lag, "lag", minimum=0)
+    overlap = min(sent.size, received.size - lag)
+    if overlap <= 0:
+        raise ValueError("sent and received do not overlap at lag %d" % lag)
+    return int(np.count_nonzero(sent[:overlap] != received[lag:lag + overlap]))
+
+
+def align(sent, received, max_lag, min_overlap=16):
+    """Lag (0 to max_lag bits) with the lowest error rate of received[n + lag] against sent[n].
+
+    Returns (lag, errors), errors being counted over the overlapping bits at
+    that lag. An inverted stream counts as errors. Ties go to the smaller lag,
+    and lags leaving fewer than min_overlap overlapping bits are not tried.
+    """
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    max_lag = _count(max_lag, "max_lag", minimum=0)
+    best = None
+    for lag in range(max_lag + 1):
+        overlap = min(sent.size, received.size - lag)
+        if overlap < min_overlap:
+            break
+        errors = int(np.count_nonzero(sent[:overlap] != received[lag:lag + overlap]))
+        if best is None or errors * best[2] < best[1] * overlap:
+            best = (lag, errors, overlap)
+    if best is None:
+        raise ValueError("fewer than %d bits overlap at every lag" % min_overlap)
+    return best[0], best[1]
+
+
+# pattern generators
+
+def _lfsr(count, seed, order, tap):
+    count = _count(count, "count")
+    seed = _count(seed, "seed")
+    if seed >= 1 << order:
+        raise ValueError("seed must be 1 to %d, got %d" % ((1 << order) - 1, seed))
+    history = [(seed >> (order - 1 - index)) & 1 for index in range(order)]
+    line = np.zeros(order + count, dtype=np.int8)
+    line[:order] = history
+    for start in range(order, order + count, tap):
+        stop = min(start + tap, order + count)
+        line[start:stop] = line[start - tap:stop - tap] ^ line[start - order:stop - order]
+    return line[order:].copy()
+
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1, period 127), from the recurrence x[n] = x[n-6] xor x[n-7].
+
+    In register form, new = s[6] xor s[5] and s = (s << 1 | new) & 0x7F, and
+    each output bit is new. Seed bit k is x[-1-k], so bit 0 is the most
+    recent. The default all-ones seed starts 0000001000001100.
+    """
+    return _lfsr(count, seed, 7, 6)
+
+
+def prbs31(count, seed=0x7FFFFFFF):
+    """PRBS31 (x^31 + x^28 + 1, period 2^31 - 1), from x[n] = x[n-28] xor x[n-31].
+
+    In register form, new = s[30] xor s[27] and s = (s << 1 | new) & 0x7FFFFFFF,
+    and each output bit is new. Seed bit k is x[-1-k].
+    """
+    return _lfsr(count, seed, 31, 28)
+
+
+# eye and FFE
+
+def _sweep(t, v, ui, bits, t_start, delays, settle_ui, threshold):
+    used = np.arange(settle_ui, bits.size)
+    if used.size == 0:
+        raise ValueError("settle_ui=%d leaves no bits of %d" % (settle_ui, bits.size))
+    ones = bits[used] == 1
+    low = np.full(delays.size, np.nan)
+    high = np.full(delays.size, np.nan)
+    samples = np.zeros(delays.size, dtype=int)
+    errors = np.zeros(delays.size, dtype=int)
+
+    # chunked so that long PRBS31 records stay within memory
+    rows = max(1, 2_000_000 // used.size)
+    for first in range(0, delays.size, rows):
+        block = delays[first:first + rows]
+        times = t_start + ui * used[None, :] + block[:, None]
+        inside = (times >= t[0]) & (times <= t[-1])
+        values = np.interp(times, t, v)
+        one_in = inside & ones[None, :]
+        zero_in = inside & ~ones[None, :]
+        enough = (inside.sum(axis=1) >= MIN_EYE_BITS) & one_in.any(axis=1) & zero_in.any(axis=1)
+        low_block = np.where(one_in, values, np.inf).min(axis=1)
+        high_block = np.where(zero_in, values, -np.inf).max(axis=1)
+        low[first:first + rows] = np.where(enough, low_block, np.nan)
+        high[first:first + rows] = np.where(enough, high_block, np.nan)
+        samples[first:first + rows] = inside.sum(axis=1)
+        wrong = (one_in & (values <= threshold)) | (zero_in & (values >= threshold))
+        errors[first:first + rows] = wrong.sum(axis=1)
+    return low, high, samples, errors
+
+
+def _crossing(margin, inner, outer):
+    if np.isnan(margin[outer]):
+        return float(inner)
+    fraction = margin[inner] / (margin[inner] - margin[outer])
+    return inner + fraction * (outer - inner)
+
+
+def eye(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, phases=128,
+        max_delay_ui=32, threshold=0.0):
+    """Eye height (V) and width (UI) of a differential waveform carrying a known bit sequence.
+
+    Bit n is sampled at t_start + n*ui + d. The delay d is swept in steps of
+    ui/phases over 1.5 UI either side of the given delay, or from -1 UI to
+    max_delay_ui when none is given. At each d the opening is the lowest
+    sample of the ones minus the highest sample of the zeros. The height is
+    the largest opening, and the width is the contiguous span of d around
+    that point where every one is above and every zero below threshold.
+    Because d runs on across bit boundaries, an eye that straddles the edge
+    of the nominal bit window is measured whole. A closed eye gives a height
+    of zero or less and a width of 0.
+
+    The first settle_ui bits are left out, and so is every sampling time
+    outside the waveform. A delay from align() is t_first - t_start + lag*ui.
+    The result holds the delay of the largest opening, the center of the
+    open span (the largest opening when closed), and the number of samples
+    and of wrong decisions at the largest opening.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    bits = _bits(bits)
+    t_start = _finite(t_start, "t_start")
+    settle_ui = _count(settle_ui, "settle_ui", minimum=0)
+    phases = _count(phases, "phases", minimum=MIN_PHASES)
+    threshold = _finite(threshold, "threshold")
+    step = ui / phases
+    if delay is None:
+        max_delay_ui = _count(max_delay_ui, "max_delay_ui")
+        delays = step * np.arange(-phases, (max_delay_ui + 1) * phases)
+    else:
+        delay = _finite(delay, "delay")
+        delays = delay + step * np.arange(-3 * phases // 2, 3 * phases // 2 + 1)
+
+    low, high, samples, errors = _sweep(t, v, ui, bits, t_start, delays, settle_ui, threshold)
+    valid = ~np.isnan(low)
+    if not valid.any():
+        raise ValueError("too few samples of both values at every delay (waveform too short?)")
+    opening = np.where(valid, low - high, -np.inf)
+    best = int(np.argmax(opening))
+    margin = np.minimum(low - threshold, threshold - high)
+
+    # span of open delays around the best one, edges interpolated
+    width = 0.0
+    center = delays[best]
+    if margin[best] > 0:
+        left = best
+        while left > 0 and margin[left - 1] > 0:
+            left -= 1
+        right = best
+        while right < delays.size - 1 and margin[right + 1] > 0:
+            right += 1
+        start = _crossing(margin, left, left - 1) if left > 0 else float(left)
+        stop = _crossing(margin, right, right + 1) if right < delays.size - 1 else float(right)
+        width = (stop - start) / phases
+        center = delays[0] + step * (start + stop) / 2
+
+    return Eye(height=float(opening[best]), width=float(width), delay=float(delays[best]),
+               center=float(center), samples=int(samples[best]), errors=int(errors[best]))
+
+
+def deemphasis_db(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, min_run=4,
+                  max_delay_ui=32):
+    """De-emphasis of a two-tap FFE output, 20 log10 of transition over steady amplitude.
+
+    The pattern must hold runs of at least min_run equal bits, for example
+    eight ones then eight zeros repeated. A transition bit is the first bit
+    of a run that follows such a run, and a steady bit is the last bit of
+    such a run. Each amplitude is half the difference between the mean
+    sample of its ones and of its zeros, so an offset cancels. Samples are
+    taken at the eye center found by eye(), or at t_start + n*ui + delay
+    when a delay is given. The result is positive when the post tap
+    subtracts.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    bits = _bits(bits)
+    t_start = _finite(t_start, "t_start")
+    settle_ui = _count(settle_ui, "settle_ui", minimum=0)
+    min_run = _count(min_run, "min_run", minimum=2)
+    if delay is None:
+        found = eye(t, v, ui, bits, t_start=t_start, settle_ui=settle_ui,
+                    max_delay_ui=max_delay_ui)
+        if found.width <= 0:
+            raise ValueError("eye is closed, so the bits cannot be placed in the waveform")
+        delay = found.center
+    delay = _finite(delay, "delay")
+
+    # runs of equal bits
+    change = np.flatnonzero(np.diff(bits)) + 1
+    run_start = np.concatenate(([0], change))
+    run_stop = np.concatenate((change, [bits.size]))
+    long_run = (run_stop - run_start) >= min_run
+    steady = run_stop[long_run] - 1
+    transition = run_start[1:][long_run[:-1]]
+
+    times = t_start + ui * np.arange(bits.size) + delay
+    usable = (np.arange(bits.size) >= settle_ui) & (times >= t[0]) & (times <= t[-1])
+    values = np.interp(times, t, v)
+
+    def amplitude(index, label):
+        index = index[usable[index]]
+        ones = values[index[bits[index] == 1]]
+        zeros = values[index[bits[index] == 0]]
+        if ones.size == 0 or zeros.size == 0:
+            raise ValueError("pattern has no %s bits of both values with runs of %d" % (label, min_run))
+        return (ones.mean() - zeros.mean()) / 2
+
+    steady_amplitude = amplitude(steady, "steady")
+    transition_amplitude = amplitude(transition, "transition")
+    if steady_amplitude <= 0 or transition_amplitude <= 0:
+        raise ValueError("amplitude is not positive (steady %.4g V, transition %.4g V)"
+                         % (steady_amplitude, transition_amplitude))
+    return float(20 * np.log10(transition_amplitude / steady_amplitude))
+
+
+# supply energy
+
+def energy_pj_per_bit(t, i_supply, vdd, bits, *, t0=None, t1=None):
+    """Supply energy over [t0, t1] in pJ, divided by the bits sent in that interval.
+
+    i_supply is positive when current is drawn from the supply (an ngspice
+    source current i(vvdd) must be negated). vdd is a number or a waveform on
+    the same time points, and bits is the count of bits sent in [t0, t1],
+    which defaults to the whole waveform. Energy that is zero or negative
+    means a wrong sign or a dead supply and raises.
+    """
+    t, current = _waveform(t, i_supply, "i_supply")
+    if np.ndim(vdd) == 0:
+        supply = np.full(t.size, _finite(vdd, "vdd"))
+    else:
+        _, supply = _waveform(t, vdd, "vdd")
+    bits = _count(bits, "bits")
+    t0 = t[0] if t0 is None else _finite(t0, "t0")
+    t1 = t[-1] if t1 is None else _finite(t1, "t1")
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise ValueError("interval %.4g to %.4g s is empty or outside the waveform" % (t0, t1))
+
+    power = supply * current
+    inner = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inner], [t1]))
+    values = np.concatenate(([np.interp(t0, t, power)], power[inner], [np.interp(t1, t, power)]))
+    energy = float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)))
+    if energy <= 0:
+        raise ValueError("supply energy is %.4g J, check the sign of i_supply" % energy)
+    return energy / bits * 1e12
