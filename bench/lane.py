@@ -28,12 +28,15 @@ RESET_RELEASE = 0.55e-9
 D8_LAUNCH = 300e-12
 LOGIC_LOAD = "5f"
 COMPARED = 140
-WARMUP_BITS = 56
-LATENCY_UI = 64
+WARMUP_BITS = 24
+LATENCY_UI = 30
+MAX_STEP = 2e-12
 
-SEARCH_SETTLE = 4e-9
+DCC_SETTLE = 1.5e-9
+TRIM_SETTLE = 0.4e-9
+SEARCH_STEP = 4e-12
 SEARCH_STROBES = 3
-STROBE_PERIOD = 1e-9
+STROBE_SPACING = 0.25e-9
 CLOCK_LOAD = "60f"
 
 
@@ -98,45 +101,47 @@ def common_deck(title):
 
 # stand-in search on the transistor detector and comparator
 
-def search_deck(vdd, duty, dcc_code, trim, cal_short, stop, strobes):
-    clocks, first_rise = clock_sources(vdd, duty, stop)
+def search_deck(vdd, duty, dcc_code, trim, cal_short, settle):
+    stop = settle + (SEARCH_STROBES - 1) * STROBE_SPACING + 0.25e-9
+    clocks = clock_sources(vdd, duty, stop)[0]
     lines = common_deck("tx16 lane: dcc and trim search step")
     lines += [
-        ".param supply=" + f"{vdd}",
+        f".param supply={vdd}",
         "vdd vdd 0 {supply}",
         "ibias vdd iref 50u",
         "riref vdd iref 200k",
         "xbias iref vb_cml vb_drv vb_dac vdd 0 bias",
     ] + clocks + code_sources("dcc", 6, dcc_code, vdd) + code_sources("trim", 5, trim_bits(trim), vdd)
     lines += static_source("short", "cal_short", vdd if cal_short else 0)
-    lines += static_source("rst", "rst_n", 0)
     strobe_points = [(0, 0)]
-    for index in range(strobes):
-        edge = stop - (strobes - index) * STROBE_PERIOD + 0.2e-9
-        strobe_points += [(edge, 0), (edge + 20e-12, vdd), (edge + 0.4e-9, vdd), (edge + 0.42e-9, 0)]
+    for index in range(SEARCH_STROBES):
+        edge = settle + index * STROBE_SPACING
+        strobe_points += [(edge, 0), (edge + 15e-12, vdd), (edge + 100e-12, vdd), (edge + 115e-12, 0)]
     lines += [f"vstrobe cmp_clk_src 0 {pwl(strobe_points)}", f"rstrobe cmp_clk_src cmp_clk {DATA_SOURCE_OHM}"]
+    middle = vdd / 2
     lines += [
         "xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
         f"cloadp ck8 0 {CLOCK_LOAD}",
         f"cloadn ck8b 0 {CLOCK_LOAD}",
-        "xdiv ck8 ck8b rst_n ck4 ck4b vdd 0 div2",
         "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
-        f".ic v(xsense.fp)={vdd / 2} v(xsense.fn)={vdd / 2}",
-        f".tran 1p {stop:.4e}",
+        "* the filter starts balanced at mid-supply, so its difference only grows towards its sign",
+        f".ic v(xsense.fp)={middle} v(xsense.fn)={middle} "
+        f"v(xsense.xfilter.midp)={middle} v(xsense.xfilter.midn)={middle}",
+        ".option rshunt=1e9",
+        f".tran {SEARCH_STEP:.1e} {stop:.4e} 0 {SEARCH_STEP:.1e}",
         ".control",
         "run",
     ]
-    for index in range(strobes):
-        sample = stop - (strobes - index - 1) * STROBE_PERIOD - 0.05e-9
+    for index in range(SEARCH_STROBES):
+        sample = settle + index * STROBE_SPACING + 0.2e-9
         lines.append(f"meas tran decision{index} find v(cmp_out) at={sample:.4e}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def comparator_says_high(vdd, duty, dcc_code, trim, cal_short, tag):
-    stop = SEARCH_SETTLE + SEARCH_STROBES * STROBE_PERIOD
-    text = spice.run(search_deck(vdd, duty, dcc_code, trim, cal_short, stop, SEARCH_STROBES),
-                     f"search_{tag}")
+    settle = TRIM_SETTLE if cal_short else DCC_SETTLE
+    text = spice.run(search_deck(vdd, duty, dcc_code, trim, cal_short, settle), f"search_{tag}")
     names = [f"decision{index}" for index in range(SEARCH_STROBES)]
     values = spice.measures(text, names)
     votes = sum(values[name] > vdd / 2 for name in names)
@@ -166,11 +171,9 @@ def dcc_search(vdd, duty, trim, tag, start=0, first_bit=5):
 
 
 def search(vdd, duty):
-    """Trim at mid-scale, DCC search, trim again near 50 % duty, then the last DCC bits again."""
-    trim = trim_search(vdd, duty, 32, "first")
-    code = dcc_search(vdd, duty, trim, "first")
-    trim = trim_search(vdd, duty, code, "second")
-    code = dcc_search(vdd, duty, trim, "second", start=code & ~0b111, first_bit=2)
+    """Offset trim with the inputs shorted, then the DCC search with that trim."""
+    trim = trim_search(vdd, duty, 32, "trim")
+    code = dcc_search(vdd, duty, trim, "dcc")
     return code, trim
 
 
@@ -199,9 +202,12 @@ def data_sources(vdd, bits, first_launch):
 
 
 def lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits, stop):
-    clocks, first_rise = clock_sources(vdd, duty, stop)
+    first_rise = clock_sources(vdd, duty, 0)[1]
     release_edge = first_rise + CK8 * np.ceil((RESET_RELEASE - first_rise) / CK8)
     first_launch = release_edge + D8_LAUNCH
+    if stop is None:
+        stop = first_launch + (WARMUP_BITS + COMPARED + 2 + LATENCY_UI) * UI
+    clocks = clock_sources(vdd, duty, stop)[0]
     lines = common_deck("tx16 lane: prbs7 through pads and channel")
     lines.append(CHANNEL.read_text())
     lines += [
@@ -226,7 +232,10 @@ def lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits, stop):
         f"cck500 ck500 0 {LOGIC_LOAD}",
         "xchannel txp txn rxp rxn channel",
         "xrx rxp rxn 0 rx_term",
-        f".tran 0.5p {stop:.4e}",
+        "* dynamic latch nodes float at the operating point while the dividers are held in reset,",
+        "* so every node gets a 1 Gohm shunt (under 1 nA) to give the solver a dc path",
+        ".option rshunt=1e9",
+        f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         ".control",
         "set filetype=ascii",
         "run",
@@ -249,10 +258,9 @@ def main():
     search_cpu = cpu_seconds() - before
 
     ffe_code = best_code(corner)
-    total_bits = 8 * int(np.ceil((WARMUP_BITS + COMPARED + 24) / 8))
+    total_bits = 8 * int(np.ceil((WARMUP_BITS + COMPARED + 2) / 8))
     bits = line_bits(total_bits)
-    stop = RESET_RELEASE + 0.5e-9 + (total_bits - 8) * UI
-    deck, first_launch = lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits, stop)
+    deck, first_launch = lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits, None)
     before = cpu_seconds()
     spice.run(deck, "lane", folder)
     lane_cpu = cpu_seconds() - before

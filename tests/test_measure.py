@@ -81,6 +81,39 @@ def test_edges_linear_ramp_exact_on_uneven_steps():
     assert measure.edges(times, wave, 0.35, "fall") == pytest.approx([150e-12], abs=1e-18)
 
 
+def test_edges_with_hysteresis_on_a_clock():
+    times = uneven_times(1.1e-9, 0.5e-12)
+    clock = trapezoid_clock(times, [0.3 * PERIOD] * 8, PERIOD, 10e-12, t_first=20e-12)
+    rises = measure.edges(times, clock, 0.35, "rise", hysteresis=0.07)
+    falls = measure.edges(times, clock, 0.35, "fall", hysteresis=0.07)
+    assert rises == pytest.approx(20e-12 + PERIOD * np.arange(9), abs=1e-18)
+    assert falls == pytest.approx(20e-12 + 0.3 * PERIOD + PERIOD * np.arange(8), abs=1e-18)
+
+
+def test_runt_is_an_edge_only_without_hysteresis():
+    times = np.arange(0, 100e-12, 1e-12)
+    wave = np.where((times > 40e-12) & (times < 50e-12), 0.40, 0.0)
+    assert measure.edges(times, wave, 0.35, "rise").size == 1
+    assert measure.edges(times, wave, 0.35, "fall").size == 1
+    assert measure.edges(times, wave, 0.35, "rise", hysteresis=0.07).size == 0
+    assert measure.edges(times, wave, 0.35, "fall", hysteresis=0.07).size == 0
+
+
+def test_hysteresis_edge_is_last_pass_through_threshold():
+    # starts inside the band, so the first fall is not an edge
+    times = np.array([0, 10, 20, 30, 40, 50, 60, 70, 80]) * 1e-12
+    wave = np.array([0.4, 0.4, 0.0, 0.0, 0.4, 0.3, 0.7, 0.7, 0.0])
+    assert measure.edges(times, wave, 0.35, "fall", hysteresis=0.07) == pytest.approx(
+        [75e-12], abs=1e-18)
+    assert measure.edges(times, wave, 0.35, "rise", hysteresis=0.07) == pytest.approx(
+        [51.25e-12], abs=1e-18)
+    assert measure.edges(times, wave, 0.35, "fall") == pytest.approx(
+        [11.25e-12, 45e-12, 75e-12], abs=1e-18)
+    assert measure.edges(times, wave, 0.35, "rise") == pytest.approx(
+        [38.75e-12, 51.25e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("hysteresis", [0.0, 0.07])
 @pytest.mark.parametrize("bad", [
     ([], []),
     ([0.0], [0.0]),
@@ -89,14 +122,18 @@ def test_edges_linear_ramp_exact_on_uneven_steps():
     ([0, 2e-12, 1e-12], [0.0, 0.7, 0.0]),
     ([[0, 1e-12]], [[0.0, 0.7]]),
 ])
-def test_edges_rejects_garbled_waveform(bad):
+def test_edges_rejects_garbled_waveform(bad, hysteresis):
     with pytest.raises(ValueError):
-        measure.edges(bad[0], bad[1], 0.35, "rise")
+        measure.edges(bad[0], bad[1], 0.35, "rise", hysteresis=hysteresis)
 
 
-def test_edges_rejects_unknown_direction():
+def test_edges_rejects_unknown_direction_or_bad_hysteresis():
     with pytest.raises(ValueError):
         measure.edges([0, 1e-12], [0, 0.7], 0.35, "up")
+    with pytest.raises(ValueError):
+        measure.edges([0, 1e-12], [0, 0.7], 0.35, "rise", hysteresis=-0.01)
+    with pytest.raises(ValueError):
+        measure.edges([0, 1e-12], [0, 0.7], 0.35, "rise", hysteresis=np.nan)
 
 
 # duty
@@ -137,6 +174,102 @@ def test_duty_rejects_too_short_or_flat():
         measure.duty(times, np.full_like(times, np.nan), 0.35)
 
 
+@pytest.mark.parametrize("duty", [0.32, 0.68])
+def test_cycle_duties_from_edge_lists(duty):
+    times = uneven_times(1.4e-9, 0.5e-12)
+    clock = trapezoid_clock(times, [duty * PERIOD] * 10, PERIOD, 10e-12)
+    rises = measure.edges(times, clock, 0.35, "rise", hysteresis=0.07)
+    falls = measure.edges(times, clock, 0.35, "fall", hysteresis=0.07)
+    assert measure.cycle_duties(rises, falls) == pytest.approx([duty] * 10, abs=1e-6)
+    inverted_rises = measure.edges(times, 0.7 - clock, 0.35, "rise", hysteresis=0.07)
+    inverted_falls = measure.edges(times, 0.7 - clock, 0.35, "fall", hysteresis=0.07)
+    assert measure.cycle_duties(inverted_rises, inverted_falls) == pytest.approx(
+        [1 - duty] * 9, abs=1e-6)
+
+
+def test_cycle_duties_known_periods():
+    rises = [0, 100e-12, 300e-12]
+    falls = [30e-12, 250e-12]
+    assert measure.cycle_duties(rises, falls) == pytest.approx([0.3, 0.75], abs=1e-12)
+
+
+@pytest.mark.parametrize("rises, falls", [
+    ([0.0], [60e-12]),
+    ([0, 125e-12], []),
+    ([0, 125e-12, 250e-12], [60e-12]),
+    ([0, np.nan], [60e-12]),
+    ([[0, 125e-12]], [60e-12]),
+])
+def test_cycle_duties_rejects_missing_or_garbled_edges(rises, falls):
+    with pytest.raises(ValueError):
+        measure.cycle_duties(rises, falls)
+
+
+# clock division and delays
+
+def test_within_keeps_bounds_and_order():
+    times = [300e-12, 100e-12, 50e-12, 200e-12]
+    assert list(measure.within(times, 100e-12, 300e-12)) == [300e-12, 100e-12, 200e-12]
+    assert measure.within([], 0, 1e-9).size == 0
+    with pytest.raises(ValueError):
+        measure.within([0, np.nan], 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.within(times, 1e-9, 0)
+
+
+def test_exact_division_has_no_errors():
+    parent = PERIOD * np.arange(40)
+    child = 2 * PERIOD * np.arange(20) + 30e-12
+    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == 0
+
+
+def test_missing_and_extra_child_edges():
+    parent = PERIOD * np.arange(40)
+    child = list(2 * PERIOD * np.arange(20) + 30e-12)
+    dropped = child[:6] + child[7:]
+    assert measure.divide_errors(parent, dropped, 0, 40 * PERIOD) == 2
+    extra = sorted(child + [11 * PERIOD + 60e-12])
+    assert measure.divide_errors(parent, extra, 0, 40 * PERIOD) == 2
+
+
+def test_stopped_child_counts_every_missing_edge():
+    parent = PERIOD * np.arange(40)
+    child = 2 * PERIOD * np.arange(3) + 30e-12
+    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == 16
+
+
+def test_division_by_four_is_an_error():
+    parent = PERIOD * np.arange(40)
+    child = 4 * PERIOD * np.arange(10) + 30e-12
+    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == 9 * 2 + 9
+
+
+def test_divide_errors_rejects_too_few_or_garbled_edges():
+    with pytest.raises(ValueError):
+        measure.divide_errors([0, 125e-12], [30e-12], 0, 1e-9)
+    with pytest.raises(ValueError):
+        measure.divide_errors(PERIOD * np.arange(8), [30e-12, np.nan], 0, 1e-9)
+
+
+def test_delays_from_latest_reference():
+    reference = np.array([0, 125e-12, 250e-12])
+    events = np.array([300e-12, 140e-12, 230e-12])
+    assert measure.delays(reference, events) == pytest.approx([50e-12, 15e-12, 105e-12], abs=1e-18)
+    assert measure.delays(reference[::-1], events) == pytest.approx(
+        [50e-12, 15e-12, 105e-12], abs=1e-18)
+
+
+@pytest.mark.parametrize("reference, events", [
+    ([0, 125e-12], [-1e-12]),
+    ([0, 125e-12], []),
+    ([], [10e-12]),
+    ([0, np.nan], [10e-12]),
+])
+def test_delays_rejects_missing_or_garbled_edges(reference, events):
+    with pytest.raises(ValueError):
+        measure.delays(reference, events)
+
+
 # prbs
 
 def test_prbs7_first_bits_and_period():
@@ -146,6 +279,7 @@ def test_prbs7_first_bits_and_period():
     assert all(not np.array_equal(sequence[:127], sequence[shift:shift + 127])
                for shift in range(1, 127))
     assert int(sequence[:127].sum()) == 64
+    assert len({tuple(sequence[start:start + 7]) for start in range(127)}) == 127
 
 
 def test_prbs7_register_form():
@@ -215,6 +349,21 @@ def test_sample_bits_and_align_find_known_lag():
     assert measure.count_errors(sent, decisions, 7) > 50
 
 
+def test_sample_at_levels():
+    times = np.array([0, 1e-9, 2e-9])
+    wave = np.array([0, 0.7, 0])
+    assert list(measure.sample_at(times, wave, [1.6e-9, 0.1e-9, 1e-9], 0.35)) == [0, 0, 1]
+    assert list(measure.sample_at(times, wave, [0.6e-9, 1.4e-9], 0.35)) == [1, 1]
+    with pytest.raises(ValueError):
+        measure.sample_at(times, wave, [3e-9], 0.35)
+    with pytest.raises(ValueError):
+        measure.sample_at(times, wave, [], 0.35)
+    with pytest.raises(ValueError):
+        measure.sample_at(times, wave, [np.nan], 0.35)
+    with pytest.raises(ValueError):
+        measure.sample_at(times, wave[:2], [0.5e-9], 0.35)
+
+
 def test_sample_bits_threshold_and_range():
     times = np.linspace(0, 12e-12, 13)
     wave = np.linspace(-0.11, 0.13, 13)
@@ -262,6 +411,56 @@ def test_align_and_count_reject_garbled_bits():
         measure.count_errors(sent, sent, 64)
     with pytest.raises(ValueError):
         measure.count_errors(sent, sent, -1)
+
+
+def half_rate_streams(line, offset, slots=60):
+    return (line[2 * offset:2 * (offset + slots):2].copy(),
+            line[2 * offset + 1:2 * (offset + slots) + 1:2].copy())
+
+
+def test_align_pair_finds_order():
+    line = measure.prbs7(200)
+    first, second = half_rate_streams(line, 5)
+    assert measure.align_pair(first, second, line) == (5, 0)
+
+
+def test_align_pair_catches_swapped_streams():
+    line = measure.prbs7(200)
+    first, second = half_rate_streams(line, 5)
+    assert measure.align_pair(second, first, line)[1] > 10
+
+
+@pytest.mark.parametrize("stream", [0, 1])
+def test_align_pair_catches_one_bad_bit_in_either_stream(stream):
+    line = measure.prbs7(200)
+    streams = half_rate_streams(line, 3)
+    streams[stream][17] ^= 1
+    assert measure.align_pair(*streams, line) == (3, 1)
+
+
+def test_align_pair_counts_bits_not_slots():
+    line = measure.prbs7(200)
+    first, second = half_rate_streams(line, 3)
+    first[17] ^= 1
+    second[17] ^= 1
+    assert measure.align_pair(first, second, line) == (3, 2)
+
+
+def test_align_pair_reaches_last_offset():
+    line = measure.prbs7(200)
+    first, second = half_rate_streams(line, 40)
+    assert measure.align_pair(first, second, line) == (40, 0)
+
+
+@pytest.mark.parametrize("first, second, count", [
+    ([1, 0], [0], 20),
+    ([], [], 20),
+    ([1, 0, 1], [0, 2, 1], 20),
+    ([1] * 11, [0] * 11, 20),
+])
+def test_align_pair_rejects_garbled_streams(first, second, count):
+    with pytest.raises(ValueError):
+        measure.align_pair(first, second, measure.prbs7(count))
 
 
 # eye

@@ -61,6 +61,15 @@ def _count(value, name, minimum=1):
     return int(value)
 
 
+def _times(times, name):
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1:
+        raise ValueError("%s must be one-dimensional" % name)
+    if not np.all(np.isfinite(times)):
+        raise ValueError("%s contains NaN or infinity" % name)
+    return times
+
+
 def _bits(bits, name="bits"):
     array = np.asarray(bits)
     if array.ndim != 1 or array.size == 0:
@@ -76,28 +85,50 @@ def _bits(bits, name="bits"):
 
 # crossings and clocks
 
-def edges(t, v, threshold, direction):
+def edges(t, v, threshold, direction, hysteresis=0.0):
     """Times at which v crosses threshold in the given direction ("rise" or "fall").
 
     Each time is linearly interpolated between the two samples on either side
     of the crossing, and a sample exactly at the threshold counts as below it.
+    With a hysteresis, an edge counts only once v has gone from at or below
+    threshold - hysteresis to above threshold + hysteresis (or back), so a runt
+    pulse is no edge, and nothing is reported before v first leaves that band.
+    The time given is that of the last pass through threshold.
     """
     t, v = _waveform(t, v)
     threshold = _finite(threshold, "threshold")
-    above = v > threshold
-    if direction == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    elif direction == "fall":
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    else:
+    hysteresis = _finite(hysteresis, "hysteresis")
+    if hysteresis < 0:
+        raise ValueError("hysteresis must not be negative, got %r" % hysteresis)
+    if direction not in ("rise", "fall"):
         raise ValueError("direction must be 'rise' or 'fall', got %r" % (direction,))
+
+    # samples outside the band decide the state
+    state = np.zeros(v.size, dtype=np.int8)
+    state[v > threshold + hysteresis] = 1
+    state[v <= threshold - hysteresis] = -1
+    known = np.flatnonzero(state)
+    step = 2 if direction == "rise" else -2
+    turns = known[1:][np.diff(state[known]) == step]
+
+    above = v > threshold
+    before = np.flatnonzero(~above if direction == "rise" else above)
+    index = before[np.searchsorted(before, turns) - 1]
     span = v[index + 1] - v[index]
     return t[index] + (threshold - v[index]) / span * (t[index + 1] - t[index])
 
 
-def _cycles(t, v, threshold, minimum):
-    rises = edges(t, v, threshold, "rise")
-    falls = edges(t, v, threshold, "fall")
+def within(times, start, stop):
+    """The times that lie in [start, stop], in their given order."""
+    times = _times(times, "times")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if stop <= start:
+        raise ValueError("window %.4g to %.4g s is empty" % (start, stop))
+    return times[(times >= start) & (times <= stop)]
+
+
+def _periods(rises, falls, minimum):
     if rises.size < minimum + 1:
         raise ValueError("need %d whole periods, found %d" % (minimum, max(rises.size - 1, 0)))
     starts = rises[:-1]
@@ -106,6 +137,12 @@ def _cycles(t, v, threshold, minimum):
     if np.any(after >= falls.size) or np.any(falls[np.minimum(after, falls.size - 1)] >= ends):
         raise ValueError("a period has no falling edge")
     return starts, falls[after], ends
+
+
+def _cycles(t, v, threshold, minimum):
+    rises = edges(t, v, threshold, "rise")
+    falls = edges(t, v, threshold, "fall")
+    return _periods(rises, falls, minimum)
 
 
 def duty_per_cycle(t, v, threshold):
@@ -127,24 +164,67 @@ def cycle_to_cycle_duty_step(t, v, threshold):
     return float(np.max(np.abs(np.diff(per_cycle))))
 
 
+def cycle_duties(rises, falls):
+    """High fraction of each whole period, from lists of rising and falling edge times."""
+    rises = np.sort(_times(rises, "rises"))
+    falls = np.sort(_times(falls, "falls"))
+    starts, falls, ends = _periods(rises, falls, 1)
+    return (falls - starts) / (ends - starts)
+
+
+def divide_errors(parent_rises, child_rises, start, stop):
+    """Child rising edges missing or extra against exact division by two in [start, stop].
+
+    Every child period must hold exactly two parent rising edges (a parent
+    edge at the same time as the closing child edge counts in that period),
+    and the child must have half as many rising edges as the parent, within one.
+    """
+    parent = np.sort(within(parent_rises, start, stop))
+    child = np.sort(within(child_rises, start, stop))
+    if parent.size < 4:
+        raise ValueError("parent has %d rising edges in the window, fewer than 4" % parent.size)
+    counts = np.diff(np.searchsorted(parent, child, side="right"))
+    errors = int(np.sum(np.abs(counts - 2)))
+    return errors + max(0, int(np.ceil(abs(child.size - parent.size / 2) - 1)))
+
+
+def delays(reference, events):
+    """Time from the last reference edge before each event to that event."""
+    reference = np.sort(_times(reference, "reference"))
+    events = _times(events, "events")
+    if reference.size == 0 or events.size == 0:
+        raise ValueError("need reference edges and events, got %d and %d"
+                         % (reference.size, events.size))
+    index = np.searchsorted(reference, events) - 1
+    if np.any(index < 0):
+        raise ValueError("event at %.4g s precedes every reference edge" % events[index < 0][0])
+    return events - reference[index]
+
+
 # decisions and alignment
 
-def sample_bits(t, v, ui, t_first, count, threshold=0.0):
-    """Decisions v > threshold taken at t_first + n*ui for n = 0 .. count-1.
+def sample_at(t, v, times, threshold=0.0):
+    """Decisions v > threshold at the given times, every one within the waveform.
 
-    Values are linearly interpolated, and every sampling time must lie within
-    the waveform.
+    Values are linearly interpolated.
     """
     t, v = _waveform(t, v)
+    times = _times(times, "times")
+    threshold = _finite(threshold, "threshold")
+    if times.size == 0:
+        raise ValueError("no sampling times")
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("sampling times %.4g to %.4g s fall outside the waveform %.4g to %.4g s"
+                         % (times.min(), times.max(), t[0], t[-1]))
+    return (np.interp(times, t, v) > threshold).astype(np.int8)
+
+
+def sample_bits(t, v, ui, t_first, count, threshold=0.0):
+    """Decisions v > threshold taken at t_first + n*ui for n = 0 .. count-1."""
     ui = _positive(ui, "ui")
     t_first = _finite(t_first, "t_first")
     count = _count(count, "count")
-    threshold = _finite(threshold, "threshold")
-    times = t_first + ui * np.arange(count)
-    if times[0] < t[0] or times[-1] > t[-1]:
-        raise ValueError("sampling times %.4g to %.4g s fall outside the waveform %.4g to %.4g s"
-                         % (times[0], times[-1], t[0], t[-1]))
-    return (np.interp(times, t, v) > threshold).astype(np.int8)
+    return sample_at(t, v, t_first + ui * np.arange(count), threshold)
 
 
 def count_errors(sent, received, lag):
@@ -179,6 +259,31 @@ def align(sent, received, max_lag, min_overlap=16):
     if best is None:
         raise ValueError("fewer than %d bits overlap at every lag" % min_overlap)
     return best[0], best[1]
+
+
+def align_pair(first, second, line):
+    """Offset k and error count of two half-rate streams against a line sequence.
+
+    Slot i of first must carry line bit 2(k + i) and slot i of second line bit
+    2(k + i) + 1. The offset with the fewest errors is returned, ties going to
+    the smaller one.
+    """
+    first = _bits(first, "first")
+    second = _bits(second, "second")
+    line = _bits(line, "line")
+    if first.size != second.size:
+        raise ValueError("first has %d bits but second has %d" % (first.size, second.size))
+    received = np.empty(2 * first.size, dtype=np.int8)
+    received[0::2] = first
+    received[1::2] = second
+    last = (line.size - received.size) // 2
+    if last < 0:
+        raise ValueError("line has %d bits, fewer than the %d of both streams"
+                         % (line.size, received.size))
+    errors = [int(np.count_nonzero(received != line[2 * offset:2 * offset + received.size]))
+              for offset in range(last + 1)]
+    best = int(np.argmin(errors))
+    return best, errors[best]
 
 
 # pattern generators

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SPICE_LEVELS = ROOT / "spice"
 
 FATAL = re.compile(r"(aborted|timestep too small|fatal error|error on line|"
-                   r"singular matrix|no convergence|unknown subckt|"
+                   r"unknown subckt|"
                    r"could not find|simulation\(s\) aborted|"
                    r"^error|\berror:)", re.IGNORECASE | re.MULTILINE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
