@@ -188,3 +188,26 @@ print vdiff
 def test_unknown_mode():
     with pytest.raises(ValueError):
         channel.mode_rlgc(np.array([1e9]), "common")
+
+
+def test_driven_gain_is_half_sdd21_without_driver_capacitance():
+    f = np.array([0.0, 1e9, 8e9, 16e9])
+    assert np.allclose(channel.driven_gain(f) * 2, channel.sdd21(f))
+
+
+def test_driver_capacitance_lowers_only_the_high_frequencies():
+    f = np.array([1e6, 8e9])
+    bare = abs(channel.driven_gain(f))
+    ratios = {}
+    for capacitance in (22e-15, 44e-15, 88e-15):
+        loaded = abs(channel.driven_gain(f, capacitance))
+        assert loaded[0] == pytest.approx(bare[0], rel=1e-6)
+        ratios[capacitance] = loaded[1] / bare[1]
+    # 44 fF beside the 150 fF pad costs about 1.4 % at 8 GHz, and the loss grows with the capacitance
+    assert 0.980 < ratios[44e-15] < 0.990
+    assert ratios[22e-15] > 0.990 > 0.980 > ratios[88e-15]
+
+
+def test_negative_driver_capacitance_is_refused():
+    with pytest.raises(ValueError):
+        channel.far_end(np.ones(64), 1e-12, -1e-15)

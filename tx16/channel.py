@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tx16 import spice
+from tx16 import measure, spice
 
 # line, a symmetric stripline pair so both modes travel at one velocity
 LENGTH = 0.047              # m
@@ -282,16 +282,6 @@ write channel_ac.raw gain_real gain_imag
     return np.array(vectors["frequency"]), gain
 
 
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
 def pwl_points(bits, unit, edge, high, low, start=0.0):
     """Corner points of an NRZ waveform with linear edges centred on each boundary."""
     points = [(0.0, low)]
@@ -315,7 +305,7 @@ def transient_cost(channel_path, folder, stop=10e-9, step=0.5e-12):
     if not channel_path.is_file():
         raise spice.SimulationError(f"no channel netlist {channel_path}")
     unit, edge = 62.5e-12, 20e-12
-    bits = prbs7(int(stop / unit))
+    bits = measure.prbs7(int(stop / unit))
     positive = pwl_points(bits, unit, edge, 0.4, 0.0, start=50e-12)
     negative = [(time, 0.4 - value) for time, value in positive]
     deck = f"""channel prbs transient
@@ -337,7 +327,19 @@ Xterm rxp rxn 0 rx_term
     return (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
 
-def far_end(source, step):
+def driven_gain(f, near_capacitance=0.0):
+    """Far-end differential voltage over the open-circuit source voltage behind 100 ohm.
+
+    near_capacitance is the driver's own output capacitance on each side, in
+    parallel with the near-end pad. With none, the gain is half of Sdd21.
+    """
+    f = frequencies(f)
+    driver = shunt_abcd(2j * np.pi * f * near_capacitance)
+    a, b, c, d = np.moveaxis(chain(driver, mode_abcd(f, "odd")), (1, 2), (0, 1)).reshape(4, -1)
+    return 1 / (a + b / Z_REF + c * Z_REF + d)
+
+
+def far_end(source, step, near_capacitance=0.0):
     """Differential voltage at the far-end pads for a source voltage behind 100 ohm.
 
     The source must be sampled long enough that the response has died out by
@@ -348,10 +350,11 @@ def far_end(source, step):
         raise ValueError("the source must be a finite sampled waveform")
     if not step > 0:
         raise ValueError("the sample step must be positive")
+    if not near_capacitance >= 0:
+        raise ValueError("the driver capacitance must not be negative")
     spectrum = np.fft.rfft(source)
     f = np.fft.rfftfreq(source.size, step)
-    # a matched source launches half its open-circuit voltage as the incident wave
-    return np.fft.irfft(sdd21(f) * spectrum / 2, source.size)
+    return np.fft.irfft(driven_gain(f, near_capacitance) * spectrum, source.size)
 
 
 def work_folder(name):

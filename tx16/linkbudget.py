@@ -30,13 +30,16 @@ Q_TARGET = 7.034
 class Corner:
     launch: float
     edge: float
+    driver_capacitance: float
 
 
 # launch is peak-to-peak differential into 100 ohm, edge is 20-80 % of the driver source
+# driver capacitance is each output's own, from an 8 GHz ac run of the driver cell with its
+# predrivers and bias at the corner (bench driver_output)
 CORNERS = {
-    "tt": Corner(launch=0.400, edge=16e-12),
-    "ss": Corner(launch=0.428, edge=20e-12),
-    "ff": Corner(launch=0.390, edge=13e-12),
+    "tt": Corner(launch=0.400, edge=16e-12, driver_capacitance=42.8e-15),
+    "ss": Corner(launch=0.428, edge=20e-12, driver_capacitance=43.9e-15),
+    "ff": Corner(launch=0.390, edge=13e-12, driver_capacitance=42.9e-15),
 }
 
 
@@ -78,7 +81,8 @@ def channel_pulse(name, step=STEP):
     """Far-end differential pulse response of one symbol at the corner, with its time axis."""
     settings = corner(name)
     time = np.arange(0, WINDOW, step)
-    return time, channel.far_end(source_pulse(time, settings.launch, settings.edge), step)
+    source = source_pulse(time, settings.launch, settings.edge)
+    return time, channel.far_end(source, step, settings.driver_capacitance)
 
 
 def equalised(pulse, step, code):
