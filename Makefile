@@ -34,13 +34,16 @@ lane: all
 
 plots: all
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
+	$(PYTHON) -m tx16.linkbudget --bathtub plots/bathtub.png
 	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
 
 unit: all
 	$(PYTHON) -m pytest -q tests
 
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	signoff run signoff/tx16.toml
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: unit signoff
 

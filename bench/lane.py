@@ -28,8 +28,8 @@ RESET_RELEASE = 0.55e-9
 D8_LAUNCH = 300e-12
 LOGIC_LOAD = "5f"
 COMPARED = 140
-WARMUP_BITS = 24
-LATENCY_UI = 30
+WARMUP_BITS = 16
+LATENCY_UI = 28
 MAX_STEP = 2e-12
 
 DCC_SETTLE = 1.5e-9
@@ -38,6 +38,12 @@ SEARCH_STEP = 4e-12
 SEARCH_STROBES = 3
 STROBE_SPACING = 0.25e-9
 CLOCK_LOAD = "60f"
+
+# dynamic latch nodes float at the operating point while the dividers are held in reset, so
+# every node gets a 1 Gohm shunt (under 1 nA); some corners also need more newton iterations
+# a gmin step, which in turn can stall the .ic-held search decks, so each set is tried in turn
+SEARCH_SOLVER = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100", "rshunt=1e8 itl1=500"]
+LANE_SOLVER = ["rshunt=1e9 itl1=500 gminsteps=100", "rshunt=1e9", "rshunt=1e8 itl1=500"]
 
 
 def environment():
@@ -127,7 +133,7 @@ def search_deck(vdd, duty, dcc_code, trim, cal_short, settle):
         "* the filter starts balanced at mid-supply, so its difference only grows towards its sign",
         f".ic v(xsense.fp)={middle} v(xsense.fn)={middle} "
         f"v(xsense.xfilter.midp)={middle} v(xsense.xfilter.midn)={middle}",
-        ".option rshunt=1e9 itl1=500 gminsteps=100",
+        f".option {spice.SOLVER}",
         f".tran {SEARCH_STEP:.1e} {stop:.4e} 0 {SEARCH_STEP:.1e}",
         ".control",
         "run",
@@ -141,7 +147,8 @@ def search_deck(vdd, duty, dcc_code, trim, cal_short, settle):
 
 def comparator_says_high(vdd, duty, dcc_code, trim, cal_short, tag):
     settle = TRIM_SETTLE if cal_short else DCC_SETTLE
-    text = spice.run(search_deck(vdd, duty, dcc_code, trim, cal_short, settle), f"search_{tag}")
+    text = spice.run_with_fallback(search_deck(vdd, duty, dcc_code, trim, cal_short, settle),
+                                   f"search_{tag}", SEARCH_SOLVER)
     names = [f"decision{index}" for index in range(SEARCH_STROBES)]
     values = spice.measures(text, names)
     votes = sum(values[name] > vdd / 2 for name in names)
@@ -232,10 +239,7 @@ def lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits, stop):
         f"cck500 ck500 0 {LOGIC_LOAD}",
         "xchannel txp txn rxp rxn channel",
         "xrx rxp rxn 0 rx_term",
-        "* dynamic latch nodes float at the operating point while the dividers are held in reset,",
-        "* so every node gets a 1 Gohm shunt (under 1 nA) to give the solver a dc path, and",
-        "* newton gets more iterations a gmin step, without which the ff operating point diverges",
-        ".option rshunt=1e9 itl1=500 gminsteps=100",
+        f".option {spice.SOLVER}",
         f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",
         ".control",
         "set filetype=ascii",
@@ -263,7 +267,7 @@ def main():
     bits = line_bits(total_bits)
     deck, first_launch = lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits, None)
     before = cpu_seconds()
-    spice.run(deck, "lane", folder)
+    spice.run_with_fallback(deck, "lane", LANE_SOLVER, folder)
     lane_cpu = cpu_seconds() - before
 
     wave = spice.read_raw_ascii(folder / "lane.raw")

@@ -113,3 +113,23 @@ def read_raw_ascii(path):
         for column in range(count):
             values[column].append(float(tokens[start + 1 + column].split(",")[0]))
     return dict(zip(names, values))
+
+
+SOLVER = "__solver_options__"
+
+
+def run_with_fallback(deck_text, name, option_sets, folder=None, timeout=3600):
+    """Run a deck whose '.option __solver_options__' line takes each option set in turn.
+
+    Only a failed operating point or transient moves on to the next set; the
+    first set that runs clean is the result, and its options stay in the deck.
+    """
+    if SOLVER not in deck_text:
+        raise SimulationError(f"{name}: the deck has no {SOLVER} line")
+    failures = []
+    for options in option_sets:
+        try:
+            return run(deck_text.replace(SOLVER, options), name, folder, timeout)
+        except SimulationError as error:
+            failures.append(f"[{options}] {error}")
+    raise SimulationError(f"{name}: every solver option set failed: " + "; ".join(failures))
