@@ -36,6 +36,7 @@ plots: all
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
 	$(PYTHON) -m tx16.linkbudget --bathtub plots/bathtub.png
 	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
+	$(PYTHON) -m tx16.plots search --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/search_tt.png
 
 unit: all
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """tx16 lane: PRBS7 through the whole transistor lane, pads, channel and receiver."""
 
+import json
 import os
 import resource
 import sys
@@ -42,6 +43,7 @@ CLOCK_LOAD = "60f"
 # dynamic latch nodes float at the operating point while the dividers are held in reset, so
 # every node gets a 1 Gohm shunt (under 1 nA); some corners also need more newton iterations
 # a gmin step, which in turn can stall the .ic-held search decks, so each set is tried in turn
+TRACE = []
 SEARCH_SOLVER = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100", "rshunt=1e8 itl1=500"]
 LANE_SOLVER = ["rshunt=1e9 itl1=500 gminsteps=100", "rshunt=1e9", "rshunt=1e8 itl1=500"]
 
@@ -152,7 +154,10 @@ def comparator_says_high(vdd, duty, dcc_code, trim, cal_short, tag):
     names = [f"decision{index}" for index in range(SEARCH_STROBES)]
     values = spice.measures(text, names)
     votes = sum(values[name] > vdd / 2 for name in names)
-    return votes * 2 > SEARCH_STROBES
+    high = votes * 2 > SEARCH_STROBES
+    TRACE.append({"step": "trim" if cal_short else "dcc", "dcc_code": dcc_code, "trim": trim,
+                  "votes": int(votes), "high": bool(high)})
+    return high
 
 
 def trim_search(vdd, duty, dcc_code, tag):
@@ -261,6 +266,7 @@ def main():
     before = cpu_seconds()
     dcc_code, trim = search(vdd, duty)
     search_cpu = cpu_seconds() - before
+    (folder / "search_trace.json").write_text(json.dumps(TRACE, indent=1))
 
     ffe_code = best_code(corner)
     total_bits = 8 * int(np.ceil((WARMUP_BITS + COMPARED + 2) / 8))

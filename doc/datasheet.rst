@@ -1,0 +1,213 @@
+tx16 datasheet
+==============
+
+tx16 is a 16 Gb/s NRZ current-mode serialiser transmitter on the ASAP7
+low-threshold FinFETs at 0.7 V ±5 % from 0 to 100 °C. It is a pre-layout
+design: the leaf cells are xschem schematics, the levels above them are SPICE,
+and every local net carries an estimated wire load of 0.15 fF times the
+corner's capacitor scale. Every figure below is from the schematic unless it
+is called a model estimate, and each names the bench that made it.
+
+Operation
+---------
+
+The logic delivers eight 2 Gb/s CMOS streams ``d8[7:0]``. A CMOS tree of
+latch-based 2:1 muxes, clocked at 2 and 4 GHz by divide-by-2 stages, turns
+them into two 8 Gb/s streams, ``odd`` and ``even``. Both are captured on the
+same ck8 rising edge by an L latch and then an H latch. The odd stream leaves
+into the main CML mux while ck8 is low; the even stream passes one more L
+latch and leaves while ck8 is high. The post mux takes the same streams one
+latch later, so its output is the main output delayed by one UI. The
+predrivers feed the main and post pairs of the driver, whose outputs share
+50 ohm loads.
+
+The 8 GHz clock enters ``ckbuf_dcc``. Its first stage is a differential pair
+whose load R-C sets a slow, well-defined edge; the DCC DAC steers a current
+into those loads and so shifts the threshold against that edge. The step
+depends on the ratio of the DAC current to the stage's tail current and on
+the load R-C, not on gate delay. The buffered ck8 drives the CML clock pairs,
+the divider chain and the duty detector. The detector is a two-section RC
+filter on ck8 and ck8b into a StrongARM comparator with a 5-bit offset trim.
+A calibration short joins the comparator inputs behind the filter resistors.
+
+Bit order
+---------
+
+``word[0]`` is sent first and ``word[31]`` last. Every 2:1 stage sends its
+``a`` input first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Map
+   * - logic to ``d8``
+     - ``d8[j]`` carries ``word[j]``, ``word[j+8]``, ``word[j+16]``,
+       ``word[j+24]`` in that order, one 500 ps symbol each
+   * - 8:4, ck2
+     - s0 = (a ``d8[0]``, b ``d8[4]``), s1 = (``d8[1]``, ``d8[5]``),
+       s2 = (``d8[2]``, ``d8[6]``), s3 = (``d8[3]``, ``d8[7]``)
+   * - 4:2, ck4
+     - odd = (a s0, b s2), even = (a s1, b s3)
+   * - 2:1, ck8
+     - odd first, then even: the line carries ``word[0]``, ``word[1]``, ...
+
+The ``tree`` bench checks that odd carries line bits 0, 2, 4 and even 1, 3, 5,
+the ``finalstage`` bench that odd leaves first, and the lane drives ``d8`` by
+this map and compares the line with the PRBS7 sent.
+
+Ports of tx16_analog
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 0.7 V ±5 %
+   * - ``ck8_p``, ``ck8_n``
+     - in
+     - 8 GHz half-rate clock, CMOS levels, duty 42 to 58 %. The benches drive
+       it through 100 ohm a side with 15 ps edges; no other edge time has been
+       simulated.
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the dividers, active low
+   * - ``d0`` to ``d7``
+     - in
+     - ``d8[7:0]``, 2 Gb/s CMOS, changing 150 to 350 ps after ck2 rising
+   * - ``ck1``, ``ck500``
+     - out
+     - 1 GHz and 500 MHz clocks to the logic
+   * - ``pe0`` to ``pe14``
+     - in
+     - thermometer FFE code: code k sets ``pe0`` to ``pe(k-1)`` and moves k
+       of 48 driver units to the post pair
+   * - ``dcc0`` to ``dcc5``
+     - in
+     - DCC DAC code, 32 at mid-scale; a higher code gives a higher ck8 duty
+   * - ``trim0`` to ``trim4``
+     - in
+     - comparator trim, sign and magnitude: ``trim4`` is the sign
+   * - ``cmp_clk``, ``cal_short``
+     - in
+     - comparator strobe (rising edge) and calibration short
+   * - ``cmp_out``
+     - out
+     - high when the filtered ck8 is above the filtered ck8b, so ck8's duty
+       is above 50 %
+   * - ``iref``
+     - in
+     - 50 uA bias reference, sunk by the IP
+   * - ``txp``, ``txn``
+     - out
+     - driver outputs to the pads
+
+Results
+-------
+
+The lane's figures, run by the ``lane`` bench at every corner and at both
+clock duty errors, are in the README. The block benches give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - ``finalstage``
+     - bit errors, 4:2 streams changing 15 to 105 ps after ck8 rising, 448 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``finalstage``
+     - bits that match only with odd and even swapped
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``finalstage``
+     - near-end eye height (mV)
+     - 422.7
+     - 386.5
+     - 361.6
+     -
+   * - ``finalstage``
+     - supply current of the final stage and bias (mA)
+     - 16.30
+     - 14.03
+     - 15.89
+     -
+   * - ``tree``
+     - bit errors in 132 bits, odd and even order checked
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``tree``
+     - ck8 rising to odd/even change (ps)
+     - 43.7 to 52.4
+     - 58.3 to 71.6
+     - 34.3 to 40.9
+     - 15 to 105
+   * - ``clockpath``
+     - ck500 rising edges in 18 ns, 32 % / 68 % input duty
+     -
+     - 10 / 10
+     - 10 / 10
+     - at least 9
+   * - ``clockpath``
+     - divide errors, 32 % / 68 % input duty
+     -
+     - 0 / 0
+     - 0 / 0
+     - 0
+   * - ``clockpath``
+     - buffered ck8 duty at 32 % / 68 % input (%)
+     -
+     - 23.6 / 73.0
+     - 29.7 / 66.5
+     -
+   * - ``ckbuf_step``
+     - largest cycle-to-cycle duty change over one LSB plus 0.1 %, codes 31 and 32 with 20 ps bit skew
+     -
+     - 0.21
+     - 0.34
+     - at most 1
+   * - ``ckbuf_step``
+     - DAC LSB (% of 125 ps)
+     -
+     - 0.59
+     - 0.26
+     - 0.34 to 0.47 (plan)
+
+The block figures are from one run of ``.ci/run`` on commit 518cc58, which
+also made the lane figures in the README. The bench ``dcc_transfer`` (not run
+by CI, as no row uses it, and run with ``signoff sim`` during design) gives an
+LSB of 0.38 % at tt and a span of -22.1 % and +21.0 % from mid-scale there. At
+ss codes 0 and 63 stop ck8.
+
+The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
+the channel's analytic response, the driver's output capacitance from the
+``driver_output`` bench (42.8 fF at tt, 43.9 fF at ss) and an assumed 0.5 ps
+rms random jitter. With its best FFE code it gives an eye of 210 mV and
+0.91 UI at tt and 213 mV and 0.90 UI at ss, and 0.69 UI at a bit error ratio
+of 1e-12 at ss. The transistor lane's far-end eye at tt is 260 mV, so the link
+budget is about 20 % below the schematic there; the model's agreement rows
+wait for the real-number model.
+
+Open items
+----------
+
+Every row of the specification that is not met yet, and every bench, cell and
+planted fault not built yet, is listed with its reason in ``signoff/pending``,
+which CI prints. The real-number model, the logic, the ``dcc`` and ``ffe``
+benches and the logic's flow are not built, so no figure here comes from the
+model except the link budget's, which is called an estimate where it is given.

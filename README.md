@@ -1,0 +1,93 @@
+# tx16
+
+tx16 is a 16 Gb/s NRZ current-mode serialiser transmitter for the host-side
+chip of an optical module. It takes a 32-bit word on a 500 MHz word clock and
+drives the laser driver's CML input through an organic package trace and
+module flex. It is a pre-layout design on the ASAP7 predictive low-threshold
+FinFETs (`nmos_lvt`, `pmos_lvt`) at 0.7 V ±5 % from 0 to 100 °C. The data path
+is a CMOS 8:2 tree of latch-based 2:1 muxes followed by a half-rate CML 2:1 mux
+clocked at 8 GHz. Duty-cycle correction (DCC) of the half-rate clock, closed by
+a duty detector and a StrongARM comparator, sets this design apart: a half-rate
+mux turns any duty error of its clock straight into unequal even and odd bits.
+
+```
+d8[7:0] 8 x 2 Gb/s --> tree8to2 (latch_mux2 @ck2, @ck4) --> odd, even 8 Gb/s
+odd, even --> cmos2cml --> cml_latch L/H(/L) --> cml_mux2 main --> predriver --> driver main pair
+                                   one UI later --> cml_mux2 post --> predriver --> driver post pair
+driver --> txp/txn pads --> channel (coupled RLGC, -5 dB at 8 GHz) --> pads --> 100 ohm receiver
+ck8_p/n --> ckbuf_dcc (6-bit DAC) --> ck8 --> div2 x 4 --> ck4, ck2, ck1, ck500
+ck8 --> duty_filter --> strongarm (5-bit trim) --> cmp_out
+iref --> bias --> vb_cml, vb_drv, vb_dac
+```
+
+## Results
+
+Every figure below comes from the schematic (transistor-level ngspice with
+estimated wire loads), from one run of `.ci/run` (its `signoff run
+signoff/tx16.toml`) on commit 518cc58. The lane bench `lane` runs the whole transistor lane
+with PRBS7 through the pads, the channel and the receiver, at a clock source
+duty error of -8 % and +8 %. Until the logic exists, the DCC code and the
+comparator trim used by the lane come from a stand-in search that the lane
+bench runs on the transistor clock buffer, detector and comparator. No
+figure here comes from the real-number model, which is not built yet, and
+no noise is simulated, so the bit counts prove no low error rate.
+
+| Lane figure | tt, -8 % | tt, +8 % | ss, -8 % | ss, +8 % | ff, -8 % | ff, +8 % | Limit |
+|---|---|---|---|---|---|---|---|
+| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared | 140 | 140 | 140 | 140 | 140 | 140 | at least 127 |
+| eye height at the far-end pad (mV) | 260.3 | 260.3 | 224.6 | 224.1 | 218.3 | 218.3 | at least 100 |
+| eye width at the far-end pad (UI) | 0.914 | 0.911 | 0.917 | 0.884 | 0.942 | 0.926 | at least 0.55 |
+| energy (pJ/bit) | 0.816 | 0.816 | 0.676 | 0.676 | 0.833 | 0.833 | at most 2.0 at tt |
+| FFE code, from the link budget | 6 | 6 | 7 | 7 | 6 | 6 | |
+| DCC code, stand-in search | 53 | 16 | 46 | 21 | 56 | 11 | |
+| comparator trim, stand-in search | 0 | 0 | 1 | 0 | 0 | 0 | |
+| CPU seconds, lane transient | 278 | 277 | 270 | 275 | 443 | 438 | budget 250 |
+| CPU seconds, stand-in search | 68 | 65 | 72 | 65 | 78 | 71 | budget 100 |
+
+With every wire load doubled the lane also runs error-free at every corner:
+the eye height moves by less than 1 mV and the width by -0.02 to +0.03 UI
+(the DCC code found by the search moves by up to two steps). The CPU seconds
+were read with eight runs sharing eight cores.
+
+The block benches, the link budget and the ports are in the datasheet,
+`doc/datasheet.rst`.
+
+What is not met or not built yet stands in `signoff/pending`: the
+real-number model, the logic and its flow, the `dcc` and `ffe` benches, the
+planted faults, the DCC LSB at ss and ff, and the lane's CPU time at ff.
+
+## Use
+
+The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
+Python 3.11 and `signoff`, the project's sign-off tool. `signoff run` ends in
+one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on the list `signoff/pending`, which CI prints.
+
+Run the whole transistor lane at the typical corner and print its figures:
+
+    make lane
+
+Pass the tests (the project's own pytest tests, then `signoff run` on every
+configuration in `signoff/`):
+
+    make test
+
+`make netlists` writes the leaf-cell netlists from the xschem schematics into
+`build/cells/`, and `make channel` writes the channel netlist and its
+Touchstone file. `make plots` redraws the committed plots from a lane run.
+
+## Layout of the sources
+
+| Path | Contents |
+|---|---|
+| `xschem/cells/` | the 11 leaf cells, one schematic each |
+| `xschem/draw/` | the scripts that draw the leaf-cell schematics from their size tables |
+| `xschem/symbols/` | the project's `nmos_lvt` and `pmos_lvt` symbols |
+| `spice/` | the levels above the leaf cells: `tree8to2`, `clockpath`, `finalstage`, `dccsense`, `tx16_analog` |
+| `bench/` | the command benches of `signoff/tx16.toml` |
+| `tx16/` | netlister, channel and receiver models, link budget, measurements, plots |
+| `tests/` | pytest tests of the project's own code |
+| `doc/` | datasheet, design review, design failures |
+| `plots/` | channel loss, bathtub, far-end eye and search trace, drawn by `tx16/channel.py`, `tx16/linkbudget.py` and `tx16/plots.py` (`make plots`) |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
