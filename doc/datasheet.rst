@@ -88,7 +88,9 @@ Ports of tx16_analog
        of 48 driver units to the post pair
    * - ``dcc0`` to ``dcc5``
      - in
-     - DCC DAC code, 32 at mid-scale; a higher code gives a higher ck8 duty
+     - DCC DAC code, 32 at mid-scale; a higher code gives a higher ck8 duty.
+       The logic resets it to 32; until the logic exists the lane takes it
+       from a stand-in search.
    * - ``trim0`` to ``trim4``
      - in
      - comparator trim, sign and magnitude: ``trim4`` is the sign

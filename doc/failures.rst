@@ -84,6 +84,13 @@ Operating point of the whole lane
    reset. Every node now has a 1 Gohm shunt (``rshunt``), under 1 nA a node,
    and the operating point converges by source stepping.
 
+Operating point at ff
+   At ff the lane's operating point diverged with the 1 Gohm shunt alone,
+   while more Newton iterations a gmin step made the search decks, whose
+   filter nodes are held by ``.ic``, fail in their first time step. Each deck
+   now tries a short list of solver option sets in turn, and only a failed
+   operating point or transient moves on to the next.
+
 Lane run took 680 CPU seconds
    At a 0.5 ps step and 14.5 ns the lane cost 680 CPU seconds against a 250 s
    budget. The step is 2 ps, which moved the eye height by about 2 mV, and the
