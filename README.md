@@ -48,7 +48,11 @@ no noise is simulated, so the bit counts prove no low error rate.
 With every wire load doubled the lane also runs error-free at every corner:
 the eye height moves by less than 1 mV and the width by -0.02 to +0.03 UI
 (the DCC code found by the search moves by up to two steps). The CPU seconds
-were read with eight runs sharing eight cores.
+were read with eight runs sharing eight cores. A second run of `.ci/run`, on
+commit 00a3782, gave the same figures to the last digit; its CPU seconds were
+262 to 310 for the lane at tt and ss, 420 to 468 at ff, and 62 to 82 for the
+search. `plots/eye_tt.png` is the tt, -8 % eye of the first run, and
+`plots/search_tt.png` the search trace of the same case in the second run.
 
 The block benches, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
