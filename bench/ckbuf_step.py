@@ -8,34 +8,17 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice
+from tx16.stimulus import clock_pwl
 
 PERIOD = 125e-12
-CLOCK_EDGE = 15e-12
 CODE_EDGE = 20e-12
 SKEW = 20e-12
-CLOCK_START = 0.1e-9
 FIRST_STEP = 2e-9
 SEGMENT = 8e-9
 SETTLED_CYCLES = 8
 
-# the decode and filtered control nets can make the direct operating point fail
-OP_TROUBLE = ("op failed", "gmin stepping failed", "singular matrix")
-
 # each step: (code before, code after, which bits move first)
 STEPS = [(31, 32, "rise"), (32, 31, "rise"), (31, 32, "fall"), (32, 31, "fall")]
-
-
-def clock_pwl(duty, invert, stop, start_high=False):
-    """Clock of the given high fraction at the 50 % points; the first rising edge is at CLOCK_START."""
-    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    points = [f"0 {high}", f"{CLOCK_START - CLOCK_EDGE:.5e} {high}"] if start_high else [f"0 {low}"]
-    start = CLOCK_START
-    while start + PERIOD < stop:
-        fall = start + duty * PERIOD
-        points += [f"{start:.5e} {low}", f"{start + CLOCK_EDGE:.5e} {high}",
-                   f"{fall:.5e} {high}", f"{fall + CLOCK_EDGE:.5e} {low}"]
-        start += PERIOD
-    return "PWL(" + " ".join(points) + ")"
 
 
 def code_pwl(bit, steps, first_step, segment):
@@ -91,23 +74,18 @@ write out.raw {" ".join(probes)}
 
 
 def run_deck(build, name, folder):
-    """Run the deck that build(start_high) returns, retrying where the operating point fails.
+    """Run the deck that build(start_high) returns, with the input clock starting low, then high.
 
-    The retries start the input clock high, then also skip the direct first
-    iteration. Any other failure, or a failure of every attempt, raises.
+    The operating point fails for some codes and corners with the filtered
+    control nets; a start with the clock high, or without the direct first
+    iteration, gets past it.
     """
-    attempts = [(False, ""), (True, ""), (False, ".options noopiter\n"), (True, ".options noopiter\n")]
-    for index, (start_high, options) in enumerate(attempts):
-        deck = build(start_high).replace("\n.tran", "\n" + options + ".tran", 1)
-        try:
-            spice.run(deck, name, folder)
-            break
-        except spice.SimulationError as error:
-            log = Path(folder) / f"{name}.log"
-            text = log.read_text().lower() if log.is_file() else ""
-            if index == len(attempts) - 1 or not any(sign in text for sign in OP_TROUBLE):
-                raise
-            print(f"note: {name} operating point failed, retrying ({error})", file=sys.stderr)
+    decks = []
+    for options in ("", ".options noopiter\n"):
+        for start_high in (False, True):
+            label = f"clock starting {'high' if start_high else 'low'} {options.strip()}".strip()
+            decks.append((label, build(start_high).replace("\n.tran", "\n" + options + ".tran", 1)))
+    spice.run_first_clean(decks, name, folder)
     waves = spice.read_raw_ascii(Path(folder) / "out.raw")
     return {key: np.asarray(value) for key, value in waves.items()}
 

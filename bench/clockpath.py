@@ -8,25 +8,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice
+from tx16.stimulus import clock_pwl
 
 PERIOD = 125e-12
 EDGE = 15e-12
 RELEASE = 1e-9
 STOP = 20e-9
 CLOCKS = ["ck8", "ck4", "ck2", "ck1", "ck500"]
-
-
-def clock_pwl(duty, invert, stop):
-    """Clock of the given high fraction at the 50 % points, starting low."""
-    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    points = [f"0 {low}"]
-    start = 0.1e-9
-    while start + PERIOD < stop:
-        fall = start + duty * PERIOD
-        points += [f"{start:.5e} {low}", f"{start + EDGE:.5e} {high}",
-                   f"{fall:.5e} {high}", f"{fall + EDGE:.5e} {low}"]
-        start += PERIOD
-    return "PWL(" + " ".join(points) + ")"
 
 
 def deck(duty):

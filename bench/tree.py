@@ -9,6 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice
+from tx16.stimulus import clock_pwl
 
 PERIOD = 125e-12
 EDGE = 15e-12
@@ -27,18 +28,6 @@ WINDOW = (150e-12, 350e-12)
 def first_edge_after(instant):
     count = math.ceil((instant - FIRST_CK8) / PERIOD)
     return FIRST_CK8 + count * PERIOD + EDGE / 2
-
-
-def clock_pwl(invert, stop):
-    low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-    points = [f"0 {low}"]
-    start = FIRST_CK8
-    while start + PERIOD < stop:
-        fall = start + PERIOD / 2
-        points += [f"{start:.5e} {low}", f"{start + EDGE:.5e} {high}",
-                   f"{fall:.5e} {high}", f"{fall + EDGE:.5e} {low}"]
-        start += PERIOD
-    return "PWL(" + " ".join(points) + ")"
 
 
 def data_pwl(bits, first_change):
@@ -72,8 +61,8 @@ Vdd_div500 vdd_div500 0 {{vdd}}
 Vdd_tree vdd_tree 0 {{vdd}}
 
 * clock and reset
-Vck8 ck8_source 0 {clock_pwl(False, stop)}
-Vck8b ck8b_source 0 {clock_pwl(True, stop)}
+Vck8 ck8_source 0 {clock_pwl(0.5, False, stop, first=FIRST_CK8)}
+Vck8b ck8b_source 0 {clock_pwl(0.5, True, stop, first=FIRST_CK8)}
 Rck8 ck8_source ck8 100
 Rck8b ck8b_source ck8b 100
 Vrst rst_source 0 PWL(0 0 {RELEASE:.4e} 0 {RELEASE + EDGE:.4e} {{vdd}})

@@ -103,16 +103,9 @@ def test_pulse_response_matches_spectrum(netlist_path, folder):
     corners = channel.pwl_points([0, 1, 0], unit, edge, height, -height, start=start - unit)
     positive = [(time, value) for time, value in corners if time >= 0]
     negative = [(time, -value) for time, value in positive]
-    deck = f"""channel pulse response
-.include {netlist_path}
-Vsp sp 0 pwl({channel.pwl_text(positive)})
-Vsn sn 0 pwl({channel.pwl_text(negative)})
-Rsp sp txp 50
-Rsn sn txn 50
-Xchannel txp txn rxp rxn channel
-Rlp rxp 0 50
-Rln rxn 0 50
-.control
+    deck = channel.driven_deck("channel pulse response", netlist_path,
+                               f"pwl({channel.pwl_text(positive)})",
+                               f"pwl({channel.pwl_text(negative)})") + f""".control
 tran {step} 1.5n 0 {step}
 set filetype=ascii
 write pulse.raw v(rxp) v(rxn)

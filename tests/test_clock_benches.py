@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import clockpath
 import tree
-from tx16 import measure
+from tx16 import measure, stimulus
 
 
 def waveform(pwl, vdd=0.7):
@@ -20,7 +20,7 @@ def waveform(pwl, vdd=0.7):
 
 @pytest.mark.parametrize("duty", [0.32, 0.68])
 def test_input_clock_duty(duty):
-    time, value = waveform(clockpath.clock_pwl(duty, False, 5e-9))
+    time, value = waveform(stimulus.clock_pwl(duty, False, 5e-9))
     rises = measure.edges(time, value, 0.35, "rise")
     falls = measure.edges(time, value, 0.35, "fall")
     assert np.mean(measure.cycle_duties(rises, falls)) == pytest.approx(duty, abs=1e-3)
@@ -28,8 +28,8 @@ def test_input_clock_duty(duty):
 
 
 def test_input_clock_complement():
-    time, value = waveform(clockpath.clock_pwl(0.32, False, 5e-9))
-    time_n, value_n = waveform(clockpath.clock_pwl(0.32, True, 5e-9))
+    time, value = waveform(stimulus.clock_pwl(0.32, False, 5e-9))
+    time_n, value_n = waveform(stimulus.clock_pwl(0.32, True, 5e-9))
     assert np.allclose(time, time_n)
     assert np.allclose(value + value_n, 0.7)
 

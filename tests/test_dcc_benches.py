@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import ckbuf_step
 import dcc_transfer
+from tx16 import stimulus
 
 PERIOD = 125e-12
 
@@ -120,9 +121,9 @@ def test_transfer_figures_stopped_code_and_missing_input():
 
 
 def test_clock_pwl_start_high_keeps_the_edges():
-    normal = ckbuf_step.clock_pwl(0.5, False, 1e-9).split()
-    high = ckbuf_step.clock_pwl(0.5, False, 1e-9, start_high=True).split()
+    normal = stimulus.clock_pwl(0.5, False, 1e-9).split()
+    high = stimulus.clock_pwl(0.5, False, 1e-9, start_high=True).split()
     assert normal[1] == "0" and high[1] == "{vdd}"
     assert high[4:] == normal[2:]
-    inverted = ckbuf_step.clock_pwl(0.5, True, 1e-9, start_high=True).split()
+    inverted = stimulus.clock_pwl(0.5, True, 1e-9, start_high=True).split()
     assert inverted[1] == "0" and inverted[3] == "0"

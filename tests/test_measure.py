@@ -635,3 +635,23 @@ def test_energy_rejects_wrong_sign_and_bad_input():
         measure.energy_pj_per_bit(times, current, np.nan, 16)
     with pytest.raises(ValueError):
         measure.energy_pj_per_bit([], [], 0.7, 16)
+
+
+def test_open_span_interpolates_both_edges():
+    margin = np.array([-1.0, -0.5, 0.5, 1.0, 2.0, 1.0, -1.0, -2.0])
+    start, stop = measure.open_span(margin, 4)
+    assert start == pytest.approx(1.5)
+    assert stop == pytest.approx(5.5)
+    assert measure.open_span(margin, 2) == (start, stop)
+
+
+def test_open_span_reports_an_edge_left_open():
+    assert measure.open_span(np.array([1.0, 2.0, -2.0]), 1) == (None, pytest.approx(1.5))
+    assert measure.open_span(np.array([-3.0, 1.0, 2.0]), 2) == (pytest.approx(0.75), None)
+
+
+def test_open_span_refuses_a_closed_or_outside_index():
+    with pytest.raises(ValueError):
+        measure.open_span(np.array([-1.0, 1.0, -1.0]), 0)
+    with pytest.raises(ValueError):
+        measure.open_span(np.array([-1.0, 1.0, -1.0]), 5)

@@ -31,7 +31,7 @@ def test_first_good_set_is_kept(tmp_path):
 
 
 def test_fallback_fails_when_every_set_fails(tmp_path):
-    with pytest.raises(spice.SimulationError, match="every solver option set failed"):
+    with pytest.raises(spice.SimulationError, match="every alternative failed"):
         spice.run_with_fallback(DIVIDER, "divider", [BROKEN], tmp_path)
 
 
@@ -39,3 +39,15 @@ def test_deck_without_the_solver_line_is_refused(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run_with_fallback(DIVIDER.replace(".option __solver_options__\n", ""), "divider",
                                 ["rshunt=1e9"], tmp_path)
+
+
+def test_first_clean_of_several_decks_is_run(tmp_path):
+    good = DIVIDER.replace("__solver_options__", "rshunt=1e9")
+    bad = DIVIDER.replace("__solver_options__", BROKEN)
+    text = spice.run_first_clean([("bad", bad), ("good", good), ("bad again", bad)], "divider", tmp_path)
+    assert spice.measures(text, ["vb"])["vb"] == pytest.approx(0.75, rel=1e-6)
+
+
+def test_no_deck_at_all_fails(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run_first_clean([], "divider", tmp_path)

@@ -249,6 +249,22 @@ def write_spice(path, sections=SECTIONS):
     return path
 
 
+MATCHED_LOADS = "Rlp rxp 0 50\nRln rxn 0 50"
+
+
+def driven_deck(title, channel_path, source_p, source_n, loads=MATCHED_LOADS):
+    """Deck head: the channel between two 50 ohm sources and the given far-end loads."""
+    return f"""{title}
+.include {channel_path}
+Vsp sp 0 {source_p}
+Vsn sn 0 {source_n}
+Rsp sp txp 50
+Rsn sn txn 50
+Xchannel txp txn rxp rxn channel
+{loads}
+"""
+
+
 def spice_sdd21(channel_path, folder, start=100e6, stop=20e9, points=200):
     """Sdd21 of the netlist from an ngspice .ac between 50 ohm ports."""
     channel_path = Path(channel_path).resolve()
@@ -256,16 +272,7 @@ def spice_sdd21(channel_path, folder, start=100e6, stop=20e9, points=200):
         raise spice.SimulationError(f"no channel netlist {channel_path}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = f"""channel sdd21
-.include {channel_path}
-Vsp sp 0 dc 0 ac 0.5
-Vsn sn 0 dc 0 ac 0.5 180
-Rsp sp txp 50
-Rsn sn txn 50
-Xchannel txp txn rxp rxn channel
-Rlp rxp 0 50
-Rln rxn 0 50
-.control
+    deck = driven_deck("channel sdd21", channel_path, "dc 0 ac 0.5", "dc 0 ac 0.5 180") + f""".control
 ac lin {points} {number(start)} {number(stop)}
 let gain_real = real(2 * (v(rxp) - v(rxn)))
 let gain_imag = imag(2 * (v(rxp) - v(rxn)))
@@ -308,15 +315,8 @@ def transient_cost(channel_path, folder, stop=10e-9, step=0.5e-12):
     bits = measure.prbs7(int(stop / unit))
     positive = pwl_points(bits, unit, edge, 0.4, 0.0, start=50e-12)
     negative = [(time, 0.4 - value) for time, value in positive]
-    deck = f"""channel prbs transient
-.include {channel_path}
-Vsp sp 0 pwl({pwl_text(positive)})
-Vsn sn 0 pwl({pwl_text(negative)})
-Rsp sp txp 50
-Rsn sn txn 50
-Xchannel txp txn rxp rxn channel
-Xterm rxp rxn 0 rx_term
-.tran {number(step)} {number(stop)} 0 {number(step)}
+    deck = driven_deck("channel prbs transient", channel_path, f"pwl({pwl_text(positive)})",
+                       f"pwl({pwl_text(negative)})", "Xterm rxp rxn 0 rx_term") + f""".tran {number(step)} {number(stop)} 0 {number(step)}
 .meas tran rx_peak max v(rxp)
 .end
 """

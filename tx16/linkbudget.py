@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.special import erfc, ndtr
 
-from tx16 import channel
+from tx16 import channel, measure
 
 UNIT_INTERVAL = 62.5e-12
 STEP = 0.25e-12
@@ -115,22 +115,14 @@ def height_curve(pulse, step):
 
 def eye(pulse, step):
     """Peak-distortion eye height (V) and width (s) at the zero threshold."""
-    time, heights = height_curve(pulse, step)
+    heights = height_curve(pulse, step)[1]
     best = int(np.argmax(heights))
     if heights[best] <= 0:
         return float(heights[best]), 0.0
-    left = best
-    while left > 0 and heights[left - 1] > 0:
-        left -= 1
-    right = best
-    while right < heights.size - 1 and heights[right + 1] > 0:
-        right += 1
-    if left == 0 or right == heights.size - 1:
+    start, stop = measure.open_span(heights, best)
+    if start is None or stop is None:
         raise ValueError("the eye does not close within one UI of the peak")
-    opening = time[left] - np.interp(0, heights[left - 1:left + 1], time[left - 1:left + 1])
-    closing = np.interp(0, heights[right + 1:right - 1:-1], time[right + 1:right - 1:-1]) \
-        - time[right]
-    return float(heights[best]), float(time[right] - time[left] + opening + closing)
+    return float(heights[best]), float((stop - start) * step)
 
 
 def sweep(pulse, step):

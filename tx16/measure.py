@@ -360,6 +360,26 @@ def _crossing(margin, inner, outer):
     return inner + fraction * (outer - inner)
 
 
+def open_span(margin, best):
+    """Fractional indices where a positive margin around index best crosses zero.
+
+    The edges are interpolated between samples. An edge that is still open at
+    the end of the array is returned as None.
+    """
+    margin = np.asarray(margin, dtype=float)
+    if not 0 <= best < margin.size or not margin[best] > 0:
+        raise ValueError("the margin is not open at the given index")
+    left = best
+    while left > 0 and margin[left - 1] > 0:
+        left -= 1
+    right = best
+    while right < margin.size - 1 and margin[right + 1] > 0:
+        right += 1
+    start = _crossing(margin, left, left - 1) if left > 0 else None
+    stop = _crossing(margin, right, right + 1) if right < margin.size - 1 else None
+    return start, stop
+
+
 def eye(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, phases=128,
         max_delay_ui=32, threshold=0.0):
     """Eye height (V) and width (UI) of a differential waveform carrying a known bit sequence.
@@ -407,14 +427,9 @@ def eye(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, phases=128,
     width = 0.0
     center = delays[best]
     if margin[best] > 0:
-        left = best
-        while left > 0 and margin[left - 1] > 0:
-            left -= 1
-        right = best
-        while right < delays.size - 1 and margin[right + 1] > 0:
-            right += 1
-        start = _crossing(margin, left, left - 1) if left > 0 else float(left)
-        stop = _crossing(margin, right, right + 1) if right < delays.size - 1 else float(right)
+        start, stop = open_span(margin, best)
+        start = 0.0 if start is None else start
+        stop = float(delays.size - 1) if stop is None else stop
         width = (stop - start) / phases
         center = delays[0] + step * (start + stop) / 2
 

@@ -118,18 +118,27 @@ def read_raw_ascii(path):
 SOLVER = "__solver_options__"
 
 
-def run_with_fallback(deck_text, name, option_sets, folder=None, timeout=3600):
-    """Run a deck whose '.option __solver_options__' line takes each option set in turn.
+def run_first_clean(decks, name, folder=None, timeout=3600):
+    """Run alternative decks in turn and return the log of the first that runs clean.
 
-    Only a failed operating point or transient moves on to the next set; the
-    first set that runs clean is the result, and its options stay in the deck.
+    decks holds (label, text) pairs, for example one deck a set of solver
+    options; the deck that ran stays in the folder. If every one fails, so
+    does this, with each failure in the message.
     """
+    failures = []
+    for label, text in decks:
+        try:
+            return run(text, name, folder, timeout)
+        except SimulationError as error:
+            failures.append(f"[{label}] {error}")
+    if not failures:
+        raise SimulationError(f"{name}: no deck to run")
+    raise SimulationError(f"{name}: every alternative failed: " + "; ".join(failures))
+
+
+def run_with_fallback(deck_text, name, option_sets, folder=None, timeout=3600):
+    """Run a deck whose '.option __solver_options__' line takes each option set in turn."""
     if SOLVER not in deck_text:
         raise SimulationError(f"{name}: the deck has no {SOLVER} line")
-    failures = []
-    for options in option_sets:
-        try:
-            return run(deck_text.replace(SOLVER, options), name, folder, timeout)
-        except SimulationError as error:
-            failures.append(f"[{options}] {error}")
-    raise SimulationError(f"{name}: every solver option set failed: " + "; ".join(failures))
+    decks = [(options, deck_text.replace(SOLVER, options)) for options in option_sets]
+    return run_first_clean(decks, name, folder, timeout)
