@@ -90,9 +90,11 @@ def test_edges_with_hysteresis_on_a_clock():
     assert falls == pytest.approx(20e-12 + 0.3 * PERIOD + PERIOD * np.arange(8), abs=1e-18)
 
 
-def test_runt_is_an_edge_only_without_hysteresis():
+@pytest.mark.parametrize("rest, runt", [(0.0, 0.40), (0.7, 0.30)])
+def test_runt_is_an_edge_only_without_hysteresis(rest, runt):
+    # a runt pulse from low and a dip from high, each through the threshold
     times = np.arange(0, 100e-12, 1e-12)
-    wave = np.where((times > 40e-12) & (times < 50e-12), 0.40, 0.0)
+    wave = np.where((times > 40e-12) & (times < 50e-12), runt, rest)
     assert measure.edges(times, wave, 0.35, "rise").size == 1
     assert measure.edges(times, wave, 0.35, "fall").size == 1
     assert measure.edges(times, wave, 0.35, "rise", hysteresis=0.07).size == 0
@@ -111,6 +113,18 @@ def test_hysteresis_edge_is_last_pass_through_threshold():
         [11.25e-12, 45e-12, 75e-12], abs=1e-18)
     assert measure.edges(times, wave, 0.35, "rise") == pytest.approx(
         [38.75e-12, 51.25e-12], abs=1e-18)
+
+
+def test_noisy_crossing_is_one_edge_with_hysteresis():
+    times = np.arange(0, 200e-12, 0.5e-12)
+    ramp = np.interp(times, [0, 50e-12, 150e-12, 200e-12], [0.0, 0.0, 0.7, 0.7])
+    noisy = ramp + 0.04 * np.sin(2 * np.pi * times / 4e-12)
+    assert measure.edges(times, noisy, 0.35, "rise").size > 1
+    rises = measure.edges(times, noisy, 0.35, "rise", hysteresis=0.07)
+    assert rises.size == 1
+    # the noise moves the last pass through 0.35 V by at most 0.04 V over 7 mV/ps
+    assert rises[0] == pytest.approx(100e-12, abs=6e-12)
+    assert measure.edges(times, noisy, 0.35, "fall", hysteresis=0.07).size == 0
 
 
 @pytest.mark.parametrize("hysteresis", [0.0, 0.07])
@@ -187,10 +201,13 @@ def test_cycle_duties_from_edge_lists(duty):
         [1 - duty] * 9, abs=1e-6)
 
 
-def test_cycle_duties_known_periods():
-    rises = [0, 100e-12, 300e-12]
-    falls = [30e-12, 250e-12]
-    assert measure.cycle_duties(rises, falls) == pytest.approx([0.3, 0.75], abs=1e-12)
+@pytest.mark.parametrize("highs, expected", [([30e-12, 150e-12], [0.3, 0.75]),
+                                             ([75e-12, 60e-12], [0.75, 0.3])])
+def test_cycle_duties_known_periods_in_either_order(highs, expected):
+    rises = np.array([0, 100e-12, 300e-12])
+    falls = rises[:2] + highs
+    assert measure.cycle_duties(rises, falls) == pytest.approx(expected, abs=1e-12)
+    assert measure.cycle_duties(rises[::-1], falls[::-1]) == pytest.approx(expected, abs=1e-12)
 
 
 @pytest.mark.parametrize("rises, falls", [
@@ -217,31 +234,23 @@ def test_within_keeps_bounds_and_order():
         measure.within(times, 1e-9, 0)
 
 
-def test_exact_division_has_no_errors():
+CHILD = list(2 * PERIOD * np.arange(20) + 30e-12)
+
+
+@pytest.mark.parametrize("child, errors", [
+    (CHILD, 0),
+    (CHILD[:2] + CHILD[3:], 2),
+    (CHILD[:16] + CHILD[17:], 2),
+    (sorted(CHILD + [3 * PERIOD + 60e-12]), 2),
+    (sorted(CHILD + [31 * PERIOD + 60e-12]), 2),
+    (CHILD[:3], 16),
+    (CHILD[::2], 9 * 2 + 9),
+    (list(PERIOD * np.arange(40) + 30e-12), 39 + 19),
+])
+def test_divide_errors_counts_missing_and_extra_child_edges(child, errors):
+    # dropped or extra edges early and late, a stopped child, division by four and by one
     parent = PERIOD * np.arange(40)
-    child = 2 * PERIOD * np.arange(20) + 30e-12
-    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == 0
-
-
-def test_missing_and_extra_child_edges():
-    parent = PERIOD * np.arange(40)
-    child = list(2 * PERIOD * np.arange(20) + 30e-12)
-    dropped = child[:6] + child[7:]
-    assert measure.divide_errors(parent, dropped, 0, 40 * PERIOD) == 2
-    extra = sorted(child + [11 * PERIOD + 60e-12])
-    assert measure.divide_errors(parent, extra, 0, 40 * PERIOD) == 2
-
-
-def test_stopped_child_counts_every_missing_edge():
-    parent = PERIOD * np.arange(40)
-    child = 2 * PERIOD * np.arange(3) + 30e-12
-    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == 16
-
-
-def test_division_by_four_is_an_error():
-    parent = PERIOD * np.arange(40)
-    child = 4 * PERIOD * np.arange(10) + 30e-12
-    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == 9 * 2 + 9
+    assert measure.divide_errors(parent, child, 0, 40 * PERIOD) == errors
 
 
 def test_divide_errors_rejects_too_few_or_garbled_edges():
@@ -364,6 +373,13 @@ def test_sample_at_levels():
         measure.sample_at(times, wave[:2], [0.5e-9], 0.35)
 
 
+def test_sample_at_threshold_is_low_and_ends_are_inside():
+    times = np.array([0, 10e-12, 20e-12])
+    wave = np.array([0.0, 0.35, 0.7])
+    assert list(measure.sample_at(times, wave, [10e-12, 10.1e-12, 0.0, 20e-12], 0.35)) == [0, 1, 0, 1]
+    assert list(measure.sample_at(times, wave, [20e-12, 0.0, 10.1e-12, 10e-12], 0.35)) == [1, 0, 1, 0]
+
+
 def test_sample_bits_threshold_and_range():
     times = np.linspace(0, 12e-12, 13)
     wave = np.linspace(-0.11, 0.13, 13)
@@ -384,6 +400,38 @@ def test_align_counts_errors_wherever_they_fall(where):
     for position in where:
         received[5 + position] ^= 1
     assert measure.align(sent, received, 12) == (5, 2)
+
+
+def flip(bits, value, start):
+    """Copy of bits with the first bit of the given value at or after start inverted."""
+    flipped = np.array(bits, dtype=np.int8)
+    position = start + int(np.flatnonzero(flipped[start:] == value)[0])
+    flipped[position] ^= 1
+    return flipped
+
+
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("start", [20, 200])
+def test_one_flipped_bit_of_either_value_is_one_error(value, start):
+    sent = measure.prbs7(254)
+    received = np.concatenate(([0, 1, 1], flip(sent, value, start)))
+    assert measure.count_errors(sent, received, 3) == 1
+    assert measure.align(sent, received, 10) == (3, 1)
+
+
+@pytest.mark.parametrize("first, second", [(20, 200), (200, 20)])
+def test_flipped_one_and_zero_in_either_order_are_two_errors(first, second):
+    sent = measure.prbs7(254)
+    received = flip(flip(sent, 1, first), 0, second)
+    assert measure.count_errors(sent, received, 0) == 2
+    assert measure.align(sent, received, 10) == (0, 2)
+
+
+def test_count_errors_over_the_overlap_only():
+    sent = measure.prbs7(127)
+    received = np.concatenate(([1, 1], flip(sent[:60], 0, 30)))
+    assert measure.count_errors(sent, received, 2) == 1
+    assert measure.count_errors(sent, 1 - sent, 0) == 127
 
 
 def test_align_ties_go_to_smaller_lag():
@@ -430,11 +478,12 @@ def test_align_pair_catches_swapped_streams():
     assert measure.align_pair(second, first, line)[1] > 10
 
 
+@pytest.mark.parametrize("value", [0, 1])
 @pytest.mark.parametrize("stream", [0, 1])
-def test_align_pair_catches_one_bad_bit_in_either_stream(stream):
+def test_align_pair_catches_one_bad_bit_of_either_value_in_either_stream(stream, value):
     line = measure.prbs7(200)
-    streams = half_rate_streams(line, 3)
-    streams[stream][17] ^= 1
+    streams = list(half_rate_streams(line, 3))
+    streams[stream] = flip(streams[stream], value, 17)
     assert measure.align_pair(*streams, line) == (3, 1)
 
 
@@ -523,6 +572,62 @@ def test_eye_height_set_by_worst_bit_in_either_order(weak):
     wave = nrz(times, bits, UI, 0.0, 4.5 * UI, 0.15, levels=levels)
     result = measure.eye(times, wave, UI, bits, t_start=0.0)
     assert result.height == pytest.approx(0.5 * 0.12 + 0.12, rel=0.01)
+
+
+@pytest.mark.parametrize("value", [0, 1])
+@pytest.mark.parametrize("start", [20, 250])
+def test_eye_counts_one_flipped_bit_of_either_value(value, start):
+    # a one sampled low or a zero sampled high, early or late in the record
+    bits = measure.prbs7(300)
+    times = np.arange(0, 303 * UI, 1e-12)
+    wave = nrz(times, flip(bits, value, start), UI, 20e-12, 2.0 * UI, 0.15, post=0.1)
+    result = measure.eye(times, wave, UI, bits, t_start=20e-12)
+    assert result.errors == 1
+    assert result.samples == 300 - 8
+
+
+@pytest.mark.parametrize("first, second", [(20, 250), (250, 20)])
+def test_eye_counts_a_flipped_one_and_zero_in_either_order(first, second):
+    bits = measure.prbs7(300)
+    times = np.arange(0, 303 * UI, 1e-12)
+    sent_wrong = flip(flip(bits, 1, first), 0, second)
+    wave = nrz(times, sent_wrong, UI, 20e-12, 2.0 * UI, 0.15, post=0.1)
+    assert measure.eye(times, wave, UI, bits, t_start=20e-12).errors == 2
+
+
+def test_eye_counts_only_samples_inside_the_waveform():
+    times, wave, bits = eye_case(2.0)
+    short = times <= 20e-12 + (2.0 + 150.05) * UI
+    result = measure.eye(times[short], wave[short], UI, bits, t_start=20e-12)
+    assert result.samples == 150 - 8
+    assert result.errors == 0
+    assert result.height == pytest.approx(0.24, rel=0.01)
+    too_short = times <= 20e-12 + (2.0 + 8 + 6) * UI
+    with pytest.raises(ValueError):
+        measure.eye(times[too_short], wave[too_short], UI, bits, t_start=20e-12)
+
+
+@pytest.mark.parametrize("shift", [1, 6, 17, 31])
+def test_eye_finds_a_stream_delayed_by_whole_ui(shift):
+    times, wave, bits = eye_case(0.0)
+    reference = measure.eye(times, wave, UI, bits, t_start=20e-12)
+    times, wave, bits = eye_case(float(shift))
+    result = measure.eye(times, wave, UI, bits, t_start=20e-12)
+    assert result.errors == 0
+    assert result.samples == 300 - 8
+    assert result.delay == pytest.approx(reference.delay + shift * UI, abs=UI / 100)
+    assert result.height == pytest.approx(reference.height, rel=1e-3)
+    wrong = measure.eye(times, wave, UI, bits, t_start=20e-12, delay=result.delay - 3 * UI)
+    assert wrong.errors > wrong.samples / 4
+
+
+def test_eye_counts_an_inverted_stream_as_errors():
+    times, wave, bits = eye_case(4.0)
+    right = measure.eye(times, wave, UI, bits, t_start=20e-12)
+    searched = measure.eye(times, -wave, UI, bits, t_start=20e-12)
+    assert searched.errors > searched.samples / 4
+    given = measure.eye(times, -wave, UI, bits, t_start=20e-12, delay=right.delay)
+    assert given.errors > given.samples / 4
 
 
 def test_eye_closed_gives_no_width():

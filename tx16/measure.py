@@ -398,7 +398,8 @@ def eye(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, phases=128,
     outside the waveform. A delay from align() is t_first - t_start + lag*ui.
     The result holds the delay of the largest opening, the center of the
     open span (the largest opening when closed), and the number of samples
-    and of wrong decisions at the largest opening.
+    and of wrong decisions at the delay with the fewest wrong decisions per
+    sample, which is the largest opening wherever that one has none.
     """
     t, v = _waveform(t, v)
     ui = _positive(ui, "ui")
@@ -433,8 +434,14 @@ def eye(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, phases=128,
         width = (stop - start) / phases
         center = delays[0] + step * (start + stop) / 2
 
+    # with ISI a closed eye can open widest where half the bits are wrong, so errors are
+    # counted at the best decision phase, as a receiver would sample
+    rate = np.where(valid, errors / np.maximum(samples, 1), np.inf)
+    counted = int(np.lexsort((-opening, rate))[0])
+
     return Eye(height=float(opening[best]), width=float(width), delay=float(delays[best]),
-               center=float(center), samples=int(samples[best]), errors=int(errors[best]))
+               center=float(center), samples=int(samples[counted]),
+               errors=int(errors[counted]))
 
 
 def deemphasis_db(t, v, ui, bits, *, t_start, delay=None, settle_ui=8, min_run=4,
