@@ -86,14 +86,18 @@ def measures(text, names):
 
 def read_raw_ascii(path):
     """Vectors of an ngspice ASCII raw file (set filetype=ascii; write FILE v(a) ...)."""
-    lines = Path(path).read_text().splitlines()
+    text = Path(path).read_text()
+    lines = text.splitlines()
     names = []
     count = None
+    points = None
     index = 0
     while index < len(lines):
         line = lines[index]
         if line.startswith("No. Variables:"):
             count = int(line.split(":")[1])
+        if line.startswith("No. Points:"):
+            points = int(line.split(":")[1])
         if line.startswith("Variables:"):
             for offset in range(count):
                 names.append(lines[index + 1 + offset].split()[1])
@@ -102,12 +106,13 @@ def read_raw_ascii(path):
             index += 1
             break
         index += 1
-    if not names:
-        raise SimulationError(f"{path}: no variables in the raw file")
+    if not names or points is None:
+        raise SimulationError(f"{path}: no variables or no point count in the raw file")
     values = [[] for _ in names]
     tokens = " ".join(lines[index:]).split()
     step = count + 1
-    if len(tokens) % step:
+    # a cut between two points leaves whole points, and one inside a number leaves no newline
+    if len(tokens) != points * step or not text.endswith("\n"):
         raise SimulationError(f"{path}: raw file is cut short")
     for start in range(0, len(tokens), step):
         for column in range(count):
