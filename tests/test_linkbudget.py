@@ -17,10 +17,18 @@ def triangles(cursors, length=40):
     return pulse
 
 
-def test_ss_eye_height_with_best_code():
-    time, pulse = budget.channel_pulse("ss")
-    height, width = budget.eye(budget.equalised(pulse, STEP, budget.best_code("ss")), STEP)
-    assert height * 1e3 == pytest.approx(195, abs=20)
+@pytest.mark.parametrize("name, code, height_mv, width_ui", [
+    ("tt", 6, 209.8, 0.914),
+    ("ss", 7, 213.3, 0.900),
+    ("ff", 6, 211.1, 0.920),
+])
+def test_eye_with_best_code(name, code, height_mv, width_ui):
+    # 1 % is far inside what a slip of a factor or a sign in the launch, channel or taps moves
+    assert budget.best_code(name) == code
+    time, pulse = budget.channel_pulse(name)
+    height, width = budget.eye(budget.equalised(pulse, STEP, code), STEP)
+    assert height * 1e3 == pytest.approx(height_mv, rel=0.01)
+    assert width / UI == pytest.approx(width_ui, abs=0.01)
 
 
 def test_best_code_every_corner():

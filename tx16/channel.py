@@ -366,6 +366,17 @@ def work_folder(name):
     return folder
 
 
+def save_figure(figure, path):
+    import matplotlib.pyplot as plt
+
+    figure.tight_layout()
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    return path
+
+
 def plot_loss(path):
     import matplotlib
 
@@ -392,12 +403,7 @@ def plot_loss(path):
     axes.grid(True, alpha=0.4)
     axes.legend(loc="lower left")
     axes.set_title("Channel with pads, 100 ohm differential reference")
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return save_figure(figure, path)
 
 
 def main(argv=None):

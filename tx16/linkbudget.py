@@ -34,12 +34,12 @@ class Corner:
 
 
 # launch is peak-to-peak differential into 100 ohm, edge is 20-80 % of the driver source
-# driver capacitance is each output's own, from an 8 GHz ac run of the driver cell with its
-# predrivers and bias at the corner (bench driver_output)
+# driver capacitance is each output's own at 8 GHz from bench driver_output, at tt and ss
+# in the CI run on commit 518cc58 and at ff in its signoff sim run on commit 0a99574
 CORNERS = {
     "tt": Corner(launch=0.400, edge=16e-12, driver_capacitance=42.8e-15),
     "ss": Corner(launch=0.428, edge=20e-12, driver_capacitance=43.9e-15),
-    "ff": Corner(launch=0.390, edge=13e-12, driver_capacitance=42.9e-15),
+    "ff": Corner(launch=0.390, edge=13e-12, driver_capacitance=42.8e-15),
 }
 
 
@@ -224,12 +224,7 @@ def plot_bathtub(path):
     axes.set_title(f"Bathtub model, {RANDOM_JITTER_RMS * 1e12:.1f} ps rms random jitter assumed")
     axes.grid(True, which="major", alpha=0.4)
     axes.legend(loc="upper center", fontsize=8)
-    figure.tight_layout()
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    plt.close(figure)
-    return path
+    return channel.save_figure(figure, path)
 
 
 def report():
