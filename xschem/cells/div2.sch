@@ -29,9 +29,9 @@ C {lab_pin.sym} -480 -460 0 1 {name=l4 lab=vdd}
 C {lab_pin.sym} -480 -340 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} -480 -310 0 1 {name=l6 lab=vss}
 T {clock receivers} -620 -200 0 0 0.3 0.3 {}
-T {2/3 fins, restores a runt input clock to the rails} -620 -150 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} -500 -60 0 0 {name=Nclock_in_p nfin=3}
-C {nmos_lvt.sym} -500 60 0 0 {name=Nclock_in_n nfin=2}
+T {4/6 fins, 17 fins of gate at fan-out 1.7, keeps a 25 ps runt phase of ck8 at ss} -620 -150 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} -500 -60 0 0 {name=Nclock_in_p nfin=6}
+C {nmos_lvt.sym} -500 60 0 0 {name=Nclock_in_n nfin=4}
 N -580 0 -520 0 {lab=ckb}
 N -520 -60 -520 0 {lab=ckb}
 N -520 0 -520 60 {lab=ckb}
@@ -45,8 +45,8 @@ C {lab_pin.sym} -480 -90 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} -480 -60 0 1 {name=l10 lab=vdd}
 C {lab_pin.sym} -480 60 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} -480 90 0 1 {name=l12 lab=vss}
-C {pmos_lvt.sym} -500 240 0 0 {name=Nclock_b_in_p nfin=3}
-C {nmos_lvt.sym} -500 360 0 0 {name=Nclock_b_in_n nfin=2}
+C {pmos_lvt.sym} -500 240 0 0 {name=Nclock_b_in_p nfin=6}
+C {nmos_lvt.sym} -500 360 0 0 {name=Nclock_b_in_n nfin=4}
 N -580 300 -520 300 {lab=ck}
 N -520 240 -520 300 {lab=ck}
 N -520 300 -520 360 {lab=ck}
