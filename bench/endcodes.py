@@ -284,8 +284,10 @@ def main():
     start = release_time() + EDGE
     print(f"ck500_edges = {after_release(rises['ck500']).size}")
     ck8 = after_release(rises["ck8"])
-    if ck8.size < (stop - start) / PERIOD - 2:
-        raise ValueError(f"ck8 rose {ck8.size} times after release, so it has stopped")
+    ck8b = after_release(measure.edges(time, waves["v(ck8b)"], level, "rise", hysteresis))
+    for name, found in (("ck8", ck8), ("ck8b", ck8b)):
+        if found.size < (stop - start) / PERIOD - 2:
+            raise ValueError(f"{name} rose {found.size} times after release, so it has stopped")
     duty_out = float(np.mean(measure.cycle_duties(ck8, ck8_falls)))
     print(f"ck8_duty_pct = {duty_out * 100:.2f}")
     divide = chain_errors(rises, start, stop)
