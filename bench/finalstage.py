@@ -18,6 +18,11 @@ SEGMENT_PAIRS = 32
 FLUSH_PAIRS = 2
 UNITS = 15
 
+CML_OUTPUTS = ["odd1", "odd2", "odd3", "even1", "even2", "even3", "even4", "main", "post"]
+
+# settled levels are read this long before each ck8 edge
+SETTLED_LEAD = 8e-12
+
 
 def pwl(times, values):
     points = " ".join(f"{time * 1e12:.3f}p {value}" for time, value in zip(times, values))
@@ -83,11 +88,31 @@ def deck(odd, even, delays, stop, raw):
         ".control",
         "run",
         "set filetype=ascii",
-        f"write {raw} v(txp) v(txn) i(vsupply)",
+        f"write {raw} v(txp) v(txn) i(vsupply) v(vb_cml) {cml_probes()}",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def cml_probes():
+    return " ".join(f"v(xfinal.{name}p) v(xfinal.{name}n)" for name in CML_OUTPUTS)
+
+
+def settled_swing(t, v, times):
+    """Smallest |v| of a differential output at the given times, inside runs only.
+
+    A time counts when v has the same sign there as at the time before and
+    the time after it, so no edge lies next to it. Taken just ahead of the
+    clock edges, such times find every output settled and not yet disturbed
+    by the next edge's kick.
+    """
+    signs = measure.sample_at(t, v, times)
+    inside = (signs[1:-1] == signs[:-2]) & (signs[1:-1] == signs[2:])
+    if not np.any(inside):
+        raise ValueError("no sampling time lies inside a run of equal bits")
+    values = np.interp(np.asarray(times, dtype=float)[1:-1][inside], t, v)
+    return float(np.min(np.abs(values)))
 
 
 def swapped(line):
@@ -159,6 +184,11 @@ def main():
 
     compared = t_start + reference + 2 * SETTLE_PAIRS * UI
     window = (t >= compared) & (t <= compared + bits * UI)
+    clock_edges = FIRST_EDGE + UI * np.arange(int((t[-1] - FIRST_EDGE) / UI))
+    before_edges = measure.within(clock_edges - SETTLED_LEAD, compared, compared + bits * UI)
+    swings = {name: settled_swing(t, np.asarray(vectors[f"v(xfinal.{name}p)"])
+                                  - np.asarray(vectors[f"v(xfinal.{name}n)"]), before_edges)
+              for name in CML_OUTPUTS}
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"errors = {errors}")
     print(f"bits = {bits}")
@@ -167,6 +197,10 @@ def main():
     print(f"swing_mv = {min(heights) * 1e3:.1f}")
     print(f"latency_ps = {reference * 1e12:.1f}")
     print(f"supply_ma = {np.mean(supply[window]) * 1e3:.2f}")
+    print(f"vb_cml_v = {np.mean(np.asarray(vectors['v(vb_cml)'])[window]):.4f}")
+    for name, swing in swings.items():
+        print(f"swing_{name}_mv = {swing * 1e3:.1f}")
+    print(f"cml_swing_mv = {min(swings.values()) * 1e3:.1f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
