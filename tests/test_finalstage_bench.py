@@ -58,3 +58,56 @@ def test_common_delays_reject_missing_centres():
         bench.common_delays([], UI)
     with pytest.raises(ValueError):
         bench.common_delays([50e-12, float("nan")], UI)
+
+
+def settled_wave(levels, bit_time, step=0.5e-12, edge=10e-12, glitch=0.0):
+    """Differential steps between the given bit levels, each edge linear over `edge`,
+    with a dip of `glitch` volts toward zero just after every bit boundary."""
+    times = np.arange(0.0, len(levels) * bit_time, step)
+    index = np.minimum((times // bit_time).astype(int), len(levels) - 1)
+    phase = times - index * bit_time
+    previous = np.asarray(levels)[np.maximum(index - 1, 0)]
+    current = np.asarray(levels)[index]
+    blend = np.clip(phase / edge, 0.0, 1.0)
+    wave = previous + (current - previous) * blend
+    dip = glitch * np.clip(1 - np.abs(phase - 2 * edge) / edge, 0.0, 1.0)
+    return times, wave - np.sign(wave) * dip
+
+
+def ahead_of_edges(count, bit_time, lead=8e-12):
+    return bit_time * np.arange(1, count) - lead
+
+
+@pytest.mark.parametrize("high, low", [(0.35, -0.31), (0.31, -0.35)])
+def test_settled_swing_is_the_smaller_plateau(high, low):
+    levels = [high, high, high, low, low, low, high, high, high, low, low, low]
+    t, v = settled_wave(levels, UI)
+    assert bench.settled_swing(t, v, ahead_of_edges(len(levels), UI)) == pytest.approx(0.31, abs=1e-6)
+
+
+def test_settled_swing_scales_with_the_wave():
+    levels = [0.3, 0.3, 0.3, -0.3, -0.3, -0.3, 0.3, 0.3, 0.3]
+    t, v = settled_wave(levels, UI)
+    times = ahead_of_edges(len(levels), UI)
+    assert bench.settled_swing(t, 2 * v, times) == pytest.approx(2 * bench.settled_swing(t, v, times))
+
+
+def test_settled_swing_skips_samples_next_to_an_edge_and_edge_kicks():
+    # single bits never settle far from an edge, and each edge's kick has passed 8 ps before the next
+    levels = [0.34, 0.34, 0.34, -0.05, 0.34, 0.34, 0.34, -0.34, -0.34, -0.34]
+    t, v = settled_wave(levels, UI, glitch=0.06)
+    assert bench.settled_swing(t, v, ahead_of_edges(len(levels), UI)) == pytest.approx(0.34, abs=1e-6)
+
+
+def test_settled_swing_fails_without_runs_or_inside_the_wave():
+    t, v = settled_wave([0.3, -0.3] * 6, UI)
+    with pytest.raises(ValueError):
+        bench.settled_swing(t, v, ahead_of_edges(12, UI))
+    t, v = settled_wave([0.3] * 6, UI)
+    with pytest.raises(ValueError):
+        bench.settled_swing(t, v, [t[-1] + UI])
+    with pytest.raises(ValueError):
+        bench.settled_swing(t, v, [])
+    v[5] = np.nan
+    with pytest.raises(ValueError):
+        bench.settled_swing(t, v, ahead_of_edges(6, UI))

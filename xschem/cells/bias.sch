@@ -56,7 +56,7 @@ C {lab_pin.sym} 620 -360 0 1 {name=l11 lab=vdd}
 N 620 -300 620 -280 {lab=vb_drv}
 C {nmos_lvt.sym} 500 -220 0 0 {name=Nunit_mirror_top nfin=20}
 C {nmos_lvt.sym} 500 -140 0 0 {name=Nunit_mirror_bot nfin=20}
-T {stack of two 20-fins, copies iref; its drain near the 0.3 V of Nref, so the copy holds at every corner} 540 -110 0 0 0.2 0.2 {}
+T {stack of two 20-fin devices copies iref; the stack halves the error from its drain voltage against Nref's} 540 -110 0 0 0.2 0.2 {}
 N 520 -190 520 -180 {lab=unit_mirror_mid}
 N 520 -180 520 -170 {lab=unit_mirror_mid}
 C {lab_pin.sym} 520 -180 0 1 {name=l12 lab=unit_mirror_mid}

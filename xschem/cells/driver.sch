@@ -8,7 +8,7 @@ E {}
 T {output pairs, crossed post pair} 280 -640 0 0 0.3 0.3 {}
 T {tail: 33 fixed units and 15 switched between the pairs} 280 -40 0 0 0.3 0.3 {}
 T {unit selectors, switched at the gates} 280 240 0 0 0.3 0.3 {}
-T {replica unit held at the main tail's own Vds} 1300 -640 0 0 0.3 0.3 {}
+T {replica unit held at the tail units' own mean Vds} 1300 -640 0 0 0.3 0.3 {}
 C {ipin.sym} -800 -560 0 0 {name=p1 lab=mp}
 C {ipin.sym} -800 -520 0 0 {name=p2 lab=mn}
 C {ipin.sym} -800 -480 0 0 {name=p3 lab=pp}
@@ -42,7 +42,7 @@ C {lab_pin.sym} 300 -470 0 0 {name=l2 lab=txp}
 C {lab_pin.sym} 1000 -470 0 1 {name=l3 lab=txn}
 C {nmos_lvt.sym} 420 -300 0 0 {name=Nmain_p nfin=768}
 C {nmos_lvt.sym} 560 -300 0 1 {name=Nmain_n nfin=768}
-T {768 fins, 16 a unit: 8 mA at 0.49 V Vgs leaves 0.16 V on the tail and the pair at ss} 380 -420 0 0 0.2 0.2 {}
+T {768 fins, 16 a unit: 8 mA at 0.46 V Vgs leaves 0.16 V on the tail and on the pair at ss} 380 -420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 440 -330 0 1 {name=l4 lab=txn}
 C {lab_pin.sym} 540 -330 0 0 {name=l5 lab=txp}
 C {lab_pin.sym} 400 -300 0 0 {name=l6 lab=mp}
@@ -85,9 +85,16 @@ C {lab_pin.sym} 840 -70 0 1 {name=l21 lab=vss}
 C {lab_pin.sym} 400 -100 0 1 {name=l22 lab=vss}
 C {lab_pin.sym} 500 -100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 840 -100 0 1 {name=l24 lab=vss}
+C {capa.sym} 620 -180 0 0 {name=Ctail_main value="\{0.4p*cscale\}"}
+C {capa.sym} 960 -180 0 0 {name=Ctail_post value="\{0.2p*cscale\}"}
+T {hold the common nodes through the pairs' crossing: zero-code de-emphasis -0.32 dB at ss without, +0.48 dB at ff with 1 pF} 600 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 620 -210 0 1 {name=l100 lab=main}
+C {lab_pin.sym} 620 -150 0 1 {name=l101 lab=vss}
+C {lab_pin.sym} 960 -210 0 1 {name=l102 lab=post}
+C {lab_pin.sym} 960 -150 0 1 {name=l103 lab=vss}
 C {pmos_lvt.sym} 400 360 0 0 {name=Nsel_main_p[14:0] nfin=2}
 C {nmos_lvt.sym} 400 450 0 0 {name=Nsel_main_n[14:0] nfin=2}
-T {2 fins: a unit gate settles in 20 ps, no dc current} 300 290 0 0 0.2 0.2 {}
+T {2 fins, switching gates only} 300 290 0 0 0.2 0.2 {}
 N 380 360 360 360 {lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
 N 360 360 360 450 {lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
 N 360 450 380 450 {lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
@@ -113,7 +120,7 @@ C {lab_pin.sym} 720 360 0 1 {name=l35 lab=vdd}
 C {lab_pin.sym} 720 450 0 1 {name=l36 lab=vss}
 C {pmos_lvt.sym} 1300 -460 0 0 {name=Nfeed_top nfin=42}
 C {pmos_lvt.sym} 1300 -380 0 0 {name=Nfeed_bot nfin=42}
-T {stack of two 42-fin devices, 10/3 of the 50 uA reference: 167 uA into the replica} 1340 -500 0 0 0.2 0.2 {}
+T {stack of two 42-fin devices, 10/3 of the 50 uA reference: about 170 uA into the replica} 1340 -500 0 0 0.2 0.2 {}
 N 1280 -460 1260 -460 {lab=vb_drv}
 N 1260 -460 1260 -380 {lab=vb_drv}
 N 1260 -380 1280 -380 {lab=vb_drv}
@@ -131,29 +138,68 @@ C {lab_pin.sym} 1320 -320 0 1 {name=l41 lab=replica}
 C {lab_pin.sym} 1280 -260 0 0 {name=l42 lab=unit_gate}
 C {lab_pin.sym} 1320 -230 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1320 -260 0 1 {name=l44 lab=vss}
-C {res.sym} 1500 -200 0 0 {name=Rsense value="\{20k*rscale\}"}
-C {capa.sym} 1500 -100 0 0 {name=Csense value="\{1p*cscale\}"}
-T {20 ns on the main tail, so the amplifier sees its mean} 1530 -160 0 0 0.2 0.2 {}
+C {res.sym} 1500 -200 0 0 {name=Rsense_fixed[32:0] value="\{500k*rscale\}"}
+C {res.sym} 1600 -140 0 0 {name=Rsense_unit[14:0] value="\{500k*rscale\}"}
+T {500k a unit: sense is the mean drain voltage of all 48 units, main or post as each is switched} 1440 -290 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 -230 0 0 {name=l45 lab=main}
-N 1500 -170 1500 -150 {lab=sense}
-N 1500 -150 1500 -130 {lab=sense}
-C {lab_pin.sym} 1500 -150 0 0 {name=l46 lab=sense}
-C {lab_pin.sym} 1500 -70 0 0 {name=l47 lab=vss}
+N 1420 -170 1500 -170 {lab=sense}
+N 1500 -170 1600 -170 {lab=sense}
+C {lab_pin.sym} 1420 -170 0 0 {name=l46 lab=sense}
+C {capa.sym} 1420 -140 0 0 {name=Csense value="\{0.5p*cscale\}"}
+T {5 ns with the 10k of the network} 1250 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1420 -110 0 0 {name=l47 lab=vss}
+N 1600 -110 1600 -90 {lab=sense_tap[14:0]}
+N 1600 -90 1600 -70 {lab=sense_tap[14:0]}
+N 1600 -90 1720 -90 {lab=sense_tap[14:0]}
+N 1720 -90 1720 -70 {lab=sense_tap[14:0]}
+C {lab_pin.sym} 1600 -90 0 0 {name=l75 lab=sense_tap[14:0]}
+C {nmos_lvt.sym} 1580 -40 0 0 {name=Nsense_main[14:0] nfin=2}
+C {nmos_lvt.sym} 1700 -40 0 0 {name=Nsense_post[14:0] nfin=2}
+T {transmission gates, 2 fins each: the post node swings to 0.45 V at ss, where an nmos alone turns off} 1560 160 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1580 100 0 0 {name=Nsense_main_p[14:0] nfin=2}
+C {pmos_lvt.sym} 1700 100 0 0 {name=Nsense_post_p[14:0] nfin=2}
+C {lab_pin.sym} 1600 70 0 1 {name=l104 lab=sense_tap[14:0]}
+C {lab_pin.sym} 1720 70 0 1 {name=l105 lab=sense_tap[14:0]}
+C {lab_pin.sym} 1600 130 0 1 {name=l106 lab=main}
+C {lab_pin.sym} 1720 130 0 1 {name=l107 lab=post}
+C {lab_pin.sym} 1560 100 0 0 {name=l108 lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
+C {lab_pin.sym} 1680 100 0 0 {name=l109 lab=enable_bar[14:0]}
+C {lab_pin.sym} 1600 100 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1720 100 0 1 {name=l111 lab=vdd}
+C {lab_pin.sym} 1560 -40 0 0 {name=l76 lab=enable_bar[14:0]}
+C {lab_pin.sym} 1680 -40 0 0 {name=l77 lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
+C {lab_pin.sym} 1600 -10 0 1 {name=l78 lab=main}
+C {lab_pin.sym} 1720 -10 0 1 {name=l79 lab=post}
+C {lab_pin.sym} 1600 -40 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1720 -40 0 1 {name=l81 lab=vss}
+C {pmos_lvt.sym} 1900 -60 0 0 {name=Nenable_inv_p[14:0] nfin=1}
+C {nmos_lvt.sym} 1900 30 0 0 {name=Nenable_inv_n[14:0] nfin=1}
+T {1 fin, enable complement for the main-side switch} 1940 -20 0 0 0.2 0.2 {}
+N 1880 -60 1860 -60 {lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
+N 1860 -60 1860 30 {lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
+N 1860 30 1880 30 {lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
+C {lab_pin.sym} 1860 -60 0 0 {name=l82 lab=pe14,pe13,pe12,pe11,pe10,pe9,pe8,pe7,pe6,pe5,pe4,pe3,pe2,pe1,pe0}
+N 1920 -30 1920 0 {lab=enable_bar[14:0]}
+C {lab_pin.sym} 1920 -30 0 1 {name=l83 lab=enable_bar[14:0]}
+C {lab_pin.sym} 1920 -90 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 1920 -60 0 1 {name=l85 lab=vdd}
+C {lab_pin.sym} 1920 60 0 1 {name=l86 lab=vss}
+C {lab_pin.sym} 1920 30 0 1 {name=l87 lab=vss}
 C {pmos_lvt.sym} 1700 -460 0 0 {name=Nota_tail nfin=2}
-T {16 uA} 1740 -470 0 0 0.2 0.2 {}
+T {2 fins from vb_drv} 1740 -470 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1680 -460 0 0 {name=l48 lab=vb_drv}
 C {lab_pin.sym} 1720 -490 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1720 -460 0 1 {name=l50 lab=vdd}
-C {pmos_lvt.sym} 1660 -340 0 0 {name=Nota_sense nfin=4}
-C {pmos_lvt.sym} 1780 -340 0 1 {name=Nota_replica nfin=4}
-T {pmos pair, inputs at 0.16 to 0.35 V} 1820 -360 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1660 -340 0 0 {name=Nota_replica nfin=2}
+C {pmos_lvt.sym} 1780 -340 0 1 {name=Nota_sense nfin=2}
+T {2-fin pmos pair, inputs at 0.16 to 0.36 V; small fins keep its source high above ota_out at ss} 1820 -360 0 0 0.2 0.2 {}
 N 1720 -430 1720 -400 {lab=ota_tail}
 N 1680 -400 1720 -400 {lab=ota_tail}
 N 1720 -400 1760 -400 {lab=ota_tail}
 N 1680 -400 1680 -370 {lab=ota_tail}
 N 1760 -400 1760 -370 {lab=ota_tail}
-C {lab_pin.sym} 1640 -340 0 0 {name=l51 lab=sense}
-C {lab_pin.sym} 1800 -340 0 1 {name=l52 lab=replica}
+C {lab_pin.sym} 1640 -340 0 0 {name=l51 lab=replica}
+C {lab_pin.sym} 1800 -340 0 1 {name=l52 lab=sense}
 C {lab_pin.sym} 1680 -340 0 1 {name=l53 lab=vdd}
 C {lab_pin.sym} 1760 -340 0 0 {name=l54 lab=vdd}
 C {nmos_lvt.sym} 1660 -220 0 0 {name=Nota_diode nfin=2}
@@ -172,14 +218,42 @@ C {lab_pin.sym} 1760 -190 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 1680 -220 0 1 {name=l58 lab=vss}
 C {lab_pin.sym} 1760 -220 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 1760 -280 0 0 {name=l60 lab=ota_out}
-C {capa.sym} 2000 -460 0 0 {name=Ccomp value="\{2p*cscale\}"}
-T {dominant pole, 70 deg margin at tt} 2030 -520 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2000 -490 0 0 {name=l61 lab=vdd}
+C {capa.sym} 2000 -460 0 0 {name=Ccomp value="\{1p*cscale\}"}
+T {dominant pole: 78 deg margin at tt, 74 at ff} 2030 -520 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2000 -490 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 2000 -430 0 0 {name=l62 lab=ota_out}
-C {pmos_lvt.sym} 2200 -460 0 0 {name=Ngate_drive nfin=8}
-C {nmos_lvt.sym} 2200 -340 0 0 {name=Ngate_diode nfin=4}
-T {diode holds unit_gate low-ohmic against gate kicks; 8:4 fins keep ota_out near mid-rail} 2240 -560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2180 -460 0 0 {name=l63 lab=ota_out}
+C {pmos_lvt.sym} 2200 -460 0 0 {name=Ngate_drive nfin=16}
+C {nmos_lvt.sym} 2200 -340 0 0 {name=Ngate_diode nfin=8}
+T {4:16 pmos mirror into an 8-fin diode, 60 to 100 uA: unit_gate stays low-ohmic against gate kicks and its pole sits near 400 MHz} 2240 -560 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 2080 -300 0 0 {name=Ngate_sink nfin=8}
+T {8 fins: near the density of the amplifier's diode, so ota_out stays within 40 mV of the diode voltage and the pair saturated at every corner} 1920 -250 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2060 -300 0 0 {name=l88 lab=ota_out}
+C {lab_pin.sym} 2100 -270 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 2100 -300 0 1 {name=l90 lab=vss}
+C {pmos_lvt.sym} 2080 -460 0 0 {name=Ngate_pdiode nfin=4}
+C {lab_pin.sym} 2100 -490 0 1 {name=l91 lab=vdd}
+C {lab_pin.sym} 2100 -460 0 1 {name=l92 lab=vdd}
+N 2100 -430 2100 -380 {lab=gate_mirror}
+N 2100 -380 2100 -330 {lab=gate_mirror}
+N 2060 -460 2040 -460 {lab=gate_mirror}
+N 2040 -460 2040 -380 {lab=gate_mirror}
+N 2040 -380 2100 -380 {lab=gate_mirror}
+C {lab_pin.sym} 2040 -380 0 0 {name=l93 lab=gate_mirror}
+C {nmos_lvt.sym} 2300 -160 0 0 {name=Nstart_top nfin=1}
+C {nmos_lvt.sym} 2300 -80 0 0 {name=Nstart_bot nfin=1}
+T {start-up: with the units off the replica drain rises to vdd, where the pmos pair has no headroom; this stack pulls the gate mirror on until the drain falls below 0.36 V, where it is off} 2340 -140 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2320 -190 0 1 {name=l94 lab=gate_mirror}
+N 2320 -130 2320 -120 {lab=start_mid}
+N 2320 -120 2320 -110 {lab=start_mid}
+C {lab_pin.sym} 2320 -120 0 1 {name=l95 lab=start_mid}
+N 2280 -160 2260 -160 {lab=replica}
+N 2260 -160 2260 -80 {lab=replica}
+N 2260 -80 2280 -80 {lab=replica}
+C {lab_pin.sym} 2260 -160 0 0 {name=l96 lab=replica}
+C {lab_pin.sym} 2320 -50 0 1 {name=l97 lab=vss}
+C {lab_pin.sym} 2320 -160 0 1 {name=l98 lab=vss}
+C {lab_pin.sym} 2320 -80 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 2180 -460 0 0 {name=l63 lab=gate_mirror}
 C {lab_pin.sym} 2220 -490 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 2220 -460 0 1 {name=l65 lab=vdd}
 N 2220 -430 2220 -400 {lab=unit_gate}

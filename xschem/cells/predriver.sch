@@ -20,9 +20,9 @@ N 300 -350 300 -330 {lab=top}
 N 200 -330 300 -330 {lab=top}
 N 300 -330 400 -330 {lab=top}
 C {lab_pin.sym} 300 -350 0 1 {name=l2 lab=top}
-C {res.sym} 200 -300 0 0 {name=R1 value="\{250*rscale\}"}
-C {res.sym} 400 -300 0 0 {name=R2 value="\{250*rscale\}"}
-T {250 ohm: 0.4 V swing, and the 768-fin driver gate settles in 20 ps} 440 -320 0 0 0.2 0.2 {}
+C {res.sym} 200 -300 0 0 {name=R1 value="\{200*rscale\}"}
+C {res.sym} 400 -300 0 0 {name=R2 value="\{200*rscale\}"}
+T {200 ohm: 0.32 V swing keeps the driver pair crossing high, so its tail dips less at each edge} 440 -320 0 0 0.2 0.2 {}
 N 200 -270 200 -240 {lab=qn}
 N 200 -240 200 -210 {lab=qn}
 N 400 -270 400 -240 {lab=qp}
@@ -43,7 +43,7 @@ N 400 -120 400 -150 {lab=tail}
 C {lab_pin.sym} 200 -120 0 0 {name=l9 lab=tail}
 N 300 -120 300 -70 {lab=tail}
 C {nmos_lvt.sym} 280 -40 0 0 {name=Ntail nfin=96}
-T {96 fins on vb_cml: 1.6 mA at tt, 1.4 mA at ss} 320 -60 0 0 0.2 0.2 {}
+T {96 fins on vb_cml: 1.7 mA at tt, 1.4 mA at ss} 320 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -40 0 0 {name=l10 lab=vb}
 C {lab_pin.sym} 300 -10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 300 -40 0 1 {name=l12 lab=vss}
