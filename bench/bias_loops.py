@@ -11,10 +11,13 @@ from tx16 import spice  # noqa: E402
 
 UNITS = 15
 RAMP = 2e-9
-STOP = 100e-9
+STOP = 150e-9
 SETTLE_BAND = 0.01
+# a slow ck8 after the ramp resolves every latch once the CML tails are biased; a symmetric
+# start with the clocks held leaves them balanced
+CLOCK_START = 3e-9
+CLOCK_PERIOD = 4e-9
 
-# the device each loop closes through, and the node that drives its gate
 LOOPS = {
     "cml": ("bias", "Ncml_drive", "ota_out"),
     "drive": ("driver", "Ngate_sink", "ota_out"),
@@ -22,13 +25,29 @@ LOOPS = {
 CURRENTS = ["@r.xfinal.xdriver.rp[i]", "@r.xfinal.xdriver.rn[i]"]
 
 
-def static_stage(code, supply):
-    """Final stage at rest: clocks and data held, pe0..pe(code-1) set, pads and 100 ohm."""
+def clock_pulse(delay):
+    high = CLOCK_PERIOD / 2 - 15e-12
+    return f"pulse(0 {{vdd}} {delay * 1e9:.1f}n 15p 15p {high * 1e9:.3f}n {CLOCK_PERIOD * 1e9:.1f}n)"
+
+
+def static_stage(code, supply, clocked=False):
+    """Final stage at rest: data held, pe0..pe(code-1) set, pads and 100 ohm.
+
+    ck8 is held high, or with clocked runs at 1/CLOCK_PERIOD with both
+    streams held at one, so that the latches resolve while the pads stay still.
+    """
     enables = " ".join(f"pe{k}" for k in range(UNITS))
-    lines = [
-        "rck8 vdd ck8 50",
-        "rck8b 0 ck8b 50",
-        "rodd 0 odd 200",
+    if clocked:
+        lines = [
+            f"vck8 ck8_src 0 {clock_pulse(CLOCK_START)}",
+            f"vck8b ck8b_src 0 {clock_pulse(CLOCK_START + CLOCK_PERIOD / 2)}",
+            "rodd vdd odd 200",
+        ]
+    else:
+        lines = ["vck8 ck8_src 0 {vdd}", "vck8b ck8b_src 0 0", "rodd 0 odd 200"]
+    lines += [
+        "rck8 ck8_src ck8 50",
+        "rck8b ck8b_src ck8b 50",
         "reven vdd even 200",
     ]
     lines += [f"rpe{k} {supply if k < code else 0} pe{k} 1k" for k in range(UNITS)]
@@ -49,8 +68,10 @@ def power_on_deck(raw):
         f"vsupply vdd 0 pwl(0 0 {RAMP * 1e9:.1f}n {{vdd}})",
         f"iref vdd iref pwl(0 0 {RAMP * 1e9:.1f}n 50u)",
         "rshunt vdd iref 1meg",
+        "* the iref pin's own capacitance; without it the step control stalls on the pin as the CML tails turn on",
+        "ciref iref 0 100f",
     ]
-    lines += static_stage(0, "vdd")
+    lines += static_stage(0, "vdd", clocked=True)
     lines += [
         "* trapezoidal steps stall on the iref node once the CML tails turn on, so the ramp runs with gear",
         ".option method=gear",
@@ -163,17 +184,29 @@ def margins(frequency, gain):
     return float(magnitude[0]), float(unity), float(180 + crossing)
 
 
-def settle_time(t, y, band=SETTLE_BAND, tail=5e-9):
-    """Last time y lies outside band (a fraction) of its final value, the mean of the last `tail`."""
+def settle_time(t, y, band=SETTLE_BAND, window=CLOCK_PERIOD, still=20e-9):
+    """Time after which the mean of y over one window stays within band of its final value.
+
+    The mean is taken over the window ending at each time, so a ripple at the
+    clock period does not count. The final value is that mean at the end of
+    the run, and the mean `still` seconds earlier must already lie within a
+    fifth of the band, or y is still drifting and has no final value yet.
+    """
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
-    if t.size < 2 or t.size != y.size or not np.all(np.isfinite(y)) or t[-1] - t[0] <= tail:
+    if t.size < 2 or t.size != y.size or not np.all(np.isfinite(y)) or t[-1] - t[0] <= still + window:
         raise ValueError("waveform is too short or garbled")
-    final = float(np.mean(y[t >= t[-1] - tail]))
+    step = window / 50
+    grid = np.arange(t[0], t[-1] + step / 2, step)
+    running = np.convolve(np.interp(grid, t, y), np.full(50, 1 / 50), mode="valid")
+    times = grid[49:]
+    final = float(running[-1])
     if final == 0:
         raise ValueError("final value is zero, the circuit did not start")
-    outside = np.flatnonzero(np.abs(y - final) > band * abs(final))
-    return (float(t[outside[-1]]) if outside.size else float(t[0])), final
+    if abs(np.interp(times[-1] - still, times, running) - final) > band / 5 * abs(final):
+        raise ValueError("still drifting at the end of the run")
+    outside = np.flatnonzero(np.abs(running - final) > band * abs(final))
+    return (float(times[outside[-1]]) if outside.size else float(times[0])), final
 
 
 def main():

@@ -56,11 +56,25 @@ def test_margins_reject_garbled_input(frequency, gain):
 def test_settle_time_of_an_exponential():
     t = np.linspace(0.0, 100e-9, 20001)
     y = 0.5 * (1 - np.exp(-t / 4e-9))
-    settled, final = bench.settle_time(t, y)
+    settled, final = bench.settle_time(t, y, window=0.1e-9)
     assert final == pytest.approx(0.5, rel=1e-4)
     assert settled == pytest.approx(4e-9 * math.log(100), rel=0.01)
     ringing = 0.5 * (1 - np.exp(-t / 8e-9) * np.cos(2 * np.pi * t / 20e-9))
-    assert bench.settle_time(t, ringing)[0] > settled
+    assert bench.settle_time(t, ringing, window=0.1e-9)[0] > settled
+
+
+def test_settle_time_ignores_a_ripple_at_the_clock_period():
+    t = np.linspace(0.0, 100e-9, 40001)
+    y = 0.5 * (1 - np.exp(-t / 4e-9)) * (1 + 0.03 * np.sin(2 * np.pi * t / bench.CLOCK_PERIOD))
+    settled, final = bench.settle_time(t, y)
+    assert final == pytest.approx(0.5, rel=2e-3)
+    assert settled < 30e-9
+
+
+def test_settle_time_fails_while_still_drifting():
+    t = np.linspace(0.0, 100e-9, 20001)
+    with pytest.raises(ValueError):
+        bench.settle_time(t, 0.5 * (1 - np.exp(-t / 30e-9)))
 
 
 def test_settle_time_fails_on_a_dead_or_garbled_wave():

@@ -87,7 +87,7 @@ C {lab_pin.sym} 500 -100 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 840 -100 0 1 {name=l24 lab=vss}
 C {capa.sym} 620 -180 0 0 {name=Ctail_main value="\{0.4p*cscale\}"}
 C {capa.sym} 960 -180 0 0 {name=Ctail_post value="\{0.2p*cscale\}"}
-T {hold the common nodes through the pairs' crossing: zero-code de-emphasis -0.32 dB at ss without, +0.48 dB at ff with 1 pF} 600 -120 0 0 0.2 0.2 {}
+T {hold the common nodes through the pairs' crossing; 0.4 pF puts zero-code de-emphasis at -0.26 dB at ss and +0.22 dB at ff, more overshoots at ff} 600 -120 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -210 0 1 {name=l100 lab=main}
 C {lab_pin.sym} 620 -150 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 960 -210 0 1 {name=l102 lab=post}
