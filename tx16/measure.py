@@ -522,3 +522,92 @@ def energy_pj_per_bit(t, i_supply, vdd, bits, *, t0=None, t1=None):
     if energy <= 0:
         raise ValueError("supply energy is %.4g J, check the sign of i_supply" % energy)
     return energy / bits * 1e12
+
+
+# far-end slot timing
+
+@dataclass(frozen=True)
+class Slots:
+    difference: float
+    crossings: int
+    rms: float
+
+
+RUN_CLASSES = 3
+
+
+def slot_difference(t, v, ui, bits, *, t_center, settle_ui=8, threshold=0.0):
+    """Even-index bit slot minus odd-index bit slot of an NRZ waveform, in seconds.
+
+    Bit n of bits is centred near t_center + n*ui. Every change of value from
+    bit n-1 to bit n gives one threshold crossing, the one in its direction
+    nearest t_center + (n - 1/2)*ui and within half a UI of it. The crossing
+    times are fit by least squares to a + n*ui + s*[n odd] + c(k), where k
+    groups the crossings by direction and by the run of equal bits before
+    them (1, 2, 3 or more), so that first-postcursor ISI drops out of s. The
+    slot of an even bit then exceeds that of an odd bit by 2s.
+
+    The first settle_ui bits are left out, and so is every change whose
+    window leaves the waveform. The result holds the difference, the number
+    of crossings fitted and the rms of the fit's residuals.
+    """
+    t, v = _waveform(t, v)
+    ui = _positive(ui, "ui")
+    bits = _bits(bits)
+    t_center = _finite(t_center, "t_center")
+    settle_ui = _count(settle_ui, "settle_ui", minimum=1)
+    threshold = _finite(threshold, "threshold")
+
+    rises = edges(t, v, threshold, "rise")
+    falls = edges(t, v, threshold, "fall")
+    index, times, groups = [], [], []
+    run = 1
+    for n in range(1, bits.size):
+        if bits[n] == bits[n - 1]:
+            run += 1
+            continue
+        length, run = min(run, RUN_CLASSES), 1
+        if n < settle_ui:
+            continue
+        expected = t_center + (n - 0.5) * ui
+        if expected - ui / 2 < t[0] or expected + ui / 2 > t[-1]:
+            continue
+        found = rises if bits[n] else falls
+        if found.size == 0:
+            raise ValueError("no %s crossing in the waveform" % ("rising" if bits[n] else "falling"))
+        nearest = found[np.argmin(np.abs(found - expected))]
+        if abs(nearest - expected) > ui / 2:
+            raise ValueError("no crossing within half a UI of the change into bit %d" % n)
+        index.append(n)
+        times.append(nearest)
+        groups.append(2 * (length - 1) + int(bits[n]))
+
+    index = np.asarray(index)
+    if np.count_nonzero(index % 2 == 0) < 8 or np.count_nonzero(index % 2 == 1) < 8:
+        raise ValueError("fewer than 8 crossings into even or odd bits")
+
+    # one offset per group, the slot term on odd bits
+    used = sorted(set(groups))
+    design = np.zeros((index.size, len(used) + 1))
+    design[np.arange(index.size), [used.index(group) for group in groups]] = 1.0
+    design[:, -1] = index % 2
+    target = np.asarray(times) - index * ui
+    solution, _, rank, _ = np.linalg.lstsq(design, target, rcond=None)
+    if rank < design.shape[1]:
+        raise ValueError("crossings of some run class fall on one parity only, so the slots cannot be separated")
+    residual = target - design @ solution
+    return Slots(difference=float(2 * solution[-1]), crossings=int(index.size),
+                 rms=float(np.sqrt(np.mean(residual ** 2))))
+
+
+def mean_over(t, v, start, stop):
+    """Time average of v over [start, stop], the ends interpolated."""
+    t, v = _waveform(t, v)
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError("window %.4g to %.4g s is empty or outside the waveform" % (start, stop))
+    inner = (t > start) & (t < stop)
+    times = np.concatenate(([start], t[inner], [stop]))
+    values = np.concatenate(([np.interp(start, t, v)], v[inner], [np.interp(stop, t, v)]))
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(times)) / (stop - start))

@@ -38,31 +38,45 @@ def eye_plot(run_folder, out, title):
 
 
 def search_plot(run_folder, out, title):
-    """Steps of the lane's stand-in search: the trim, then the DCC code, each with its decision."""
+    """Steps of the lane's stand-in search in the sequencer's order, each with its decision."""
     import json
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     trace = json.loads((Path(run_folder) / "search_trace.json").read_text())
     if not trace:
         raise ValueError("the search trace is empty")
-    figure, (trim_axes, code_axes) = plt.subplots(2, 1, figsize=(6.4, 4.2), dpi=100, sharex=True)
-    for index, step in enumerate(trace):
-        marker = "^" if step["high"] else "v"
-        colour = "tab:red" if step["high"] else "tab:blue"
-        axes = trim_axes if step["step"] == "trim" else code_axes
-        value = step["trim"] if step["step"] == "trim" else step["dcc_code"]
-        axes.plot(index, value, marker=marker, color=colour, linestyle="none")
-    trim_axes.plot(range(len(trace)), [step["trim"] for step in trace], color="grey", linewidth=0.6)
-    code_axes.plot(range(len(trace)), [step["dcc_code"] for step in trace], color="grey", linewidth=0.6)
-    trim_axes.set_ylabel("comparator trim")
-    code_axes.set_ylabel("dcc_code")
-    code_axes.set_xlabel("search step (up: comparator high, down: low)")
-    trim_axes.set_title(title)
-    for axes in (trim_axes, code_axes):
+    steps = np.arange(len(trace))
+    figure, (trim_axes, code_axes, difference_axes) = plt.subplots(3, 1, figsize=(6.4, 5.6), dpi=100,
+                                                                    sharex=True)
+    series = [(trim_axes, "trim", "comparator trim"), (code_axes, "dcc_code", "dcc_code"),
+              (difference_axes, "difference_mv", "settled filter\ndifference (mV)")]
+    for axes, key, label in series:
+        values = [step[key] for step in trace]
+        axes.plot(steps, values, color="grey", linewidth=0.6)
+        for index, step in enumerate(trace):
+            colour = "tab:red" if step["high"] else "tab:blue"
+            axes.plot(index, step[key], marker="^" if step["high"] else "v", linestyle="none",
+                      color=colour, markerfacecolor=colour if step["strobed"] else "none")
+        axes.set_ylabel(label)
         axes.grid(alpha=0.3)
+
+    # one band a phase: trim, dcc, trim again, dcc again
+    start = 0
+    for index in range(1, len(trace) + 1):
+        if index == len(trace) or trace[index]["phase"] != trace[start]["phase"]:
+            for axes, _, _ in series:
+                axes.axvspan(start - 0.5, index - 0.5, color="tab:grey", alpha=0.08 * (1 + len(axes.patches) % 2))
+            trim_axes.text((start + index - 1) / 2, 1.02, trace[start]["phase"], ha="center", va="bottom",
+                           transform=trim_axes.get_xaxis_transform(), fontsize=8)
+            start = index
+    difference_axes.axhline(0, color="black", linewidth=0.5)
+    difference_axes.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
+    difference_axes.set_xlabel("search step (up: high, down: low; hollow: not strobed)")
+    trim_axes.set_title(title, pad=14)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)

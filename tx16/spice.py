@@ -2,7 +2,9 @@
 
 import os
 import re
+import select
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -12,11 +14,18 @@ FATAL = re.compile(r"(aborted|timestep too small|fatal error|error on line|"
                    r"unknown subckt|"
                    r"could not find|simulation\(s\) aborted|"
                    r"^error|\berror:)", re.IGNORECASE | re.MULTILINE)
+TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
+CONVERGENCE = re.compile(r"(source stepping failed|transient op failed|operating point could not|"
+                         r"timestep too small|iteration limit reached)", re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, log=""):
+        super().__init__(message)
+        self.log = log
 
 
 def corner_header():
@@ -61,10 +70,10 @@ def run(deck_text, name, folder=None, timeout=3600):
     text = result.stdout + result.stderr
     log.write_text(text)
     if result.returncode != 0:
-        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}")
+        raise SimulationError(f"{name}: ngspice exit {result.returncode}, see {log}", text)
     bad = FATAL.search(text)
     if bad:
-        raise SimulationError(f"{name}: ngspice reported '{bad.group(0).strip()}', see {log}")
+        raise SimulationError(f"{name}: ngspice reported '{bad.group(0).strip()}', see {log}", text)
     return text
 
 
@@ -142,3 +151,158 @@ def run_with_fallback(deck_text, name, option_sets, folder=None, timeout=3600):
         raise SimulationError(f"{name}: the deck has no {SOLVER} line")
     decks = [(options, deck_text.replace(SOLVER, options)) for options in option_sets]
     return run_first_clean(decks, name, folder, timeout)
+
+
+def guided(deck_text, options, guide, name, folder=None, timeout=3600):
+    """The deck with options, its operating point guided by that of the same deck under guide.
+
+    A stronger shunt on every node (guide) lets the operating point converge
+    where the deck's own options do not. Its node voltages, from a run cut
+    to two time steps, become .nodeset lines, from which Newton needs only a
+    few iterations.
+    """
+    tran = TRAN.search(deck_text)
+    if not tran:
+        raise SimulationError(f"{name}: the deck has no .tran line to cut")
+    step = float(tran.group(1))
+    short = deck_text.replace(tran.group(0), f".tran {tran.group(1)} {2 * step:.4e}", 1)
+    voltages = operating_point(run(short.replace(SOLVER, guide), f"{name}.guide", folder, timeout))
+    nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in voltages.items())
+    return deck_text.replace(f".option {SOLVER}", f".option {options}\n{nodesets}")
+
+
+def run_with_retry(deck_text, name, option_sets, folder=None, timeout=3600):
+    """Run a deck with the first option set, moving on only after a convergence failure.
+
+    An option set is a string of options, or a pair of options and the
+    guide options of guided(). A failed operating point or a time step too
+    small tries the next set; any other error is raised at once. Returns
+    the log and the 1-based number of the set that ran.
+    """
+    if SOLVER not in deck_text:
+        raise SimulationError(f"{name}: the deck has no {SOLVER} line")
+    if not option_sets:
+        raise SimulationError(f"{name}: no solver option set to run")
+    folder_path = Path(folder) if folder else workdir()
+    failures = []
+    for number, option_set in enumerate(option_sets, start=1):
+        options, guide = (option_set, None) if isinstance(option_set, str) else option_set
+        try:
+            deck = guided(deck_text, options, guide, name, folder, timeout) if guide else deck_text
+            return run(deck.replace(SOLVER, options), name, folder, timeout), number
+        except SimulationError as error:
+            if not CONVERGENCE.search(error.log):
+                raise
+            for log in (folder_path / f"{name}.log", folder_path / f"{name}.guide.log"):
+                if log.is_file():
+                    log.replace(log.with_name(log.name.replace(".log", f".set{number}.log")))
+            failures.append(f"[{option_set}] {error}")
+    raise SimulationError(f"{name}: no option set converged: " + "; ".join(failures))
+
+
+def operating_point(text):
+    """Node voltages of the 'Initial Transient Solution' table of an ngspice log."""
+    lines = text.splitlines()
+    try:
+        start = next(index for index, line in enumerate(lines) if line.strip() == "Initial Transient Solution")
+    except StopIteration:
+        raise SimulationError("the log has no initial transient solution") from None
+    voltages = {}
+    rows = iter(lines[start + 1:])
+    for line in rows:
+        if line.startswith("----") and voltages == {} and "Node" not in line:
+            break
+    for line in rows:
+        fields = line.split()
+        if not fields:
+            if voltages:
+                break
+            continue
+        if fields[0] == "Node" or fields[0].startswith("----"):
+            continue
+        try:
+            value = float(fields[1])
+        except (IndexError, ValueError):
+            raise SimulationError(f"unreadable operating point line '{line.strip()}'") from None
+        if not fields[0].endswith("#branch"):
+            voltages[fields[0]] = value
+    if not voltages:
+        raise SimulationError("the initial transient solution is empty")
+    return voltages
+
+
+class Session:
+    """An ngspice run held open, paused at breakpoints and resumed from Python.
+
+    The deck's .option line takes options. Every command's output goes to
+    the log, and one that reports an ngspice error raises, carrying the log.
+    """
+
+    MARK = "@@session@@"
+
+    def __init__(self, deck_text, name, options, folder=None, timeout=600):
+        if SOLVER not in deck_text:
+            raise SimulationError(f"{name}: the deck has no {SOLVER} line")
+        self.folder = Path(folder) if folder else workdir()
+        self.name, self.timeout = name, timeout
+        (self.folder / f"{name}.sp").write_text(deck_text.replace(SOLVER, options))
+        self.log = self.folder / f"{name}.log"
+        self.text = ""
+        self.started = False
+        self.process = subprocess.Popen(["ngspice", "-i", f"{name}.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.command("set noaskquit")
+
+    def command(self, line):
+        """Send one command and return what ngspice printed for it."""
+        if self.process.poll() is not None:
+            raise SimulationError(f"{self.name}: ngspice has ended", self.text)
+        self.process.stdin.write(f"{line}\necho {self.MARK}\n".encode())
+        self.process.stdin.flush()
+        output = b""
+        deadline = time.monotonic() + self.timeout
+        while True:
+            ready, _, _ = select.select([self.process.stdout], [], [], max(0.0, deadline - time.monotonic()))
+            if not ready:
+                self.close()
+                raise SimulationError(f"{self.name}: no answer to '{line}' in {self.timeout} s", self.text)
+            chunk = os.read(self.process.stdout.fileno(), 65536)
+            if not chunk:
+                self.text += output.decode(errors="replace")
+                self.log.write_text(self.text)
+                raise SimulationError(f"{self.name}: ngspice ended during '{line}', see {self.log}", self.text)
+            output += chunk
+            answer = output.decode(errors="replace")
+            if any(self.MARK in row and "echo" not in row for row in answer.splitlines()):
+                break
+        self.text += answer
+        self.log.write_text(self.text)
+        bad = FATAL.search(answer)
+        if bad:
+            self.close()
+            raise SimulationError(f"{self.name}: ngspice reported '{bad.group(0).strip()}', see {self.log}",
+                                  self.text)
+        return answer
+
+    def measure(self, line):
+        """Run one 'meas' command and return its value."""
+        name = line.split()[2]
+        return measures(self.command(line), [name])[name]
+
+    def run_to(self, stop_time):
+        """Start or resume the deck's transient until just past stop_time."""
+        self.command("delete all")
+        self.command(f"stop when time > {stop_time:.6e}")
+        answer = self.command("resume" if self.started else "run")
+        self.started = True
+        return answer
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
