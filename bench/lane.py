@@ -48,6 +48,7 @@ STROBE_START = 0.05e-9
 STROBE_SPACING = 0.2e-9
 DECISION_DELAY = 0.15e-9
 SESSION_STROBES = 7
+OPEN_SESSIONS = 4
 DIRECT_MARGIN = 10e-3
 DETECTOR = ("trim", "cal_short", "cmp_")
 
@@ -225,9 +226,8 @@ class StandIn:
     and ck8b at a code, the filter's ripple about them and a snapshot of
     every node. A comparator session then continues from that snapshot with
     the filter nodes at their steady-state voltages, so that the comparator
-    sees the settled difference at once, and stays open while the code and
-    the short stay the same; a trim search changes only the trim lines
-    between strobes.
+    sees the settled difference at once. It stays open for later decisions
+    at its code and short, between which only the trim lines change.
 
     Once a trim search has ended inside its range, a DCC decision whose
     settled difference lies further from zero than DIRECT_MARGIN is taken
@@ -243,9 +243,7 @@ class StandIn:
         self.snapshot = {}
         self.trimmed = False
         self.decided = {}
-        self.session = None
-        self.state = None
-        self.strobe = 0
+        self.sessions = {}
         self.trace = []
         self.runs = 0
         self.solver_sets = []
@@ -292,7 +290,6 @@ class StandIn:
     def open(self, code, trim, cal_short):
         """A comparator session at code, past its first strobe, which only leaves the latch in a
         state that a decision left (the operating point's is not one)."""
-        self.close()
         strobes = [self.strobe_time(index) for index in range(SESSION_STROBES)]
         nodes = dict(self.snapshot[code])
         nodes.update(filter_start(self.means[code], self.ripple[code], cal_short))
@@ -310,16 +307,15 @@ class StandIn:
                     raise
                 failures.append(str(error))
                 continue
-            self.session, self.state, self.strobe = session, (code, cal_short), 1
             self.runs += 1
             self.solver_sets.append(number)
-            return
+            return session
         raise spice.SimulationError(f"{name}: no option set converged: " + "; ".join(failures))
 
     def close(self):
-        if self.session is not None:
-            self.session.close()
-            self.session = None
+        for session, _ in self.sessions.values():
+            session.close()
+        self.sessions = {}
 
     def __call__(self, code, trim, cal_short):
         difference = self.difference(code)
@@ -332,18 +328,26 @@ class StandIn:
             self.trace.append({**step, "high": high, "strobed": False})
             return high
 
-        if self.session is None or self.state != (code, cal_short) or self.strobe >= SESSION_STROBES:
-            self.open(code, trim, cal_short)
+        # a session stays open for later strobes at its code and short, with the trim lines changed
+        key = (code, cal_short)
+        session, strobe = self.sessions.pop(key, (None, SESSION_STROBES))
+        if strobe >= SESSION_STROBES:
+            if session:
+                session.close()
+            if len(self.sessions) >= OPEN_SESSIONS:
+                oldest = next(iter(self.sessions))
+                self.sessions.pop(oldest)[0].close()
+            session, strobe = self.open(code, trim, cal_short), 1
         else:
             for bit in range(5):
                 level = self.vdd if (trim_bits(trim) >> bit) & 1 else 0
-                self.session.command(f"alter vtrim{bit} dc = {level:.6g}")
-        edge = self.strobe_time(self.strobe)
-        self.session.run_to(edge + DECISION_DELAY)
-        decision = self.session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")
-        seen = (self.session.measure(f"meas tran positive find v(xsense.fp) at={edge:.6e}")
-                - self.session.measure(f"meas tran negative find v(xsense.fn) at={edge:.6e}"))
-        self.strobe += 1
+                session.command(f"alter vtrim{bit} dc = {level:.6g}")
+        self.sessions[key] = (session, strobe + 1)
+        edge = self.strobe_time(strobe)
+        session.run_to(edge + DECISION_DELAY)
+        decision = session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")
+        seen = (session.measure(f"meas tran positive find v(xsense.fp) at={edge:.6e}")
+                - session.measure(f"meas tran negative find v(xsense.fn) at={edge:.6e}"))
         if abs(decision - self.vdd / 2) < 0.3 * self.vdd:
             raise spice.SimulationError(f"comparator output {decision:.3f} V at code {code}, trim {trim} "
                                         "has not resolved")
