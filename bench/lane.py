@@ -53,12 +53,12 @@ DIRECT_MARGIN = 10e-3
 DETECTOR = ("trim", "cal_short", "cmp_")
 
 # dynamic nodes float while the dividers are held in reset, so every node gets a 1 nS shunt
-# (0.7 nA at vdd). Newton and gmin stepping fail on this circuit at some corners and codes, so the
-# first sets take the operating point from Newton started at that of a 100 nS shunt found by source
-# stepping; a 100 nS shunt itself loads the bias lines (vb_drv 31 mV low, eye 17 % low at tt).
-# The later sets run only after a failed operating point or time step
+# (0.7 nA at vdd). Newton fails on this circuit, so the operating point is taken from Newton
+# started at that of a 100 nS shunt, found by source stepping or, where that fails (ff, some
+# codes), by gmin stepping; a 100 nS shunt itself loads the bias lines (vb_drv 31 mV low, eye
+# 17 % low at tt). A later set runs only after a failed operating point or time step
 SOLVER_SETS = [("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0"),
-               ("rshunt=1e9", "rshunt=5e6 noopiter gminsteps=0"),
+               ("rshunt=1e9", "rshunt=1e7 noopiter"),
                "rshunt=1e9 itl1=500 gminsteps=100"]
 # comparator sessions hold every node but the detector's, so their operating point is easy
 SESSION_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500"]
@@ -383,7 +383,12 @@ def dcc_search(high, trim, start=0, first_bit=DCC_BITS - 1):
 
 
 def nearest(code, difference):
-    """Of the bracket code, code + 1 the one with the smaller settled filter difference."""
+    """Of the bracket code, code + 1 the one with the smaller settled filter difference.
+
+    The search leaves code called low and code + 1 called high, so both lie
+    within one LSB of the comparator's threshold; keeping the nearer one
+    halves the quantisation error, as the logic's tracking dither does.
+    """
     if code + 1 >= 1 << DCC_BITS:
         return code
     return code + 1 if abs(difference(code + 1)) < abs(difference(code)) else code
