@@ -208,17 +208,13 @@ def operating_point(text):
     except StopIteration:
         raise SimulationError("the log has no initial transient solution") from None
     voltages = {}
-    rows = iter(lines[start + 1:])
-    for line in rows:
-        if line.startswith("----") and voltages == {} and "Node" not in line:
-            break
-    for line in rows:
+    for line in lines[start + 1:]:
         fields = line.split()
         if not fields:
             if voltages:
                 break
             continue
-        if fields[0] == "Node" or fields[0].startswith("----"):
+        if fields[0] == "Node" or fields[0].startswith("---"):
             continue
         try:
             value = float(fields[1])
