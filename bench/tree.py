@@ -87,7 +87,8 @@ Xtree d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b odd even vdd_tree vss tree8to2
 Codd odd vss 2f
 Ceven even vss 2f
 
-.tran 1p {stop:.4e} 0 1p
+* a 2 ps step takes 180 CPU s at tt against 460 s at 1 ps, and moved the delays by under 0.1 ps
+.tran 2p {stop:.4e} 0 2p
 .meas tran div4_current avg i(Vdd_div4) from={measure_from:.4e} to={stop:.4e}
 .meas tran div2_current avg i(Vdd_div2) from={measure_from:.4e} to={stop:.4e}
 .meas tran div1_current avg i(Vdd_div1) from={measure_from:.4e} to={stop:.4e}
