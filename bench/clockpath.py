@@ -59,7 +59,8 @@ Cck1b ck1b vss 2f
 Cck500 ck500 vss 2f
 Cck500b ck500b vss 2f
 
-.tran 1p {STOP:.4e} 0 1p
+* a 2 ps step halves the CPU; at ss and 32 % it moved the ck8 duty by 0.02 %
+.tran 2p {STOP:.4e} 0 2p
 .control
 run
 set filetype=ascii
