@@ -3,6 +3,7 @@
 
 import math
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -48,6 +49,8 @@ def main():
     values = spice.measures(text, ["capacitance", "conductance"])
     print(f"output_capacitance_ff = {values['capacitance'] * 1e15:.2f}")
     print(f"output_resistance_ohm = {1 / values['conductance']:.2f}")
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
 

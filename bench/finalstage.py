@@ -83,7 +83,7 @@ def deck(odd, even, delays, stop, raw):
         "cpadp txp 0 150f",
         "cpadn txn 0 150f",
         "rload txp txn 100",
-        "* a 3 ps step keeps the sweep near 150 CPU seconds; at tt it moved the eye height and the CML swing by 0.3 mV against 2 ps",
+        "* a 3 ps step keeps the sweep near 200 CPU seconds; at tt it moved the eye height and the CML swing by 0.3 mV against 2 ps",
         f".tran 2p {stop * 1e12:.1f}p 0 3p",
         ".control",
         "run",

@@ -137,3 +137,35 @@ def test_measured_window_is_one_whole_pattern_after_the_settle():
         assert sorted(bits[settle:]) == sorted(bench.PATTERN)
         assert start == pytest.approx(bench.T_START + (bench.segment_start(code) - bench.MIN_RUN) * bench.UI)
         assert settle - bench.MIN_RUN == bench.SEGMENT_BITS - len(bench.PATTERN)
+
+
+@pytest.fixture
+def corner_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    return tmp_path
+
+
+def test_driver_drives_the_channel_and_receiver(corner_files, monkeypatch):
+    channel = corner_files / "channel.sp"
+    channel.write_text(".subckt channel txp txn rxp rxn\n.ends channel\n"
+                       ".subckt rx_term rxp rxn vss\n.ends rx_term\n")
+    monkeypatch.setattr(bench, "CHANNEL", channel)
+    line = np.resize(np.asarray(bench.PATTERN, dtype=np.int8), bench.LINE_BITS)
+    text = bench.deck(line, 1e-9, "ffe.raw")
+    assert ".subckt channel txp txn rxp rxn" in text
+    assert re.search(r"^xchannel txp txn rxp rxn channel$", text, re.MULTILINE)
+    assert re.search(r"^xrx rxp rxn 0 rx_term$", text, re.MULTILINE)
+    assert not re.search(r"^(rload|cpad)", text, re.MULTILINE)
+    assert "write ffe.raw v(txp) v(txn)" in text
+
+
+def test_a_missing_channel_fails(corner_files, monkeypatch):
+    monkeypatch.setattr(bench, "CHANNEL", corner_files / "nothing.sp")
+    line = np.resize(np.asarray(bench.PATTERN, dtype=np.int8), bench.LINE_BITS)
+    with pytest.raises(bench.spice.SimulationError):
+        bench.deck(line, 1e-9, "ffe.raw")

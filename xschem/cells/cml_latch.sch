@@ -5,11 +5,11 @@ K {}
 V {}
 S {}
 E {}
-T {750 ohm, 0.43 mA gives a 0.32 V swing} 200 -230 0 0 0.2 0.2 {}
-T {24 fins, steers the tail on 0.3 V} 60 80 0 0 0.2 0.2 {}
-T {36 fins, loop gain above 1 at ss} 480 80 0 0 0.2 0.2 {}
-T {48 fins, about 60 mV across the switch} 420 190 0 0 0.2 0.2 {}
-T {40 fins, 0.43 mA at tt} 440 250 0 0 0.2 0.2 {}
+T {750 ohm, 0.48 mA gives a 0.36 V swing at tt} 200 -230 0 0 0.2 0.2 {}
+T {48 fins, steers on 0.3 V, tail keeps 0.13 V at ss} 60 80 0 0 0.2 0.2 {}
+T {48 fins, loop gain 1.9 at ss} 480 80 0 0 0.2 0.2 {}
+T {48 fins, 70 to 80 mV across the switch} 420 190 0 0 0.2 0.2 {}
+T {32 fins, 0.48 mA at tt on the regulated vb} 440 250 0 0 0.2 0.2 {}
 C {ipin.sym} 80 0 0 0 {name=p1 lab=dp}
 C {ipin.sym} 320 0 0 1 {name=p2 lab=dn}
 C {ipin.sym} 160 150 0 0 {name=p3 lab=ck}
@@ -33,18 +33,18 @@ N 680 -150 680 -30 {lab=qp}
 N 280 -80 680 -80 {lab=qp}
 N 280 -80 280 -30 {lab=qp}
 N 680 -80 800 -80 {lab=qp}
-C {nmos_lvt.sym} 100 0 0 0 {name=Nin_p nfin=24}
+C {nmos_lvt.sym} 100 0 0 0 {name=Nin_p nfin=48}
 C {lab_pin.sym} 120 0 0 1 {name=l1 lab=vss}
-C {nmos_lvt.sym} 300 0 0 1 {name=Nin_n nfin=24}
+C {nmos_lvt.sym} 300 0 0 1 {name=Nin_n nfin=48}
 C {lab_pin.sym} 280 0 0 0 {name=l2 lab=vss}
 N 120 30 120 60 {lab=track}
 N 280 30 280 60 {lab=track}
 N 120 60 200 60 {lab=track}
 N 200 60 280 60 {lab=track}
 N 200 60 200 120 {lab=track}
-C {nmos_lvt.sym} 540 0 0 1 {name=Nhold_p nfin=36}
+C {nmos_lvt.sym} 540 0 0 1 {name=Nhold_p nfin=48}
 C {lab_pin.sym} 520 0 0 0 {name=l3 lab=vss}
-C {nmos_lvt.sym} 660 0 0 0 {name=Nhold_n nfin=36}
+C {nmos_lvt.sym} 660 0 0 0 {name=Nhold_n nfin=48}
 C {lab_pin.sym} 680 0 0 1 {name=l4 lab=vss}
 N 560 0 680 -60 {lab=qp}
 N 640 0 520 -60 {lab=qn}
@@ -62,7 +62,7 @@ N 600 180 600 210 {lab=tail}
 N 200 210 400 210 {lab=tail}
 N 400 210 600 210 {lab=tail}
 N 400 210 400 240 {lab=tail}
-C {nmos_lvt.sym} 380 270 0 0 {name=Ntail nfin=40}
+C {nmos_lvt.sym} 380 270 0 0 {name=Ntail nfin=32}
 C {lab_pin.sym} 400 270 0 1 {name=l7 lab=vss}
 C {lab_wire.sym} 180 60 0 0 {name=l8 lab=track}
 C {lab_wire.sym} 660 60 0 0 {name=l9 lab=hold}

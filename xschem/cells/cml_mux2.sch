@@ -5,10 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {750 ohm, 0.43 mA gives a 0.32 V swing} 200 -230 0 0 0.2 0.2 {}
-T {24 fins each, steers the tail on 0.3 V} 300 80 0 0 0.2 0.2 {}
-T {48 fins, about 60 mV across the switch} 460 190 0 0 0.2 0.2 {}
-T {40 fins, 0.43 mA at tt} 480 250 0 0 0.2 0.2 {}
+T {750 ohm, 0.48 mA gives a 0.36 V swing at tt} 200 -230 0 0 0.2 0.2 {}
+T {48 fins each, as the latch's input pair} 300 80 0 0 0.2 0.2 {}
+T {48 fins, 70 to 80 mV across the switch} 460 190 0 0 0.2 0.2 {}
+T {32 fins, the latch's tail on the same vb} 480 250 0 0 0.2 0.2 {}
 C {ipin.sym} 80 0 0 0 {name=p1 lab=ap}
 C {ipin.sym} 320 0 0 1 {name=p2 lab=an}
 C {ipin.sym} 560 0 0 0 {name=p3 lab=bp}
@@ -34,9 +34,9 @@ N 760 -150 760 -30 {lab=yp}
 N 280 -80 760 -80 {lab=yp}
 N 280 -80 280 -30 {lab=yp}
 N 760 -80 880 -80 {lab=yp}
-C {nmos_lvt.sym} 100 0 0 0 {name=Na_p nfin=24}
+C {nmos_lvt.sym} 100 0 0 0 {name=Na_p nfin=48}
 C {lab_pin.sym} 120 0 0 1 {name=l1 lab=vss}
-C {nmos_lvt.sym} 300 0 0 1 {name=Na_n nfin=24}
+C {nmos_lvt.sym} 300 0 0 1 {name=Na_n nfin=48}
 C {lab_pin.sym} 280 0 0 0 {name=l2 lab=vss}
 N 120 30 120 60 {lab=sel_a}
 N 280 30 280 60 {lab=sel_a}
@@ -44,9 +44,9 @@ N 120 60 200 60 {lab=sel_a}
 N 200 60 280 60 {lab=sel_a}
 N 200 60 200 120 {lab=sel_a}
 C {lab_wire.sym} 180 60 0 0 {name=l3 lab=sel_a}
-C {nmos_lvt.sym} 580 0 0 0 {name=Nb_p nfin=24}
+C {nmos_lvt.sym} 580 0 0 0 {name=Nb_p nfin=48}
 C {lab_pin.sym} 600 0 0 1 {name=l4 lab=vss}
-C {nmos_lvt.sym} 780 0 0 1 {name=Nb_n nfin=24}
+C {nmos_lvt.sym} 780 0 0 1 {name=Nb_n nfin=48}
 C {lab_pin.sym} 760 0 0 0 {name=l5 lab=vss}
 N 600 30 600 60 {lab=sel_b}
 N 760 30 760 60 {lab=sel_b}
@@ -64,5 +64,5 @@ N 200 210 440 210 {lab=tail}
 N 440 210 680 210 {lab=tail}
 N 440 210 440 240 {lab=tail}
 C {lab_wire.sym} 420 210 0 0 {name=l9 lab=tail}
-C {nmos_lvt.sym} 420 270 0 0 {name=Ntail nfin=40}
+C {nmos_lvt.sym} 420 270 0 0 {name=Ntail nfin=32}
 C {lab_pin.sym} 440 270 0 1 {name=l10 lab=vss}

@@ -9,9 +9,10 @@ T {6/4 fins,
 complement of d} 130 110 0 0 0.2 0.2 {}
 T {6/4 fins, each pair gate
 driven by one inverter} 290 110 0 0 0.2 0.2 {}
-T {750 ohm, 0.41 mA gives a 0.31 V swing} 620 -170 0 0 0.2 0.2 {}
-T {16 fins, gates swing rail to rail} 660 30 0 0 0.2 0.2 {}
-T {40 fins, 0.41 mA at tt} 560 140 0 0 0.2 0.2 {}
+T {750 ohm, 0.44 mA gives a 0.33 V swing at tt} 620 -170 0 0 0.2 0.2 {}
+T {16 fins, gates swing rail to rail; 0.29 V at ss
+steers the first latch; 24 fins lost the 105 ps capture at ss} 660 30 0 0 0.2 0.2 {}
+T {40 fins, 0.44 mA at tt} 560 140 0 0 0.2 0.2 {}
 C {ipin.sym} 40 0 0 0 {name=p1 lab=d}
 C {ipin.sym} 480 150 0 0 {name=p2 lab=vb}
 C {opin.sym} 760 -40 0 0 {name=p3 lab=qp}
