@@ -18,9 +18,9 @@ def triangles(cursors, length=40):
 
 
 @pytest.mark.parametrize("name, code, height_mv, width_ui", [
-    ("tt", 6, 209.8, 0.914),
-    ("ss", 7, 213.3, 0.900),
-    ("ff", 6, 211.1, 0.920),
+    ("tt", 6, 208.4, 0.912),
+    ("ss", 7, 211.6, 0.898),
+    ("ff", 6, 210.4, 0.918),
 ])
 def test_eye_with_best_code(name, code, height_mv, width_ui):
     # 1 % is far inside what a slip of a factor or a sign in the launch, channel or taps moves

@@ -34,12 +34,12 @@ class Corner:
 
 
 # launch is peak-to-peak differential into 100 ohm, edge is 20-80 % of the driver source
-# driver capacitance is each output's own at 8 GHz from bench driver_output, at tt and ss
-# in the CI run on commit 518cc58 and at ff in its signoff sim run on commit 0a99574
+# driver capacitance is each output's own at 8 GHz from bench driver_output, in its
+# signoff sim run at each corner on commit 47fcd2d
 CORNERS = {
-    "tt": Corner(launch=0.400, edge=16e-12, driver_capacitance=42.8e-15),
-    "ss": Corner(launch=0.428, edge=20e-12, driver_capacitance=43.9e-15),
-    "ff": Corner(launch=0.390, edge=13e-12, driver_capacitance=42.8e-15),
+    "tt": Corner(launch=0.400, edge=16e-12, driver_capacitance=67.3e-15),
+    "ss": Corner(launch=0.428, edge=20e-12, driver_capacitance=75.9e-15),
+    "ff": Corner(launch=0.390, edge=13e-12, driver_capacitance=62.9e-15),
 }
 
 
