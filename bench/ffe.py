@@ -9,8 +9,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice, stimulus  # noqa: E402
 
-CHANNEL = Path(__file__).resolve().parent.parent / "build" / "channel.sp"
-
 PERIOD = 125e-12
 UI = PERIOD / 2
 EDGE = 15e-12
@@ -84,22 +82,17 @@ def enable_wave(unit):
     return pwl([0.0, switch - EDGE / 2, switch + EDGE / 2], [0, 0, "{vdd}"])
 
 
-def channel_netlist():
-    if not CHANNEL.is_file():
-        raise spice.SimulationError(f"no channel netlist at {CHANNEL}; run make channel")
-    return CHANNEL.read_text()
-
-
-def channel_load():
-    """The lane's load on the pads: channel, far-end pads and the receiver."""
-    return ["xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term"]
+# de-emphasis is the transmitter's own figure, so it is read into the pads and the
+# 100 ohm reference load that stands for the channel, not through the channel's response
+def reference_load():
+    return ["cpadp txp 0 150f", "cpadn txn 0 150f", "rload txp txn 100"]
 
 
 def deck(line, stop, raw):
     enables = " ".join(f"pe{k}" for k in range(UNITS))
     lines = [
-        "ffe: every FFE code in one transient, final stage and driver into the pads and the channel",
-        spice.corner_header(), spice.cell_netlist(), spice.level("finalstage"), channel_netlist(),
+        "ffe: every FFE code in one transient, final stage and driver into the pads and a 100 ohm load",
+        spice.corner_header(), spice.cell_netlist(), spice.level("finalstage"),
         "vsupply vdd 0 {vdd}",
         "iref vdd iref 50u",
         "rshunt vdd iref 1meg",
@@ -117,9 +110,7 @@ def deck(line, stop, raw):
         lines += [f"vpe{unit} pe{unit}_src 0 {enable_wave(unit)}", f"rpe{unit} pe{unit}_src pe{unit} 1k"]
     lines += [
         f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
-    ] + channel_load() + [
-        "* with the channel the operating point fails unless every node has the lane's 1 Gohm shunt",
-        ".option rshunt=1e9",
+    ] + reference_load() + [
         "* a 3 ps step moved no de-emphasis by more than 0.01 dB against 2 ps at ss",
         f".tran 2p {stop * 1e12:.1f}p 0 3p",
         ".control",
@@ -173,11 +164,7 @@ def tail_deck(vdd, raw):
     enables = " ".join(f"pe{k}" for k in range(UNITS))
     lines += [
         f"xdriver mp mn pp pn {enables} vb_drv txp txn vdd 0 driver",
-        "* the channel is left out of this slow run, because its lines stall the step control",
-        "* on the iref node; at dc it adds only 6.6 ohm in series with the receiver's 100 ohm",
-        "cpadp txp 0 150f",
-        "cpadn txn 0 150f",
-        "rload txp txn 100",
+    ] + reference_load() + [
         f".tran 0.1n {2 * CODES * HOLD * 1e9:.0f}n 0 1n",
         ".control",
         "save v(xdriver.main) " + " ".join(TAIL_CURRENTS),

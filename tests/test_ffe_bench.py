@@ -150,22 +150,11 @@ def corner_files(tmp_path, monkeypatch):
     return tmp_path
 
 
-def test_driver_drives_the_channel_and_receiver(corner_files, monkeypatch):
-    channel = corner_files / "channel.sp"
-    channel.write_text(".subckt channel txp txn rxp rxn\n.ends channel\n"
-                       ".subckt rx_term rxp rxn vss\n.ends rx_term\n")
-    monkeypatch.setattr(bench, "CHANNEL", channel)
+def test_driver_drives_the_pads_and_the_reference_load(corner_files):
     line = np.resize(np.asarray(bench.PATTERN, dtype=np.int8), bench.LINE_BITS)
     text = bench.deck(line, 1e-9, "ffe.raw")
-    assert ".subckt channel txp txn rxp rxn" in text
-    assert re.search(r"^xchannel txp txn rxp rxn channel$", text, re.MULTILINE)
-    assert re.search(r"^xrx rxp rxn 0 rx_term$", text, re.MULTILINE)
-    assert not re.search(r"^(rload|cpad)", text, re.MULTILINE)
+    for device in ("cpadp txp 0 150f", "cpadn txn 0 150f", "rload txp txn 100"):
+        assert re.search(rf"^{device}$", text, re.MULTILINE)
     assert "write ffe.raw v(txp) v(txn)" in text
-
-
-def test_a_missing_channel_fails(corner_files, monkeypatch):
-    monkeypatch.setattr(bench, "CHANNEL", corner_files / "nothing.sp")
-    line = np.resize(np.asarray(bench.PATTERN, dtype=np.int8), bench.LINE_BITS)
-    with pytest.raises(bench.spice.SimulationError):
-        bench.deck(line, 1e-9, "ffe.raw")
+    tail = bench.tail_deck(0.7, "tail.raw")
+    assert re.search(r"^rload txp txn 100$", tail, re.MULTILINE)
