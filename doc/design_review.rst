@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding is a failing case worked through the
 plan by reading and arithmetic. A second reading of the plan and the
-specification added the cases R1 to R4. The table keeps each finding, its fix
+specification added the cases R1 to R4. A reading of the first transistor lane
+(netlists, decks, saved waveforms and short runs of single cells) added C1 to
+C7, and a reading of that lane's tests, benches and documents added T1 to T4.
+The table keeps each finding, its fix
 and the test or run that covers it. A run named here is a bench of
 ``signoff/tx16.toml`` unless it is called a pytest test. Where the covering
 part is not built yet, the row says so and the item stands in
@@ -49,9 +52,12 @@ part is not built yet, the row says so and the item stands in
        gate delay does not set. With the 15 ps edges of the clock source a
        threshold shift of about 0.6 V would be needed for 10.5 %, so the edge
        is shaped on chip by a passive R-C and the DAC current offsets the
-       threshold against it.
-     - Bench ``dcc_transfer`` (range and LSB at each corner); the ``dcc``
-       bench with its seeds is not built yet.
+       threshold against it. The unit current is k·vdd/R of the same resistor
+       kind (C3).
+     - Bench ``dcc`` at tt, ss and ff with ten seeds (rows ``dcc_range``,
+       ``dcc_residual`` and their wire-doubled copies; it prints the LSB and
+       the span); bench ``ckbuf_step`` (row ``ckbuf_step_lsb``, 0.34 to
+       0.47 % at tt, ss and ff).
    * - L2
      - With 36 % input duty at ss the first divider, targeted to 40 %, drops
        edges, ck500 stops and no time-out can run. A calibration short across
@@ -77,8 +83,9 @@ part is not built yet, the row says so and the item stands in
      - serious
      - The ``dcc`` bench characterises each seed open loop and replays the
        search with the real logic; a closed-loop search is a make target.
-     - Not built yet: the ``dcc`` bench and the closed-loop make target,
-       which must agree within 0.2 %.
+     - Bench ``dcc`` (open loop per seed, replayed search, its CPU seconds
+       printed) and the make target ``dcc-closed-loop`` (one seed, ss, -8 %),
+       whose result and agreement are recorded in the datasheet.
    * - L5
      - A binary DAC flips all six bits at the 31/32 carry; with 10 ps of bit
        skew it passes through 0 or 63 and one ck8 edge moves by up to 15 ps.
@@ -93,7 +100,8 @@ part is not built yet, the row says so and the item stands in
      - major
      - Units of at least 4 fins and a budget line of one LSB with 0.3 LSB
        of DNL.
-     - Not built yet: the ``dcc`` bench with the worst step of each seed.
+     - Bench ``dcc``, which prints the worst adjacent-code step of every
+       seed in LSBs and holds the residual with it (row ``dcc_residual``).
    * - B3
      - The plan's runs came to 65 minutes of CI on 2 cores, and about 110
        with the DCC fix.
@@ -108,8 +116,9 @@ part is not built yet, the row says so and the item stands in
        planted model fault.
      - minor
      - The corrected eye budget; two swapped DAC bits are the model fault.
-     - Pytest ``tests/test_linkbudget.py`` (195 +- 20 mV at ss with the best
-       code). The planted fault is not built yet.
+     - Pytest ``tests/test_linkbudget.py`` holds the computed eye at each
+       corner within 1 % of its height and 0.01 UI of its width, with the
+       best code. The planted model fault is not built yet.
    * - R1
      - The final stage sends the odd stream first. With the usual naming
        (d8[0] even) the line would carry bits 1, 0, 3, 2, and no document
@@ -117,9 +126,10 @@ part is not built yet, the row says so and the item stands in
        the logic could each pass with their own order.
      - major
      - The order is fixed in the datasheet: ``word[0]`` is sent first, d8[j]
-       carries word bits j, j+8, j+16 and j+24, every 2:1 stage sends its
-       ``a`` input first, and the earlier bit of each pair rides the odd
-       stream. The lane bench drives d8 by that map.
+       carries word bits j, j+8, j+16 and j+24, the tree's 2:1 stages send
+       their ``a`` input first, the earlier bit of each pair rides the odd
+       stream, and the main CML mux sends odd before even. The lane bench
+       drives d8 by that map.
      - Bench ``tree`` (odd carries line bits 0, 2, 4 and even 1, 3, 5);
        bench ``finalstage`` (row ``finalstage_order``); the lane. Driving the
        lane's d8 from a recording of the real logic is not built yet.
@@ -130,10 +140,11 @@ part is not built yet, the row says so and the item stands in
      - major
      - The edge that the DAC offsets against is shaped on chip, so a source
        edge faster than the shaping sets neither range nor step. The
-       datasheet bounds the ck8 edge time. The passive spread of the shaping
-       R-C remains.
-     - Bench ``dcc_transfer`` at each corner. Not built yet: the ``dcc``
-       bench at both edge-time limits with resistor and supply spread.
+       datasheet bounds the ck8 source edge at 10 to 25 ps. The passive
+       spread of the shaping R-C remains and the unit current follows it.
+     - Bench ``dcc``, whose stepped transient runs at both edge limits at
+       each corner's resistor, capacitor and supply setting, and reports the
+       worse of the two.
    * - R3
      - The residual is sampled at -8, 0 and +8 % input only, so a bad DAC
        step near 3 % input (3 LSB at two sigma for a 4-fin unit) is never
@@ -142,7 +153,8 @@ part is not built yet, the row says so and the item stands in
      - For each seed the ``dcc`` bench measures every unit's weight and
        reports the largest adjacent-code step within the +-8 % range plus the
        trimmed detector error.
-     - Not built yet: the ``dcc`` bench.
+     - Bench ``dcc`` (every unit's weight per seed, input error from -8 to
+       +8 % in 0.5 % steps, row ``dcc_residual``).
    * - R4
      - The offset trim runs at mid-scale before the DCC search; at ss with
        8 % input error about 5 mV of the filter's difference reaches the
@@ -151,7 +163,123 @@ part is not built yet, the row says so and the item stands in
      - major
      - The trim search is repeated after the DCC search, with the filter
        difference near zero, and the last DCC bits are searched again.
-     - The lane's search (trim, DCC, trim again, last three DCC bits again)
-       on the transistor detector and comparator. Not built yet: the
-       sequencer in the logic and the ``dcc`` bench's trim search with the
-       filter and short driven at +-8 %.
+     - The lane's stand-in search (trim, DCC, trim again, last DCC bits
+       again) on the transistor detector and comparator, pytest
+       ``tests/test_lane.py::test_search_order_and_final_pick``, and the
+       ``dcc`` bench's trim search with the filter and short driven at
+       +-8 %. The sequencer in the logic is not built yet.
+   * - C1
+     - Far-end crossing fits of the first lane gave odd and even bit slots
+       differing by 1.2 to 7.3 ps, a duty error of up to 2.9 %, while every
+       lane row passed. The stand-in search decided 1.5 ns after each code
+       change while the filter's slow pole is 3 to 4 ns, loaded ck8 with an
+       ideal 60 fF, and ended on the last code called low.
+     - serious
+     - The lane prints ``duty_error_pct`` (half the even-minus-odd slot
+       difference at the far-end pad over the period) and
+       ``ck8_duty_error_pct``. The search decides on the settled filter
+       difference with ck8 loaded by its real loads.
+     - Rows ``far_end_duty`` and ``far_end_duty_wire2x`` (at most 1.5 % at
+       every corner and duty); pytest ``tests/test_lane_slots.py`` (crossings
+       shifted by +2 and -2 ps, with and without ISI) and
+       ``tests/test_lane.py::test_far_end_duty_error_sign_follows_the_ck8_high_slot``.
+   * - C2
+     - At ss code 63 gave no ck8 and code 3 a 9 % duty, so ck500 stopped in
+       exactly the cases the loop must flag, and only a reset recovered.
+     - serious
+     - ``div2`` has its own clock receiver and divides from 18 to 84 % ck8
+       duty at ss and 12 to 88 % at ff; the buffer keeps ck8 toggling at the
+       end codes with the input at +-8 % and +-15 %.
+     - Bench ``endcodes`` at ss and ff, codes 0 and 63 with the input at
+       +-8 % and +-15 % (rows ``endcode_low_*`` and ``endcode_high_*``: ck500
+       runs, every divider divides, the final stage captures in order).
+   * - C3
+     - The DAC units ran at 0.58 uA per fin in weak inversion, 13.5 % sigma
+       for a 32-fin unit, so a carry step was 1 +- 1.5 LSB; the step was
+       iref·R against a vdd-scaled edge and spread 1.5:1 from ss to ff.
+     - serious
+     - Source-degenerated units in strong inversion, a unit current of
+       k·vdd/R from the load resistor's own kind, and edge-time limits on the
+       ck8 port.
+     - Bench ``dcc`` (rows ``dcc_residual``, ``dcc_range``, ``dcc_seeds``);
+       bench ``ckbuf_step`` (rows ``ckbuf_step_lsb`` and
+       ``ckbuf_step_carry``).
+   * - C4
+     - Single-fin bias replicas sat in triode, so the CML swing was 0.276 V
+       at ss and shrank from stage to stage, and the driver tail ranged from
+       7.4 to 8.8 mA and rose with the FFE code at ss.
+     - serious
+     - A quarter-scale replica half latch with its clock device held on,
+       regulated against a fraction of vdd; a driver tail loop that senses
+       the mean unit drain-source voltage.
+     - Rows ``finalstage_cml_swing`` (every CML latch and mux output at least
+       0.3 V at every corner), ``ffe_tail_min``, ``ffe_tail_max`` and
+       ``ffe_tail_vds`` (every FFE code at every corner), and
+       ``bias_startup`` and ``bias_drive_margin`` of bench ``bias_loops``.
+   * - C5
+     - A settled transient per code, seed and edge limit is about 3.7 us of
+       simulated time a run, 12,000 CPU seconds or more.
+     - serious
+     - Unit weights per seed from operating points, one stepped transient
+       per corner and edge limit, the transfer composed on a 0.5 % input
+       grid, and the closed-loop make target to show the composition holds.
+     - The CPU seconds that bench ``dcc`` prints in every CI run (budget
+       500 s), and the make target ``dcc-closed-loop``.
+   * - C6
+     - A model that sums unit weights can be 2 % off at the trained code
+       while both eye agreement rows pass.
+     - serious
+     - The model's DCC transfer is a measured table of ck8 duty at every code
+       in use and each input duty, with the real clock loads.
+     - Not built yet: the real-number model and its row on the ck8 duty at
+       the trained code.
+   * - C7
+     - All leaf schematics were written by a program, with no wires, a label
+       on every pin and one sizing note for every nine devices.
+     - serious for review
+     - Every schematic is the source, drawn by hand with wires, vector
+       instances for repeated units and sizing notes beside the devices; the
+       drawing scripts are gone.
+     - ``make netlists`` from the schematics; every netlist that no fix
+       changed came out identical to the one the drawing scripts gave.
+   * - T1
+     - Forcing the eye's error count to 0 or its bit count to the list's
+       length, deleting the log scan of ``spice.run``, the failed- and
+       missing-measure checks or the cut-short raw-file check left every test
+       passing.
+     - serious
+     - Tests with one flipped bit of each value in both orders, an inverted
+       and a shifted stream, a waveform shorter than the bits, a log with
+       ``failed``, a missing name, ``simulation(s) aborted`` with exit 0 and a
+       raw file cut inside a point; unit tests of ``bench/lane.py``.
+     - Pytest ``tests/test_measure.py`` (``test_eye_counts_*``,
+       ``test_one_flipped_bit_of_either_value_is_one_error``),
+       ``tests/test_spice.py`` (``test_fatal_line_fails_despite_exit_0``,
+       ``test_missing_measure_fails``, ``test_raw_file_cut_short_fails``) and
+       ``tests/test_lane.py``.
+   * - T2
+     - ``ckbuf_step`` took its LSB from the 31/32 steps it judged, so a clean
+       carry of five LSBs read 0.95 and passed.
+     - major
+     - The LSB comes from codes away from the carry in the same run, and the
+       carry step is printed in LSBs as its own figure.
+     - Bench ``ckbuf_step`` (row ``ckbuf_step_carry``) and its pytest tests.
+   * - T3
+     - The lane's extra CPU at ff was failed operating points: the first two
+       solver sets failed after about 40 and 65 s before the third ran.
+     - major
+     - A list of solver sets tried in turn, retried only on an operating
+       point or time-step failure, the set that ran printed, and a shorter
+       run.
+     - Pytest ``tests/test_spice_retry.py``; the lane's CPU seconds in every
+       CI run, with what is over budget in ``signoff/pending``.
+   * - T4
+     - Documents claimed runs that were not made: a search order the code did
+       not follow, ``dcc_transfer`` "at each corner", two LSB definitions, an
+       unbounded ck8 edge, a stale bathtub, an unnamed driver capacitance and
+       a bit-order rule that the main mux broke.
+     - major
+     - Each statement was made true or removed: R4 and R1 above, the ck8
+       edge limits and the run behind each figure in the datasheet, the
+       bathtub redrawn after the link-budget change.
+     - This table and the datasheet, each figure with the run that made it.

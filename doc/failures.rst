@@ -30,6 +30,40 @@ Final-stage bench ran past its time-out
    2 ps step, and the driver's unit selectors use four devices instead of
    eight.
 
+Bias replicas in triode
+   Single-fin replicas with the gate at vdd carried 30 uA while the real
+   pairs run at 14 to 18 uA a fin, so the replica tails sat in triode and the
+   CML swing fell to 0.276 V at ss. The bias is now a quarter-scale replica
+   half latch with its clock device held on, regulated against a fraction of
+   vdd.
+
+CML swing loop out of range at ss
+   With 24-fin latch inputs the replica loop drove vb_cml to its limit at ss
+   and the swing stayed under 0.3 V. The latch's input and cross pairs are
+   48 fins and the mux's inputs 48, which leaves vb_cml at 0.55 V at ss. The
+   ``cmos2cml`` inputs stay at their old size: at 24 fins the capture of a
+   stream changing 105 ps after ck8 rising was lost at ss.
+
+Driver tail followed the FFE code
+   A replica unit at the main tail's drain voltage let the tail rise with the
+   code at ss, where the units sit near triode. The tail loop now senses the
+   mean drain-source voltage of all units through a switched network and
+   drives them through a balanced mirror stage, with tail capacitors, and
+   starts from power-on.
+
+Bias start-up bench never resolved
+   With the 8 GHz clock on the replica latches from the start, the latches
+   did not resolve and the loops started from a wrong state. The bench
+   starts with a slow clock.
+
+De-emphasis at code 0 off by 0.4 dB at ss
+   Into the channel the first bit of a run came out 0.81 dB below the
+   settled level at ss, of which the channel alone (ideal driver) gives
+   0.32 dB. Read into the pads and a 100 ohm reference load, the driver gave
+   -0.42 dB at 200 ohm and 96 fins in the predriver, -0.37 at 160 ohm and
+   120, -0.36 at 130 ohm and 144, -0.38 at 130 ohm and 120, and -0.26 dB at
+   160 ohm and 144 fins, which is now the predriver.
+
 Clock buffer and DCC
 --------------------
 
@@ -75,6 +109,12 @@ ck8 to 4:2 data reached 116 ps at ss
    driven by its own inverter and the gates and selector were resized, which
    gives 58 to 72 ps at ss against the 15 to 105 ps window.
 
+Dividers at the DCC end codes
+   With 2 and 3-fin clock receivers at a fan-out of 3.4 the internal clock
+   of a 20 % ck8 peaked at 0.54 V at ss, the slave never flipped and ``div2``
+   stopped. The receivers are 4 and 6 fins, and ``div2`` divides from 18 to
+   84 % ck8 duty at ss.
+
 Lane
 ----
 
@@ -101,6 +141,35 @@ Stand-in search took 190 CPU seconds
    Each step now starts the filter balanced at mid-supply, where its difference
    only grows towards its sign, and decides after 1.5 ns, so the search
    resolves about one LSB and costs about 60 CPU seconds.
+
+Stand-in search decided before the filter settled
+   Deciding 1.5 ns after each code change, with the filter's slow pole at 3
+   to 4 ns and ck8 on an ideal 60 fF, left up to 2.9 % of duty error at the
+   far end. The search now keeps one ngspice session per code and short,
+   runs the filter to its settled difference and strobes the comparator
+   there, with ck8 on its real loads. On the way a ``.meas`` average over a
+   window of part periods read the clock ripple as a difference, and a
+   filter started at mid-supply took longer to settle than one started at
+   its guessed level.
+
+A 100 nS shunt lowered the eye
+   A shunt of 100 nS on every node made the ff operating point converge but
+   pulled the far-end eye down. Source stepping with a 200 nS shunt serves
+   only as a guide to the operating point, and the transient runs with the
+   1 Gohm shunt.
+
+Measurements
+------------
+
+Eye errors counted where the eye opened widest
+   With ISI a closed eye can open widest at a phase where half the bits are
+   wrong, and the errors were counted there. They are now counted at the
+   phase with the fewest wrong decisions per sample, as a receiver would
+   sample, and tests flip, shift, invert and cut the records.
+
+Raw files cut inside a point
+   A raw file cut in the middle of a point was read as a shorter run. The
+   reader now compares the point count with its header and fails.
 
 Link budget
 -----------
