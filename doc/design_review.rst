@@ -240,8 +240,11 @@ part is not built yet, the row says so and the item stands in
      - Every schematic is the source, drawn by hand with wires, vector
        instances for repeated units and sizing notes beside the devices; the
        drawing scripts are gone.
-     - ``make netlists`` from the schematics; every netlist that no fix
-       changed came out identical to the one the drawing scripts gave.
+     - ``make netlists`` from the schematics. Compared device by device with
+       the netlists of the drawn schematics, ``strongarm``, ``latch_mux2``,
+       ``duty_filter`` and ``cmos2cml`` are the same circuit (the strongarm's
+       trim devices renamed by their vector instances); the other cells
+       differ by the fixes of C2, C3 and C4 and the predriver's resize.
    * - T1
      - Forcing the eye's error count to 0 or its bit count to the list's
        length, deleting the log scan of ``spice.run``, the failed- and
