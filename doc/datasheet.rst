@@ -33,8 +33,10 @@ A calibration short joins the comparator inputs behind the filter resistors.
 Bit order
 ---------
 
-``word[0]`` is sent first and ``word[31]`` last. Every 2:1 stage sends its
-``a`` input first.
+``word[0]`` is sent first and ``word[31]`` last. Each 2:1 stage of the CMOS
+tree sends its ``a`` input first. The main CML mux takes the even stream on
+its ``a`` input, selected while ck8 is high, and the odd stream on ``b``,
+selected while ck8 is low; the odd stream leaves first.
 
 .. list-table::
    :header-rows: 1
