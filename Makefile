@@ -50,3 +50,20 @@ test: unit signoff
 
 clean:
 	rm -rf build/cells build/channel.sp build/channel.s4p build/signoff
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSED_BENCHES := bias_loops ffe finalstage tree ckbuf_step clockpath dcc
+CROSSED := ss_cold:--corner=ss:--at=temp=0 \
+           ff_hot_low:--corner=ff:--at=temp=100:--at=vdd=0.665 \
+           ss_rc_low:--corner=ss:--at=rscale=0.85:--at=cscale=0.85 \
+           ff_rc_high:--corner=ff:--at=rscale=1.15:--at=cscale=1.15
+
+.PHONY: crossed
+crossed: all
+	@missed=""; for bench in $(CROSSED_BENCHES); do for setting in $(CROSSED); do \
+	  name=$${setting%%:*}; args=$$(echo $${setting#*:} | tr ':' ' '); \
+	  echo "== $$bench $$name"; \
+	  signoff sim signoff/tx16.toml $$bench $$args --out build/signoff/crossed/$$bench.$$name \
+	    || missed="$$missed $$bench.$$name"; \
+	done; done; \
+	if [ -n "$$missed" ]; then echo "crossed: missed or failed:$$missed"; exit 1; fi
