@@ -207,6 +207,84 @@ of 1e-12 at ss. The transistor lane's far-end eye at tt is 260 mV, so the link
 budget is about 20 % below the schematic there; the model's agreement rows
 wait for the real-number model.
 
+Crossed corners
+---------------
+
+The locked corners pair slow devices with high resistors and a hot die, and
+fast devices with low resistors and a cold die. The specification's ranges
+also allow the crossings below, which were run once outside CI with ``make
+crossed`` (``signoff sim`` of each block's shortest bench with the corner's
+settings changed by ``--at``) on commit 2a43b41. Each entry is the figure of
+the bench's row; the limits are those of the rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and figure
+     - ss, 0 °C
+     - ff, 100 °C, 0.665 V
+     - ss, R and C -15 %
+     - ff, R and C +15 %
+   * - ``bias_loops`` start-up (ns), at most 100
+     - 91.1
+     - 39.4
+     - 64.4
+     - 50.9
+   * - ``bias_loops`` driver tail loop phase margin (deg), at least 45
+     - 99.1
+     - 85.2
+     - 92.4
+     - 70.7
+   * - ``bias_loops`` CML swing loop phase margin (deg)
+     - 58.7
+     - 73.2
+     - saturated
+     - 37.4
+   * - ``finalstage`` bit errors in 448 bits, order errors
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ``finalstage`` smallest CML output swing (mV), at least 300
+     - 326.7
+     - 322.4
+     - **264.8**
+     - 365.8
+   * - ``ffe`` de-emphasis at code 0 (dB), -0.3 to 0.3
+     - -0.288
+     - 0.109
+     - -0.048
+     - -0.265
+   * - ``ffe`` largest de-emphasis (dB), at least 6; steps; smallest step (dB)
+     - 8.20; 13; 0.421
+     - 8.69; 12; 0.417
+     - 8.47; 12; 0.458
+     - 8.38; 13; 0.417
+   * - ``ffe`` driver tail over every code (mA), 7.6 to 8.4
+     - 7.91 to 7.99
+     - 8.18 to 8.31
+     - 8.03 to 8.10
+     - 8.06 to 8.19
+   * - ``tree`` bit errors in 132 bits
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``tree`` ck8 rising to odd/even change (ps), 15 to 105
+     - 53.0 to 63.8
+     - 38.7 to 47.0
+     - 53.9 to 66.5
+     - 33.5 to 40.1
+
+The ffe figures with every wire load doubled differ by at most 0.007 dB.
+At slow devices with low resistors the CML swing loop runs out of range:
+vb_cml reaches 0.64 V, the limit of its drive, while the latches need about
+35 % more tail current than at the ss corner, and the smallest swing is
+264.8 mV. The final stage still captures every bit there. This case stands
+in ``signoff/pending`` with two attempts (1.5 times wider tails, 294.7 mV;
+a wider vb_cml drive on top, 295.9 mV). With high resistors at ff the CML
+swing loop keeps 37.4 degrees of phase margin, which no row holds.
+
 Open items
 ----------
 
