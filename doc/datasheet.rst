@@ -214,7 +214,7 @@ The locked corners pair slow devices with high resistors and a hot die, and
 fast devices with low resistors and a cold die. The specification's ranges
 also allow the crossings below, which were run once outside CI with ``make
 crossed`` (``signoff sim`` of each block's shortest bench with the corner's
-settings changed by ``--at``) on commit 2a43b41. Each entry is the figure of
+settings changed by ``--at``) on commit 579b871. Each entry is the figure of
 the bench's row; the limits are those of the rows.
 
 .. list-table::
