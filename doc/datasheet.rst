@@ -212,10 +212,10 @@ Crossed corners
 
 The locked corners pair slow devices with high resistors and a hot die, and
 fast devices with low resistors and a cold die. The specification's ranges
-also allow the crossings below, which were run once outside CI with ``make
-crossed`` (``signoff sim`` of each block's shortest bench with the corner's
-settings changed by ``--at``) on commit 579b871. Each entry is the figure of
-the bench's row; the limits are those of the rows.
+also allow the crossings below. Each block's shortest bench was run once
+at each of them outside CI, by ``signoff sim`` with the corner's settings
+changed by ``--at``, on commit 579b871; ``make crossed`` repeats these runs.
+Each entry is the figure of the bench's row, and the limits are the rows'.
 
 .. list-table::
    :header-rows: 1
