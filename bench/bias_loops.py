@@ -17,6 +17,10 @@ SETTLE_BAND = 0.01
 # start with the clocks held leaves them balanced
 CLOCK_START = 3e-9
 CLOCK_PERIOD = 4e-9
+# the time step can stall on the iref node as the CML tails turn on, with either integration
+# method depending on the corner, so the ramp runs with gear and falls back to trapezoidal steps
+# and then to gear at a tighter relative tolerance
+POWER_ON_SETS = ["method=gear", "method=trap", "method=gear reltol=1e-4"]
 
 LOOPS = {
     "cml": ("bias", "Ncml_drive", "ota_out"),
@@ -73,8 +77,7 @@ def power_on_deck(raw):
     ]
     lines += static_stage(0, "vdd", clocked=True)
     lines += [
-        "* trapezoidal steps stall on the iref node once the CML tails turn on, so the ramp runs with gear",
-        ".option method=gear",
+        f".option {spice.SOLVER}",
         f".tran 20p {STOP * 1e9:.0f}n 0 100p",
         ".control",
         "save v(vb_cml) " + " ".join(CURRENTS),
@@ -211,7 +214,7 @@ def settle_time(t, y, band=SETTLE_BAND, window=CLOCK_PERIOD, still=20e-9):
 
 def main():
     folder = spice.workdir()
-    spice.run(power_on_deck("power_on.raw"), "power_on", folder)
+    _, power_on_set = spice.run_with_retry(power_on_deck("power_on.raw"), "power_on", POWER_ON_SETS, folder)
     vectors = spice.read_raw_ascii(folder / "power_on.raw")
     t = np.asarray(vectors["time"])
     tail = sum(np.asarray(vectors[f"i({name})"]) for name in CURRENTS)
@@ -240,6 +243,7 @@ def main():
     if None in drive:
         raise ValueError("the drive loop has no unity-gain crossing")
     print(f"drive_pm_deg = {min(drive):.1f}")
+    print(f"power_on_solver_set = {power_on_set}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
