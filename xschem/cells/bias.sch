@@ -79,8 +79,8 @@ N 900 -270 900 -250 {lab=replica_out}
 C {lab_pin.sym} 900 -270 0 0 {name=l19 lab=replica_out}
 C {nmos_lvt.sym} 880 -220 0 0 {name=Nreplica_in nfin=12}
 C {nmos_lvt.sym} 880 -120 0 0 {name=Nreplica_clock nfin=12}
-C {nmos_lvt.sym} 880 -20 0 0 {name=Nreplica_tail nfin=8}
-T {12, 12 and 8 fins: a quarter of the latch's 48, 48 and 32; input and clock held on, so the tail sits at the latch's own Vds} 920 -240 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 880 -20 0 0 {name=Nreplica_tail nfin=16}
+T {12, 12 and 16 fins: a quarter of the latch's 48, 48 and 64; input and clock held on, so the tail sits at the latch's own Vds} 920 -240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 -220 0 0 {name=l20 lab=vdd}
 C {lab_pin.sym} 860 -120 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 860 -20 0 0 {name=l22 lab=vb_cml}
@@ -138,12 +138,13 @@ C {lab_pin.sym} 1340 -200 0 0 {name=l44 lab=iref}
 C {lab_pin.sym} 1380 -170 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 1380 -200 0 1 {name=l46 lab=vss}
 C {capa.sym} 1580 -420 0 0 {name=Ccomp value="\{500f*cscale\}"}
-T {dominant pole: 88 deg margin at ss, 55 at tt, 47 at ff; 800 fF slowed the ss start-up to 97 ns} 1610 -380 0 0 0.2 0.2 {}
+T {dominant pole: 78 deg margin at ss, 62 at tt, 56 at ff; 800 fF slowed the ss start-up to 97 ns} 1610 -380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -450 0 1 {name=l47 lab=vdd}
 C {lab_pin.sym} 1580 -390 0 1 {name=l48 lab=ota_out}
-C {pmos_lvt.sym} 1800 -420 0 0 {name=Ncml_drive nfin=24}
-C {nmos_lvt.sym} 1800 -300 0 0 {name=Ncml_diode nfin=1}
-T {24:1 fins lets vb_cml reach 0.64 V at ss, 0.09 V above the 0.55 V that the latch needs there} 1840 -480 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} 1800 -420 0 0 {name=Ncml_drive nfin=48}
+C {nmos_lvt.sym} 1800 -300 0 0 {name=Ncml_diode nfin=4}
+T {48:4 fins, so the vb_cml pole stays above the crossover
+with 64-fin tails (51 deg at ff with R and C +15 %)} 1840 -480 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 -420 0 0 {name=l49 lab=ota_out}
 C {lab_pin.sym} 1820 -450 0 1 {name=l50 lab=vdd}
 C {lab_pin.sym} 1820 -420 0 1 {name=l51 lab=vdd}

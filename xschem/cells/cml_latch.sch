@@ -9,7 +9,8 @@ T {750 ohm, 0.48 mA gives a 0.36 V swing at tt} 200 -230 0 0 0.2 0.2 {}
 T {48 fins, steers on 0.3 V, tail keeps 0.13 V at ss} 60 80 0 0 0.2 0.2 {}
 T {48 fins, loop gain 1.9 at ss} 480 80 0 0 0.2 0.2 {}
 T {48 fins, 70 to 80 mV across the switch} 420 190 0 0 0.2 0.2 {}
-T {32 fins, 0.48 mA at tt on the regulated vb} 440 250 0 0 0.2 0.2 {}
+T {64 fins, 0.48 mA at tt on the regulated vb,
+and 0.52 mA on 80 mV at ss with R -15 %} 440 250 0 0 0.2 0.2 {}
 C {ipin.sym} 80 0 0 0 {name=p1 lab=dp}
 C {ipin.sym} 320 0 0 1 {name=p2 lab=dn}
 C {ipin.sym} 160 150 0 0 {name=p3 lab=ck}
@@ -62,7 +63,7 @@ N 600 180 600 210 {lab=tail}
 N 200 210 400 210 {lab=tail}
 N 400 210 600 210 {lab=tail}
 N 400 210 400 240 {lab=tail}
-C {nmos_lvt.sym} 380 270 0 0 {name=Ntail nfin=32}
+C {nmos_lvt.sym} 380 270 0 0 {name=Ntail nfin=64}
 C {lab_pin.sym} 400 270 0 1 {name=l7 lab=vss}
 C {lab_wire.sym} 180 60 0 0 {name=l8 lab=track}
 C {lab_wire.sym} 660 60 0 0 {name=l9 lab=hold}

@@ -8,7 +8,7 @@ E {}
 T {750 ohm, 0.48 mA gives a 0.36 V swing at tt} 200 -230 0 0 0.2 0.2 {}
 T {48 fins each, as the latch's input pair} 300 80 0 0 0.2 0.2 {}
 T {48 fins, 70 to 80 mV across the switch} 460 190 0 0 0.2 0.2 {}
-T {32 fins, the latch's tail on the same vb} 480 250 0 0 0.2 0.2 {}
+T {64 fins, the latch's tail on the same vb} 480 250 0 0 0.2 0.2 {}
 C {ipin.sym} 80 0 0 0 {name=p1 lab=ap}
 C {ipin.sym} 320 0 0 1 {name=p2 lab=an}
 C {ipin.sym} 560 0 0 0 {name=p3 lab=bp}
@@ -64,5 +64,5 @@ N 200 210 440 210 {lab=tail}
 N 440 210 680 210 {lab=tail}
 N 440 210 440 240 {lab=tail}
 C {lab_wire.sym} 420 210 0 0 {name=l9 lab=tail}
-C {nmos_lvt.sym} 420 270 0 0 {name=Ntail nfin=32}
+C {nmos_lvt.sym} 420 270 0 0 {name=Ntail nfin=64}
 C {lab_pin.sym} 440 270 0 1 {name=l10 lab=vss}

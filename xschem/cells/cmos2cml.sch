@@ -9,10 +9,11 @@ T {6/4 fins,
 complement of d} 130 110 0 0 0.2 0.2 {}
 T {6/4 fins, each pair gate
 driven by one inverter} 290 110 0 0 0.2 0.2 {}
-T {750 ohm, 0.44 mA gives a 0.33 V swing at tt} 620 -170 0 0 0.2 0.2 {}
-T {16 fins, gates swing rail to rail; 0.29 V at ss
-steers the first latch; 24 fins lost the 105 ps capture at ss} 660 30 0 0 0.2 0.2 {}
-T {40 fins, 0.44 mA at tt} 560 140 0 0 0.2 0.2 {}
+T {900 ohm, 0.43 mA gives 0.39 V at tt and 0.29 V at ss with R -15 %,
+enough for the first latch to steer fully} 620 -170 0 0 0.2 0.2 {}
+T {16 fins, gates swing rail to rail;
+24 fins lost the 105 ps capture at ss} 660 30 0 0 0.2 0.2 {}
+T {80 fins, 0.43 mA at tt, scaled with the latch tails} 560 140 0 0 0.2 0.2 {}
 C {ipin.sym} 40 0 0 0 {name=p1 lab=d}
 C {ipin.sym} 480 150 0 0 {name=p2 lab=vb}
 C {opin.sym} 760 -40 0 0 {name=p3 lab=qp}
@@ -46,8 +47,8 @@ N 280 0 280 30 {lab=dd}
 N 280 90 280 200 {lab=vss}
 N 280 0 400 0 {lab=dd}
 C {lab_wire.sym} 380 0 0 0 {name=l6 lab=dd}
-C {res.sym} 440 -130 0 0 {name=R1 value="\{750*rscale\}"}
-C {res.sym} 600 -130 0 0 {name=R2 value="\{750*rscale\}"}
+C {res.sym} 440 -130 0 0 {name=R1 value="\{900*rscale\}"}
+C {res.sym} 600 -130 0 0 {name=R2 value="\{900*rscale\}"}
 N 440 -200 440 -160 {lab=vdd}
 N 600 -200 600 -160 {lab=vdd}
 N 440 -100 440 -30 {lab=qn}
@@ -65,6 +66,6 @@ N 440 60 520 60 {lab=tail}
 N 520 60 600 60 {lab=tail}
 N 520 60 520 120 {lab=tail}
 C {lab_wire.sym} 500 60 0 0 {name=l10 lab=tail}
-C {nmos_lvt.sym} 500 150 0 0 {name=Ntail nfin=40}
+C {nmos_lvt.sym} 500 150 0 0 {name=Ntail nfin=80}
 C {lab_pin.sym} 520 150 0 1 {name=l11 lab=vss}
 N 520 180 520 200 {lab=vss}

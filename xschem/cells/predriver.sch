@@ -42,8 +42,9 @@ N 300 -120 400 -120 {lab=tail}
 N 400 -120 400 -150 {lab=tail}
 C {lab_pin.sym} 200 -120 0 0 {name=l9 lab=tail}
 N 300 -120 300 -70 {lab=tail}
-C {nmos_lvt.sym} 280 -40 0 0 {name=Ntail nfin=144}
-T {144 fins on vb_cml: 2.2 mA at tt, 1.9 mA at ss, 2.7 mA at ff} 320 -60 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 280 -40 0 0 {name=Ntail nfin=296}
+T {296 fins on vb_cml: 2.2 mA at tt, 1.8 mA at ss, 2.7 mA at ff.
+288 left the first bit of a run 0.27 dB low at ss} 320 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -40 0 0 {name=l10 lab=vb}
 C {lab_pin.sym} 300 -10 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 300 -40 0 1 {name=l12 lab=vss}
