@@ -44,6 +44,25 @@ CML swing loop out of range at ss
    ``cmos2cml`` inputs stay at their old size: at 24 fins the capture of a
    stream changing 105 ps after ck8 rising was lost at ss.
 
+CML swing at ss with resistors -15 %
+   At slow devices with the load resistors 15 % low (a crossed corner) the
+   latch tails ran in triode on 0.12 V, the swing loop saturated with vb_cml
+   at its 0.64 V limit, and the smallest swing was 264.8 mV. Tails 1.5 times
+   wider gave 294.7 mV and a wider vb_cml drive on top 295.9 mV. The CML
+   tails are now twice as wide, with the predriver's at 296 fins, and the
+   ``cmos2cml`` loads are 900 ohm, since its 0.25 V output limited the first
+   latch. That gives 313.1 mV.
+
+Swing loop margin with the wider tails
+   The doubled replica tail and the load on vb_cml cut the swing loop's phase
+   margin to 34 degrees at tt and 27 at ff with resistors +15 %. The vb_cml
+   diode and its drive are 4 and 48 fins, which gives 62, 56 and 51 degrees.
+
+Bias power-on stalled on iref
+   With the wider tails the power-on ramp's time step collapsed at ff (gear)
+   and at ss with resistors -15 % (gear and trapezoidal). The bench falls
+   back to trapezoidal steps, then to gear at a relative tolerance of 1e-4.
+
 Driver tail followed the FFE code
    A replica unit at the main tail's drain voltage let the tail rise with the
    code at ss, where the units sit near triode. The tail loop now senses the
