@@ -86,7 +86,6 @@ Touchstone file. `make plots` redraws the committed plots from a lane run.
 | Path | Contents |
 |---|---|
 | `xschem/cells/` | the 11 leaf cells, one schematic each |
-| `xschem/draw/` | the scripts that draw the leaf-cell schematics from their size tables |
 | `xschem/symbols/` | the project's `nmos_lvt` and `pmos_lvt` symbols |
 | `spice/` | the levels above the leaf cells: `tree8to2`, `clockpath`, `finalstage`, `dccsense`, `tx16_analog` |
 | `bench/` | the command benches of `signoff/tx16.toml` |
