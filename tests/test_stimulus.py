@@ -26,3 +26,15 @@ def test_high_time_is_the_duty_of_the_period():
     rise, fall = times[2], times[4]
     assert levels[2:5] == ["{vdd}", "{vdd}", "0"]
     assert fall - rise == pytest.approx(0.42 * 125e-12)
+
+
+@pytest.mark.parametrize("edge", [stimulus.CK8_EDGE_MIN, stimulus.CK8_EDGE_MAX])
+def test_edge_limits_set_the_ramp(edge):
+    times, levels = points(stimulus.clock_pwl(0.5, False, 0.3e-9, edge=edge))
+    assert levels[1:3] == ["0", "{vdd}"]
+    assert times[2] - times[1] == pytest.approx(edge)
+
+
+def test_bench_edge_lies_inside_the_limits():
+    assert stimulus.CK8_EDGE_MIN < stimulus.EDGE < stimulus.CK8_EDGE_MAX
+    assert stimulus.CK8_EDGE_MAX / stimulus.CK8_EDGE_MIN == pytest.approx(2.5)
