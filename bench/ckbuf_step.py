@@ -13,12 +13,18 @@ from tx16.stimulus import clock_pwl
 PERIOD = 125e-12
 CODE_EDGE = 20e-12
 SKEW = 20e-12
-FIRST_STEP = 2e-9
-SEGMENT = 8e-9
+FIRST_STEP = 1e-9
+SEGMENT = 3.5e-9
 SETTLED_CYCLES = 8
+STEP = 1e-12
 
 # each step: (code before, code after, which bits move first)
 STEPS = [(31, 32, "rise"), (32, 31, "rise"), (31, 32, "fall"), (32, 31, "fall")]
+
+# codes held still for the LSB and the carry, and how long they run
+HELD_CODES = (24, 31, 32, 40)
+HELD_STOP = 1.5e-9
+HELD_CYCLES = 6
 
 
 def code_pwl(bit, steps, first_step, segment):
@@ -63,7 +69,7 @@ Xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd vss ckbuf_dcc
 * loads
 {loads["text"]}
 
-.tran 0.5p {stop:.4e} 0 0.5p
+.tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}
 .control
 run
 set filetype=ascii
@@ -106,15 +112,81 @@ def jump_ratio(t, v, threshold, lsb, period=PERIOD):
     return measure.cycle_to_cycle_duty_step(t, v, threshold) / (lsb + 0.001)
 
 
+def carry_figures(duties):
+    """LSB and the 31/32 carry step in LSBs from settled duties (fractions) at HELD_CODES.
+
+    The LSB is the mean of the fifteen steps from code 24 to 40 other than the carry
+    itself, so a carry step far from one LSB shows in the ratio.
+    """
+    missing = [code for code in HELD_CODES
+               if duties.get(code) is None or not np.isfinite(duties[code])]
+    if missing:
+        raise ValueError(f"no settled duty at code {', '.join(map(str, missing))}")
+    carry = duties[32] - duties[31]
+    lsb = (duties[40] - duties[24] - carry) / 15
+    if lsb <= 0:
+        raise ValueError(f"duty falls from code 24 to 40 outside the carry ({lsb * 100:.3f} % a code)")
+    return lsb, carry / lsb
+
+
+def held_deck(start_high):
+    """One buffer at each of HELD_CODES, each with its own clock source and 60 fF loads."""
+    lines = []
+    for code in HELD_CODES:
+        lines += [f"Vck8_p{code} ck8_p_source{code} 0 {clock_pwl(0.5, False, HELD_STOP, start_high)}",
+                  f"Vck8_n{code} ck8_n_source{code} 0 {clock_pwl(0.5, True, HELD_STOP, start_high)}",
+                  f"Rck8_p{code} ck8_p_source{code} ck8_p{code} 100",
+                  f"Rck8_n{code} ck8_n_source{code} ck8_n{code} 100"]
+        lines += [f"Rdcc{bit}_{code} {'dcc_high' if (code >> bit) & 1 else 'vss'} dcc{bit}_{code} 1k"
+                  for bit in range(6)]
+        codes = " ".join(f"dcc{bit}_{code}" for bit in range(6))
+        lines += [f"Xbuf{code} ck8_p{code} ck8_n{code} {codes} vb_dac ck8_{code} ck8b_{code} vdd vss ckbuf_dcc",
+                  f"Cck8_{code} ck8_{code} vss 60f",
+                  f"Cck8b_{code} ck8b_{code} vss 60f", ""]
+    probes = " ".join(f"v(ck8_{code})" for code in HELD_CODES)
+    return f"""ckbuf_dcc duty held at codes {", ".join(map(str, HELD_CODES))}
+{spice.corner_header()}
+{spice.cell_netlist()}
+Vdd vdd 0 {{vdd}}
+Vss vss 0 0
+Vdcc_high dcc_high 0 {{vdd}}
+
+* bias
+Iref vdd iref 50u
+Rref vdd iref 10meg
+Xbias iref vb_cml vb_drv vb_dac vdd vss bias
+
+* buffers with their clocks, codes and loads
+{chr(10).join(lines)}
+.tran {STEP:.3g} {HELD_STOP:.4e} 0 {STEP:.3g}
+.control
+run
+set filetype=ascii
+write out.raw {probes}
+.endc
+.end
+"""
+
+
 def main():
     folder = spice.workdir()
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # settled duty at the held codes
+    waves = run_deck(held_deck, "ckbuf_held", folder)
+    held = {code: window_duty(waves["time"], waves[f"v(ck8_{code})"], vdd / 2, HELD_STOP,
+                              HELD_CYCLES)
+            for code in HELD_CODES}
+    lsb, carry = carry_figures(held)
+
+    # code steps with skewed bits
     stop = FIRST_STEP + len(STEPS) * SEGMENT
     sources = []
     for bit in range(6):
         sources.append(f"Vdcc{bit} dcc{bit}_source 0 {code_pwl(bit, STEPS, FIRST_STEP, SEGMENT)}")
         sources.append(f"Rdcc{bit} dcc{bit}_source dcc{bit} 1k")
     loads = {"text": "Cck8 ck8 vss 60f\nCck8b ck8b vss 60f"}
+
     def build(start_high):
         return ckbuf_deck("ckbuf_dcc code step 31 to 32 with skewed bits", 0.5, "\n".join(sources),
                           stop, loads, ["v(ck8)"], start_high)
@@ -122,16 +194,14 @@ def main():
     waves = run_deck(build, "ckbuf_step", folder)
     t, ck8 = waves["time"], waves["v(ck8)"]
 
-    # settled duty before every step and at the end
+    # the duty must follow the code at every step
     ends = [FIRST_STEP + index * SEGMENT for index in range(len(STEPS) + 1)]
     codes = [STEPS[0][0]] + [after for _, after, _ in STEPS]
     duties = [window_duty(t, ck8, vdd / 2, end) for end in ends]
-    steps = [abs(duties[k + 1] - duties[k]) for k in range(len(STEPS))]
-    signs = [np.sign(duties[k + 1] - duties[k]) * np.sign(codes[k + 1] - codes[k])
-             for k in range(len(STEPS))]
-    if min(signs) <= 0:
-        raise SystemExit("ckbuf_step: duty moved against the code at a step")
-    lsb = float(np.mean(steps))
+    for index in range(len(STEPS)):
+        moved = (duties[index + 1] - duties[index]) * (codes[index + 1] - codes[index])
+        if moved <= 0:
+            raise ValueError(f"duty moved against the code at step {index + 1}")
 
     # cycle-to-cycle change from eight cycles before the first step
     start = FIRST_STEP - SETTLED_CYCLES * PERIOD - PERIOD
@@ -139,7 +209,10 @@ def main():
     ratio = jump_ratio(t[keep], ck8[keep], vdd / 2, lsb)
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for code in HELD_CODES:
+        print(f"duty_code{code}_pct = {held[code] * 100:.3f}")
     print(f"lsb_pct = {lsb * 100:.4f}")
+    print(f"carry_step_lsb = {carry:.3f}")
     print(f"jump_ratio = {ratio:.4f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

@@ -50,6 +50,53 @@ def test_jump_ratio_rejects_bad_lsb_and_flat_input():
         ckbuf_step.jump_ratio(t, np.zeros_like(t), 0.35, lsb=0.004)
 
 
+# carry step against the LSB away from the carry
+
+def held(lsb=0.004, carry_lsb=1.0, base=0.45):
+    duties = {24: base, 31: base + 7 * lsb}
+    duties[32] = duties[31] + carry_lsb * lsb
+    duties[40] = duties[32] + 8 * lsb
+    return duties
+
+
+@pytest.mark.parametrize("carry_lsb", [1.0, 5.0, 0.2])
+def test_carry_figures_known_carry(carry_lsb):
+    lsb, carry = ckbuf_step.carry_figures(held(carry_lsb=carry_lsb))
+    assert lsb == pytest.approx(0.004)
+    assert carry == pytest.approx(carry_lsb)
+
+
+def test_carry_figures_lsb_is_not_a_factor_of_two_off():
+    lsb, carry = ckbuf_step.carry_figures(held(lsb=0.0045, carry_lsb=5.0))
+    assert lsb * 100 == pytest.approx(0.45)
+    assert carry == pytest.approx(5.0)
+
+
+def test_carry_against_the_code_reads_negative():
+    lsb, carry = ckbuf_step.carry_figures(held(carry_lsb=-1.0))
+    assert carry == pytest.approx(-1.0)
+    assert lsb == pytest.approx(0.004)
+
+
+def test_carry_figures_reversed_dac_fails():
+    duties = held()
+    reversed_duties = {code: 1.0 - duty for code, duty in duties.items()}
+    with pytest.raises(ValueError):
+        ckbuf_step.carry_figures(reversed_duties)
+
+
+@pytest.mark.parametrize("code", [24, 31, 32, 40])
+def test_carry_figures_missing_or_garbled_duty_fails(code):
+    duties = held()
+    del duties[code]
+    with pytest.raises(ValueError):
+        ckbuf_step.carry_figures(duties)
+    duties = held()
+    duties[code] = float("nan")
+    with pytest.raises(ValueError):
+        ckbuf_step.carry_figures(duties)
+
+
 # settled duty
 
 def test_window_duty_uses_cycles_before_stop():
