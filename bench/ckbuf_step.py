@@ -8,13 +8,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice
-from tx16.stimulus import clock_pwl
+from tx16.stimulus import EDGE, clock_pwl
 
 PERIOD = 125e-12
 CODE_EDGE = 20e-12
 SKEW = 20e-12
-FIRST_STEP = 1e-9
-SEGMENT = 3.5e-9
+FIRST_STEP = 1.25e-9
+SEGMENT = 3e-9
 SETTLED_CYCLES = 8
 STEP = 1e-12
 
@@ -23,7 +23,7 @@ STEPS = [(31, 32, "rise"), (32, 31, "rise"), (31, 32, "fall"), (32, 31, "fall")]
 
 # codes held still for the LSB and the carry, and how long they run
 HELD_CODES = (24, 31, 32, 40)
-HELD_STOP = 1.5e-9
+HELD_STOP = 1.3e-9
 HELD_CYCLES = 6
 
 
@@ -42,7 +42,7 @@ def code_pwl(bit, steps, first_step, segment):
     return "PWL(" + " ".join(points) + ")"
 
 
-def ckbuf_deck(title, duty, code_sources, stop, loads, probes, start_high=False):
+def ckbuf_deck(title, duty, code_sources, stop, loads, probes, start_high=False, edge=EDGE):
     return f"""{title}
 {spice.corner_header()}
 {spice.cell_netlist()}
@@ -51,8 +51,8 @@ Vdd vdd 0 {{vdd}}
 Vss vss 0 0
 
 * input clock
-Vck8_p ck8_p_source 0 {clock_pwl(duty, False, stop, start_high)}
-Vck8_n ck8_n_source 0 {clock_pwl(duty, True, stop, start_high)}
+Vck8_p ck8_p_source 0 {clock_pwl(duty, False, stop, start_high, edge=edge)}
+Vck8_n ck8_n_source 0 {clock_pwl(duty, True, stop, start_high, edge=edge)}
 Rck8_p ck8_p_source ck8_p 100
 Rck8_n ck8_n_source ck8_n 100
 

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from tx16 import measure, spice
+from tx16 import measure, spice, stimulus
 from ckbuf_step import PERIOD, ckbuf_deck, run_deck
 
 CODES = [0, 8, 16, 24, 30, 31, 32, 33, 34, 40, 48, 56, 63]
@@ -47,6 +47,9 @@ def transfer_figures(duties):
 def main():
     folder = spice.workdir()
     vdd = float(os.environ["SIGNOFF_VDD"])
+    edge = float(os.environ.get("SIGNOFF_EDGE_PS", stimulus.EDGE * 1e12)) * 1e-12
+    if not stimulus.CK8_EDGE_MIN <= edge <= stimulus.CK8_EDGE_MAX:
+        raise ValueError(f"input edge {edge * 1e12:.1f} ps is outside the ck8 port limits")
     loads = {"text": """Cck8 ck8 vss 60f
 Cck8b ck8b vss 60f
 Rrst vdd rst_n 1k
@@ -58,7 +61,7 @@ Xfilter ck8 ck8b vss fp fn vdd vss duty_filter"""}
     for code in CODES:
         def build(start_high, code=code):
             deck = ckbuf_deck(f"ckbuf_dcc duty at code {code}", 0.5, code_sources(code), STOP, loads,
-                              ["v(ck8)", "i(vddbuf)"], start_high)
+                              ["v(ck8)", "i(vddbuf)"], start_high, edge)
             return deck.replace("Xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd vss",
                                 "Vddbuf vddbuf 0 {vdd}\n"
                                 "Xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vddbuf vss")
@@ -84,6 +87,7 @@ Xfilter ck8 ck8b vss fp fn vdd vss duty_filter"""}
     for key, value in figures.items():
         print(f"{key} = {value:.4f}" if isinstance(value, float) else f"{key} = {value}")
     print(f"idd_ua = {supply * 1e6:.1f}")
+    print(f"edge_ps = {edge * 1e12:.1f}")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 

@@ -252,7 +252,11 @@ def falls_after(rises, falls):
 
 
 def environment():
-    code = int(os.environ["SIGNOFF_CODE"])
+    # a code set on the command line arrives as 0.0
+    value = float(os.environ["SIGNOFF_CODE"])
+    if not value.is_integer():
+        raise ValueError(f"dcc code {value} is not a whole number")
+    code = int(value)
     if not 0 <= code <= 63:
         raise ValueError(f"dcc code {code} is outside 0 to 63")
     duty_in = 0.5 + float(os.environ["SIGNOFF_DUTY"]) / 100

@@ -274,3 +274,20 @@ def test_edges_count_only_after_release():
     edges = np.array([release - 10e-12, release + 20e-12, endcodes.stop_time() - 1e-12,
                       endcodes.stop_time() + 1e-12])
     assert endcodes.after_release(edges).size == 2
+
+
+@pytest.mark.parametrize("text, code", [("0", 0), ("63", 63), ("0.0", 0), ("63.0", 63)])
+def test_code_and_duty_from_the_environment(monkeypatch, text, code):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    monkeypatch.setenv("SIGNOFF_DUTY", "-15")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    assert endcodes.environment() == (code, pytest.approx(0.35), 0.665)
+
+
+@pytest.mark.parametrize("text", ["2.5", "64", "-1", "low"])
+def test_a_code_outside_the_dac_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_CODE", text)
+    monkeypatch.setenv("SIGNOFF_DUTY", "8")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    with pytest.raises(ValueError):
+        endcodes.environment()
