@@ -18,6 +18,32 @@ C {opin.sym} -580 -20 0 0 {name=p10 lab=ck8}
 C {opin.sym} -580 20 0 0 {name=p11 lab=ck8b}
 C {iopin.sym} -580 80 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -580 120 0 0 {name=p13 lab=vss}
+T {input inverters} -400 -480 0 0 0.3 0.3 {}
+T {6/8 fins, square the 10 to 25 ps input edges so the step does not depend on them} -400 -450 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} -300 -300 0 0 {name=Nrx_p_p nfin=8}
+C {nmos_lvt.sym} -300 -180 0 0 {name=Nrx_p_n nfin=6}
+N -320 -300 -320 -240 {lab=ck8_p}
+N -320 -240 -320 -180 {lab=ck8_p}
+N -280 -270 -280 -240 {lab=rx_n}
+N -280 -240 -280 -210 {lab=rx_n}
+C {lab_pin.sym} -320 -240 0 0 {name=l350 lab=ck8_p}
+C {lab_pin.sym} -280 -240 0 1 {name=l351 lab=rx_n}
+C {lab_pin.sym} -280 -330 0 1 {name=l352 lab=vdd}
+C {lab_pin.sym} -280 -300 0 1 {name=l353 lab=vdd}
+C {lab_pin.sym} -280 -180 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} -280 -150 0 1 {name=l355 lab=vss}
+C {pmos_lvt.sym} -300 -60 0 0 {name=Nrx_n_p nfin=8}
+C {nmos_lvt.sym} -300 60 0 0 {name=Nrx_n_n nfin=6}
+N -320 -60 -320 0 {lab=ck8_n}
+N -320 0 -320 60 {lab=ck8_n}
+N -280 -30 -280 0 {lab=rx_p}
+N -280 0 -280 30 {lab=rx_p}
+C {lab_pin.sym} -320 0 0 0 {name=l356 lab=ck8_n}
+C {lab_pin.sym} -280 0 0 1 {name=l357 lab=rx_p}
+C {lab_pin.sym} -280 -90 0 1 {name=l358 lab=vdd}
+C {lab_pin.sym} -280 -60 0 1 {name=l359 lab=vdd}
+C {lab_pin.sym} -280 60 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} -280 90 0 1 {name=l361 lab=vss}
 T {receiver and edge shaper} 0 -480 0 0 0.3 0.3 {}
 T {the DAC units pull on shape_n and shape_p, so the step is their current against the tail current into a fixed load capacitance} 0 -450 0 0 0.2 0.2 {}
 C {res.sym} 100 -300 0 0 {name=Rshape_p value="\{250*rscale\}"}
@@ -27,7 +53,7 @@ N 100 -330 300 -330 {lab=vdd}
 C {lab_pin.sym} 100 -330 0 0 {name=l1 lab=vdd}
 C {nmos_lvt.sym} 80 -180 0 0 {name=Nin_n nfin=64}
 C {nmos_lvt.sym} 280 -180 0 0 {name=Nin_p nfin=64}
-T {64 fins, switches the whole tail within 2 ps of a 25 ps input edge} 340 -220 0 0 0.2 0.2 {}
+T {64 fins, switches the whole tail within 2 ps} 340 -220 0 0 0.2 0.2 {}
 N 100 -270 100 -240 {lab=shape_p}
 N 100 -240 100 -210 {lab=shape_p}
 N 300 -270 300 -240 {lab=shape_n}
@@ -36,8 +62,8 @@ N 20 -240 100 -240 {lab=shape_p}
 N 300 -240 380 -240 {lab=shape_n}
 C {lab_pin.sym} 20 -240 0 0 {name=l2 lab=shape_p}
 C {lab_pin.sym} 380 -240 0 1 {name=l3 lab=shape_n}
-C {lab_pin.sym} 60 -180 0 0 {name=l4 lab=ck8_n}
-C {lab_pin.sym} 260 -180 0 0 {name=l5 lab=ck8_p}
+C {lab_pin.sym} 60 -180 0 0 {name=l4 lab=rx_n}
+C {lab_pin.sym} 260 -180 0 0 {name=l5 lab=rx_p}
 C {lab_pin.sym} 100 -180 0 1 {name=l6 lab=vss}
 C {lab_pin.sym} 300 -180 0 1 {name=l7 lab=vss}
 N 100 -150 100 -120 {lab=tail1}
@@ -58,9 +84,9 @@ C {lab_pin.sym} 460 20 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 160 -90 0 0 {name=l8 lab=vb_dac}
 C {lab_pin.sym} 200 -90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 200 -60 0 1 {name=l10 lab=vss}
-C {nmos_lvt.sym} -100 60 0 0 {name=Ncap_p nfin=1000}
-C {nmos_lvt.sym} 100 60 0 0 {name=Ncap_n nfin=1000}
-T {1000-fin gate capacitors, about 60 fF that does not follow cscale, so the step is k vdd C / I and holds from ss to ff} -140 120 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} -100 60 0 0 {name=Ncap_p nfin=880}
+C {nmos_lvt.sym} 100 60 0 0 {name=Ncap_n nfin=880}
+T {880-fin gate capacitors, about 55 fF that does not follow cscale, so the step holds from ss to ff} -140 120 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 60 0 0 {name=l11 lab=shape_p}
 C {lab_pin.sym} 80 60 0 0 {name=l12 lab=shape_n}
 N -80 30 -80 60 {lab=vss}
