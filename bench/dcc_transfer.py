@@ -50,9 +50,12 @@ def main():
     edge = float(os.environ.get("SIGNOFF_EDGE_PS", stimulus.EDGE * 1e12)) * 1e-12
     if not stimulus.CK8_EDGE_MIN <= edge <= stimulus.CK8_EDGE_MAX:
         raise ValueError(f"input edge {edge * 1e12:.1f} ps is outside the ck8 port limits")
+    # the divider is held in reset through the operating point, which has no solution at ff
+    # with a static clock and the divider running
     loads = {"text": """Cck8 ck8 vss 60f
 Cck8b ck8b vss 60f
-Rrst vdd rst_n 1k
+Vrst rst_source 0 PWL(0 0 0.2n 0 0.215n {vdd})
+Rrst rst_source rst_n 1k
 Xdiv ck8 ck8b rst_n ck4 ck4b vdd vss div2
 Xfilter ck8 ck8b vss fp fn vdd vss duty_filter"""}
 
