@@ -21,11 +21,8 @@ latch later, so its output is the main output delayed by one UI. The
 predrivers feed the main and post pairs of the driver, whose outputs share
 50 ohm loads.
 
-The 8 GHz clock enters ``ckbuf_dcc``. Its first stage is a differential pair
-whose load R-C sets a slow, well-defined edge; the DCC DAC steers a current
-into those loads and so shifts the threshold against that edge. The step
-depends on the ratio of the DAC current to the stage's tail current and on
-the load R-C, not on gate delay. The buffered ck8 drives the CML clock pairs,
+The 8 GHz clock enters ``ckbuf_dcc``, described under Clock buffer and DCC
+DAC below. The buffered ck8 drives the CML clock pairs,
 the divider chain and the duty detector. The detector is a two-section RC
 filter on ck8 and ck8b into a StrongARM comparator with a 5-bit offset trim.
 A calibration short joins the comparator inputs behind the filter resistors.
@@ -56,6 +53,92 @@ The ``tree`` bench checks that odd carries line bits 0, 2, 4 and even 1, 3, 5,
 the ``finalstage`` bench that odd leaves first, and the lane drives ``d8`` by
 this map and compares the line with the PRBS7 sent.
 
+Clock buffer and DCC DAC
+------------------------
+
+An inverter on each of ``ck8_p`` and ``ck8_n`` squares the source edge. A
+differential pair then switches its tail current into 250 ohm loads that
+carry 880-fin gate capacitors, and this sets a slow edge of known slope. The
+DAC units are steered between the two loads, so the code moves the crossing
+along that edge. Two resistor-loaded limiters and three inverters a side
+turn the crossing into ck8 and ck8b, and a weak cross-coupled pair on the
+first inverters holds the two outputs complementary.
+
+The DAC is segmented. ``dcc5`` to ``dcc3`` are decoded into seven
+thermometer units of 8 LSB, and ``dcc2`` to ``dcc0`` switch binary units of
+4, 2 and 1 LSB. Every control line passes a 20 kohm, 80 fF filter (1.6 ns at
+tt, 1.16 ns at ff) before it reaches the steering pair, so a code change moves
+the duty over many cycles. A higher code pulls more current from
+``shape_n`` and raises the ck8 duty.
+
+Each unit is a device with its own source resistor. An amplifier holds
+0.35 vdd across ``Rref`` in series with ``Nref``, a copy of one thermometer
+unit, so every unit sits at 0.2 vdd across its resistor and carries
+k·vdd/R from a resistor of the same kind as the loads. The step is the unit
+current against the tail current into the gate capacitance. Six copies of a
+thermometer unit carry a third of the tail current and a ``vb_dac`` mirror
+the rest, which keeps the LSB within 13 % across the corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units
+     - Devices
+     - Resistor
+     - Current at tt
+     - Current sigma
+   * - thermometer, ``Nunit_therm[7:1]``
+     - 128 fins
+     - 3.125 kohm
+     - 45 uA
+     - 1.2 %
+   * - binary, ``Nunit_bin[2]``, ``[1]``, ``[0]``
+     - 64, 32, 16 fins
+     - 6.25, 12.5, 25 kohm
+     - 22, 11, 5.6 uA
+     - 1.7, 2.5, 3.5 %
+   * - reference, ``Nref`` with ``Rref`` 5.47 kohm
+     - 128 fins
+     - 3.125 kohm
+     - 45 uA
+     - 1.2 %
+
+The units run near threshold (0.35 uA a fin), and their accuracy comes from
+the 0.14 V across the source resistor. A current sigma above is the change
+of that unit's current for a threshold shift of avt_mv/sqrt(nfin) on it, from
+operating points of the schematic at code 32 (1.23 % at tt and 1.21 % at ss
+for a thermometer unit). The binary values scale as one over the square root
+of the fins.
+
+The DAC gain, the ratio of unit current to tail current, moves by the
+following for the same one-sigma shift on one device, from the same
+operating points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - tt (%)
+     - ss (%)
+   * - one input device of the reference amplifier (two in all)
+     - 0.58
+     - 0.60
+   * - one load device of the reference amplifier (two in all)
+     - 0.56
+     - 0.56
+   * - ``Nref``
+     - 0.80
+     - 0.80
+   * - ``Ntail1``
+     - 2.1
+     - 1.4
+   * - the 10-fin reference device of ``bias`` behind ``vb_dac``
+     - 7.2
+     - 5.1
+
+The gain sigma is therefore 7.6 % at tt and 5.6 % at ss, most of it from the
+``vb_dac`` mirror.
+
 Ports of tx16_analog
 --------------------
 
@@ -70,9 +153,9 @@ Ports of tx16_analog
      - 0.7 V ±5 %
    * - ``ck8_p``, ``ck8_n``
      - in
-     - 8 GHz half-rate clock, CMOS levels, duty 42 to 58 %. The benches drive
-       it through 100 ohm a side with 15 ps edges; no other edge time has been
-       simulated.
+     - 8 GHz half-rate clock, CMOS levels, duty 42 to 58 %, edges of 10 ps
+       minimum and 25 ps maximum (0 to 100 %, linear, through 100 ohm a side).
+       The benches use 15 ps.
    * - ``rst_n``
      - in
      - asynchronous reset of the dividers, active low
@@ -174,27 +257,90 @@ clock duty errors, are in the README. The block benches give:
    * - ``clockpath``
      - buffered ck8 duty at 32 % / 68 % input (%)
      -
-     - 23.6 / 73.0
-     - 29.7 / 66.5
+     - 30.9 / 75.8
+     - 29.7 / 68.2
      -
    * - ``ckbuf_step``
      - largest cycle-to-cycle duty change over one LSB plus 0.1 %, codes 31 and 32 with 20 ps bit skew
-     -
-     - 0.21
      - 0.34
+     - 0.58
+     - 0.50
      - at most 1
    * - ``ckbuf_step``
-     - DAC LSB (% of 125 ps)
+     - DAC LSB, mean settled step of codes 24 to 40 other than the carry (% of 125 ps)
+     - 0.393
+     - 0.444
+     - 0.431
+     - 0.34 to 0.47
+   * - ``ckbuf_step``
+     - settled 31 to 32 carry step (LSB)
+     - 1.02
+     - 1.05
+     - 1.01
+     - 0.5 to 1.5
+   * - ``endcodes``
+     - ck8 duty at code 0, 42 % / 35 % input (%)
      -
-     - 0.59
-     - 0.26
-     - 0.34 to 0.47 (plan)
+     - 28.9 / stopped
+     - 22.8 / 9.0
+     - ck8 toggles
+   * - ``endcodes``
+     - ck8 duty at code 63, 58 % / 65 % input (%)
+     -
+     - 78.1 / stopped
+     - 73.4 / 82.9
+     - ck8 toggles
+   * - ``endcodes``
+     - divide and capture errors at codes 0 and 63 where ck8 runs
+     -
+     - 0
+     - 0
+     - 0
 
-The block figures are from one run of ``.ci/run`` on commit 518cc58, which
-also made the lane figures in the README. The bench ``dcc_transfer`` (not run
-by CI, as no row uses it, and run with ``signoff sim`` during design) gives an
-LSB of 0.38 % at tt and a span of -22.1 % and +21.0 % from mid-scale there. At
-ss codes 0 and 63 stop ck8.
+The ``finalstage`` and ``tree`` figures are from one run of ``.ci/run`` on
+commit 518cc58, which also made the lane figures in the README. The
+``clockpath``, ``ckbuf_step`` and ``endcodes`` figures are from ``signoff sim``
+runs of each bench on commit 7891fc3, ``ckbuf_step`` at every corner and the
+others at ss and ff. At ss ck8 stops at code 0 with 35 % input and at code 63
+with 65 % input, so those two ``endcodes`` cases fail there; every other case
+passes. The lane at tt and ss on the same commit carries its 140 bits with no
+error at both duty errors and both wire loads, with a far-end duty error of
+-0.33 % to 0.26 % and 0.93 pJ/bit at tt.
+
+The bench ``dcc_transfer`` is not run by CI, as no row uses it. Run with
+``signoff sim signoff/tx16.toml dcc_transfer --corner C``, with
+``--at edge_ps=10`` or ``25`` for the input edge, on commit 7891fc3 and the
+reset change to its divider load that follows it, it gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and input edge
+     - LSB, mean step of codes 30 to 34 (%)
+     - span below and above code 32 (%)
+   * - tt, 15 ps
+     - 0.399
+     - 15.0 / 14.2
+   * - tt, 25 ps
+     - 0.384
+     - 14.5 / 13.6
+   * - ss, 15 ps
+     - 0.454
+     - 16.5 / 16.3
+   * - ss, 10 ps
+     - 0.456
+     - 16.6 / 16.4
+   * - ff, 15 ps
+     - 0.434
+     - 17.8 / 16.2
+   * - ff, 10 ps
+     - 0.448
+     - 18.3 / 16.7
+
+The sampled codes are monotonic and none stops ck8 at 50 % input. The span
+exceeds 31 LSB because the step grows towards the end codes. At a gain
+3 sigma (22.8 %) low the smallest span, 13.6 % at tt with 25 ps edges, is
+10.5 %.
 
 The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
 the channel's analytic response, the driver's output capacitance from the

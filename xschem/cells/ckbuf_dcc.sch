@@ -48,12 +48,12 @@ T {receiver and edge shaper} 0 -480 0 0 0.3 0.3 {}
 T {the DAC units pull on shape_n and shape_p, so the step is their current against the tail current into a fixed load capacitance} 0 -450 0 0 0.2 0.2 {}
 C {res.sym} 100 -300 0 0 {name=Rshape_p value="\{250*rscale\}"}
 C {res.sym} 300 -300 0 0 {name=Rshape_n value="\{250*rscale\}"}
-T {250 ohm, 0.2 V swing, keeps the steering devices out of triode at ss} 340 -340 0 0 0.2 0.2 {}
+T {250 ohm, 0.2 V swing, low enough that the steering devices stay near saturation at ss} 340 -340 0 0 0.2 0.2 {}
 N 100 -330 300 -330 {lab=vdd}
 C {lab_pin.sym} 100 -330 0 0 {name=l1 lab=vdd}
 C {nmos_lvt.sym} 80 -180 0 0 {name=Nin_n nfin=64}
 C {nmos_lvt.sym} 280 -180 0 0 {name=Nin_p nfin=64}
-T {64 fins, switches the whole tail within 2 ps} 340 -220 0 0 0.2 0.2 {}
+T {64 fins, fully switched by the squared input} 340 -220 0 0 0.2 0.2 {}
 N 100 -270 100 -240 {lab=shape_p}
 N 100 -240 100 -210 {lab=shape_p}
 N 300 -270 300 -240 {lab=shape_n}
@@ -71,10 +71,10 @@ N 100 -120 200 -120 {lab=tail1}
 N 200 -120 300 -120 {lab=tail1}
 N 300 -150 300 -120 {lab=tail1}
 C {nmos_lvt.sym} 180 -90 0 0 {name=Ntail1 nfin=110}
-T {110 fins, 550 uA from the bias} 60 -40 0 0 0.2 0.2 {}
+T {110 fins, 530 uA from vb_dac} 60 -40 0 0 0.2 0.2 {}
 N 300 -120 460 -120 {lab=tail1}
 C {nmos_lvt.sym} 440 -90 0 0 {name=Ntail_unit[5:0] nfin=128}
-T {six copies of a thermometer unit, 270 uA of k vdd / R, so the tail follows the units halfway} 300 -20 0 0 0.2 0.2 {}
+T {six copies of a thermometer unit, 270 uA of k vdd / R, a third of the tail} 300 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -90 0 0 {name=l340 lab=vb_unit}
 C {lab_pin.sym} 460 -90 0 1 {name=l341 lab=vss}
 N 460 -60 460 -40 {lab=tail_deg[5:0]}
@@ -147,7 +147,7 @@ C {lab_pin.sym} 1060 -90 0 0 {name=l35 lab=vb_dac}
 C {lab_pin.sym} 1100 -90 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1100 -60 0 1 {name=l37 lab=vss}
 T {cmos buffers, ck8 from lim2_n and ck8b from lim2_p} 1400 -480 0 0 0.3 0.3 {}
-T {6/16, 20/28 and 64/84 fins, 20-80 % in 12 ps into 60 fF; a 23 % pulse still passes at ss} 1400 -450 0 0 0.2 0.2 {}
+T {6/16, 20/28 and 64/84 fins, a taper of about 3.5 into 60 fF of clock load} 1400 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -240 0 0 {name=l38 lab=lim2_n}
 N 1420 -240 1500 -240 {lab=lim2_n}
 C {pmos_lvt.sym} 1520 -300 0 0 {name=Nbuf_ck8_0p nfin=16}
@@ -261,7 +261,7 @@ C {pmos_lvt.sym} 380 760 0 0 {name=Nref_amp_diode nfin=128}
 C {pmos_lvt.sym} 580 760 0 0 {name=Nref_amp_load nfin=128}
 C {nmos_lvt.sym} 380 880 0 0 {name=Nref_amp_sense nfin=128}
 C {nmos_lvt.sym} 580 880 0 0 {name=Nref_amp_tap nfin=128}
-T {128 fins each side, 4.4 mV offset sigma, 1.8 % of the full-scale gain} 640 700 0 0 0.2 0.2 {}
+T {128 fins each, 0.6 % of DAC gain for one device's threshold sigma} 640 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 730 0 1 {name=l83 lab=vdd}
 C {lab_pin.sym} 400 760 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 600 730 0 1 {name=l85 lab=vdd}
@@ -312,7 +312,7 @@ T {DAC units, steered between shape_n (code up) and shape_p} 1000 640 0 0 0.3 0.
 T {seven 8-LSB thermometer units, 128 fins on 3.125 kohm (0.2 vdd, 45 uA), 1.2 % current sigma} 1000 670 0 0 0.2 0.2 {}
 C {nmos_lvt.sym} 1080 760 0 0 {name=Nsteer_therm[7:1] nfin=16}
 C {nmos_lvt.sym} 1280 760 0 0 {name=Nsteer_therm_b[7:1] nfin=16}
-T {16 fins, 0.35 V gate drive leaves the unit 0.15 V of drain} 1340 700 0 0 0.2 0.2 {}
+T {16 fins, leave about 0.2 V across the unit} 1340 700 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 730 0 1 {name=l100 lab=shape_n}
 C {lab_pin.sym} 1300 730 0 1 {name=l101 lab=shape_p}
 C {lab_pin.sym} 1060 760 0 0 {name=l102 lab=therm_f[7:1]}
