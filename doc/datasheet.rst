@@ -301,9 +301,11 @@ The ``finalstage`` and ``tree`` figures are from one run of ``.ci/run`` on
 commit 518cc58, which also made the lane figures in the README. The
 ``clockpath``, ``ckbuf_step`` and ``endcodes`` figures are from ``signoff sim``
 runs of each bench on commit 7891fc3, ``ckbuf_step`` at every corner and the
-others at ss and ff. At ss ck8 stops at code 0 with 35 % input and at code 63
-with 65 % input, so those two ``endcodes`` cases fail there; every other case
-passes. The lane at tt and ss on the same commit carries its 140 bits with no
+others at ss and ff. With every wire load doubled (``--at wire=2``),
+``ckbuf_step`` gives an LSB of 0.449 % at ss and 0.430 % at ff and a carry
+step of 1.04 and 1.01 LSB. At ss ck8 stops at code 0 with 35 % input and at
+code 63 with 65 % input, so those two ``endcodes`` cases fail there. Every
+other case passes. The lane at tt and ss on the same commit carries its 140 bits with no
 error at both duty errors and both wire loads, with a far-end duty error of
 -0.33 % to 0.26 % and 0.93 pJ/bit at tt.
 
