@@ -110,6 +110,43 @@ Calibration short too weak
    comparator inputs. It is 16 fins (about 0.5 kohm) and leaves 0.86 mV at 5 %
    duty error.
 
+DAC step spread with the corner
+   With ideal shaping capacitors the LSB ran 0.59 % at ss and 0.33 % at ff:
+   at ss the steering devices went into triode and added their drain
+   capacitance to the shape node. The loads are 250 ohm, the shaping
+   capacitors are MOS gates, and a third of the tail comes from copies of
+   the thermometer unit, which gives 0.39 to 0.44 %.
+
+LSB followed the input edge
+   The LSB moved by 12 % between 10 and 25 ps source edges, because the
+   first pair switched over part of the ramp. An inverter on each input now
+   squares the edge (0.384 % at 25 ps against 0.399 % at 15 ps, tt).
+
+CML-to-CMOS stage at narrow pulses
+   The mirror amplifiers shrank narrow pulses at ss, and without the weak
+   cross pair the mid-code duty moved by 3 % between corners. A second
+   limiter drives the inverters directly and the cross pair averages the two
+   paths.
+
+ck8 stops at ss with a 15 % input error
+   At code 0 with 35 % input duty (and code 63 with 65 %) the shaped edge
+   gives about 22.5 % duty, but the limiters and inverters lose pulses below
+   about 20 % at ss. Five attempts did not mend it: a lower DAC full scale
+   (ck8 stopped), a doubled tail (ck8 5.7 %, no division), inverters in
+   place of the mirror amplifiers with faster limiters (13 to 19 %, no
+   division), a resized first inverter (no change), and a four-inverter
+   chain up to 160/200 fins (7 to 10 %, but only 0.43 to 0.47 V high). The
+   case stands in ``signoff/pending``. The plan's other way, dividers clocked
+   ahead of the DAC, is not built.
+
+``ckbuf_step`` took 324 CPU seconds
+   Four 8 ns segments at a 0.5 ps step. Four buffers held at codes 24, 31,
+   32 and 40 for 1.3 ns, then 3 ns skewed steps at 1 ps, take 96 to 107 s.
+
+``dcc_transfer`` operating point at ff, code 63
+   No operating point was found with the divider load on a static clock.
+   The divider is held in reset until 0.2 ns.
+
 Dividers and tree
 -----------------
 
