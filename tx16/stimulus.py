@@ -4,6 +4,10 @@ PERIOD = 125e-12
 EDGE = 15e-12
 FIRST_EDGE = 0.1e-9
 
+# limits of the ck8 source edge, a linear ramp through 100 ohm
+CK8_EDGE_MIN = 10e-12
+CK8_EDGE_MAX = 25e-12
+
 
 def clock_pwl(duty, invert, stop, start_high=False, first=FIRST_EDGE, period=PERIOD, edge=EDGE):
     """ck8-like clock of the given high fraction, rising at first and every period after.
