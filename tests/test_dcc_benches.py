@@ -7,7 +7,6 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import ckbuf_step
-import dcc_transfer
 from tx16 import stimulus
 
 PERIOD = 125e-12
@@ -77,47 +76,6 @@ def test_code_pwl_leading_group_moves_first():
     assert rising.split()[2] == "1.00000e-09" and falling.split()[2] == "1.02000e-09"
     # back to 31 with the falling bit (dcc5) first
     assert rising.split()[6] == "9.00000e-09" and falling.split()[6] == "9.02000e-09"
-
-
-# transfer figures
-
-def linear(lsb=0.004, mid=0.5):
-    return {code: mid + (code - 32) * lsb for code in dcc_transfer.CODES}
-
-
-def test_transfer_figures_linear_dac():
-    figures = dcc_transfer.transfer_figures(linear())
-    assert figures["lsb_pct"] == pytest.approx(0.4)
-    assert figures["range_low_pct"] == pytest.approx(12.8)
-    assert figures["range_high_pct"] == pytest.approx(12.4)
-    assert figures["monotonic"] == 1
-    assert figures["stopped_codes"] == 0
-
-
-@pytest.mark.parametrize("code", [24, 40])
-def test_transfer_figures_catches_a_reversal(code):
-    duties = linear()
-    duties[code] = duties[32]
-    assert dcc_transfer.transfer_figures(duties)["monotonic"] == 0
-
-
-def test_transfer_figures_falling_dac_is_not_monotonic():
-    figures = dcc_transfer.transfer_figures(linear(lsb=-0.004))
-    assert figures["monotonic"] == 0
-    assert figures["lsb_pct"] == pytest.approx(-0.4)
-
-
-def test_transfer_figures_stopped_code_and_missing_input():
-    duties = linear()
-    duties[0] = None
-    figures = dcc_transfer.transfer_figures(duties)
-    assert figures["stopped_codes"] == 1
-    assert figures["range_low_pct"] == pytest.approx(24 * 0.4)
-    del duties[32]
-    with pytest.raises(ValueError):
-        dcc_transfer.transfer_figures(duties)
-    with pytest.raises(ValueError):
-        dcc_transfer.transfer_figures({32: 0.5, 33: 0.504})
 
 
 def test_clock_pwl_start_high_keeps_the_edges():

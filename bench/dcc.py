@@ -1,0 +1,859 @@
+#!/usr/bin/env python3
+"""tx16 dcc: residual duty error and DAC span over fixed-seed mismatch runs."""
+
+import os
+import re
+import resource
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import lane  # noqa: E402
+from tx16 import measure, spice  # noqa: E402
+from tx16.stimulus import CK8_EDGE_MAX, CK8_EDGE_MIN  # noqa: E402
+
+CK8 = lane.CK8
+CLOCK_SOURCE_OHM = 100
+CODE_EDGE = 20e-12
+FIRST_RISE = 20e-12
+STEP = 4e-12
+
+SEEDS = tuple(range(1, 11))
+MISMATCHED = ("ckbuf_dcc", "duty_filter", "strongarm")
+EDGES = (CK8_EDGE_MIN, CK8_EDGE_MAX)
+SEARCH_ERRORS = (-8.0, 8.0)
+GRID_STEP = 0.5
+GRID_LIMIT = 8.0
+
+# the transfer is measured at these codes, each from its own operating point, and the input
+# duty errors within each run
+STEPPED_CODES = (32, 16, 48, 0, 63)
+STEPPED_ERRORS = (0.0, -8.0, 8.0)
+SETTLE_PERIODS = 2
+MEASURED_PERIODS = 2
+LSB_GUESS = 0.4
+
+# detector sessions: each decision is read just before the next strobe
+STROBE_EDGE = 15e-12
+STROBE_START = 0.05e-9
+STROBE_PERIOD = 0.5e-9
+STROBE_HIGH = 0.25e-9
+DECISION_DELAY = STROBE_PERIOD - 0.05e-9
+DETECTOR_STEP = 10e-12
+FLIP_RESOLUTION = 0.1e-3
+FLIP_SPAN = 60e-3
+BISECTIONS = 14
+OP_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100"]
+DETECTOR_SETS = ["rshunt=1e9", "rshunt=1e9 method=gear", "rshunt=1e9 method=gear maxord=2"]
+
+UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE | re.MULTILINE)
+NFIN = re.compile(r"\bnfin\s*=\s*\{?\s*([0-9.]+)\s*\}?", re.IGNORECASE)
+THERM_UNITS = tuple(("therm", index) for index in range(1, 8))
+BIN_UNITS = tuple(("bin", index) for index in range(3))
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# netlist copies with mismatch
+
+def resolved(text, depth=0):
+    """Netlist text with every .include replaced by the text of its file."""
+    if depth > 4:
+        raise spice.SimulationError("netlist includes nest too deep")
+
+    def expand(match):
+        path = Path(match.group(1))
+        if not path.is_file():
+            raise spice.SimulationError(f"netlist includes {path}, which is not there")
+        return resolved(path.read_text(), depth + 1)
+
+    return INCLUDE.sub(expand, text)
+
+
+def mismatched(text, cells, avt_mv, draw):
+    """Netlist text in which every device of the named cells carries a delvtrand.
+
+    The threshold shift of a device is draw() times avt_mv / sqrt(nfin) mV, in
+    the order of the netlist, so a seeded generator gives the same copy each
+    time. Returns the text and the number of devices shifted per cell.
+    """
+    if not avt_mv > 0:
+        raise ValueError(f"avt_mv must be positive, got {avt_mv}")
+    wanted = {cell.lower() for cell in cells}
+    counts = {}
+    lines = []
+    cell = None
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            cell = fields[1].lower()
+            if cell in wanted:
+                counts[cell] = 0
+        elif keyword == ".ends":
+            cell = None
+        elif cell in wanted and keyword.startswith("n"):
+            fins = NFIN.search(line)
+            if not fins:
+                raise ValueError(f"{cell}: device '{fields[0]}' has no nfin")
+            sigma = avt_mv / np.sqrt(float(fins.group(1))) * 1e-3
+            line = f"{line} delvtrand={draw() * sigma:.6e}"
+            counts[cell] += 1
+        lines.append(line)
+    missing = wanted - {cell for cell, count in counts.items() if count}
+    if missing:
+        raise ValueError(f"no devices found in {', '.join(sorted(missing))}")
+    return "\n".join(lines) + "\n", counts
+
+
+def unit_devices(text):
+    """Instance names of the DAC units in ckbuf_dcc, keyed ('therm', 1..7) and ('bin', 0..2)."""
+    units = {}
+    cell = None
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            cell = fields[1].lower()
+        elif keyword == ".ends":
+            cell = None
+        elif cell == "ckbuf_dcc":
+            match = UNIT.match(line)
+            if match:
+                key = (match.group(2).lower(), int(match.group(3) or match.group(4)))
+                if key in units:
+                    raise ValueError(f"DAC unit {key} appears twice")
+                units[key] = match.group(1).lower()
+    if set(units) != set(THERM_UNITS + BIN_UNITS):
+        raise ValueError(f"ckbuf_dcc must hold units therm 1 to 7 and bin 0 to 2, found {sorted(units)}")
+    return units
+
+
+# DAC unit weights from operating points
+
+def unit_on(key, code):
+    """Whether a unit steers its current to the side that raises the ck8 duty at this code."""
+    kind, index = key
+    if kind == "therm":
+        return (code >> 3) >= index
+    return bool((code >> index) & 1)
+
+
+def dac_current(code, weights):
+    """Differential DAC current: units on add their current at all-on, units off take theirs at all-off."""
+    if not 0 <= code < 1 << lane.DCC_BITS:
+        raise ValueError(f"code {code} out of range")
+    return sum(on if unit_on(key, code) else -off for key, (on, off) in weights.items())
+
+
+def show_currents(text, names):
+    """Drain currents of the named devices from the log of ngspice 'show NAME : ids' commands."""
+    currents = {}
+    devices = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) >= 2 and fields[0] == "device":
+            devices = fields[1:]
+        elif len(fields) >= 2 and fields[0] == "ids" and devices:
+            for device, value in zip(devices, fields[1:]):
+                try:
+                    currents[device.lower()] = float(value)
+                except ValueError:
+                    raise spice.SimulationError(f"unreadable drain current '{value}' of {device}") from None
+            devices = []
+    missing = [name for name in names if f"n.xbuf.{name}" not in currents]
+    if missing:
+        raise spice.SimulationError(f"no drain current for {', '.join(missing)}")
+    values = {name: currents[f"n.xbuf.{name}"] for name in names}
+    bad = [name for name, value in values.items() if not value > 0]
+    if bad:
+        raise spice.SimulationError(f"DAC units without drain current: {', '.join(bad)}")
+    return values
+
+
+def weights_deck(vdd, netlist, code, names, nodesets=None):
+    lines = ["tx16 dcc: DAC unit currents", spice.corner_header(), netlist]
+    lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
+    lines += lane.static_source("ck8p", "ck8_p", vdd / 2) + lane.static_source("ck8n", "ck8_n", vdd / 2)
+    lines += lane.code_sources("dcc", lane.DCC_BITS, code, vdd)
+    lines += ["xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
+              f".option {spice.SOLVER}"]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()]
+    lines += [".control", "op", "set filetype=ascii", "write weights.raw all"]
+    lines += [f"show n.xbuf.{name} : ids" for name in names]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def unit_weights(vdd, netlist, folder, name, nodesets=None):
+    """Each unit's drain current with every unit on (code 63) and every unit off (code 0).
+
+    The inputs sit at the crossing, vdd/2 each, where the DAC's threshold
+    offset acts. Returns the weights and the node voltages of both operating
+    points, which serve a mismatched copy as nodesets.
+    """
+    units = unit_devices(netlist)
+    names = list(units.values())
+    currents = {}
+    voltages = {}
+    for code in (0, (1 << lane.DCC_BITS) - 1):
+        deck = weights_deck(vdd, netlist, code, names, (nodesets or {}).get(code))
+        text, _ = spice.run_with_retry(deck, f"{name}_code{code}", OP_SETS, folder)
+        currents[code] = show_currents(text, names)
+        raw = spice.read_raw_ascii(Path(folder) / "weights.raw")
+        voltages[code] = {key[2:-1] if key.startswith("v(") else key: values[0]
+                          for key, values in raw.items() if "#" not in key and key != "time"}
+    weights = {key: (currents[63][device], currents[0][device]) for key, device in units.items()}
+    return weights, voltages
+
+
+# stepped ck8 duty transfer, nominal devices
+
+@dataclass(frozen=True)
+class Segment:
+    code: int
+    error_pct: float
+    periods: int
+
+
+def schedule_times(segments):
+    """Start time of every segment and the end of the last, on whole clock periods."""
+    starts = [FIRST_RISE]
+    for segment in segments:
+        starts.append(starts[-1] + segment.periods * CK8)
+    return starts
+
+
+def clock_sources(vdd, segments, edge):
+    """ck8_p and ck8_n as linear ramps of the given edge through 100 ohm, the duty set per segment."""
+    points_p, points_n = [(0, 0)], [(0, vdd)]
+    starts = schedule_times(segments)
+    for segment, start in zip(segments, starts):
+        high = (0.5 + segment.error_pct / 100) * CK8
+        for period in range(segment.periods):
+            rise = start + period * CK8 - edge / 2
+            fall = rise + high
+            points_p += [(rise, 0), (rise + edge, vdd), (fall, vdd), (fall + edge, 0)]
+            points_n += [(rise, vdd), (rise + edge, 0), (fall, 0), (fall + edge, vdd)]
+    return [f"vck8p ck8_p_src 0 {lane.pwl(points_p)}", f"rck8p ck8_p_src ck8_p {CLOCK_SOURCE_OHM}",
+            f"vck8n ck8_n_src 0 {lane.pwl(points_n)}", f"rck8n ck8_n_src ck8_n {CLOCK_SOURCE_OHM}"]
+
+
+def code_sources(vdd, segments):
+    """dcc0 to dcc5 through the control source resistance, each changing at its segment's start."""
+    starts = schedule_times(segments)
+    lines = []
+    for bit in range(lane.DCC_BITS):
+        level = vdd * ((segments[0].code >> bit) & 1)
+        points = [(0, level)]
+        for segment, start in zip(segments[1:], starts[1:]):
+            new = vdd * ((segment.code >> bit) & 1)
+            if new != level:
+                points += [(start, level), (start + CODE_EDGE, new)]
+                level = new
+        lines += [f"vdcc{bit} dcc{bit}_src 0 {lane.pwl(points)}",
+                  f"rdcc{bit} dcc{bit}_src dcc{bit} {lane.CONTROL_SOURCE_OHM}"]
+    return lines
+
+
+def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0):
+    """ckbuf_dcc with the lane's ck8 loads, the code and the input duty stepped segment by segment.
+
+    The filter starts at the ck8 means of the expected first duty error, so
+    that its charging current does not pull the buffer's edges.
+    """
+    stop = schedule_times(segments)[-1]
+    lines = ["tx16 dcc: stepped ck8 duty transfer", spice.corner_header(), netlist]
+    lines += [spice.level(name) for name in lane.LEVELS]
+    lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
+    lines += clock_sources(vdd, segments, edge) + lane.reset_source(vdd, 0.1e-9)
+    lines += code_sources(vdd, segments) + lane.code_sources("trim", 5, 0, vdd)
+    lines += lane.static_source("short", "cal_short", 0) + lane.static_source("strobe", "cmp_clk", 0)
+    lines += lane.static_source("odd", "odd", 0) + lane.static_source("even", "even", 0)
+    lines += lane.code_sources("pe", 15, 0, vdd)
+    lines += [
+        "xclock ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac rst_n ck8 ck8b ck4 ck4b ck2 ck2b",
+        "+ ck1 ck1b ck500 ck500b vdd 0 clockpath",
+        "xfinal odd even ck8 ck8b pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 pe8 pe9 pe10 pe11 pe12 pe13 pe14",
+        "+ vb_cml vb_drv txp txn vdd 0 finalstage",
+        "cpadp txp 0 150f",
+        "cpadn txn 0 150f",
+        "rload txp txn 100",
+        f"cck1 ck1 0 {lane.LOGIC_LOAD}",
+        f"cck500 ck500 0 {lane.LOGIC_LOAD}",
+        "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
+    ]
+    first = 0.5 + first_duty_error_pct / 100
+    nodes = lane.filter_start((vdd * first, vdd * (1 - first)), {}, False)
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
+    lines += [
+        f".option {spice.SOLVER}",
+        ".save v(ck8) v(ck8b)",
+        f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+        ".control",
+        "set filetype=ascii",
+        "run",
+        "write stepped.raw v(ck8) v(ck8b)",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def segment_figures(time, ck8, ck8b, start, periods, settle=SETTLE_PERIODS):
+    """ck8 duty error (%) and mean ck8 minus mean ck8b (V) over a segment's periods after settle.
+
+    A period runs from one rising crossing of ck8 - ck8b to the next; those
+    that start in the segment after settle are taken, with a quarter period
+    allowed for the delay from the source. Returns None where ck8 has stopped.
+    """
+    difference = np.asarray(ck8) - np.asarray(ck8b)
+    rises = measure.edges(time, difference, 0.0, "rise")
+    falls = measure.edges(time, difference, 0.0, "fall")
+    end = start + periods * CK8 - CK8 / 4
+    inside = np.flatnonzero((rises >= start + (settle - 0.25) * CK8) & (rises < end))
+    if inside.size != periods - settle or inside[-1] + 1 >= rises.size:
+        return None
+    first, last = rises[inside[0]], rises[inside[-1] + 1]
+    if last - first > (periods - settle + 0.5) * CK8:
+        return None
+    duties = measure.cycle_duties(rises[inside[0]:inside[-1] + 2], falls[(falls > first) & (falls < last)])
+    mean = measure.mean_over(time, difference, first, last)
+    return 100 * (float(np.mean(duties)) - 0.5), mean
+
+
+def code_run(vdd, code, edge, netlist, folder):
+    """Duty error and detector difference at one code for each stepped input error, or None where ck8 stopped."""
+    periods = SETTLE_PERIODS + MEASURED_PERIODS
+    segments = [Segment(code, error, periods) for error in STEPPED_ERRORS]
+    segments.append(Segment(code, STEPPED_ERRORS[-1], 1))
+    guess = float(np.clip(STEPPED_ERRORS[0] + (code - lane.DCC_START) * LSB_GUESS, -40, 40))
+    deck = stepped_deck(vdd, segments, edge, netlist, guess)
+    name = f"stepped_{edge * 1e12:.0f}ps_code{code}"
+    spice.run_with_retry(deck, name, lane.SOLVER_SETS, folder)
+    waves = spice.read_raw_ascii(Path(folder) / "stepped.raw")
+    time = np.asarray(waves["time"])
+    starts = schedule_times(segments)
+    return {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], start, periods)
+            for segment, start in zip(segments[:-1], starts)}
+
+
+# composition
+
+class Transfer:
+    """Nominal ck8 duty error and detector difference over input error and DAC current.
+
+    points maps (code, input error) to (duty error %, difference V), or None
+    where ck8 stopped. At each code that ran at every input error a quadratic
+    in the input error is fitted; its coefficients are interpolated over the
+    code's DAC current (monotone cubic) and continued as straight lines
+    beyond the codes measured.
+    """
+
+    def __init__(self, points, weights):
+        codes = sorted({code for code, _ in points})
+        errors = sorted({error for _, error in points})
+        if len(errors) < 3:
+            raise ValueError("the transfer needs at least three input errors")
+        for code in codes:
+            for error in errors:
+                if (code, error) not in points:
+                    raise ValueError(f"no point at code {code}, input error {error}")
+        self.stopped = [code for code in codes if any(points[(code, error)] is None for error in errors)]
+        running = [code for code in codes if code not in self.stopped]
+        if len(running) < 3:
+            raise ValueError(f"ck8 ran at only {len(running)} of the stepped codes")
+        currents = np.array([dac_current(code, weights) for code in running])
+        order = np.argsort(currents)
+        self.currents = currents[order]
+        if np.any(np.diff(self.currents) <= 0):
+            raise ValueError("two stepped codes have the same DAC current")
+        coefficients = []
+        for index in order:
+            code = running[index]
+            duty = [points[(code, error)][0] for error in errors]
+            difference = [points[(code, error)][1] for error in errors]
+            coefficients.append(np.concatenate((np.polyfit(errors, duty, 2), np.polyfit(errors, difference, 2))))
+        self.coefficients = np.array(coefficients)
+        self.spline = PchipInterpolator(self.currents, self.coefficients, axis=0, extrapolate=False)
+        self.slopes = (self.spline.derivative()(self.currents[0]), self.spline.derivative()(self.currents[-1]))
+
+    def covers(self, current):
+        return self.currents[0] <= current <= self.currents[-1]
+
+    def _coefficients(self, current):
+        if current < self.currents[0]:
+            return self.coefficients[0] + self.slopes[0] * (current - self.currents[0])
+        if current > self.currents[-1]:
+            return self.coefficients[-1] + self.slopes[1] * (current - self.currents[-1])
+        return self.spline(current)
+
+    def duty(self, error, current):
+        return float(np.polyval(self._coefficients(current)[:3], error))
+
+    def difference(self, error, current):
+        return float(np.polyval(self._coefficients(current)[3:], error))
+
+
+class Composed:
+    """A seed's transfer: the nominal one at each code's DAC current from the seed's unit weights."""
+
+    def __init__(self, transfer, weights):
+        self.transfer = transfer
+        self.currents = [dac_current(code, weights) for code in range(1 << lane.DCC_BITS)]
+        self.extrapolated = [code for code, current in enumerate(self.currents) if not transfer.covers(current)]
+
+    def duty(self, error, code):
+        return self.transfer.duty(error, self.currents[code])
+
+    def difference(self, error, code):
+        return self.transfer.difference(error, self.currents[code])
+
+
+# the sequencer's search replayed
+
+def sar(high, start=0, first_bit=lane.DCC_BITS - 1):
+    """Successive approximation from start: a bit stays set while the comparator calls the duty low."""
+    code = start
+    for bit in range(first_bit, -1, -1):
+        trial = code | (1 << bit)
+        if not high(trial):
+            code = trial
+    return code
+
+
+def track(high, code, top=(1 << lane.DCC_BITS) - 1):
+    """Low code of the pair that +-1 tracking settles on from code, saturating at 0 and top."""
+    if high(code):
+        while code > 0 and high(code):
+            code -= 1
+        return code
+    while code < top and not high(code + 1):
+        code += 1
+    return code
+
+
+def replay(difference, first_threshold, threshold):
+    """Codes of the sequencer's DCC search against a transfer, with the comparator's trimmed thresholds.
+
+    The full search decides against the threshold of the first trim, the
+    last three bits against that of the second. Returns the code of the full
+    search, the code after the last bits again and the low code that
+    tracking settles on.
+    """
+    coarse = sar(lambda code: difference(code) > first_threshold)
+    refined_bits = lane.REFINED_BITS
+    fine = sar(lambda code: difference(code) > threshold, start=coarse & ~((1 << refined_bits) - 1),
+               first_bit=refined_bits - 1)
+    tracked = track(lambda code: difference(code) > threshold, fine)
+    return coarse, fine, tracked
+
+
+def pair(low, top=(1 << lane.DCC_BITS) - 1):
+    return (low, low + 1) if low < top else (top,)
+
+
+def detector_error(duty, difference, threshold, low):
+    """ck8 duty error at which the trimmed detector flips, along the code pair at low."""
+    codes = pair(low) if low < (1 << lane.DCC_BITS) - 1 else (low - 1, low)
+    first, second = codes
+    span = difference(second) - difference(first)
+    if span == 0:
+        raise ValueError(f"codes {first} and {second} give the same detector difference")
+    weight = (threshold - difference(first)) / span
+    return duty(first) + weight * (duty(second) - duty(first))
+
+
+def residual(duty, difference, first_threshold, threshold):
+    """Residual duty error at one input error: the worst code pair that the search or tracking rests on.
+
+    For each pair, the larger of its step and the distance of either code from
+    the detector's flip point, plus the detector's own error. Returns the
+    residual, the detector error and the codes of replay().
+    """
+    codes = replay(difference, first_threshold, threshold)
+    error = detector_error(duty, difference, threshold, codes[2])
+    worst = 0.0
+    for low in codes[1:]:
+        resting = pair(low)
+        step = abs(duty(resting[-1]) - duty(resting[0]))
+        away = max(abs(duty(code) - error) for code in resting)
+        worst = max(worst, step, away)
+    return worst + abs(error), error, codes
+
+
+# detector and comparator with mismatch
+
+def detector_deck(vdd, netlist, difference, trim, cal_short, strobes):
+    """Duty filter, short and comparator fed with ck8 and ck8b means that differ by difference.
+
+    The means come through 100 ohm onto the 60 fF of the ck8 net, and the
+    filter starts at its steady state for them. The filter's ripple (under 0.3 mV) is left out, which lets the
+    solver take steps of DETECTOR_STEP between strobes.
+    """
+    means = (vdd + difference) / 2, (vdd - difference) / 2
+    if min(means) < 0:
+        raise ValueError(f"detector difference {difference:.4f} V is out of reach")
+    stop = strobes[-1] + DECISION_DELAY + 5e-12
+    lines = ["tx16 dcc: detector decision", spice.corner_header(), netlist, spice.level("dccsense")]
+    lines += [f".param supply={vdd}", "vdd vdd 0 {supply}",
+              f"vck8 ck8_src 0 {means[0]:.6g}", f"rck8 ck8_src ck8 {CLOCK_SOURCE_OHM}",
+              f"vck8b ck8b_src 0 {means[1]:.6g}", f"rck8b ck8b_src ck8b {CLOCK_SOURCE_OHM}",
+              "cck8 ck8 0 60f", "cck8b ck8b 0 60f"]
+    lines += lane.code_sources("trim", 5, lane.trim_bits(trim), vdd)
+    lines += lane.static_source("short", "cal_short", vdd if cal_short else 0)
+    points = [(0, 0)]
+    for edge in strobes:
+        points += [(edge, 0), (edge + STROBE_EDGE, vdd), (edge + STROBE_HIGH, vdd),
+                   (edge + STROBE_HIGH + STROBE_EDGE, 0)]
+    lines += [f"vstrobe cmp_clk_src 0 {lane.pwl(points)}", f"rstrobe cmp_clk_src cmp_clk {lane.DATA_SOURCE_OHM}"]
+    lines += ["xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
+              f"ccmp cmp_out 0 {lane.LOGIC_LOAD}"]
+    nodes = lane.filter_start(means, {}, cal_short)
+    lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
+    lines += [f".option {spice.SOLVER}", f".tran {DETECTOR_STEP:.1e} {stop:.4e} 0 {DETECTOR_STEP:.1e}",
+              ".save v(cmp_out) v(xsense.fp) v(xsense.fn)", ".end", ""]
+    return "\n".join(lines)
+
+
+class Detector:
+    """Decisions of the mismatched filter, short and comparator at a given detector difference.
+
+    A session is held open per difference and short, and later decisions at
+    it change only the trim lines, as in the lane's stand-in search.
+    """
+
+    def __init__(self, vdd, netlist, folder, prefix):
+        self.vdd, self.netlist, self.folder, self.prefix = vdd, netlist, Path(folder), prefix
+        self.sessions = {}
+        self.decided = {}
+        self.strobed = 0
+        self.opened = 0
+        self.flips = {}
+
+    def open(self, difference, trim, cal_short, options):
+        strobes = [STROBE_START + index * STROBE_PERIOD for index in range(lane.SESSION_STROBES)]
+        deck = detector_deck(self.vdd, self.netlist, difference, trim, cal_short, strobes)
+        session = spice.Session(deck, f"{self.prefix}_{self.opened}", options, self.folder)
+        self.opened += 1
+        try:
+            session.run_to(strobes[0] + DECISION_DELAY)
+        except spice.SimulationError:
+            session.close()
+            raise
+        return session, strobes
+
+    def decide(self, session, strobes, used, trim, label):
+        if used:
+            for bit in range(5):
+                level = self.vdd if (lane.trim_bits(trim) >> bit) & 1 else 0
+                session.command(f"alter vtrim{bit} dc = {level:.6g}")
+        edge = strobes[used + 1]
+        session.run_to(edge + DECISION_DELAY)
+        decision = session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")
+        if abs(decision - self.vdd / 2) < 0.3 * self.vdd:
+            raise spice.SimulationError(f"comparator output {decision:.3f} V at {label} has not resolved")
+        return decision > self.vdd / 2
+
+    def high(self, difference, trim, cal_short):
+        """The comparator's decision, strobed in an open session where there is one.
+
+        A session that stops on a convergence failure (the solver can lose its
+        step at a strobe after a resumed run) is closed, and the decision is
+        strobed again in a new session with the next option set.
+        """
+        key = (round(difference, 7), trim, cal_short)
+        if key in self.decided:
+            return self.decided[key]
+        place = key[0], cal_short
+        label = f"{difference * 1e3:.3f} mV, trim {trim}, short {int(cal_short)}"
+        failures = []
+        for options in [None] + DETECTOR_SETS:
+            if options is None:
+                if place not in self.sessions:
+                    continue
+                session, strobes, used = self.sessions.pop(place)
+                if used + 1 >= len(strobes):
+                    session.close()
+                    continue
+            else:
+                while len(self.sessions) >= lane.OPEN_SESSIONS:
+                    self.sessions.pop(next(iter(self.sessions)))[0].close()
+                try:
+                    (session, strobes), used = self.open(difference, trim, cal_short, options), 0
+                except spice.SimulationError as error:
+                    if not spice.CONVERGENCE.search(error.log):
+                        raise
+                    failures.append(f"[{options}] {error}")
+                    continue
+            try:
+                decision = self.decide(session, strobes, used, trim, label)
+            except spice.SimulationError as error:
+                session.close()
+                if not spice.CONVERGENCE.search(error.log):
+                    raise
+                failures.append(f"[{options or 'open session'}] {error}")
+                continue
+            self.sessions[place] = (session, strobes, used + 1)
+            self.strobed += 1
+            self.decided[key] = decision
+            return decision
+        raise spice.SimulationError(f"no decision at {label}: " + "; ".join(failures))
+
+    def close(self):
+        for session, _, _ in self.sessions.values():
+            session.close()
+        self.sessions = {}
+
+
+def flip_point(high, low, top, resolution=FLIP_RESOLUTION, limit=BISECTIONS):
+    """Detector difference at which high() turns true, by bisection between low (false) and top (true)."""
+    if high(low) or not high(top):
+        raise ValueError(f"the comparator does not change between {low * 1e3:.2f} and {top * 1e3:.2f} mV")
+    for _ in range(limit):
+        if top - low <= resolution:
+            return (low + top) / 2
+        middle = (low + top) / 2
+        if high(middle):
+            top = middle
+        else:
+            low = middle
+    raise ValueError(f"no flip point within {resolution * 1e3:.3f} mV after {limit} steps")
+
+
+@dataclass(frozen=True)
+class Search:
+    first_trim: int
+    coarse: int
+    trim: int
+    fine: int
+    first_threshold: float
+    threshold: float
+
+
+def detector_search(detector, difference):
+    """The sequencer's search on the transistor detector, then the flip point at both trims.
+
+    A flip point found before at the same trim is taken again.
+
+    difference(code) is the detector difference at a code. As in the lane,
+    a DCC decision further than DIRECT_MARGIN from zero after a trim ended
+    inside its range is taken from its sign.
+    """
+    trimmed = [False]
+    visited = {}
+
+    def high(code, trim, cal_short):
+        level = difference(code)
+        if not cal_short and trimmed[0] and abs(level) > lane.DIRECT_MARGIN:
+            decision = level > 0
+        else:
+            decision = detector.high(level, trim, cal_short)
+        if not cal_short:
+            visited.setdefault(trim, []).append((level, decision))
+        return decision
+
+    first_trim = lane.trim_search(high, lane.DCC_START)
+    trimmed[0] = -lane.TRIM_LIMIT < first_trim < lane.TRIM_LIMIT
+    coarse = lane.dcc_search(high, first_trim)
+    trim = lane.trim_search(high, coarse)
+    trimmed[0] = -lane.TRIM_LIMIT < trim < lane.TRIM_LIMIT
+    refined = lane.REFINED_BITS
+    fine = lane.dcc_search(high, trim, start=coarse & ~((1 << refined) - 1), first_bit=refined - 1)
+
+    thresholds = []
+    for used in (first_trim, trim):
+        if used in detector.flips:
+            thresholds.append(detector.flips[used])
+            continue
+        lows = [level for level, decision in visited.get(used, []) if not decision]
+        highs = [level for level, decision in visited.get(used, []) if decision]
+        low = max(lows) if lows else -FLIP_SPAN
+        top = min(highs) if highs else FLIP_SPAN
+        if low >= top:
+            low, top = -FLIP_SPAN, FLIP_SPAN
+        detector.flips[used] = flip_point(lambda level, used=used: detector.high(level, used, False), low, top)
+        thresholds.append(detector.flips[used])
+    return Search(first_trim, coarse, trim, fine, thresholds[0], thresholds[1])
+
+
+# figures
+
+def grid(limit=GRID_LIMIT, step=GRID_STEP):
+    count = int(round(2 * limit / step))
+    return [-limit + index * step for index in range(count + 1)]
+
+
+def seed_figures(composed, searches, errors=None):
+    """Residual, codes in use and detector error of one seed at one edge limit.
+
+    searches maps each searched input error (-8 and +8 %) to its Search. The
+    first trim's flip point is interpolated in the input error between them,
+    and each input error takes the worse of the two second-trim flip points.
+    """
+    low, high = min(searches), max(searches)
+    if low == high:
+        raise ValueError("the residual needs searches at two input errors")
+    worst = {"residual": -np.inf}
+    used = set()
+    for error in errors or grid():
+        weight = (error - low) / (high - low)
+        first = searches[low].first_threshold + weight * (searches[high].first_threshold -
+                                                          searches[low].first_threshold)
+        for search in searches.values():
+            value, detector, codes = residual(lambda code: composed.duty(error, code),
+                                              lambda code: composed.difference(error, code),
+                                              first, search.threshold)
+            used.update(code for low_code in codes[1:] for code in pair(low_code))
+            if value > worst["residual"]:
+                worst = {"residual": value, "error": error, "detector": detector, "codes": codes}
+    return worst, sorted(used)
+
+
+def span(composed):
+    """Duty span from mid-scale at zero input error, each direction, over the codes the transfer covers."""
+    covered = [code for code in range(1 << lane.DCC_BITS) if code not in composed.extrapolated]
+    if lane.DCC_START not in covered:
+        raise ValueError("the transfer does not cover mid-scale")
+    middle = composed.duty(0.0, lane.DCC_START)
+    return middle - composed.duty(0.0, min(covered)), composed.duty(0.0, max(covered)) - middle
+
+
+def steps(composed, codes):
+    """Mean and largest adjacent-code step at zero input error over the span of codes in use."""
+    first, last = min(codes), max(codes)
+    if last <= first:
+        raise ValueError("fewer than two codes in use")
+    duties = [composed.duty(0.0, code) for code in range(first, last + 1)]
+    return (duties[-1] - duties[0]) / (last - first), float(np.max(np.abs(np.diff(duties))))
+
+
+def summary(results):
+    """Figures over seeds and edge limits from each seed's per-edge results.
+
+    results holds one dict per completed seed, mapping each edge limit to
+    (residual record, span down, span up, mean step, largest step). The
+    residual and largest step take the worst seed and edge, the range the
+    smaller direction of the worst, the LSB the larger edge mean.
+    """
+    if not results:
+        raise ValueError("no seed completed")
+    edges = sorted(results[0])
+    if any(sorted(result) != edges for result in results):
+        raise ValueError("a seed lacks an edge limit")
+    lsb = {edge: float(np.mean([result[edge][3] for result in results])) for edge in edges}
+    if min(lsb.values()) <= 0:
+        raise ValueError("the DAC step is not positive")
+    return {
+        "residual_pct": max(result[edge][0]["residual"] for result in results for edge in edges),
+        "range_pct": min(min(result[edge][1], result[edge][2]) for result in results for edge in edges),
+        "lsb_pct": max(lsb.values()),
+        "worst_step_lsb": max(result[edge][4] / lsb[edge] for result in results for edge in edges),
+        "seeds": len(results),
+    }
+
+
+def environment():
+    vdd = os.environ.get("SIGNOFF_VDD")
+    avt = os.environ.get("SIGNOFF_AVT_MV")
+    if not vdd or not avt:
+        raise spice.SimulationError("SIGNOFF_VDD and SIGNOFF_AVT_MV must be set")
+    return float(vdd), float(avt)
+
+
+def nominal_transfers(vdd, netlist, weights, folder):
+    transfers = {}
+    for edge in EDGES:
+        points = {}
+        for code in STEPPED_CODES:
+            points.update(code_run(vdd, code, edge, netlist, folder))
+        transfers[edge] = Transfer(points, weights)
+        for code in transfers[edge].stopped:
+            print(f"note: ck8 stopped at code {code} with a {edge * 1e12:.0f} ps edge", file=sys.stderr)
+    return transfers
+
+
+def run_seed(seed, vdd, avt_mv, netlist, transfers, voltages, folder):
+    """One seed: mismatched copy, unit weights, transistor searches at -8 and +8 %, per-edge figures."""
+    seed_folder = Path(folder) / f"seed{seed}"
+    seed_folder.mkdir(exist_ok=True)
+    text, _ = mismatched(netlist, MISMATCHED, avt_mv, np.random.default_rng(seed).standard_normal)
+    weights, _ = unit_weights(vdd, text, seed_folder, "weights", voltages)
+    composed = {edge: Composed(transfer, weights) for edge, transfer in transfers.items()}
+    detector = Detector(vdd, text, seed_folder, "detector")
+    searches = {}
+    try:
+        for error in SEARCH_ERRORS:
+            searches[error] = detector_search(detector, lambda code, error=error:
+                                              composed[EDGES[0]].difference(error, code))
+    finally:
+        detector.close()
+    result = {}
+    for edge, seed_transfer in composed.items():
+        worst, codes = seed_figures(seed_transfer, searches)
+        down, up = span(seed_transfer)
+        lsb, largest = steps(seed_transfer, codes)
+        result[edge] = (worst, down, up, lsb, largest)
+    return result, searches, composed, detector.strobed
+
+
+def main():
+    vdd, avt_mv = environment()
+    folder = spice.workdir()
+    netlist = resolved(spice.cell_netlist())
+
+    weights, voltages = unit_weights(vdd, netlist, folder, "nominal")
+    transfers = nominal_transfers(vdd, netlist, weights, folder)
+    transfer_cpu = cpu_seconds()
+
+    results = []
+    detector_errors = []
+    extrapolated = 0
+    strobes = 0
+    for seed in SEEDS:
+        result, searches, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, transfers, voltages, folder)
+        results.append(result)
+        strobes += strobed
+        extrapolated = max([extrapolated] + [len(seed_transfer.extrapolated) for seed_transfer in composed.values()])
+        detector_errors += [abs(result[edge][0]["detector"]) for edge in result]
+        for error, search in searches.items():
+            print(f"seed {seed} at {error:+.0f} %: trim {search.first_trim} then {search.trim}, "
+                  f"code {search.coarse} then {search.fine}, flip {search.first_threshold * 1e3:.2f} then "
+                  f"{search.threshold * 1e3:.2f} mV", file=sys.stderr)
+
+    figures = summary(results)
+    print(f"residual_pct = {figures['residual_pct']:.4f}")
+    print(f"range_pct = {figures['range_pct']:.3f}")
+    print(f"seeds = {figures['seeds']}")
+    print(f"lsb_pct = {figures['lsb_pct']:.4f}")
+    print(f"worst_step_lsb = {figures['worst_step_lsb']:.3f}")
+    for edge in EDGES:
+        label = f"{edge * 1e12:.0f}ps"
+        print(f"residual_{label}_pct = {max(result[edge][0]['residual'] for result in results):.4f}")
+        print(f"range_{label}_pct = {min(min(result[edge][1:3]) for result in results):.3f}")
+    print(f"detector_error_pct = {max(detector_errors):.4f}")
+    print(f"stopped_codes = {max(len(transfer.stopped) for transfer in transfers.values())}")
+    print(f"extrapolated_codes = {extrapolated}")
+    print(f"strobes = {strobes}")
+    print(f"transfer_cpu_s = {transfer_cpu:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"dcc failed: {error}", file=sys.stderr)
+        sys.exit(1)

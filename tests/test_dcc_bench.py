@@ -1,0 +1,343 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
+
+import dcc
+from tx16 import spice
+
+PERIOD = 125e-12
+CELLS = """.subckt ckbuf_dcc a b vdd vss
+Nin_p x a t vss nmos_lvt l=20n nfin=16
+Nunit_therm[7] u7 vb vss vss nmos_lvt l=20n nfin=4
+.ends ckbuf_dcc
+.subckt strongarm a b vdd vss
+Ninp d a t vss nmos_lvt l=20n nfin=4
+Rload d vdd 1k
+.ends strongarm
+.subckt div2 a b vdd vss
+Nd q a vss vss nmos_lvt l=20n nfin=4
+.ends div2
+"""
+
+
+# mismatch
+
+def test_mismatch_sigma_is_avt_over_root_fins():
+    text, counts = dcc.mismatched(CELLS, ["ckbuf_dcc", "strongarm"], 25, lambda: 1.0)
+    assert counts == {"ckbuf_dcc": 2, "strongarm": 1}
+    lines = text.splitlines()
+    assert lines[1].endswith("delvtrand=6.250000e-03")
+    assert lines[2].endswith("delvtrand=1.250000e-02")
+    assert lines[5].endswith("delvtrand=1.250000e-02")
+    assert "delvtrand" not in lines[6] and "delvtrand" not in lines[9]
+
+
+def test_mismatch_follows_the_draws_in_netlist_order():
+    draws = iter([1.0, -2.0, 0.5])
+    text, _ = dcc.mismatched(CELLS, ["ckbuf_dcc", "strongarm"], 20, lambda: next(draws))
+    values = [float(line.split("delvtrand=")[1]) for line in text.splitlines() if "delvtrand" in line]
+    assert values == pytest.approx([5e-3, -20e-3, 5e-3])
+
+
+def test_mismatch_needs_fins_and_the_named_cells():
+    with pytest.raises(ValueError):
+        dcc.mismatched(CELLS.replace("nfin=16", ""), ["ckbuf_dcc"], 25, lambda: 0.0)
+    with pytest.raises(ValueError):
+        dcc.mismatched(CELLS, ["ckbuf_dcc", "duty_filter"], 25, lambda: 0.0)
+    with pytest.raises(ValueError):
+        dcc.mismatched(CELLS, ["ckbuf_dcc"], 0, lambda: 0.0)
+
+
+# DAC units
+
+def unit_cell(vector):
+    lines = [".subckt ckbuf_dcc a vdd vss"]
+    for kind, index in dcc.THERM_UNITS + dcc.BIN_UNITS:
+        name = f"Nunit_{kind}[{index}]" if vector else f"Nunit_{kind}{index}"
+        lines.append(f"{name} d g vss vss nmos_lvt nfin=8")
+    lines.append("Nsteer_therm1 d g s vss nmos_lvt nfin=8")
+    return "\n".join(lines + [".ends ckbuf_dcc"])
+
+
+@pytest.mark.parametrize("vector", [True, False])
+def test_unit_devices_in_both_namings(vector):
+    units = dcc.unit_devices(unit_cell(vector))
+    assert units[("therm", 7)] == ("nunit_therm[7]" if vector else "nunit_therm7")
+    assert units[("bin", 0)] == ("nunit_bin[0]" if vector else "nunit_bin0")
+    assert len(units) == 10
+
+
+def test_unit_devices_needs_every_unit():
+    with pytest.raises(ValueError):
+        dcc.unit_devices(unit_cell(False).replace("Nunit_bin2", "Nspare"))
+
+
+def weights(therm=8.0, binary=(1.0, 2.0, 4.0)):
+    result = {key: (therm, therm) for key in dcc.THERM_UNITS}
+    result.update({("bin", index): (value, value) for index, value in enumerate(binary)})
+    return result
+
+
+def test_dac_current_of_a_segmented_code():
+    assert dcc.dac_current(32, weights()) == pytest.approx(0.0 + 1.0)
+    assert dcc.dac_current(0, weights()) == pytest.approx(-63.0)
+    assert dcc.dac_current(63, weights()) == pytest.approx(63.0)
+    assert dcc.dac_current(41, weights()) == pytest.approx(8 * 5 - 8 * 2 + 1 - 2 - 4)
+
+
+def test_dac_current_takes_the_on_and_off_currents_apart():
+    split = {key: (value[0], 2 * value[1]) for key, value in weights().items()}
+    assert dcc.dac_current(0, split) == pytest.approx(-126.0)
+    assert dcc.dac_current(8, split) == pytest.approx(8 - 6 * 16 - 14)
+
+
+def test_show_currents_reads_every_unit():
+    log = """     device     n.xbuf.nunit_bin0
+      model              nmos_lvt
+        ids           2.77e-06
+     device     n.xbuf.nunit_therm[1]   n.xbuf.nunit_bin1
+        ids           2.2e-05        5.5e-06
+"""
+    currents = dcc.show_currents(log, ["nunit_bin0", "nunit_therm[1]", "nunit_bin1"])
+    assert currents == {"nunit_bin0": 2.77e-06, "nunit_therm[1]": 2.2e-05, "nunit_bin1": 5.5e-06}
+
+
+def test_show_currents_fails_on_missing_or_garbled_values():
+    log = "     device     n.xbuf.nunit_bin0\n        ids           ?????????\n"
+    with pytest.raises(spice.SimulationError):
+        dcc.show_currents(log, ["nunit_bin0"])
+    with pytest.raises(spice.SimulationError):
+        dcc.show_currents("     device     n.xbuf.nunit_bin0\n        ids 1e-6\n", ["nunit_bin0", "nunit_bin1"])
+    with pytest.raises(spice.SimulationError):
+        dcc.show_currents("     device     n.xbuf.nunit_bin0\n        ids 0\n", ["nunit_bin0"])
+
+
+# stepped runs
+
+def clock_pair(duties, vdd=0.7, step=0.5e-12, start=20e-12, offset=0.0):
+    times, levels = [0.0], [0.0]
+    for index, duty in enumerate(duties):
+        rise = start + index * PERIOD
+        times += [rise - 5e-12, rise + 5e-12, rise + duty * PERIOD - 5e-12, rise + duty * PERIOD + 5e-12]
+        levels += [0, 1, 1, 0]
+    t = np.arange(0, start + (len(duties) + 1) * PERIOD, step)
+    ck8 = np.interp(t, times, levels) * vdd
+    return t, ck8 + offset, vdd - ck8
+
+
+def test_segment_figures_known_duty_and_difference():
+    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.42] * 4 + [0.42])
+    first = dcc.segment_figures(t, ck8, ck8b, 20e-12, 4)
+    second = dcc.segment_figures(t, ck8, ck8b, 20e-12 + 4 * PERIOD, 4)
+    assert first[0] == pytest.approx(0.0, abs=0.01)
+    assert second[0] == pytest.approx(-8.0, abs=0.01)
+    assert second[1] == pytest.approx(0.7 * (0.42 - 0.58), abs=1e-3)
+
+
+def test_segment_figures_skips_the_settling_periods():
+    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.3, 0.3, 0.6, 0.6] + [0.6])
+    assert dcc.segment_figures(t, ck8, ck8b, 20e-12 + 4 * PERIOD, 4)[0] == pytest.approx(10.0, abs=0.01)
+
+
+def test_segment_figures_of_a_stopped_clock_is_none():
+    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.5])
+    stopped = t > 20e-12 + 2.5 * PERIOD
+    ck8[stopped], ck8b[stopped] = 0.7, 0.0
+    assert dcc.segment_figures(t, ck8, ck8b, 20e-12, 4) is None
+
+
+# composition
+
+def linear_points(gain=2.0, offset=0.3, slope=1.0e-2):
+    """Duty error offset + gain * current + error, difference slope * that duty error."""
+    points = {}
+    for code in dcc.STEPPED_CODES:
+        for error in dcc.STEPPED_ERRORS:
+            duty = offset + gain * dcc.dac_current(code, weights()) / 10 + error
+            points[(code, error)] = (duty, slope * duty)
+    return points
+
+
+def test_composition_known_weights_give_a_known_transfer():
+    transfer = dcc.Transfer(linear_points(), weights())
+    composed = dcc.Composed(transfer, weights(therm=9.0))
+    # code 40: five thermometer units on, two off, binary units all off
+    current = 9.0 * 5 - 9.0 * 2 - 7.0
+    assert composed.duty(-8.0, 40) == pytest.approx(0.3 + 2.0 * current / 10 - 8.0, abs=1e-9)
+    assert composed.difference(4.0, 40) == pytest.approx(1e-2 * (0.3 + 2.0 * current / 10 + 4.0), abs=1e-9)
+    assert 0 in composed.extrapolated and 63 in composed.extrapolated
+    assert 32 not in composed.extrapolated
+
+
+def test_composition_bends_with_the_transfer():
+    points = {key: (value[0] + 0.01 * value[0] ** 2, value[1]) for key, value in linear_points().items()}
+    composed = dcc.Composed(dcc.Transfer(points, weights()), weights())
+    for code in dcc.STEPPED_CODES:
+        assert composed.duty(8.0, code) == pytest.approx(points[(code, 8.0)][0], abs=1e-9)
+
+
+def test_transfer_leaves_out_stopped_codes_and_needs_enough():
+    points = linear_points()
+    points[(63, 0.0)] = None
+    transfer = dcc.Transfer(points, weights())
+    assert transfer.stopped == [63]
+    assert not transfer.covers(dcc.dac_current(63, weights()))
+    points[(0, 8.0)] = None
+    points[(16, -8.0)] = None
+    with pytest.raises(ValueError):
+        dcc.Transfer(points, weights())
+    del points[(32, 0.0)]
+    with pytest.raises(ValueError):
+        dcc.Transfer(points, weights())
+
+
+# the search replayed
+
+def ramp(lsb=0.4, crossing=40.3):
+    return lambda code: (code - crossing) * lsb
+
+
+@pytest.mark.parametrize("threshold, expected", [(0.12, 40), (-0.12, 39), (0.3, 41)])
+def test_replay_rests_below_the_comparator_threshold(threshold, expected):
+    coarse, fine, tracked = dcc.replay(ramp(), threshold, threshold)
+    assert coarse == fine == tracked == expected
+
+
+def test_replay_refines_after_a_wrong_first_trim():
+    coarse, fine, tracked = dcc.replay(ramp(), 1.0, 0.0)
+    assert coarse == 42 and fine == 40 and tracked == 40
+
+
+def test_replay_window_misses_and_tracking_walks_on():
+    coarse, fine, tracked = dcc.replay(ramp(), 4.0, 0.0)
+    assert coarse == 50 and fine == 48 and tracked == 40
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_replay_against_a_comparator_of_either_polarity(sign):
+    flipped = lambda code: sign * ramp()(code)
+    _, fine, tracked = dcc.replay(flipped, 0.0, 0.0)
+    if sign > 0:
+        assert (fine, tracked) == (40, 40)
+    else:
+        assert tracked in (0, 63) and fine in (0, 7, 63)
+
+
+def duty_with_step(step_code, step, lsb=0.4, crossing=40.3):
+    def duty(code):
+        return (code - crossing) * lsb + (step - lsb) * (code > step_code)
+    return duty
+
+
+@pytest.mark.parametrize("first, second", [(0.4, 1.2), (1.2, 0.4)])
+def test_residual_takes_the_step_it_rests_on(first, second):
+    duty = duty_with_step(40, first)
+    difference = lambda code: 0.01 * duty(code)
+    value, error, codes = dcc.residual(duty, difference, 0.0, 0.0)
+    assert codes[2] == 40
+    assert error == pytest.approx(0.0, abs=1e-9)
+    assert value == pytest.approx(first)
+    duty = duty_with_step(40, second)
+    value, _, _ = dcc.residual(duty, lambda code: 0.01 * duty(code), 0.0, 0.0)
+    assert value == pytest.approx(second)
+
+
+def test_residual_adds_the_detector_error():
+    duty = ramp()
+    value, error, _ = dcc.residual(duty, lambda code: 0.01 * duty(code) - 0.001, 0.0, 0.0)
+    assert error == pytest.approx(0.1)
+    assert value == pytest.approx(0.4 + 0.1)
+
+
+def test_seed_figures_worst_over_the_input_grid_in_both_orders():
+    class Bumpy:
+        extrapolated = []
+
+        def __init__(self, bump_at):
+            self.bump_at = bump_at
+
+        def duty(self, error, code):
+            base = (code - 32) * 0.4 + error
+            return base + 0.8 * (code > self.bump_at)
+
+        def difference(self, error, code):
+            return 0.01 * self.duty(error, code)
+
+    search = dcc.Search(0, 32, 0, 32, 0.0, 0.0)
+    for bump_at, where in ((44, -4.5), (20, 4.5)):
+        worst, used = dcc.seed_figures(Bumpy(bump_at), {-8.0: search, 8.0: search})
+        assert worst["residual"] == pytest.approx(1.2)
+        assert np.sign(worst["error"]) == np.sign(where)
+        assert min(used) <= 14 and max(used) >= 50
+
+
+# figures over seeds
+
+def record(residual, down, up, lsb=0.4, largest=0.5):
+    return ({"residual": residual, "detector": 0.0}, down, up, lsb, largest)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_range_is_the_smaller_direction_of_the_worst_seed(order):
+    results = [{10e-12: record(0.6, 12.0, 14.0), 25e-12: record(0.7, 13.0, 12.5)},
+               {10e-12: record(0.9, 15.0, 11.0), 25e-12: record(0.8, 11.5, 16.0)}][::order]
+    figures = dcc.summary(results)
+    assert figures["range_pct"] == pytest.approx(11.0)
+    assert figures["residual_pct"] == pytest.approx(0.9)
+    assert figures["seeds"] == 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_largest_step_in_lsb_of_its_edge(order):
+    results = [{10e-12: record(0.5, 12, 12, 0.4, 0.6), 25e-12: record(0.5, 12, 12, 0.3, 0.6)},
+               {10e-12: record(0.5, 12, 12, 0.4, 0.5), 25e-12: record(0.5, 12, 12, 0.3, 0.3)}][::order]
+    figures = dcc.summary(results)
+    assert figures["worst_step_lsb"] == pytest.approx(0.6 / 0.3)
+    assert figures["lsb_pct"] == pytest.approx(0.4)
+
+
+def test_summary_counts_the_seeds_given_and_needs_one():
+    results = [{10e-12: record(0.5, 12, 12)}] * 3
+    assert dcc.summary(results)["seeds"] == 3
+    with pytest.raises(ValueError):
+        dcc.summary([])
+    with pytest.raises(ValueError):
+        dcc.summary([{10e-12: record(0.5, 12, 12)}, {25e-12: record(0.5, 12, 12)}])
+
+
+def test_a_crashed_seed_fails_the_bench(monkeypatch):
+    completed = []
+
+    def run_seed(seed, *args):
+        if seed == 3:
+            raise spice.SimulationError("seed 3: ngspice exit 1")
+        completed.append(seed)
+        return {10e-12: record(0.5, 12, 12)}, {}, {}, 0
+
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_AVT_MV", "25")
+    monkeypatch.setattr(dcc, "resolved", lambda text: text)
+    monkeypatch.setattr(dcc.spice, "cell_netlist", lambda: "")
+    monkeypatch.setattr(dcc, "unit_weights", lambda *args: ({}, {}))
+    monkeypatch.setattr(dcc, "nominal_transfers", lambda *args: {})
+    monkeypatch.setattr(dcc, "run_seed", run_seed)
+    with pytest.raises(spice.SimulationError):
+        dcc.main()
+    assert completed == [1, 2]
+
+
+# detector flip point
+
+def test_flip_point_bisects_to_the_threshold():
+    assert dcc.flip_point(lambda level: level > 1.234e-3, -5e-3, 5e-3) == pytest.approx(1.234e-3, abs=0.1e-3)
+
+
+def test_flip_point_fails_without_a_change():
+    with pytest.raises(ValueError):
+        dcc.flip_point(lambda level: True, -5e-3, 5e-3)
+    with pytest.raises(ValueError):
+        dcc.flip_point(lambda level: level < 0, -5e-3, 5e-3)
