@@ -32,12 +32,15 @@ GRID_STEP = 0.5
 GRID_LIMIT = 8.0
 
 # the transfer is measured at these codes, each from its own operating point, and the input
-# duty errors within each run
+# duty errors within each run; the first segment settles from the operating point, the others
+# from an input step
 STEPPED_CODES = (32, 16, 48, 0, 63)
 STEPPED_ERRORS = (0.0, -8.0, 8.0)
-SETTLE_PERIODS = 2
+FIRST_SETTLE_PERIODS = 2
+SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
 LSB_GUESS = 0.4
+OFFSET_PERIODS = 4
 
 # detector sessions: each decision is read just before the next strobe
 STROBE_EDGE = 15e-12
@@ -46,7 +49,7 @@ STROBE_PERIOD = 0.5e-9
 STROBE_HIGH = 0.25e-9
 DECISION_DELAY = STROBE_PERIOD - 0.05e-9
 DETECTOR_STEP = 10e-12
-FLIP_RESOLUTION = 0.1e-3
+FLIP_RESOLUTION = 0.2e-3
 FLIP_SPAN = 60e-3
 BISECTIONS = 14
 OP_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100"]
@@ -311,42 +314,69 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0):
     return "\n".join(lines)
 
 
-def segment_figures(time, ck8, ck8b, start, periods, settle=SETTLE_PERIODS):
-    """ck8 duty error (%) and mean ck8 minus mean ck8b (V) over a segment's periods after settle.
+def segment_figures(time, ck8, ck8b, start, settle, measured):
+    """ck8 duty error (%) and mean ck8 minus mean ck8b (V) over the measured periods of a segment.
 
-    A period runs from one rising crossing of ck8 - ck8b to the next; those
-    that start in the segment after settle are taken, with a quarter period
-    allowed for the delay from the source. Returns None where ck8 has stopped.
+    The measured periods follow settle periods from start, with a quarter
+    period allowed for the delay from the source. Each one's duty is its
+    high time, from a rising crossing of ck8 - ck8b to the next falling one,
+    over the source period, because the rising edge that ends a segment
+    moves with the next segment's duty. Returns None where ck8 has stopped.
     """
     difference = np.asarray(ck8) - np.asarray(ck8b)
     rises = measure.edges(time, difference, 0.0, "rise")
     falls = measure.edges(time, difference, 0.0, "fall")
-    end = start + periods * CK8 - CK8 / 4
-    inside = np.flatnonzero((rises >= start + (settle - 0.25) * CK8) & (rises < end))
-    if inside.size != periods - settle or inside[-1] + 1 >= rises.size:
+    first = start + (settle - 0.25) * CK8
+    inside = rises[(rises >= first) & (rises < first + measured * CK8)]
+    if inside.size != measured or inside[-1] + CK8 > time[-1] or np.any(np.abs(np.diff(inside) - CK8) > CK8 / 4):
         return None
-    first, last = rises[inside[0]], rises[inside[-1] + 1]
-    if last - first > (periods - settle + 0.5) * CK8:
+    after = np.searchsorted(falls, inside)
+    if after[-1] >= falls.size or np.any(falls[after] - inside >= CK8):
         return None
-    duties = measure.cycle_duties(rises[inside[0]:inside[-1] + 2], falls[(falls > first) & (falls < last)])
-    mean = measure.mean_over(time, difference, first, last)
-    return 100 * (float(np.mean(duties)) - 0.5), mean
+    high = falls[after] - inside
+    mean = measure.mean_over(time, difference, inside[0], inside[0] + measured * CK8)
+    return 100 * (float(np.mean(high)) / CK8 - 0.5), mean
 
 
 def code_run(vdd, code, edge, netlist, folder):
     """Duty error and detector difference at one code for each stepped input error, or None where ck8 stopped."""
-    periods = SETTLE_PERIODS + MEASURED_PERIODS
-    segments = [Segment(code, error, periods) for error in STEPPED_ERRORS]
+    settles = [FIRST_SETTLE_PERIODS] + [SETTLE_PERIODS] * (len(STEPPED_ERRORS) - 1)
+    segments = [Segment(code, error, settle + MEASURED_PERIODS) for error, settle in zip(STEPPED_ERRORS, settles)]
     segments.append(Segment(code, STEPPED_ERRORS[-1], 1))
     guess = float(np.clip(STEPPED_ERRORS[0] + (code - lane.DCC_START) * LSB_GUESS, -40, 40))
     deck = stepped_deck(vdd, segments, edge, netlist, guess)
-    name = f"stepped_{edge * 1e12:.0f}ps_code{code}"
-    spice.run_with_retry(deck, name, lane.SOLVER_SETS, folder)
+    spice.run_with_retry(deck, f"stepped_{edge * 1e12:.0f}ps_code{code}", lane.SOLVER_SETS, folder)
     waves = spice.read_raw_ascii(Path(folder) / "stepped.raw")
     time = np.asarray(waves["time"])
     starts = schedule_times(segments)
-    return {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], start, periods)
-            for segment, start in zip(segments[:-1], starts)}
+    return {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], start, settle,
+                                                       MEASURED_PERIODS)
+            for segment, start, settle in zip(segments[:-1], starts, settles)}
+
+
+def offset_deck(vdd, netlist, edge):
+    """ckbuf_dcc alone at mid-scale and zero input error, each output on 60 fF."""
+    segments = [Segment(lane.DCC_START, 0.0, FIRST_SETTLE_PERIODS + OFFSET_PERIODS), Segment(lane.DCC_START, 0.0, 1)]
+    stop = schedule_times(segments)[-1]
+    lines = ["tx16 dcc: ckbuf_dcc duty offset", spice.corner_header(), netlist]
+    lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
+    lines += clock_sources(vdd, segments, edge) + code_sources(vdd, segments)
+    lines += ["xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
+              "cck8 ck8 0 60f", "cck8b ck8b 0 60f",
+              f".option {spice.SOLVER}", ".save v(ck8) v(ck8b)", f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+              ".control", "set filetype=ascii", "run", "write offset.raw v(ck8) v(ck8b)", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def offset_run(vdd, netlist, folder, name):
+    """Duty error and detector difference of ckbuf_dcc alone at mid-scale, for the offset of a seed's buffer."""
+    spice.run_with_retry(offset_deck(vdd, netlist, EDGES[0]), name, OP_SETS, folder)
+    waves = spice.read_raw_ascii(Path(folder) / "offset.raw")
+    figures = segment_figures(np.asarray(waves["time"]), waves["v(ck8)"], waves["v(ck8b)"], FIRST_RISE,
+                              FIRST_SETTLE_PERIODS, OFFSET_PERIODS)
+    if figures is None:
+        raise spice.SimulationError(f"{name}: ck8 stopped at mid-scale")
+    return figures
 
 
 # composition
@@ -407,18 +437,33 @@ class Transfer:
 
 
 class Composed:
-    """A seed's transfer: the nominal one at each code's DAC current from the seed's unit weights."""
+    """A seed's transfer: the nominal one at each code's DAC current from the seed's unit weights.
 
-    def __init__(self, transfer, weights):
+    offset adds the seed's own buffer offset, in duty error (%) and
+    detector difference (V), to every code.
+    """
+
+    def __init__(self, transfer, weights, offset=(0.0, 0.0)):
         self.transfer = transfer
+        self.offset = offset
         self.currents = [dac_current(code, weights) for code in range(1 << lane.DCC_BITS)]
         self.extrapolated = [code for code, current in enumerate(self.currents) if not transfer.covers(current)]
 
     def duty(self, error, code):
-        return self.transfer.duty(error, self.currents[code])
+        return self.transfer.duty(error, self.currents[code]) + self.offset[0]
 
     def difference(self, error, code):
-        return self.transfer.difference(error, self.currents[code])
+        return self.transfer.difference(error, self.currents[code]) + self.offset[1]
+
+
+def buffer_offset(transfer, nominal, seed, nominal_current, seed_current):
+    """The seed's buffer offset: its mid-scale figures less the nominal ones and less what its DAC current moves.
+
+    nominal and seed are (duty error, difference) of offset_run(); the DAC
+    part is taken out along the nominal transfer's slope at zero input error.
+    """
+    return tuple(seed[index] - nominal[index] - (figure(0.0, seed_current) - figure(0.0, nominal_current))
+                 for index, figure in enumerate((transfer.duty, transfer.difference)))
 
 
 # the sequencer's search replayed
@@ -772,9 +817,9 @@ def environment():
     return float(vdd), float(avt)
 
 
-def nominal_transfers(vdd, netlist, weights, folder):
+def nominal_transfers(vdd, netlist, weights, folder, edges=EDGES):
     transfers = {}
-    for edge in EDGES:
+    for edge in edges:
         points = {}
         for code in STEPPED_CODES:
             points.update(code_run(vdd, code, edge, netlist, folder))
@@ -784,13 +829,24 @@ def nominal_transfers(vdd, netlist, weights, folder):
     return transfers
 
 
-def run_seed(seed, vdd, avt_mv, netlist, transfers, voltages, folder):
-    """One seed: mismatched copy, unit weights, transistor searches at -8 and +8 %, per-edge figures."""
+def run_seed(seed, vdd, avt_mv, netlist, nominal, folder):
+    """One seed: mismatched copy, unit weights, buffer offset, transistor searches at -8 and +8 %, figures.
+
+    nominal holds the nominal unit weights, their operating points, the
+    transfers per edge limit and the nominal buffer's offset_run() figures.
+    """
+    weights_nominal, voltages, transfers, offset_nominal = nominal
     seed_folder = Path(folder) / f"seed{seed}"
     seed_folder.mkdir(exist_ok=True)
     text, _ = mismatched(netlist, MISMATCHED, avt_mv, np.random.default_rng(seed).standard_normal)
     weights, _ = unit_weights(vdd, text, seed_folder, "weights", voltages)
-    composed = {edge: Composed(transfer, weights) for edge, transfer in transfers.items()}
+    offset_seed = offset_run(vdd, text, seed_folder, "offset")
+    middle = lane.DCC_START
+    composed = {}
+    for edge, transfer in transfers.items():
+        offset = buffer_offset(transfer, offset_nominal, offset_seed, dac_current(middle, weights_nominal),
+                               dac_current(middle, weights))
+        composed[edge] = Composed(transfer, weights, offset)
     detector = Detector(vdd, text, seed_folder, "detector")
     searches = {}
     try:
@@ -815,15 +871,18 @@ def main():
 
     weights, voltages = unit_weights(vdd, netlist, folder, "nominal")
     transfers = nominal_transfers(vdd, netlist, weights, folder)
+    nominal = (weights, voltages, transfers, offset_run(vdd, netlist, folder, "offset"))
     transfer_cpu = cpu_seconds()
 
     results = []
+    offsets = []
     detector_errors = []
     extrapolated = 0
     strobes = 0
     for seed in SEEDS:
-        result, searches, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, transfers, voltages, folder)
+        result, searches, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, nominal, folder)
         results.append(result)
+        offsets.append(abs(composed[EDGES[0]].offset[0]))
         strobes += strobed
         extrapolated = max([extrapolated] + [len(seed_transfer.extrapolated) for seed_transfer in composed.values()])
         detector_errors += [abs(result[edge][0]["detector"]) for edge in result]
@@ -843,6 +902,7 @@ def main():
         print(f"residual_{label}_pct = {max(result[edge][0]['residual'] for result in results):.4f}")
         print(f"range_{label}_pct = {min(min(result[edge][1:3]) for result in results):.3f}")
     print(f"detector_error_pct = {max(detector_errors):.4f}")
+    print(f"buffer_offset_pct = {max(offsets):.3f}")
     print(f"stopped_codes = {max(len(transfer.stopped) for transfer in transfers.values())}")
     print(f"extrapolated_codes = {extrapolated}")
     print(f"strobes = {strobes}")

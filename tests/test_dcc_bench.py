@@ -1,5 +1,6 @@
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -130,24 +131,25 @@ def clock_pair(duties, vdd=0.7, step=0.5e-12, start=20e-12, offset=0.0):
 
 
 def test_segment_figures_known_duty_and_difference():
-    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.42] * 4 + [0.42])
-    first = dcc.segment_figures(t, ck8, ck8b, 20e-12, 4)
-    second = dcc.segment_figures(t, ck8, ck8b, 20e-12 + 4 * PERIOD, 4)
+    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.42] * 4 + [0.3])
+    first = dcc.segment_figures(t, ck8, ck8b, 20e-12, 2, 2)
+    second = dcc.segment_figures(t, ck8, ck8b, 20e-12 + 4 * PERIOD, 2, 2)
     assert first[0] == pytest.approx(0.0, abs=0.01)
     assert second[0] == pytest.approx(-8.0, abs=0.01)
     assert second[1] == pytest.approx(0.7 * (0.42 - 0.58), abs=1e-3)
 
 
 def test_segment_figures_skips_the_settling_periods():
-    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.3, 0.3, 0.6, 0.6] + [0.6])
-    assert dcc.segment_figures(t, ck8, ck8b, 20e-12 + 4 * PERIOD, 4)[0] == pytest.approx(10.0, abs=0.01)
+    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.3, 0.6, 0.6, 0.2])
+    assert dcc.segment_figures(t, ck8, ck8b, 20e-12 + 4 * PERIOD, 1, 2)[0] == pytest.approx(10.0, abs=0.01)
 
 
 def test_segment_figures_of_a_stopped_clock_is_none():
-    t, ck8, ck8b = clock_pair([0.5] * 4 + [0.5])
+    t, ck8, ck8b = clock_pair([0.5] * 4)
+    assert dcc.segment_figures(t, ck8, ck8b, 20e-12, 2, 2) is not None
     stopped = t > 20e-12 + 2.5 * PERIOD
     ck8[stopped], ck8b[stopped] = 0.7, 0.0
-    assert dcc.segment_figures(t, ck8, ck8b, 20e-12, 4) is None
+    assert dcc.segment_figures(t, ck8, ck8b, 20e-12, 2, 2) is None
 
 
 # composition
@@ -316,7 +318,8 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch):
         if seed == 3:
             raise spice.SimulationError("seed 3: ngspice exit 1")
         completed.append(seed)
-        return {10e-12: record(0.5, 12, 12)}, {}, {}, 0
+        composed = SimpleNamespace(offset=(0.0, 0.0), extrapolated=[])
+        return {10e-12: record(0.5, 12, 12)}, {}, {dcc.EDGES[0]: composed}, 0
 
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setenv("SIGNOFF_AVT_MV", "25")
@@ -324,6 +327,7 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch):
     monkeypatch.setattr(dcc.spice, "cell_netlist", lambda: "")
     monkeypatch.setattr(dcc, "unit_weights", lambda *args: ({}, {}))
     monkeypatch.setattr(dcc, "nominal_transfers", lambda *args: {})
+    monkeypatch.setattr(dcc, "offset_run", lambda *args: (0.0, 0.0))
     monkeypatch.setattr(dcc, "run_seed", run_seed)
     with pytest.raises(spice.SimulationError):
         dcc.main()
@@ -341,3 +345,16 @@ def test_flip_point_fails_without_a_change():
         dcc.flip_point(lambda level: True, -5e-3, 5e-3)
     with pytest.raises(ValueError):
         dcc.flip_point(lambda level: level < 0, -5e-3, 5e-3)
+
+
+def test_buffer_offset_takes_out_the_dac_part():
+    transfer = dcc.Transfer(linear_points(), weights())
+    nominal_current = dcc.dac_current(32, weights())
+    seed_current = nominal_current + 3.0
+    # the seed's mid-scale duty is 0.6 % of DAC (2.0 * 3 / 10) and 0.25 % of buffer above nominal
+    offset = dcc.buffer_offset(transfer, (0.5, 0.005), (0.5 + 0.6 + 0.25, 0.005 + 0.0085), nominal_current,
+                               seed_current)
+    assert offset[0] == pytest.approx(0.25)
+    assert offset[1] == pytest.approx(0.0085 - 0.006)
+    composed = dcc.Composed(transfer, weights(), offset)
+    assert composed.duty(0.0, 32) - dcc.Composed(transfer, weights()).duty(0.0, 32) == pytest.approx(0.25)
