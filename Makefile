@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane plots unit signoff test clean
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean
 
 all: netlists channel
 
@@ -31,6 +31,10 @@ channel: build/channel.sp
 # whole transistor lane at one corner, both clock duty errors
 lane: all
 	signoff sim signoff/tx16.toml lane --corner $(CORNER)
+
+# closed-loop transistor DCC search of one seed at ss and -8 % against the dcc bench's replay
+dcc-closed-loop: all
+	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
 
 plots: all
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
