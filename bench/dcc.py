@@ -40,7 +40,8 @@ FIRST_SETTLE_PERIODS = 2
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
 LSB_GUESS = 0.4
-OFFSET_PERIODS = 4
+ALONE_CODES = (16, 32, 48)
+ALONE_PERIODS = 4
 
 # detector sessions: each decision is read just before the next strobe
 STROBE_EDGE = 15e-12
@@ -142,6 +143,24 @@ def unit_devices(text):
     return units
 
 
+def input_pair(text):
+    """Instance names of the devices in ckbuf_dcc whose gates are its two clock inputs."""
+    pair = []
+    inputs = None
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            inputs = {name.lower() for name in fields[2:4]} if fields[1].lower() == "ckbuf_dcc" else None
+        elif keyword == ".ends":
+            inputs = None
+        elif inputs and keyword.startswith("n") and len(fields) > 2 and fields[2].lower() in inputs:
+            pair.append(keyword)
+    if len(pair) < 2:
+        raise ValueError(f"ckbuf_dcc has no input pair on its clock inputs, found {pair}")
+    return pair
+
+
 # DAC unit weights from operating points
 
 def unit_on(key, code):
@@ -199,20 +218,25 @@ def weights_deck(vdd, netlist, code, names, nodesets=None):
 
 
 def unit_weights(vdd, netlist, folder, name, nodesets=None):
-    """Each unit's drain current with every unit on (code 63) and every unit off (code 0).
+    """Each unit's drain current with every unit on (code 63) and every unit off (code 0), over the input pair's.
 
     The inputs sit at the crossing, vdd/2 each, where the DAC's threshold
-    offset acts. Returns the weights and the node voltages of both operating
-    points, which serve a mismatched copy as nodesets.
+    offset acts. The step is a threshold offset against an edge whose swing
+    the input pair's tail sets, so each weight is taken relative to that
+    tail current. Returns the weights and the node voltages of both
+    operating points, which serve a mismatched copy as nodesets.
     """
     units = unit_devices(netlist)
-    names = list(units.values())
+    pair = input_pair(netlist)
+    names = list(units.values()) + pair
     currents = {}
     voltages = {}
     for code in (0, (1 << lane.DCC_BITS) - 1):
         deck = weights_deck(vdd, netlist, code, names, (nodesets or {}).get(code))
         text, _ = spice.run_with_retry(deck, f"{name}_code{code}", OP_SETS, folder)
         currents[code] = show_currents(text, names)
+        tail = sum(currents[code][device] for device in pair)
+        currents[code] = {device: value / tail for device, value in currents[code].items()}
         raw = spice.read_raw_ascii(Path(folder) / "weights.raw")
         voltages[code] = {key[2:-1] if key.startswith("v(") else key: values[0]
                           for key, values in raw.items() if "#" not in key and key != "time"}
@@ -338,44 +362,51 @@ def segment_figures(time, ck8, ck8b, start, settle, measured):
     return 100 * (float(np.mean(high)) / CK8 - 0.5), mean
 
 
-def code_run(vdd, code, edge, netlist, folder):
-    """Duty error and detector difference at one code for each stepped input error, or None where ck8 stopped."""
+def code_run(vdd, code, edge, netlist, folder, solver_sets=lane.SOLVER_SETS):
+    """Duty error and detector difference at one code for each stepped input error, or None where ck8 stopped.
+
+    Also returns the solver set that ran.
+    """
     settles = [FIRST_SETTLE_PERIODS] + [SETTLE_PERIODS] * (len(STEPPED_ERRORS) - 1)
     segments = [Segment(code, error, settle + MEASURED_PERIODS) for error, settle in zip(STEPPED_ERRORS, settles)]
     segments.append(Segment(code, STEPPED_ERRORS[-1], 1))
     guess = float(np.clip(STEPPED_ERRORS[0] + (code - lane.DCC_START) * LSB_GUESS, -40, 40))
     deck = stepped_deck(vdd, segments, edge, netlist, guess)
-    spice.run_with_retry(deck, f"stepped_{edge * 1e12:.0f}ps_code{code}", lane.SOLVER_SETS, folder)
+    _, used = spice.run_with_retry(deck, f"stepped_{edge * 1e12:.0f}ps_code{code}", solver_sets, folder)
     waves = spice.read_raw_ascii(Path(folder) / "stepped.raw")
     time = np.asarray(waves["time"])
     starts = schedule_times(segments)
-    return {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], start, settle,
-                                                       MEASURED_PERIODS)
-            for segment, start, settle in zip(segments[:-1], starts, settles)}
+    figures = {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], start, settle,
+                                                          MEASURED_PERIODS)
+               for segment, start, settle in zip(segments[:-1], starts, settles)}
+    return figures, solver_sets[used - 1]
 
 
-def offset_deck(vdd, netlist, edge):
-    """ckbuf_dcc alone at mid-scale and zero input error, each output on 60 fF."""
-    segments = [Segment(lane.DCC_START, 0.0, FIRST_SETTLE_PERIODS + OFFSET_PERIODS), Segment(lane.DCC_START, 0.0, 1)]
+def alone_deck(vdd, netlist, code, edge):
+    """ckbuf_dcc alone at one code and zero input error, each output on 60 fF."""
+    segments = [Segment(code, 0.0, FIRST_SETTLE_PERIODS + ALONE_PERIODS), Segment(code, 0.0, 1)]
     stop = schedule_times(segments)[-1]
-    lines = ["tx16 dcc: ckbuf_dcc duty offset", spice.corner_header(), netlist]
+    lines = ["tx16 dcc: ckbuf_dcc alone", spice.corner_header(), netlist]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += clock_sources(vdd, segments, edge) + code_sources(vdd, segments)
     lines += ["xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
               "cck8 ck8 0 60f", "cck8b ck8b 0 60f",
               f".option {spice.SOLVER}", ".save v(ck8) v(ck8b)", f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
-              ".control", "set filetype=ascii", "run", "write offset.raw v(ck8) v(ck8b)", ".endc", ".end", ""]
+              ".control", "set filetype=ascii", "run", "write alone.raw v(ck8) v(ck8b)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def offset_run(vdd, netlist, folder, name):
-    """Duty error and detector difference of ckbuf_dcc alone at mid-scale, for the offset of a seed's buffer."""
-    spice.run_with_retry(offset_deck(vdd, netlist, EDGES[0]), name, OP_SETS, folder)
-    waves = spice.read_raw_ascii(Path(folder) / "offset.raw")
-    figures = segment_figures(np.asarray(waves["time"]), waves["v(ck8)"], waves["v(ck8b)"], FIRST_RISE,
-                              FIRST_SETTLE_PERIODS, OFFSET_PERIODS)
-    if figures is None:
-        raise spice.SimulationError(f"{name}: ck8 stopped at mid-scale")
+def alone_runs(vdd, netlist, folder):
+    """Duty error and detector difference of ckbuf_dcc alone at each of ALONE_CODES."""
+    figures = {}
+    for code in ALONE_CODES:
+        name = f"alone_code{code}"
+        spice.run_with_retry(alone_deck(vdd, netlist, code, EDGES[0]), name, OP_SETS, folder)
+        waves = spice.read_raw_ascii(Path(folder) / "alone.raw")
+        figures[code] = segment_figures(np.asarray(waves["time"]), waves["v(ck8)"], waves["v(ck8b)"], FIRST_RISE,
+                                        FIRST_SETTLE_PERIODS, ALONE_PERIODS)
+        if figures[code] is None:
+            raise spice.SimulationError(f"{name}: ck8 stopped")
     return figures
 
 
@@ -439,14 +470,17 @@ class Transfer:
 class Composed:
     """A seed's transfer: the nominal one at each code's DAC current from the seed's unit weights.
 
-    offset adds the seed's own buffer offset, in duty error (%) and
-    detector difference (V), to every code.
+    correction holds the seed's buffer gain, which scales its DAC current's
+    departure from mid-scale, and its offset in duty error (%) and detector
+    difference (V), added at every code.
     """
 
-    def __init__(self, transfer, weights, offset=(0.0, 0.0)):
+    def __init__(self, transfer, weights, correction=(1.0, 0.0, 0.0)):
         self.transfer = transfer
-        self.offset = offset
-        self.currents = [dac_current(code, weights) for code in range(1 << lane.DCC_BITS)]
+        self.gain, *self.offset = correction
+        middle = dac_current(lane.DCC_START, weights)
+        self.currents = [middle + self.gain * (dac_current(code, weights) - middle)
+                         for code in range(1 << lane.DCC_BITS)]
         self.extrapolated = [code for code, current in enumerate(self.currents) if not transfer.covers(current)]
 
     def duty(self, error, code):
@@ -456,14 +490,24 @@ class Composed:
         return self.transfer.difference(error, self.currents[code]) + self.offset[1]
 
 
-def buffer_offset(transfer, nominal, seed, nominal_current, seed_current):
-    """The seed's buffer offset: its mid-scale figures less the nominal ones and less what its DAC current moves.
+def buffer_correction(transfer, nominal_weights, weights, nominal, seed):
+    """The seed's buffer gain and offset from ckbuf_dcc alone, nominal and with the seed's mismatch.
 
-    nominal and seed are (duty error, difference) of offset_run(); the DAC
-    part is taken out along the nominal transfer's slope at zero input error.
+    nominal and seed map ALONE_CODES to alone_runs() figures. The gain is
+    the seed's duty change between the outer codes over the nominal one, less
+    the part that the seed's DAC currents explain. The offset is the seed's
+    duty (and difference) at mid-scale less the nominal one, less the part of
+    its DAC current at mid-scale along the nominal transfer.
     """
-    return tuple(seed[index] - nominal[index] - (figure(0.0, seed_current) - figure(0.0, nominal_current))
-                 for index, figure in enumerate((transfer.duty, transfer.difference)))
+    low, middle, high = sorted(nominal)
+    nominal_currents = [dac_current(code, nominal_weights) for code in (low, middle, high)]
+    currents = [dac_current(code, weights) for code in (low, middle, high)]
+    ratio = (seed[high][0] - seed[low][0]) / (nominal[high][0] - nominal[low][0])
+    gain = ratio * (nominal_currents[2] - nominal_currents[0]) / (currents[2] - currents[0])
+    offset = [seed[middle][index] - nominal[middle][index]
+              - (figure(0.0, currents[1]) - figure(0.0, nominal_currents[1]))
+              for index, figure in enumerate((transfer.duty, transfer.difference))]
+    return gain, offset[0], offset[1]
 
 
 # the sequencer's search replayed
@@ -690,7 +734,9 @@ class Search:
 def detector_search(detector, difference):
     """The sequencer's search on the transistor detector, then the flip point at both trims.
 
-    A flip point found before at the same trim is taken again.
+    The second trim's flip point is bisected, or taken again where it was
+    found before at the same trim. The first trim's, which steers only the
+    full search, is the middle of the bracket that its decisions left.
 
     difference(code) is the detector difference at a code. As in the lane,
     a DCC decision further than DIRECT_MARGIN from zero after a trim ended
@@ -718,7 +764,7 @@ def detector_search(detector, difference):
     fine = lane.dcc_search(high, trim, start=coarse & ~((1 << refined) - 1), first_bit=refined - 1)
 
     thresholds = []
-    for used in (first_trim, trim):
+    for used, exact in ((first_trim, False), (trim, True)):
         if used in detector.flips:
             thresholds.append(detector.flips[used])
             continue
@@ -726,6 +772,9 @@ def detector_search(detector, difference):
         highs = [level for level, decision in visited.get(used, []) if decision]
         low = max(lows) if lows else -FLIP_SPAN
         top = min(highs) if highs else FLIP_SPAN
+        if low < top and not exact and lows and highs:
+            thresholds.append((low + top) / 2)
+            continue
         if low >= top:
             low, top = -FLIP_SPAN, FLIP_SPAN
         detector.flips[used] = flip_point(lambda level, used=used: detector.high(level, used, False), low, top)
@@ -819,10 +868,14 @@ def environment():
 
 def nominal_transfers(vdd, netlist, weights, folder, edges=EDGES):
     transfers = {}
+    # a failed operating point costs as much as a run, so the set that ran last is tried first
+    solver_sets = list(lane.SOLVER_SETS)
     for edge in edges:
         points = {}
         for code in STEPPED_CODES:
-            points.update(code_run(vdd, code, edge, netlist, folder))
+            figures, ran = code_run(vdd, code, edge, netlist, folder, solver_sets)
+            points.update(figures)
+            solver_sets = [ran] + [other for other in solver_sets if other != ran]
         transfers[edge] = Transfer(points, weights)
         for code in transfers[edge].stopped:
             print(f"note: ck8 stopped at code {code} with a {edge * 1e12:.0f} ps edge", file=sys.stderr)
@@ -830,23 +883,20 @@ def nominal_transfers(vdd, netlist, weights, folder, edges=EDGES):
 
 
 def run_seed(seed, vdd, avt_mv, netlist, nominal, folder):
-    """One seed: mismatched copy, unit weights, buffer offset, transistor searches at -8 and +8 %, figures.
+    """One seed: mismatched copy, unit weights, buffer gain and offset, searches at -8 and +8 %, figures.
 
     nominal holds the nominal unit weights, their operating points, the
-    transfers per edge limit and the nominal buffer's offset_run() figures.
+    transfers per edge limit and the nominal buffer's alone_runs() figures.
     """
-    weights_nominal, voltages, transfers, offset_nominal = nominal
+    weights_nominal, voltages, transfers, alone_nominal = nominal
     seed_folder = Path(folder) / f"seed{seed}"
     seed_folder.mkdir(exist_ok=True)
     text, _ = mismatched(netlist, MISMATCHED, avt_mv, np.random.default_rng(seed).standard_normal)
     weights, _ = unit_weights(vdd, text, seed_folder, "weights", voltages)
-    offset_seed = offset_run(vdd, text, seed_folder, "offset")
-    middle = lane.DCC_START
-    composed = {}
-    for edge, transfer in transfers.items():
-        offset = buffer_offset(transfer, offset_nominal, offset_seed, dac_current(middle, weights_nominal),
-                               dac_current(middle, weights))
-        composed[edge] = Composed(transfer, weights, offset)
+    alone = alone_runs(vdd, text, seed_folder)
+    composed = {edge: Composed(transfer, weights,
+                               buffer_correction(transfer, weights_nominal, weights, alone_nominal, alone))
+                for edge, transfer in transfers.items()}
     detector = Detector(vdd, text, seed_folder, "detector")
     searches = {}
     try:
@@ -871,11 +921,12 @@ def main():
 
     weights, voltages = unit_weights(vdd, netlist, folder, "nominal")
     transfers = nominal_transfers(vdd, netlist, weights, folder)
-    nominal = (weights, voltages, transfers, offset_run(vdd, netlist, folder, "offset"))
+    nominal = (weights, voltages, transfers, alone_runs(vdd, netlist, folder))
     transfer_cpu = cpu_seconds()
 
     results = []
     offsets = []
+    gains = []
     detector_errors = []
     extrapolated = 0
     strobes = 0
@@ -883,6 +934,7 @@ def main():
         result, searches, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, nominal, folder)
         results.append(result)
         offsets.append(abs(composed[EDGES[0]].offset[0]))
+        gains.append(composed[EDGES[0]].gain)
         strobes += strobed
         extrapolated = max([extrapolated] + [len(seed_transfer.extrapolated) for seed_transfer in composed.values()])
         detector_errors += [abs(result[edge][0]["detector"]) for edge in result]
@@ -903,6 +955,8 @@ def main():
         print(f"range_{label}_pct = {min(min(result[edge][1:3]) for result in results):.3f}")
     print(f"detector_error_pct = {max(detector_errors):.4f}")
     print(f"buffer_offset_pct = {max(offsets):.3f}")
+    print(f"buffer_gain_min = {min(gains):.3f}")
+    print(f"buffer_gain_max = {max(gains):.3f}")
     print(f"stopped_codes = {max(len(transfer.stopped) for transfer in transfers.values())}")
     print(f"extrapolated_codes = {extrapolated}")
     print(f"strobes = {strobes}")

@@ -51,7 +51,7 @@ def main():
     # the dcc bench's replay for this seed at the closed loop's edge
     weights, voltages = dcc.unit_weights(vdd, netlist, folder, "nominal")
     transfers = dcc.nominal_transfers(vdd, netlist, weights, folder, [CK8_EDGE_MIN])
-    nominal = (weights, voltages, transfers, dcc.offset_run(vdd, netlist, folder, "offset"))
+    nominal = (weights, voltages, transfers, dcc.alone_runs(vdd, netlist, folder))
     result, searches, composed, _ = dcc.run_seed(SEED, vdd, avt_mv, netlist, nominal, folder)
     composed = composed[CK8_EDGE_MIN]
     duty = lambda code: composed.duty(INPUT_ERROR, code)  # noqa: E731
@@ -91,6 +91,7 @@ def main():
     print(f"replay_residual_pct = {bound:.3f}")
     print(f"seed_residual_pct = {result[CK8_EDGE_MIN][0]['residual']:.3f}")
     print(f"buffer_offset_pct = {composed.offset[0]:.3f}")
+    print(f"buffer_gain = {composed.gain:.3f}")
     print(f"agreement_pct = {agreement:.3f}")
     print(f"agrees = {int(agreement <= AGREEMENT)}")
     print(f"closed_cpu_s = {closed_cpu:.1f}")

@@ -72,6 +72,21 @@ def test_unit_devices_in_both_namings(vector):
     assert len(units) == 10
 
 
+def test_input_pair_is_found_by_its_gates():
+    cell = """.subckt ckbuf_dcc ck8_p ck8_n dcc0 vdd vss
+Nin_p shape_n ck8_p tail vss nmos_lvt nfin=32
+Nin_n shape_p ck8_n tail vss nmos_lvt nfin=32
+Ntail tail vb vss vss nmos_lvt nfin=60
+Nlim_p lim_n shape_p tail2 vss nmos_lvt nfin=24
+.ends ckbuf_dcc
+.subckt other ck8_p ck8_n
+Nx a ck8_p b vss nmos_lvt nfin=1
+.ends other"""
+    assert dcc.input_pair(cell) == ["nin_p", "nin_n"]
+    with pytest.raises(ValueError):
+        dcc.input_pair(cell.replace("ck8_n tail", "vb tail"))
+
+
 def test_unit_devices_needs_every_unit():
     with pytest.raises(ValueError):
         dcc.unit_devices(unit_cell(False).replace("Nunit_bin2", "Nspare"))
@@ -318,7 +333,7 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch):
         if seed == 3:
             raise spice.SimulationError("seed 3: ngspice exit 1")
         completed.append(seed)
-        composed = SimpleNamespace(offset=(0.0, 0.0), extrapolated=[])
+        composed = SimpleNamespace(gain=1.0, offset=(0.0, 0.0), extrapolated=[])
         return {10e-12: record(0.5, 12, 12)}, {}, {dcc.EDGES[0]: composed}, 0
 
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
@@ -327,7 +342,7 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch):
     monkeypatch.setattr(dcc.spice, "cell_netlist", lambda: "")
     monkeypatch.setattr(dcc, "unit_weights", lambda *args: ({}, {}))
     monkeypatch.setattr(dcc, "nominal_transfers", lambda *args: {})
-    monkeypatch.setattr(dcc, "offset_run", lambda *args: (0.0, 0.0))
+    monkeypatch.setattr(dcc, "alone_runs", lambda *args: {})
     monkeypatch.setattr(dcc, "run_seed", run_seed)
     with pytest.raises(spice.SimulationError):
         dcc.main()
@@ -347,14 +362,20 @@ def test_flip_point_fails_without_a_change():
         dcc.flip_point(lambda level: level < 0, -5e-3, 5e-3)
 
 
-def test_buffer_offset_takes_out_the_dac_part():
+def test_buffer_correction_takes_out_the_dac_part():
     transfer = dcc.Transfer(linear_points(), weights())
-    nominal_current = dcc.dac_current(32, weights())
-    seed_current = nominal_current + 3.0
-    # the seed's mid-scale duty is 0.6 % of DAC (2.0 * 3 / 10) and 0.25 % of buffer above nominal
-    offset = dcc.buffer_offset(transfer, (0.5, 0.005), (0.5 + 0.6 + 0.25, 0.005 + 0.0085), nominal_current,
-                               seed_current)
-    assert offset[0] == pytest.approx(0.25)
-    assert offset[1] == pytest.approx(0.0085 - 0.006)
-    composed = dcc.Composed(transfer, weights(), offset)
-    assert composed.duty(0.0, 32) - dcc.Composed(transfer, weights()).duty(0.0, 32) == pytest.approx(0.25)
+    seed = weights(therm=10.0)
+    nominal = {16: (-6.0, -0.06), 32: (0.2, 0.002), 48: (6.0, 0.06)}
+    # the seed's DAC moves 80 units between the outer codes against 64 nominal and its buffer 10 % more per
+    # unit; at mid-scale its DAC current is 2 units above nominal (0.4 %) and its buffer offset 0.25 % and 2 mV
+    swing = 12.0 * 80 / 64 * 1.1
+    measured = {16: (-swing / 2, 0.0), 32: (0.2 + 0.4 + 0.25, 0.002 + 0.004 + 0.002), 48: (swing / 2, 0.0)}
+    gain, duty, difference = dcc.buffer_correction(transfer, weights(), seed, nominal, measured)
+    assert gain == pytest.approx(1.1)
+    assert duty == pytest.approx(0.25)
+    assert difference == pytest.approx(0.002)
+    composed = dcc.Composed(transfer, seed, (gain, duty, difference))
+    plain = dcc.Composed(transfer, seed)
+    assert composed.duty(0.0, 48) - composed.duty(0.0, 16) == pytest.approx(
+        1.1 * (plain.duty(0.0, 48) - plain.duty(0.0, 16)))
+    assert composed.duty(0.0, 32) == pytest.approx(plain.duty(0.0, 32) + 0.25)
