@@ -59,6 +59,7 @@ DETECTOR_SETS = ["rshunt=1e9", "rshunt=1e9 method=gear", "rshunt=1e9 method=gear
 UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE | re.MULTILINE)
 NFIN = re.compile(r"\bnfin\s*=\s*\{?\s*([0-9.]+)\s*\}?", re.IGNORECASE)
+MULTIPLE = re.compile(r"\bm\s*=\s*\{?\s*([0-9.]+)\s*\}?", re.IGNORECASE)
 THERM_UNITS = tuple(("therm", index) for index in range(1, 8))
 BIN_UNITS = tuple(("bin", index) for index in range(3))
 
@@ -87,8 +88,8 @@ def resolved(text, depth=0):
 def mismatched(text, cells, avt_mv, draw):
     """Netlist text in which every device of the named cells carries a delvtrand.
 
-    The threshold shift of a device is draw() times avt_mv / sqrt(nfin) mV, in
-    the order of the netlist, so a seeded generator gives the same copy each
+    The threshold shift of a device is draw() times avt_mv / sqrt(nfin) mV
+    (nfin times m where a multiplier is given), in the order of the netlist, so a seeded generator gives the same copy each
     time. Returns the text and the number of devices shifted per cell.
     """
     if not avt_mv > 0:
@@ -110,7 +111,9 @@ def mismatched(text, cells, avt_mv, draw):
             fins = NFIN.search(line)
             if not fins:
                 raise ValueError(f"{cell}: device '{fields[0]}' has no nfin")
-            sigma = avt_mv / np.sqrt(float(fins.group(1))) * 1e-3
+            multiple = MULTIPLE.search(line)
+            count = float(fins.group(1)) * (float(multiple.group(1)) if multiple else 1.0)
+            sigma = avt_mv / np.sqrt(count) * 1e-3
             line = f"{line} delvtrand={draw() * sigma:.6e}"
             counts[cell] += 1
         lines.append(line)

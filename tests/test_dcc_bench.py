@@ -37,6 +37,11 @@ def test_mismatch_sigma_is_avt_over_root_fins():
     assert "delvtrand" not in lines[6] and "delvtrand" not in lines[9]
 
 
+def test_mismatch_counts_the_fins_of_a_multiplied_device():
+    text, _ = dcc.mismatched(CELLS.replace("nfin=16", "nfin=4 m=4"), ["ckbuf_dcc"], 25, lambda: 1.0)
+    assert text.splitlines()[1].endswith("delvtrand=6.250000e-03")
+
+
 def test_mismatch_follows_the_draws_in_netlist_order():
     draws = iter([1.0, -2.0, 0.5])
     text, _ = dcc.mismatched(CELLS, ["ckbuf_dcc", "strongarm"], 20, lambda: next(draws))
