@@ -53,7 +53,7 @@ DETECTOR_STEP = 10e-12
 FLIP_RESOLUTION = 0.2e-3
 FLIP_SPAN = 60e-3
 BISECTIONS = 14
-OP_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100"]
+OP_SETS = ["rshunt=1e9", "rshunt=1e9 gminsteps=0", "rshunt=1e9 noopiter", "rshunt=1e9 itl1=500 gminsteps=100"]
 DETECTOR_SETS = ["rshunt=1e9", "rshunt=1e9 method=gear", "rshunt=1e9 method=gear maxord=2"]
 
 UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
