@@ -36,7 +36,7 @@ GRID_LIMIT = 8.0
 # from an input step
 STEPPED_CODES = (32, 16, 48, 0, 63)
 STEPPED_ERRORS = (0.0, -8.0, 8.0)
-FIRST_SETTLE_PERIODS = 2
+FIRST_SETTLE_PERIODS = 1
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 2
 LSB_GUESS = 0.4
@@ -49,12 +49,12 @@ STROBE_START = 0.05e-9
 STROBE_PERIOD = 0.5e-9
 STROBE_HIGH = 0.25e-9
 DECISION_DELAY = STROBE_PERIOD - 0.05e-9
-DETECTOR_STEP = 10e-12
-FLIP_RESOLUTION = 0.2e-3
+FLIP_RESOLUTION = 0.3e-3
 FLIP_SPAN = 60e-3
 BISECTIONS = 14
 OP_SETS = ["rshunt=1e9", "rshunt=1e9 gminsteps=0", "rshunt=1e9 noopiter", "rshunt=1e9 itl1=500 gminsteps=100"]
-DETECTOR_SETS = ["rshunt=1e9", "rshunt=1e9 method=gear", "rshunt=1e9 method=gear maxord=2"]
+DETECTOR_SETS = [("rshunt=1e9", 10e-12), ("rshunt=1e9 method=gear", 10e-12), ("rshunt=1e9", 4e-12),
+                 ("rshunt=1e9 method=gear", 2e-12)]
 
 UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE | re.MULTILINE)
@@ -89,8 +89,9 @@ def mismatched(text, cells, avt_mv, draw):
     """Netlist text in which every device of the named cells carries a delvtrand.
 
     The threshold shift of a device is draw() times avt_mv / sqrt(nfin) mV
-    (nfin times m where a multiplier is given), in the order of the netlist, so a seeded generator gives the same copy each
-    time. Returns the text and the number of devices shifted per cell.
+    (nfin times m where a multiplier is given), in the order of the netlist,
+    so a seeded generator gives the same copy each time. Returns the text
+    and the number of devices shifted per cell.
     """
     if not avt_mv > 0:
         raise ValueError(f"avt_mv must be positive, got {avt_mv}")
@@ -587,12 +588,13 @@ def residual(duty, difference, first_threshold, threshold):
 
 # detector and comparator with mismatch
 
-def detector_deck(vdd, netlist, difference, trim, cal_short, strobes):
+def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
     """Duty filter, short and comparator fed with ck8 and ck8b means that differ by difference.
 
     The means come through 100 ohm onto the 60 fF of the ck8 net, and the
-    filter starts at its steady state for them. The filter's ripple (under 0.3 mV) is left out, which lets the
-    solver take steps of DETECTOR_STEP between strobes.
+    filter starts at its steady state for them. The filter's ripple (under
+    0.3 mV) is left out, which lets the solver take steps as long as step
+    between strobes.
     """
     means = (vdd + difference) / 2, (vdd - difference) / 2
     if min(means) < 0:
@@ -614,7 +616,7 @@ def detector_deck(vdd, netlist, difference, trim, cal_short, strobes):
               f"ccmp cmp_out 0 {lane.LOGIC_LOAD}"]
     nodes = lane.filter_start(means, {}, cal_short)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
-    lines += [f".option {spice.SOLVER}", f".tran {DETECTOR_STEP:.1e} {stop:.4e} 0 {DETECTOR_STEP:.1e}",
+    lines += [f".option {spice.SOLVER}", f".tran {step:.1e} {stop:.4e} 0 {step:.1e}",
               ".save v(cmp_out) v(xsense.fp) v(xsense.fn)", ".end", ""]
     return "\n".join(lines)
 
@@ -634,9 +636,10 @@ class Detector:
         self.opened = 0
         self.flips = {}
 
-    def open(self, difference, trim, cal_short, options):
+    def open(self, difference, trim, cal_short, solver):
+        options, step = solver
         strobes = [STROBE_START + index * STROBE_PERIOD for index in range(lane.SESSION_STROBES)]
-        deck = detector_deck(self.vdd, self.netlist, difference, trim, cal_short, strobes)
+        deck = detector_deck(self.vdd, self.netlist, difference, trim, cal_short, strobes, step)
         session = spice.Session(deck, f"{self.prefix}_{self.opened}", options, self.folder)
         self.opened += 1
         try:
@@ -663,7 +666,7 @@ class Detector:
 
         A session that stops on a convergence failure (the solver can lose its
         step at a strobe after a resumed run) is closed, and the decision is
-        strobed again in a new session with the next option set.
+        strobed again in a new session with the next option set and step.
         """
         key = (round(difference, 7), trim, cal_short)
         if key in self.decided:
@@ -671,8 +674,8 @@ class Detector:
         place = key[0], cal_short
         label = f"{difference * 1e3:.3f} mV, trim {trim}, short {int(cal_short)}"
         failures = []
-        for options in [None] + DETECTOR_SETS:
-            if options is None:
+        for solver in [None] + DETECTOR_SETS:
+            if solver is None:
                 if place not in self.sessions:
                     continue
                 session, strobes, used = self.sessions.pop(place)
@@ -683,11 +686,11 @@ class Detector:
                 while len(self.sessions) >= lane.OPEN_SESSIONS:
                     self.sessions.pop(next(iter(self.sessions)))[0].close()
                 try:
-                    (session, strobes), used = self.open(difference, trim, cal_short, options), 0
+                    (session, strobes), used = self.open(difference, trim, cal_short, solver), 0
                 except spice.SimulationError as error:
                     if not spice.CONVERGENCE.search(error.log):
                         raise
-                    failures.append(f"[{options}] {error}")
+                    failures.append(f"[{solver}] {error}")
                     continue
             try:
                 decision = self.decide(session, strobes, used, trim, label)
@@ -695,7 +698,7 @@ class Detector:
                 session.close()
                 if not spice.CONVERGENCE.search(error.log):
                     raise
-                failures.append(f"[{options or 'open session'}] {error}")
+                failures.append(f"[{solver or 'open session'}] {error}")
                 continue
             self.sessions[place] = (session, strobes, used + 1)
             self.strobed += 1
