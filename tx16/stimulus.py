@@ -4,7 +4,7 @@ PERIOD = 125e-12
 EDGE = 15e-12
 FIRST_EDGE = 0.1e-9
 
-# limits of the ck8 source edge, a linear ramp through 100 ohm
+# ck8_p/ck8_n edge limits of the datasheet, 0 to 100 % linear through 100 ohm
 CK8_EDGE_MIN = 10e-12
 CK8_EDGE_MAX = 25e-12
 
