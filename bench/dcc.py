@@ -148,20 +148,30 @@ def unit_devices(text):
 
 
 def input_pair(text):
-    """Instance names of the devices in ckbuf_dcc whose gates are its two clock inputs."""
-    pair = []
-    inputs = None
+    """Instance names of the devices that carry the first stage's tail current into the DAC's load nodes.
+
+    The load nodes are the drains of the steering devices, whose sources are
+    the DAC units' drains; the pair is every other device that drains into
+    them, less any whose drain and source are joined (a MOS capacitor).
+    """
+    devices = []
+    cell = None
     for line in text.splitlines():
         fields = line.split()
         keyword = fields[0].lower() if fields else ""
         if keyword == ".subckt":
-            inputs = {name.lower() for name in fields[2:4]} if fields[1].lower() == "ckbuf_dcc" else None
+            cell = fields[1].lower()
         elif keyword == ".ends":
-            inputs = None
-        elif inputs and keyword.startswith("n") and len(fields) > 2 and fields[2].lower() in inputs:
-            pair.append(keyword)
-    if len(pair) < 2:
-        raise ValueError(f"ckbuf_dcc has no input pair on its clock inputs, found {pair}")
+            cell = None
+        elif cell == "ckbuf_dcc" and keyword.startswith("n") and len(fields) > 4:
+            devices.append([field.lower() for field in fields[:4]])
+    unit_drains = {fields[1] for fields in devices if UNIT.match(fields[0] + " ")}
+    steering = [fields for fields in devices if fields[3] in unit_drains and not UNIT.match(fields[0] + " ")]
+    loads = {fields[1] for fields in steering}
+    pair = [fields[0] for fields in devices
+            if fields[1] in loads and fields not in steering and fields[1] != fields[3]]
+    if len(loads) != 2 or len(pair) < 2:
+        raise ValueError(f"ckbuf_dcc: no input pair found on the DAC's load nodes {sorted(loads)}")
     return pair
 
 

@@ -77,19 +77,23 @@ def test_unit_devices_in_both_namings(vector):
     assert len(units) == 10
 
 
-def test_input_pair_is_found_by_its_gates():
+def test_input_pair_is_found_on_the_dac_load_nodes():
     cell = """.subckt ckbuf_dcc ck8_p ck8_n dcc0 vdd vss
-Nin_p shape_n ck8_p tail vss nmos_lvt nfin=32
-Nin_n shape_p ck8_n tail vss nmos_lvt nfin=32
+Nrx_p rx_p ck8_p vdd vdd pmos_lvt nfin=4
+Nin_p shape_n rx_p tail vss nmos_lvt nfin=32
+Nin_n shape_p rx_n tail vss nmos_lvt nfin=32
+Ncap_n shape_n vss shape_n vss nmos_lvt nfin=8
 Ntail tail vb vss vss nmos_lvt nfin=60
+Nunit_therm[1] unit1 vb vss vss nmos_lvt nfin=32
+Nsteer_therm1 shape_n on1 unit1 vss nmos_lvt nfin=8
+Nsteer_therm_b1 shape_p off1 unit1 vss nmos_lvt nfin=8
 Nlim_p lim_n shape_p tail2 vss nmos_lvt nfin=24
-.ends ckbuf_dcc
-.subckt other ck8_p ck8_n
-Nx a ck8_p b vss nmos_lvt nfin=1
-.ends other"""
+.ends ckbuf_dcc"""
     assert dcc.input_pair(cell) == ["nin_p", "nin_n"]
     with pytest.raises(ValueError):
-        dcc.input_pair(cell.replace("ck8_n tail", "vb tail"))
+        dcc.input_pair(cell.replace("Nsteer_therm_b1 shape_p", "Nsteer_therm_b1 shape_n"))
+    with pytest.raises(ValueError):
+        dcc.input_pair(cell.replace("Nin_n shape_p", "Nin_n other"))
 
 
 def test_unit_devices_needs_every_unit():
