@@ -59,7 +59,6 @@ def main():
     bound, detector, codes = dcc.residual(duty, difference, searches[-8.0].first_threshold,
                                           searches[-8.0].threshold)
     replay_code = replayed_code(composed, INPUT_ERROR, codes[2])
-    replay_error = composed.duty(INPUT_ERROR, replay_code)
 
     # the same seed's transistors in the loop, searched as the lane searches
     text, _ = dcc.mismatched(netlist, dcc.MISMATCHED, avt_mv, np.random.default_rng(SEED).standard_normal)
@@ -81,13 +80,18 @@ def main():
     closed_error = settled_duty_error(stand_in, code, trim, folder)
     closed_cpu = dcc.cpu_seconds() - before
 
+    # tracking dithers over the pair it rests on, so the replay is read at the code the loop settled on
+    replay_error = composed.duty(INPUT_ERROR, code)
     agreement = abs(closed_error - replay_error)
     print(f"closed_code = {code}")
+    print(f"closed_bracket = {bracket}")
     print(f"closed_trim = {trim}")
     print(f"closed_duty_error_pct = {closed_error:.3f}")
     print(f"replay_code = {replay_code}")
+    print(f"replay_bracket = {codes[2]}")
     print(f"replay_trim = {searches[-8.0].trim}")
     print(f"replay_duty_error_pct = {replay_error:.3f}")
+    print(f"replay_own_code_duty_error_pct = {composed.duty(INPUT_ERROR, replay_code):.3f}")
     print(f"replay_residual_pct = {bound:.3f}")
     print(f"seed_residual_pct = {result[CK8_EDGE_MIN][0]['residual']:.3f}")
     print(f"buffer_offset_pct = {composed.offset[0]:.3f}")
