@@ -38,10 +38,10 @@ STEPPED_CODES = (32, 16, 48, 0, 63)
 STEPPED_ERRORS = (0.0, -8.0, 8.0)
 FIRST_SETTLE_PERIODS = 1
 SETTLE_PERIODS = 1
-MEASURED_PERIODS = 2
+MEASURED_PERIODS = 1
 LSB_GUESS = 0.4
 ALONE_CODES = (16, 32, 48)
-ALONE_PERIODS = 4
+ALONE_PERIODS = 2
 
 # detector sessions: each decision is read just before the next strobe
 STROBE_EDGE = 15e-12
