@@ -217,10 +217,11 @@ def show_currents(text, names):
     return values
 
 
-def weights_deck(vdd, netlist, code, names, nodesets=None):
+def weights_deck(vdd, netlist, code, high, names, nodesets=None):
     lines = ["tx16 dcc: DAC unit currents", spice.corner_header(), netlist]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
-    lines += lane.static_source("ck8p", "ck8_p", vdd / 2) + lane.static_source("ck8n", "ck8_n", vdd / 2)
+    lines += lane.static_source("ck8p", "ck8_p", vdd if high else 0) + lane.static_source("ck8n", "ck8_n",
+                                                                                          0 if high else vdd)
     lines += lane.code_sources("dcc", lane.DCC_BITS, code, vdd)
     lines += ["xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
               f".option {spice.SOLVER}"]
@@ -234,11 +235,13 @@ def weights_deck(vdd, netlist, code, names, nodesets=None):
 def unit_weights(vdd, netlist, folder, name, nodesets=None):
     """Each unit's drain current with every unit on (code 63) and every unit off (code 0), over the input pair's.
 
-    The inputs sit at the crossing, vdd/2 each, where the DAC's threshold
-    offset acts. The step is a threshold offset against an edge whose swing
-    the input pair's tail sets, so each weight is taken relative to that
-    tail current. Returns the weights and the node voltages of both
-    operating points, which serve a mismatched copy as nodesets.
+    Each current is the mean of two operating points, with ck8_p high and
+    with it low, the states in which the clock spends most of its time; the
+    crossing itself cannot be held against the receivers' gain and mismatch.
+    The step is a threshold offset against an edge whose swing the pair's
+    tail current sets, so each weight is taken relative to that current.
+    Returns the weights and the node voltages of the operating points, which
+    serve a mismatched copy as nodesets.
     """
     units = unit_devices(netlist)
     pair = input_pair(netlist)
@@ -246,14 +249,16 @@ def unit_weights(vdd, netlist, folder, name, nodesets=None):
     currents = {}
     voltages = {}
     for code in (0, (1 << lane.DCC_BITS) - 1):
-        deck = weights_deck(vdd, netlist, code, names, (nodesets or {}).get(code))
-        text, _ = spice.run_with_retry(deck, f"{name}_code{code}", OP_SETS, folder)
-        currents[code] = show_currents(text, names)
-        tail = sum(currents[code][device] for device in pair)
-        currents[code] = {device: value / tail for device, value in currents[code].items()}
-        raw = spice.read_raw_ascii(Path(folder) / "weights.raw")
-        voltages[code] = {key[2:-1] if key.startswith("v(") else key: values[0]
-                          for key, values in raw.items() if "#" not in key and key != "time"}
+        states = []
+        for high in (True, False):
+            deck = weights_deck(vdd, netlist, code, high, names, (nodesets or {}).get((code, high)))
+            text, _ = spice.run_with_retry(deck, f"{name}_code{code}_{'high' if high else 'low'}", OP_SETS, folder)
+            states.append(show_currents(text, names))
+            raw = spice.read_raw_ascii(Path(folder) / "weights.raw")
+            voltages[(code, high)] = {key[2:-1] if key.startswith("v(") else key: values[0]
+                                      for key, values in raw.items() if "#" not in key and key != "time"}
+        tail = sum(state[device] for state in states for device in pair) / 2
+        currents[code] = {device: sum(state[device] for state in states) / 2 / tail for device in names}
     weights = {key: (currents[63][device], currents[0][device]) for key, device in units.items()}
     return weights, voltages
 
