@@ -191,10 +191,8 @@ clock duty errors, are in the README. The block benches give:
      - 0.34 to 0.47 (plan)
 
 The block figures are from one run of ``.ci/run`` on commit 518cc58, which
-also made the lane figures in the README. The bench ``dcc_transfer`` (not run
-by CI, as no row uses it, and run with ``signoff sim`` during design) gives an
-LSB of 0.38 % at tt and a span of -22.1 % and +21.0 % from mid-scale there. At
-ss codes 0 and 63 stop ck8.
+also made the lane figures in the README. The DAC's span, step and residual
+over mismatch are given under Duty-cycle correction.
 
 The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
 the channel's analytic response, the driver's output capacitance from the
@@ -205,11 +203,197 @@ of 1e-12 at ss. The transistor lane's far-end eye at tt is 260 mV, so the link
 budget is about 20 % below the schematic there; the model's agreement rows
 wait for the real-number model.
 
+Duty-cycle correction
+---------------------
+
+The ``dcc`` bench (``bench/dcc.py``) judges the DCC over ten fixed-seed
+mismatch runs, in one run a corner. Every device of ``ckbuf_dcc``,
+``duty_filter`` and ``strongarm`` is given a threshold shift ``delvtrand``
+drawn from a normal distribution of sigma ``avt_mv`` / sqrt(nfin) mV, where
+``avt_mv`` is 25 at every corner. Seed k (1 to 10) draws from numpy's
+``default_rng(k)`` in netlist order. The other blocks keep nominal devices.
+
+The nominal circuit is characterised first:
+
+- Each DAC unit's drain current and that of the input pair are read from
+  operating points with every unit on (code 63) and every unit off (code 0),
+  each the mean of ck8_p high and ck8_p low. A unit's weight is its current
+  over the input pair's, because the step is a threshold offset against an
+  edge whose swing the pair's tail current sets.
+- The ck8 transfer is run at codes 0, 16, 32, 48 and 63, each from its own
+  operating point, with the input duty error stepped through 0, -8 and +8 %,
+  at both limits of the ck8 source edge (10 and 25 ps linear ramps through
+  100 ohm). The lane's ck8 loads are in place: the divider chain, the final
+  stage with its data held, the detector and the logic loads on ck1 and
+  ck500. Each step settles one period and gives, over the next, the ck8 duty
+  error from the crossings of ck8 - ck8b and the detector difference, mean
+  ck8 minus mean ck8b. A quadratic in the input error is fitted at each code
+  and its coefficients are interpolated over the DAC current. A code change
+  took about 8 ns to settle on the earlier ``ckbuf_dcc``, because the control
+  lines are filtered and the unit current follows its steering gate, so every
+  code starts from its own operating point instead of being stepped in one
+  transient.
+- ``ckbuf_dcc`` alone, with 60 fF on each output, is run at codes 16, 32 and
+  48 with a 10 ps edge.
+
+Each seed then repeats the operating points and the three runs of the buffer
+alone. Its transfer is the nominal one at the DAC current of its own unit
+weights, with its buffer's gain (the duty change from code 16 to 48 that its
+weights do not explain) and offset (at code 32) added. At -8 and +8 % input
+the sequencer's search runs on the seed's filter, short and comparator:
+trim with the short on at code 32, the 6-bit DCC search, trim again, and the
+last three DCC bits again. The detector is fed with the ck8 and ck8b means
+of the seed's transfer through 100 ohm, so the filter's ripple (under
+0.3 mV) is left out, and it is strobed every 0.5 ns. The detector difference
+at which the comparator flips with the second trim is bisected to 0.3 mV;
+that of the first trim, which steers only the full search, is the middle of
+the bracket its decisions leave.
+
+The residual is replayed for every input error from -8 to +8 % in 0.5 %
+steps. The full search decides against the first trim's flip point, taken
+between those at -8 and +8 %, and the last three bits and the +-1 LSB
+tracking against the second trim's (the worse of the two). For the code pairs
+on which the search and the tracking come to rest, the residual is the
+larger of the pair's step and the distance of either code from the flip
+point, plus the detector error, the ck8 duty error at the flip point.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``residual_pct``
+     - worst residual over seeds, edge limits and input errors (row
+       ``dcc_residual``, at most 1.5 %)
+   * - ``range_pct``
+     - smaller direction of the span from code 32 at zero input error, worst
+       seed and edge limit, over the codes at which ck8 runs (row
+       ``dcc_range``, at least 10 %)
+   * - ``seeds``
+     - seeds that completed (row ``dcc_seeds``, at least 10); a seed that
+       fails fails the run
+   * - ``lsb_pct``
+     - mean step over the codes in use, the larger of the two edge limits
+   * - ``worst_step_lsb``
+     - largest adjacent-code step over the codes in use, in LSB, worst seed
+   * - ``detector_error_pct``
+     - largest ck8 duty error at the trimmed detector's flip point
+   * - ``buffer_offset_pct``, ``buffer_gain_min``, ``buffer_gain_max``
+     - spread of the seeds' buffer offset and gain
+   * - ``stopped_codes``, ``extrapolated_codes``
+     - stepped codes at which ck8 stopped, and codes whose DAC current lies
+       outside the characterised span in some seed
+   * - ``cpu_s``
+     - CPU seconds of the run (budget 500)
+
+The figures below are from ``signoff sim signoff/tx16.toml dcc --corner tt``
+(then ``ss`` and ``ff``) on commit f10d0db, with the drawn ``ckbuf_dcc`` of
+degenerated DAC units. Each command also ran the corner with the wire loads
+doubled (``wire`` 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, wire 2
+     - ss
+     - ss, wire 2
+     - ff
+     - ff, wire 2
+     - Limit
+   * - ``residual_pct`` (%)
+     - 1.06
+     - 1.33
+     - 1.86
+     - 1.86
+     - 1.27
+     - 1.27
+     - at most 1.5
+   * - ``range_pct`` (%)
+     - 12.63
+     - 12.70
+     - 13.69
+     - 13.84
+     - 14.10
+     - 14.21
+     - at least 10
+   * - ``seeds``
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - 10
+     - at least 10
+   * - ``lsb_pct`` (%)
+     - 0.403
+     - 0.402
+     - 0.440
+     - 0.444
+     - 0.451
+     - 0.452
+     - 0.34 to 0.47 (plan)
+   * - ``worst_step_lsb``
+     - 1.49
+     - 1.50
+     - 1.40
+     - 1.43
+     - 1.53
+     - 1.52
+     - 1.5 (plan)
+   * - ``detector_error_pct`` (%)
+     - 0.52
+     - 0.80
+     - 0.87
+     - 0.90
+     - 0.72
+     - 0.67
+     - 0.50 (plan: offset after trim and sense path)
+   * - ``buffer_offset_pct`` (%)
+     - 2.38
+     - 2.41
+     - 2.80
+     - 2.83
+     - 2.45
+     - 2.43
+     -
+   * - ``cpu_s``
+     - 405
+     - 385
+     - 312
+     - 298
+     - 415
+     - 421
+     - 500
+
+The residual at ss misses its row. Its largest term is the detector error:
+after the second trim the comparator flips, with the short off, about 3 mV
+below the shorted point at most seeds and 12 mV below it at seed 5 (ss), so
+the trim with the short on does not null the offset that the open inputs
+see.
+
+The closed-loop check (``make dcc-closed-loop``, ``bench/dcc_closed_loop.py``)
+runs seed 1 at ss with -8 % input and a 10 ps edge. Its transistor search is
+the lane's, with the seed's mismatch, the lane's ck8 loads, the filter and
+comparator in the loop and the dcc bench's strobe timing. It prints the
+settled ck8 duty error at the code it ends on and the dcc bench's replayed
+duty error for the same seed, which must agree within 0.2 %.
+
+Run on commit f10d0db, it ended at code 53 (its bracket 52 and 53, trim 0)
+with a settled ck8 duty error of +0.19 %. The replay reads +0.33 % at code
+53, so the two agree within 0.14 %. The replay itself rests one code lower
+(bracket 51 and 52, -0.18 % at code 52). The loop took 191 CPU seconds and
+the whole target 301. On the earlier ``ckbuf_dcc``, whose DAC units ran in
+weak inversion, a composition that left out the seed's buffer offset and gain
+missed the check by 0.70 % (codes 47 and 52); with them it agreed within
+0.08 % at code 52.
+
 Open items
 ----------
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The real-number model, the logic, the ``dcc`` and ``ffe``
-benches and the logic's flow are not built, so no figure here comes from the
-model except the link budget's, which is called an estimate where it is given.
+which CI prints. The real-number model, the logic, the ``ffe`` bench and the
+logic's flow are not built, so no figure here comes from the model except the
+link budget's, which is called an estimate where it is given.
