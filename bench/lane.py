@@ -53,14 +53,14 @@ DIRECT_MARGIN = 10e-3
 DETECTOR = ("trim", "cal_short", "cmp_")
 
 # dynamic nodes float while the dividers are held in reset, so every node gets a 1 nS shunt
-# (0.7 nA at vdd). Newton fails on this circuit, so the operating point is taken from Newton
-# started at that of a stronger shunt, found by source stepping or gmin stepping; which of them
-# converges changes from code to code at ff. A 100 nS shunt itself loads the bias lines (vb_drv
-# 31 mV low, eye 17 % low at tt). A later set runs only after a failed operating point or time step
-SOLVER_SETS = [("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0"),
+# (0.7 nA at vdd). Gmin stepping on that shunt converges in most runs; where it fails, the
+# operating point is taken from Newton started at that of a stronger shunt, found by source or
+# gmin stepping. A 100 nS shunt itself loads the bias lines (vb_drv 31 mV low, eye 17 % low at
+# tt). A later set runs only after a failed operating point or time step
+SOLVER_SETS = ["rshunt=1e9 itl1=500 gminsteps=100",
+               ("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0"),
                ("rshunt=1e9", "rshunt=1e7 noopiter"),
-               ("rshunt=1e9", "rshunt=5e6 noopiter gminsteps=0"),
-               "rshunt=1e9 itl1=500 gminsteps=100"]
+               ("rshunt=1e9", "rshunt=5e6 noopiter gminsteps=0")]
 # comparator sessions hold every node but the detector's, so their operating point is easy
 SESSION_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500"]
 
