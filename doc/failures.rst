@@ -143,9 +143,46 @@ ck8 stops at ss with a 15 % input error
    Four 8 ns segments at a 0.5 ps step. Four buffers held at codes 24, 31,
    32 and 40 for 1.3 ns, then 3 ns skewed steps at 1 ps, take 96 to 107 s.
 
-``dcc_transfer`` operating point at ff, code 63
-   No operating point was found with the divider load on a static clock.
-   The divider is held in reset until 0.2 ns.
+The ``dcc`` bench
+-----------------
+
+One stepped transient through the codes
+   A code change took about 8 ns to settle (filtered control lines, and a
+   unit current that follows its steering gate), about 1,000 CPU seconds a
+   run. Each code now runs from its own operating point and only the input
+   duty is stepped.
+
+Drift after the operating point
+   Runs started from the operating point drifted by 0.2 % of duty over 6 ns
+   while the duty filter charged from ck8. The filter nodes start at the
+   expected ck8 means.
+
+Duty read over a moving edge
+   The rising edge that ends a step moves with the next step's duty, which
+   biased that period by 0.07 %. Duty is taken as high time over the source
+   period.
+
+First strobe and short strobes
+   The first comparator strobe after the operating point gave a flip point
+   3 mV off, and decisions read 0.15 ns after a 100 ps strobe did not
+   resolve near balance. Each session starts with one strobe that sets the
+   latch, and strobes are 0.25 ns wide and read 0.45 ns later.
+
+Composition without the buffer's own mismatch
+   A transfer composed from the unit weights alone missed the closed-loop
+   search by 0.70 % (codes 47 and 52). Each seed's buffer offset and gain,
+   from ``ckbuf_dcc`` alone at codes 16, 32 and 48, and weights taken
+   relative to the input pair's current brought the agreement to 0.08 %.
+
+Unit weights at the crossing
+   Operating points with ck8_p at vdd/2 put the mismatched receiver
+   inverters at a rail, and weight ratios came out 0.3 to 23. The weights
+   are the mean of operating points with ck8_p high and low.
+
+Operating points at ff
+   Gmin stepping failed on the weight operating points at ff, and detector
+   sessions lost their time step at a strobe after resuming. Source stepping
+   alone is tried as well, and sessions fall back to shorter steps.
 
 Dividers and tree
 -----------------
