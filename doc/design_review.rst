@@ -142,9 +142,9 @@ part is not built yet, the row says so and the item stands in
        edge faster than the shaping sets neither range nor step. The
        datasheet bounds the ck8 source edge at 10 to 25 ps. The passive
        spread of the shaping R-C remains and the unit current follows it.
-     - Bench ``dcc``, whose stepped transient runs at both edge limits at
-       each corner's resistor, capacitor and supply setting, and reports the
-       worse of the two.
+     - Bench ``dcc``, whose transfer runs at both edge limits at each
+       corner's resistor, capacitor and supply setting, and reports the worse
+       of the two.
    * - R3
      - The residual is sampled at -8, 0 and +8 % input only, so a bad DAC
        step near 3 % input (3 LSB at two sigma for a 4-fin unit) is never
@@ -220,8 +220,10 @@ part is not built yet, the row says so and the item stands in
      - A settled transient per code, seed and edge limit is about 3.7 us of
        simulated time a run, 12,000 CPU seconds or more.
      - serious
-     - Unit weights per seed from operating points, one stepped transient
-       per corner and edge limit, the transfer composed on a 0.5 % input
+     - Unit weights per seed from operating points; the transfer at five
+       codes, each from its own operating point with the input duty stepped
+       within the run, at both edge limits (one transient through the codes
+       took 8 ns a code to settle); the transfer composed on a 0.5 % input
        grid, and the closed-loop make target to show the composition holds.
      - The CPU seconds that bench ``dcc`` prints in every CI run (budget
        500 s), and the make target ``dcc-closed-loop``.
