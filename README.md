@@ -58,8 +58,9 @@ The block benches, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
 What is not met or not built yet stands in `signoff/pending`: the
-real-number model, the logic and its flow, the `dcc` and `ffe` benches, the
-planted faults, the DCC LSB at ss and ff, and the lane's CPU time at ff.
+real-number model, the logic and its flow, the planted faults that need them,
+the DCC residual at ss (1.86 % against 1.5 %), the end codes at ss with a 15 %
+input duty error, where ck8 stops, and the lane's CPU time.
 
 ## Use
 
@@ -80,6 +81,9 @@ configuration in `signoff/`):
 `make netlists` writes the leaf-cell netlists from the xschem schematics into
 `build/cells/`, and `make channel` writes the channel netlist and its
 Touchstone file. `make plots` redraws the committed plots from a lane run.
+`make dcc-closed-loop` runs the closed-loop transistor DCC search of one seed
+at ss, and `make crossed` runs each block's shortest bench at the crossed
+corners; neither is part of CI.
 
 ## Layout of the sources
 
