@@ -329,10 +329,14 @@ Crossed corners
 
 The locked corners pair slow devices with high resistors and a hot die, and
 fast devices with low resistors and a cold die. The specification's ranges
-also allow the crossings below. Each block's shortest bench was run once
-at each of them outside CI, by ``signoff sim`` with the corner's settings
-changed by ``--at``, on commit 579b871; ``make crossed`` repeats these runs.
-Each entry is the figure of the bench's row, and the limits are the rows'.
+also allow the crossings below. Each block's shortest bench was run once at
+each of them outside CI, by ``signoff sim`` with the corner's settings
+changed by ``--at`` (``make crossed`` repeats these runs). The ``tree``
+figures are from commit 579b871, the ``bias_loops``, ``finalstage`` and
+``ffe`` figures from commit 3d6c75c (the wider CML tails), and the
+``ckbuf_step``, ``clockpath`` and ``dcc`` figures from commit 9f6efa9, before
+the detector filter change below. Each entry is the figure of the bench's
+row, and the limits are the rows'. A figure in bold misses its row.
 
 .. list-table::
    :header-rows: 1
@@ -343,45 +347,35 @@ Each entry is the figure of the bench's row, and the limits are the rows'.
      - ss, R and C -15 %
      - ff, R and C +15 %
    * - ``bias_loops`` start-up (ns), at most 100
-     - 91.1
-     - 39.4
-     - 64.4
-     - 50.9
+     - 90.3
+     - 39.1
+     - 64.7
+     - 50.3
    * - ``bias_loops`` driver tail loop phase margin (deg), at least 45
-     - 99.1
-     - 85.2
-     - 92.4
-     - 70.7
+     - 101.1
+     - 85.5
+     - 93.2
+     - 70.8
    * - ``bias_loops`` CML swing loop phase margin (deg)
-     - 58.7
-     - 73.2
-     - saturated
-     - 37.4
-   * - ``finalstage`` bit errors in 448 bits, order errors
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
+     - 63.6
+     - 73.6
+     - 110.2
+     - 51.0
+   * - ``finalstage`` bit errors in 448 bits
+     - 0
+     - 0
+     - 0
+     - 0
    * - ``finalstage`` smallest CML output swing (mV), at least 300
-     - 326.7
-     - 322.4
-     - **264.8**
-     - 365.8
+     - 329.2
+     - 325.7
+     - 313.1
+     - 367.5
    * - ``ffe`` de-emphasis at code 0 (dB), -0.3 to 0.3
-     - -0.288
-     - 0.109
-     - -0.048
-     - -0.265
-   * - ``ffe`` largest de-emphasis (dB), at least 6; steps; smallest step (dB)
-     - 8.20; 13; 0.421
-     - 8.69; 12; 0.417
-     - 8.47; 12; 0.458
-     - 8.38; 13; 0.417
-   * - ``ffe`` driver tail over every code (mA), 7.6 to 8.4
-     - 7.91 to 7.99
-     - 8.18 to 8.31
-     - 8.03 to 8.10
-     - 8.06 to 8.19
+     - 0.041
+     - -0.124
+     - 0.063
+     - -0.263
    * - ``tree`` bit errors in 132 bits
      - 0
      - 0
@@ -392,15 +386,58 @@ Each entry is the figure of the bench's row, and the limits are the rows'.
      - 38.7 to 47.0
      - 53.9 to 66.5
      - 33.5 to 40.1
+   * - ``ckbuf_step`` LSB (%), 0.34 to 0.47
+     - 0.369
+     - **0.475**
+     - **0.497**
+     - **0.473**
+   * - ``ckbuf_step`` carry step (LSB), 0.5 to 1.5
+     - 1.02
+     - 1.03
+     - 1.03
+     - 1.03
+   * - ``ckbuf_step`` 31/32 jump over one LSB plus 0.1 %, at most 1
+     - 0.40
+     - 0.35
+     - 0.37
+     - **1.33**
+   * - ``clockpath`` ck500 edges, divide errors, at 32 % / 68 % input
+     - 10, 0 / 10, 0
+     - 10, 0 / 10, 0
+     - 10, 0 / 10, 0
+     - 10, 0 / 10, 0
+   * - ``clockpath`` buffered ck8 duty at 32 % / 68 % input (%)
+     - 32.5 / 74.0
+     - 30.3 / 69.3
+     - 25.4 / 68.9
+     - 32.8 / 74.6
+   * - ``dcc`` residual (%), at most 1.5; wire loads doubled
+     - 1.20; 1.17
+     - **1.88**; the bench stops
+     - the bench stops
+     - 1.32; 1.40
+   * - ``dcc`` range (%), at least 10
+     - 11.6
+     - 15.9
+     - the bench stops
+     - 14.9
 
-The ffe figures with every wire load doubled differ by at most 0.007 dB.
-At slow devices with low resistors the CML swing loop runs out of range:
-vb_cml reaches 0.64 V, the limit of its drive, while the latches need about
-35 % more tail current than at the ss corner, and the smallest swing is
-264.8 mV. The final stage still captures every bit there. This case stands
-in ``signoff/pending`` with two attempts (1.5 times wider tails, 294.7 mV;
-a wider vb_cml drive on top, 295.9 mV). With high resistors at ff the CML
-swing loop keeps 37.4 degrees of phase margin, which no row holds.
+Every other row of ``ffe`` holds at every crossing (at least 12 steps, the
+largest de-emphasis at least 8.24 dB, the driver tail 7.91 to 8.31 mA and its
+drain voltage at least 162 mV), with the wire loads doubled too, and the
+``finalstage`` order is right at every crossing. The code-0 de-emphasis
+depends on the sampling phase that the eye search picks: a 3 % change of the
+predriver tail moved every code by about 0.3 dB at ss and 0 °C.
+
+What missed. The DAC's LSB follows the shaping R-C beyond the locked
+corners, from 0.369 % to 0.497 % (the unit current follows vdd/R, the shaping
+capacitors are MOS gates and do not follow the resistors). At ff with high
+resistors the mid-scale duty is 53.8 % instead of near 50 %, and the 31/32
+jump reaches 1.33 of its limit. At ff, hot and at low supply the residual is
+1.88 %. At ss with low resistors, and at ff, hot, low supply with the wire
+loads doubled, the ``dcc`` bench stops: the comparator decides the same way
+across the whole bracket that its flip-point search starts from (about -11
+to -4 mV). These cases stand in ``signoff/pending``.
 
 Duty-cycle correction
 ---------------------
