@@ -143,6 +143,17 @@ ck8 stops at ss with a 15 % input error
    Four 8 ns segments at a 0.5 ps step. Four buffers held at codes 24, 31,
    32 and 40 for 1.3 ns, then 3 ns skewed steps at 1 ps, take 96 to 107 s.
 
+Detector offset with the short open
+   After the trim with the short on, the comparator flipped about 3 mV lower
+   with the short off at most seeds and 12 mV lower at one, so the ``dcc``
+   residual at ss was 1.86 %. A comparator strobed every 2 ns instead of
+   0.5 ns gave 1.94 %, so charge building up between strobes was not the
+   cause. With the filter's second section at 2.5 kohm and 480 fF (the same
+   1.2 ns), four times the capacitance under the comparator's kickback, and
+   the short at 64 fins, the residual is 1.49 % at ss. The largest detector
+   error over the seeds rose from 0.87 to 1.05 % at the same time, so the
+   worst case moved to another seed and code pair, and the margin is thin.
+
 The ``dcc`` bench
 -----------------
 
