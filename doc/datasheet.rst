@@ -630,6 +630,6 @@ Open items
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The real-number model, the logic, the ``ffe`` bench and the
-logic's flow are not built, so no figure here comes from the model except the
-link budget's, which is called an estimate where it is given.
+which CI prints. The real-number model, the logic and the logic's flow are
+not built, so no figure here comes from the model except the link
+budget's, which is called an estimate where it is given.
