@@ -317,11 +317,12 @@ Duty-cycle correction.
 
 The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
 the channel's analytic response, the driver's output capacitance from the
-``driver_output`` bench (42.8 fF at tt, 43.9 fF at ss) and an assumed 0.5 ps
-rms random jitter. With its best FFE code it gives an eye of 210 mV and
-0.91 UI at tt and 213 mV and 0.90 UI at ss, and 0.69 UI at a bit error ratio
-of 1e-12 at ss. The transistor lane's far-end eye at tt is 260 mV, so the link
-budget is about 20 % below the schematic there; the model's agreement rows
+``driver_output`` bench (67.3, 75.9 and 62.9 fF at tt, ss and ff, on commit
+47fcd2d) and an assumed 0.5 ps rms random jitter. With its best FFE code it
+gives an eye of 208 mV and 0.912 UI at tt (code 6), 212 mV and 0.898 UI at ss
+(code 7) and 210 mV and 0.918 UI at ff (code 6), and 0.706, 0.691 and
+0.712 UI at a bit error ratio of 1e-12 (``plots/bathtub.png``). The
+transistor lane's far-end eye is somewhat larger; the model's agreement rows
 wait for the real-number model.
 
 Crossed corners
