@@ -24,35 +24,37 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 
 Every figure below comes from the schematic (transistor-level ngspice with
 estimated wire loads), from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on commit 518cc58. The lane bench `lane` runs the whole transistor lane
-with PRBS7 through the pads, the channel and the receiver, at a clock source
-duty error of -8 % and +8 %. Until the logic exists, the DCC code and the
-comparator trim used by the lane come from a stand-in search that the lane
-bench runs on the transistor clock buffer, detector and comparator. No
-figure here comes from the real-number model, which is not built yet, and
-no noise is simulated, so the bit counts prove no low error rate.
+signoff/tx16.toml`) on a clean clone of commit 8fd4b93. The lane bench `lane`
+runs the whole transistor lane with PRBS7 through the pads, the channel and
+the receiver, at a clock source duty error of -8 % and +8 %. Until the logic
+exists, the DCC code and the comparator trim used by the lane come from a
+stand-in search that the lane bench runs on the transistor clock buffer,
+detector and comparator in the sequencer's order. No figure here comes from
+the real-number model, which is not built yet, and no noise is simulated, so
+the bit counts prove no low error rate.
 
 | Lane figure | tt, -8 % | tt, +8 % | ss, -8 % | ss, +8 % | ff, -8 % | ff, +8 % | Limit |
 |---|---|---|---|---|---|---|---|
 | bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | 140 | 140 | 140 | 140 | 140 | 140 | at least 127 |
-| eye height at the far-end pad (mV) | 260.3 | 260.3 | 224.6 | 224.1 | 218.3 | 218.3 | at least 100 |
-| eye width at the far-end pad (UI) | 0.914 | 0.911 | 0.917 | 0.884 | 0.942 | 0.926 | at least 0.55 |
-| energy (pJ/bit) | 0.816 | 0.816 | 0.676 | 0.676 | 0.833 | 0.833 | at most 2.0 at tt |
+| eye height at the far-end pad (mV) | 239.9 | 239.7 | 237.8 | 237.8 | 222.7 | 222.9 | at least 100 |
+| eye width at the far-end pad (UI) | 0.935 | 0.940 | 0.921 | 0.927 | 0.952 | 0.946 | at least 0.55 |
+| far-end duty error (%) | 0.19 | -0.34 | -0.40 | -0.13 | -0.23 | 0.19 | within 1.5 |
+| corrected ck8 duty error (%) | 0.22 | -0.36 | -0.29 | -0.05 | -0.23 | 0.17 | |
+| energy (pJ/bit) | 0.937 | 0.937 | 0.815 | 0.815 | 1.101 | 1.101 | at most 2.0 at tt |
 | FFE code, from the link budget | 6 | 6 | 7 | 7 | 6 | 6 | |
-| DCC code, stand-in search | 53 | 16 | 46 | 21 | 56 | 11 | |
-| comparator trim, stand-in search | 0 | 0 | 1 | 0 | 0 | 0 | |
-| CPU seconds, lane transient | 278 | 277 | 270 | 275 | 443 | 438 | budget 250 |
-| CPU seconds, stand-in search | 68 | 65 | 72 | 65 | 78 | 71 | budget 100 |
+| DCC code, stand-in search | 53 | 10 | 51 | 12 | 50 | 13 | |
+| comparator trim, stand-in search | 0 | 1 | 1 | 0 | 0 | 0 | |
+| CPU seconds, lane transient | 248 | 251 | 261 | 245 | 264 | 268 | budget 250 |
+| CPU seconds, stand-in search | 203 | 210 | 171 | 176 | 202 | 199 | budget 100 |
 
 With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by less than 1 mV and the width by -0.02 to +0.03 UI
-(the DCC code found by the search moves by up to two steps). The CPU seconds
-were read with eight runs sharing eight cores. A second run of `.ci/run`, on
-commit 00a3782, gave the same figures to the last digit; its CPU seconds were
-262 to 310 for the lane at tt and ss, 420 to 468 at ff, and 62 to 82 for the
-search. `plots/eye_tt.png` is the tt, -8 % eye of the first run, and
-`plots/search_tt.png` the search trace of the same case in the second run.
+the eye height moves by less than 0.3 mV, the width by at most 0.003 UI and
+the far-end duty error by at most 0.1 %, and the search finds the same DCC
+codes. The CPU seconds were read with the runs of CI sharing eight cores;
+every run's operating point converged with the first solver set. The whole
+CI took 1781 s of wall time. `plots/eye_tt.png` is the tt, -8 % far-end eye
+and `plots/search_tt.png` the search trace of the same run.
 
 The block benches, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
