@@ -197,7 +197,10 @@ Results
 -------
 
 The lane's figures, run by the ``lane`` bench at every corner and at both
-clock duty errors, are in the README. The block benches give:
+clock duty errors, are in the README. The block benches give the figures
+below, all from the one run of ``.ci/run`` on a clean clone of commit 8fd4b93
+that also made the lane figures in the README. The DAC's span, step and
+residual over mismatch are given under Duty-cycle correction.
 
 .. list-table::
    :header-rows: 1
@@ -221,17 +224,65 @@ clock duty errors, are in the README. The block benches give:
      - 0
      - 0
    * - ``finalstage``
-     - near-end eye height (mV)
-     - 422.7
-     - 386.5
-     - 361.6
-     -
+     - smallest CML latch or mux output swing (mV)
+     - 347.0
+     - 325.6
+     - 368.5
+     - at least 300
    * - ``finalstage``
      - supply current of the final stage and bias (mA)
-     - 16.30
-     - 14.03
-     - 15.89
-     -
+     - 18.45
+     - 16.40
+     - 20.67
+     - 
+   * - ``ffe``
+     - de-emphasis at code 0 (dB)
+     - -0.077
+     - -0.251
+     - 0.276
+     - -0.3 to 0.3
+   * - ``ffe``
+     - de-emphasis at code 15 (dB)
+     - 8.71
+     - 8.24
+     - 8.92
+     - at least 6
+   * - ``ffe``
+     - monotonic steps from 0 to 6 dB; smallest step (dB)
+     - 12; 0.422
+     - 12; 0.424
+     - 12; 0.413
+     - at least 8; 0.05
+   * - ``ffe``
+     - driver tail over codes 0 to 15 (mA)
+     - 8.05 to 8.15
+     - 8.03 to 8.09
+     - 8.05 to 8.14
+     - 7.6 to 8.4
+   * - ``ffe``
+     - smallest tail drain-source voltage (mV)
+     - 243
+     - 162
+     - 312
+     - at least 100
+   * - ``bias_loops``
+     - start-up to a settled tail (ns)
+     - 53.7
+     - 94.5
+     - 39.4
+     - at most 100
+   * - ``bias_loops``
+     - driver tail loop phase margin, worst code (deg)
+     - 81.9
+     - 99.1
+     - 69.4
+     - at least 45
+   * - ``bias_loops``
+     - CML swing loop phase margin (deg)
+     - 61.7
+     - 78.1
+     - 56.1
+     - 
    * - ``tree``
      - bit errors in 132 bits, odd and even order checked
      - 0
@@ -240,34 +291,34 @@ clock duty errors, are in the README. The block benches give:
      - 0
    * - ``tree``
      - ck8 rising to odd/even change (ps)
-     - 43.7 to 52.4
-     - 58.3 to 71.6
-     - 34.3 to 40.9
+     - 41.7 to 50.2
+     - 55.5 to 68.6
+     - 32.7 to 39.1
      - 15 to 105
    * - ``clockpath``
-     - ck500 rising edges in 18 ns, 32 % / 68 % input duty
-     -
+     - ck500 rising edges in 19 ns, 32 % / 68 % input duty
+     - 
      - 10 / 10
      - 10 / 10
      - at least 9
    * - ``clockpath``
      - divide errors, 32 % / 68 % input duty
-     -
+     - 
      - 0 / 0
      - 0 / 0
      - 0
    * - ``clockpath``
      - buffered ck8 duty at 32 % / 68 % input (%)
-     -
-     - 30.9 / 75.8
+     - 
+     - 30.8 / 75.6
      - 29.7 / 68.2
-     -
+     - 
    * - ``ckbuf_step``
      - largest cycle-to-cycle duty change over one LSB plus 0.1 %, codes 31 and 32 with 20 ps bit skew
      - 0.34
      - 0.58
      - 0.50
-     - at most 1
+     - at most 1 (ss, ff)
    * - ``ckbuf_step``
      - DAC LSB, mean settled step of codes 24 to 40 other than the carry (% of 125 ps)
      - 0.393
@@ -279,41 +330,39 @@ clock duty errors, are in the README. The block benches give:
      - 1.02
      - 1.05
      - 1.01
-     - 0.5 to 1.5
+     - 0.5 to 1.5 (ss, ff)
    * - ``endcodes``
      - ck8 duty at code 0, 42 % / 35 % input (%)
-     -
-     - 28.9 / stopped
+     - 
+     - 28.9 / **stopped**
      - 22.8 / 9.0
      - ck8 toggles
    * - ``endcodes``
      - ck8 duty at code 63, 58 % / 65 % input (%)
-     -
-     - 78.1 / stopped
-     - 73.4 / 82.9
+     - 
+     - 77.9 / **stopped**
+     - 73.4 / 82.8
      - ck8 toggles
    * - ``endcodes``
-     - divide and capture errors at codes 0 and 63 where ck8 runs
-     -
-     - 0
-     - 0
-     - 0
+     - ck500 edges, divide and capture errors where ck8 runs
+     - 
+     - 2, 0, 0
+     - 2, 0, 0
+     - at least 2, 0, 0
 
-The ``finalstage`` and ``tree`` figures are from one run of ``.ci/run`` on
-commit 518cc58, which also made the lane figures in the README. The
-``clockpath``, ``ckbuf_step`` and ``endcodes`` figures are from ``signoff sim``
-runs of each bench on commit 7891fc3, ``ckbuf_step`` at every corner and the
-others at ss and ff. With every wire load doubled (``--at wire=2``),
-``ckbuf_step`` gives an LSB of 0.449 % at ss and 0.430 % at ff and a carry
-step of 1.04 and 1.01 LSB. At ss ck8 stops at code 0 with 35 % input and at
-code 63 with 65 % input, so those two ``endcodes`` cases fail there. Every
-other case passes. The lane at tt and ss on the same commit carries its 140
-bits with no
-error at both duty errors and both wire loads, with a far-end duty error of
--0.33 % to 0.26 % and 0.93 pJ/bit at tt.
+With every wire load doubled the ``ffe`` figures move by at most 0.005 dB.
+At ss ck8 stops at code 0 with 35 % input and at code 63 with 65 % input, so
+those ``endcodes`` rows fail there and stand in ``signoff/pending``; every
+other case passes. The code-0 de-emphasis depends on the sampling phase that
+the eye search picks, and a 3 % change of the predriver tail moved it by
+about 0.3 dB at one crossed corner, so its margin is smaller than the figure
+suggests.
 
-The DAC's span, step and residual over mismatch are given under
-Duty-cycle correction.
+CPU seconds a run in that CI run, with eight runs sharing eight cores:
+``dcc`` 373 to 468 (budget 500), ``ffe`` 52 to 80 (budget 90),
+``finalstage`` 152 to 191, ``tree`` 230 to 239, ``clockpath`` 295 to 338,
+``endcodes`` 92 to 191, ``ckbuf_step`` 107 to 112 and ``bias_loops`` 34 to
+48. The lane's are in the README.
 
 The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
 the channel's analytic response, the driver's output capacitance from the
@@ -523,10 +572,10 @@ point, plus the detector error, the ck8 duty error at the flip point.
    * - ``cpu_s``
      - CPU seconds of the run (budget 500)
 
-The figures below are from ``signoff sim signoff/tx16.toml dcc --corner tt``
-(then ``ss`` and ``ff``) on commit f10d0db, with the drawn ``ckbuf_dcc`` of
-degenerated DAC units. Each command also ran the corner with the wire loads
-doubled (``wire`` 2).
+The figures below are from the ``dcc`` runs of the CI run of commit 8fd4b93
+(tt, ss and ff, each with the wire loads doubled too), with the drawn
+``ckbuf_dcc`` of degenerated DAC units and the duty filter's second section
+at 2.5 kohm and 480 fF.
 
 .. list-table::
    :header-rows: 1
@@ -540,19 +589,19 @@ doubled (``wire`` 2).
      - ff, wire 2
      - Limit
    * - ``residual_pct`` (%)
-     - 1.06
-     - 1.33
-     - 1.86
-     - 1.86
-     - 1.27
-     - 1.27
+     - 1.05
+     - 1.34
+     - 1.49
+     - 1.47
+     - 1.40
+     - 1.28
      - at most 1.5
    * - ``range_pct`` (%)
      - 12.63
      - 12.70
      - 13.69
      - 13.84
-     - 14.10
+     - 14.09
      - 14.21
      - at least 10
    * - ``seeds``
@@ -564,7 +613,7 @@ doubled (``wire`` 2).
      - 10
      - at least 10
    * - ``lsb_pct`` (%)
-     - 0.403
+     - 0.404
      - 0.402
      - 0.440
      - 0.444
@@ -580,12 +629,12 @@ doubled (``wire`` 2).
      - 1.52
      - 1.5 (plan)
    * - ``detector_error_pct`` (%)
-     - 0.52
-     - 0.80
-     - 0.87
-     - 0.90
-     - 0.72
-     - 0.67
+     - 0.50
+     - 0.82
+     - 1.05
+     - 1.02
+     - 0.75
+     - 0.74
      - 0.50 (plan: offset after trim and sense path)
    * - ``buffer_offset_pct`` (%)
      - 2.38
@@ -594,21 +643,23 @@ doubled (``wire`` 2).
      - 2.83
      - 2.45
      - 2.43
-     -
+     - 
    * - ``cpu_s``
-     - 405
-     - 385
-     - 312
-     - 298
-     - 415
-     - 421
+     - 442
+     - 373
+     - 395
+     - 395
+     - 444
+     - 468
      - 500
 
-The residual at ss misses its row. Its largest term is the detector error:
-after the second trim the comparator flips, with the short off, about 3 mV
-below the shorted point at most seeds and 12 mV below it at seed 5 (ss), so
-the trim with the short on does not null the offset that the open inputs
-see.
+The residual holds at every corner, with 0.01 % to spare at ss. Its largest
+term is the trimmed detector's error: after the trim with the short on, the
+comparator flips a few mV away from that point with the short off. With the
+filter's second section at 10 kohm and 120 fF (commit f10d0db) the residual
+was 1.86 % at ss; a comparator strobed every 2 ns gave 1.94 %, so charge
+building up between strobes was not the cause. The worst adjacent step at ff
+is 1.53 LSB against the plan's 1.5.
 
 The closed-loop check (``make dcc-closed-loop``, ``bench/dcc_closed_loop.py``)
 runs seed 1 at ss with -8 % input and a 10 ps edge. Its transistor search is
@@ -621,10 +672,12 @@ Run on commit f10d0db, it ended at code 53 (its bracket 52 and 53, trim 0)
 with a settled ck8 duty error of +0.19 %. The replay reads +0.33 % at code
 53, so the two agree within 0.14 %. The replay itself rests one code lower
 (bracket 51 and 52, -0.18 % at code 52). The loop took 191 CPU seconds and
-the whole target 301. On the earlier ``ckbuf_dcc``, whose DAC units ran in
-weak inversion, a composition that left out the seed's buffer offset and gain
-missed the check by 0.70 % (codes 47 and 52); with them it agreed within
-0.08 % at code 52.
+the whole target 301. Run again with the changed duty filter (the working
+tree of commit 486a9e0 with the filter of commit 8fd4b93), it ended at the
+same code with the same figures, agreement 0.145 %. On the earlier
+``ckbuf_dcc``, whose DAC units ran in weak inversion, a composition that left
+out the seed's buffer offset and gain missed the check by 0.70 % (codes 47
+and 52); with them it agreed within 0.08 % at code 52.
 
 Open items
 ----------

@@ -61,8 +61,9 @@ The block benches, the link budget and the ports are in the datasheet,
 
 What is not met or not built yet stands in `signoff/pending`: the
 real-number model, the logic and its flow, the planted faults that need them,
-the DCC residual at ss (1.86 % against 1.5 %), the end codes at ss with a 15 %
-input duty error, where ck8 stops, and the lane's CPU time.
+the end codes at ss with a 15 % input duty error, where ck8 stops, the lane's
+CPU time, and what missed at the crossed corners outside CI (the DAC step, the
+31/32 jump and the DCC residual at some of them).
 
 ## Use
 
