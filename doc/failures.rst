@@ -256,6 +256,12 @@ Stand-in search decided before the filter settled
    filter started at mid-supply took longer to settle than one started at
    its guessed level.
 
+Failed solver sets ahead of the one that converged
+   With the drawn clock buffer the guided solver sets failed at ff, -8 %,
+   after about 45, 75 and 35 s before gmin stepping on the 1 nS shunt ran
+   (379 CPU seconds for the transient). Gmin stepping now leads the list and
+   converged in every lane run of CI, 221 to 268 CPU seconds each.
+
 A 100 nS shunt lowered the eye
    A shunt of 100 nS on every node made the ff operating point converge but
    pulled the far-end eye down. Source stepping with a 200 nS shunt serves
