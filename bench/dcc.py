@@ -85,6 +85,25 @@ def resolved(text, depth=0):
     return INCLUDE.sub(expand, text)
 
 
+def cell_lines(text):
+    """Each netlist line with its fields and the subcircuit it lies in, None outside one.
+
+    A .subckt or .ends line itself is given with None.
+    """
+    cell = None
+    for line in text.splitlines():
+        fields = line.split()
+        keyword = fields[0].lower() if fields else ""
+        if keyword == ".subckt":
+            yield None, line, fields
+            cell = fields[1].lower()
+        elif keyword == ".ends":
+            cell = None
+            yield None, line, fields
+        else:
+            yield cell, line, fields
+
+
 def mismatched(text, cells, avt_mv, draw):
     """Netlist text in which every device of the named cells carries a delvtrand.
 
@@ -98,17 +117,8 @@ def mismatched(text, cells, avt_mv, draw):
     wanted = {cell.lower() for cell in cells}
     counts = {}
     lines = []
-    cell = None
-    for line in text.splitlines():
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            cell = fields[1].lower()
-            if cell in wanted:
-                counts[cell] = 0
-        elif keyword == ".ends":
-            cell = None
-        elif cell in wanted and keyword.startswith("n"):
+    for cell, line, fields in cell_lines(text):
+        if cell in wanted and fields and fields[0].lower().startswith("n"):
             fins = NFIN.search(line)
             if not fins:
                 raise ValueError(f"{cell}: device '{fields[0]}' has no nfin")
@@ -116,7 +126,7 @@ def mismatched(text, cells, avt_mv, draw):
             count = float(fins.group(1)) * (float(multiple.group(1)) if multiple else 1.0)
             sigma = avt_mv / np.sqrt(count) * 1e-3
             line = f"{line} delvtrand={draw() * sigma:.6e}"
-            counts[cell] += 1
+            counts[cell] = counts.get(cell, 0) + 1
         lines.append(line)
     missing = wanted - {cell for cell, count in counts.items() if count}
     if missing:
@@ -127,15 +137,8 @@ def mismatched(text, cells, avt_mv, draw):
 def unit_devices(text):
     """Instance names of the DAC units in ckbuf_dcc, keyed ('therm', 1..7) and ('bin', 0..2)."""
     units = {}
-    cell = None
-    for line in text.splitlines():
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            cell = fields[1].lower()
-        elif keyword == ".ends":
-            cell = None
-        elif cell == "ckbuf_dcc":
+    for cell, line, _ in cell_lines(text):
+        if cell == "ckbuf_dcc":
             match = UNIT.match(line)
             if match:
                 key = (match.group(2).lower(), int(match.group(3) or match.group(4)))
@@ -154,17 +157,8 @@ def input_pair(text):
     the DAC units' drains; the pair is every other device that drains into
     them, less any whose drain and source are joined (a MOS capacitor).
     """
-    devices = []
-    cell = None
-    for line in text.splitlines():
-        fields = line.split()
-        keyword = fields[0].lower() if fields else ""
-        if keyword == ".subckt":
-            cell = fields[1].lower()
-        elif keyword == ".ends":
-            cell = None
-        elif cell == "ckbuf_dcc" and keyword.startswith("n") and len(fields) > 4:
-            devices.append([field.lower() for field in fields[:4]])
+    devices = [[field.lower() for field in fields[:4]] for cell, _, fields in cell_lines(text)
+               if cell == "ckbuf_dcc" and len(fields) > 4 and fields[0].lower().startswith("n")]
     unit_drains = {fields[1] for fields in devices if UNIT.match(fields[0] + " ")}
     steering = [fields for fields in devices if fields[3] in unit_drains and not UNIT.match(fields[0] + " ")]
     loads = {fields[1] for fields in steering}
