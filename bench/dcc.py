@@ -15,6 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
+import transistor_search  # noqa: E402
 from tx16 import measure, spice  # noqa: E402
 from tx16.stimulus import CK8_EDGE_MAX, CK8_EDGE_MIN  # noqa: E402
 
@@ -181,7 +182,7 @@ def unit_on(key, code):
 
 def dac_current(code, weights):
     """Differential DAC current: units on add their current at all-on, units off take theirs at all-off."""
-    if not 0 <= code < 1 << lane.DCC_BITS:
+    if not 0 <= code < 1 << transistor_search.DCC_BITS:
         raise ValueError(f"code {code} out of range")
     return sum(on if unit_on(key, code) else -off for key, (on, off) in weights.items())
 
@@ -216,7 +217,7 @@ def weights_deck(vdd, netlist, code, high, names, nodesets=None):
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += lane.static_source("ck8p", "ck8_p", vdd if high else 0) + lane.static_source("ck8n", "ck8_n",
                                                                                           0 if high else vdd)
-    lines += lane.code_sources("dcc", lane.DCC_BITS, code, vdd)
+    lines += lane.code_sources("dcc", transistor_search.DCC_BITS, code, vdd)
     lines += ["xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
               f".option {spice.SOLVER}"]
     lines += [f".nodeset v({node})={value:.6g}" for node, value in (nodesets or {}).items()]
@@ -242,7 +243,7 @@ def unit_weights(vdd, netlist, folder, name, nodesets=None):
     names = list(units.values()) + pair
     currents = {}
     voltages = {}
-    for code in (0, (1 << lane.DCC_BITS) - 1):
+    for code in (0, (1 << transistor_search.DCC_BITS) - 1):
         states = []
         for high in (True, False):
             deck = weights_deck(vdd, netlist, code, high, names, (nodesets or {}).get((code, high)))
@@ -293,7 +294,7 @@ def code_sources(vdd, segments):
     """dcc0 to dcc5 through the control source resistance, each changing at its segment's start."""
     starts = schedule_times(segments)
     lines = []
-    for bit in range(lane.DCC_BITS):
+    for bit in range(transistor_search.DCC_BITS):
         level = vdd * ((segments[0].code >> bit) & 1)
         points = [(0, level)]
         for segment, start in zip(segments[1:], starts[1:]):
@@ -334,7 +335,7 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0):
         "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
     ]
     first = 0.5 + first_duty_error_pct / 100
-    nodes = lane.filter_start((vdd * first, vdd * (1 - first)), {}, False)
+    nodes = transistor_search.filter_start((vdd * first, vdd * (1 - first)), {}, False)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
     lines += [
         f".option {spice.SOLVER}",
@@ -383,7 +384,7 @@ def code_run(vdd, code, edge, netlist, folder, solver_sets=lane.SOLVER_SETS):
     settles = [FIRST_SETTLE_PERIODS] + [SETTLE_PERIODS] * (len(STEPPED_ERRORS) - 1)
     segments = [Segment(code, error, settle + MEASURED_PERIODS) for error, settle in zip(STEPPED_ERRORS, settles)]
     segments.append(Segment(code, STEPPED_ERRORS[-1], 1))
-    guess = float(np.clip(STEPPED_ERRORS[0] + (code - lane.DCC_START) * LSB_GUESS, -40, 40))
+    guess = float(np.clip(STEPPED_ERRORS[0] + (code - transistor_search.DCC_START) * LSB_GUESS, -40, 40))
     deck = stepped_deck(vdd, segments, edge, netlist, guess)
     _, used = spice.run_with_retry(deck, f"stepped_{edge * 1e12:.0f}ps_code{code}", solver_sets, folder)
     waves = spice.read_raw_ascii(Path(folder) / "stepped.raw")
@@ -491,9 +492,9 @@ class Composed:
     def __init__(self, transfer, weights, correction=(1.0, 0.0, 0.0)):
         self.transfer = transfer
         self.gain, *self.offset = correction
-        middle = dac_current(lane.DCC_START, weights)
+        middle = dac_current(transistor_search.DCC_START, weights)
         self.currents = [middle + self.gain * (dac_current(code, weights) - middle)
-                         for code in range(1 << lane.DCC_BITS)]
+                         for code in range(1 << transistor_search.DCC_BITS)]
         self.extrapolated = [code for code, current in enumerate(self.currents) if not transfer.covers(current)]
 
     def duty(self, error, code):
@@ -525,7 +526,7 @@ def buffer_correction(transfer, nominal_weights, weights, nominal, seed):
 
 # the sequencer's search replayed
 
-def sar(high, start=0, first_bit=lane.DCC_BITS - 1):
+def sar(high, start=0, first_bit=transistor_search.DCC_BITS - 1):
     """Successive approximation from start: a bit stays set while the comparator calls the duty low."""
     code = start
     for bit in range(first_bit, -1, -1):
@@ -535,7 +536,7 @@ def sar(high, start=0, first_bit=lane.DCC_BITS - 1):
     return code
 
 
-def track(high, code, top=(1 << lane.DCC_BITS) - 1):
+def track(high, code, top=(1 << transistor_search.DCC_BITS) - 1):
     """Low code of the pair that +-1 tracking settles on from code, saturating at 0 and top."""
     if high(code):
         while code > 0 and high(code):
@@ -555,20 +556,20 @@ def replay(difference, first_threshold, threshold):
     tracking settles on.
     """
     coarse = sar(lambda code: difference(code) > first_threshold)
-    refined_bits = lane.REFINED_BITS
+    refined_bits = transistor_search.REFINED_BITS
     fine = sar(lambda code: difference(code) > threshold, start=coarse & ~((1 << refined_bits) - 1),
                first_bit=refined_bits - 1)
     tracked = track(lambda code: difference(code) > threshold, fine)
     return coarse, fine, tracked
 
 
-def pair(low, top=(1 << lane.DCC_BITS) - 1):
+def pair(low, top=(1 << transistor_search.DCC_BITS) - 1):
     return (low, low + 1) if low < top else (top,)
 
 
 def detector_error(duty, difference, threshold, low):
     """ck8 duty error at which the trimmed detector flips, along the code pair at low."""
-    codes = pair(low) if low < (1 << lane.DCC_BITS) - 1 else (low - 1, low)
+    codes = pair(low) if low < (1 << transistor_search.DCC_BITS) - 1 else (low - 1, low)
     first, second = codes
     span = difference(second) - difference(first)
     if span == 0:
@@ -623,7 +624,7 @@ def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
     lines += [f"vstrobe cmp_clk_src 0 {lane.pwl(points)}", f"rstrobe cmp_clk_src cmp_clk {lane.DATA_SOURCE_OHM}"]
     lines += ["xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
               f"ccmp cmp_out 0 {lane.LOGIC_LOAD}"]
-    nodes = lane.filter_start(means, {}, cal_short)
+    nodes = transistor_search.filter_start(means, {}, cal_short)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
     lines += [f".option {spice.SOLVER}", f".tran {step:.1e} {stop:.4e} 0 {step:.1e}",
               ".save v(cmp_out) v(xsense.fp) v(xsense.fn)", ".end", ""]
@@ -647,7 +648,7 @@ class Detector:
 
     def open(self, difference, trim, cal_short, solver):
         options, step = solver
-        strobes = [STROBE_START + index * STROBE_PERIOD for index in range(lane.SESSION_STROBES)]
+        strobes = [STROBE_START + index * STROBE_PERIOD for index in range(transistor_search.SESSION_STROBES)]
         deck = detector_deck(self.vdd, self.netlist, difference, trim, cal_short, strobes, step)
         session = spice.Session(deck, f"{self.prefix}_{self.opened}", options, self.folder)
         self.opened += 1
@@ -692,7 +693,7 @@ class Detector:
                     session.close()
                     continue
             else:
-                while len(self.sessions) >= lane.OPEN_SESSIONS:
+                while len(self.sessions) >= transistor_search.OPEN_SESSIONS:
                     self.sessions.pop(next(iter(self.sessions)))[0].close()
                 try:
                     (session, strobes), used = self.open(difference, trim, cal_short, solver), 0
@@ -762,7 +763,7 @@ def detector_search(detector, difference):
 
     def high(code, trim, cal_short):
         level = difference(code)
-        if not cal_short and trimmed[0] and abs(level) > lane.DIRECT_MARGIN:
+        if not cal_short and trimmed[0] and abs(level) > transistor_search.DIRECT_MARGIN:
             decision = level > 0
         else:
             decision = detector.high(level, trim, cal_short)
@@ -770,13 +771,13 @@ def detector_search(detector, difference):
             visited.setdefault(trim, []).append((level, decision))
         return decision
 
-    first_trim = lane.trim_search(high, lane.DCC_START)
+    first_trim = transistor_search.trim_search(high, transistor_search.DCC_START)
     trimmed[0] = -lane.TRIM_LIMIT < first_trim < lane.TRIM_LIMIT
-    coarse = lane.dcc_search(high, first_trim)
-    trim = lane.trim_search(high, coarse)
+    coarse = transistor_search.dcc_search(high, first_trim)
+    trim = transistor_search.trim_search(high, coarse)
     trimmed[0] = -lane.TRIM_LIMIT < trim < lane.TRIM_LIMIT
-    refined = lane.REFINED_BITS
-    fine = lane.dcc_search(high, trim, start=coarse & ~((1 << refined) - 1), first_bit=refined - 1)
+    refined = transistor_search.REFINED_BITS
+    fine = transistor_search.dcc_search(high, trim, start=coarse & ~((1 << refined) - 1), first_bit=refined - 1)
 
     thresholds = []
     for used, exact in ((first_trim, False), (trim, True)):
@@ -832,10 +833,10 @@ def seed_figures(composed, searches, errors=None):
 
 def span(composed):
     """Duty span from mid-scale at zero input error, each direction, over the codes the transfer covers."""
-    covered = [code for code in range(1 << lane.DCC_BITS) if code not in composed.extrapolated]
-    if lane.DCC_START not in covered:
+    covered = [code for code in range(1 << transistor_search.DCC_BITS) if code not in composed.extrapolated]
+    if transistor_search.DCC_START not in covered:
         raise ValueError("the transfer does not cover mid-scale")
-    middle = composed.duty(0.0, lane.DCC_START)
+    middle = composed.duty(0.0, transistor_search.DCC_START)
     return middle - composed.duty(0.0, min(covered)), composed.duty(0.0, max(covered)) - middle
 
 

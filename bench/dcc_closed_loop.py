@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import dcc  # noqa: E402
 import lane  # noqa: E402
+import transistor_search  # noqa: E402
 from tx16 import spice  # noqa: E402
 from tx16.stimulus import CK8_EDGE_MIN  # noqa: E402
 
@@ -24,7 +25,7 @@ MEASURED_PERIODS = 8
 
 def replayed_code(composed, error, tracked):
     """Of the pair that tracking rests on, the code with the smaller detector difference, as the lane keeps."""
-    if tracked + 1 >= 1 << lane.DCC_BITS:
+    if tracked + 1 >= 1 << transistor_search.DCC_BITS:
         return tracked
     nearer = abs(composed.difference(error, tracked + 1)) < abs(composed.difference(error, tracked))
     return tracked + 1 if nearer else tracked
@@ -34,8 +35,8 @@ def settled_duty_error(stand_in, code, trim, folder):
     """ck8 duty error (%) at code over the last periods of a run with the lane's loads and the filter settled."""
     stop = lane.CK8 * SETTLED_PERIODS + 5e-12
     high, low = stand_in.settled(code)
-    deck = lane.search_deck(stand_in.vdd, stand_in.duty, code, trim, False, stop, [],
-                            lane.filter_start((high, low), stand_in.ripple[code], False))
+    deck = transistor_search.search_deck(stand_in.vdd, stand_in.duty, code, trim, False, stop, [],
+                            transistor_search.filter_start((high, low), stand_in.ripple[code], False))
     spice.run_with_retry(deck, f"settled{code}", lane.SOLVER_SETS, folder)
     wave = spice.read_raw_ascii(Path(folder) / "search.raw")
     time = np.asarray(wave["time"])
@@ -68,13 +69,13 @@ def main():
     # constants, set to those of the dcc bench
     os.environ["SIGNOFF_NETLIST"] = str(copy)
     lane.CLOCK_EDGE = CK8_EDGE_MIN
-    lane.STROBE_START = dcc.STROBE_START
-    lane.STROBE_SPACING = dcc.STROBE_PERIOD
-    lane.DECISION_DELAY = dcc.DECISION_DELAY
+    transistor_search.STROBE_START = dcc.STROBE_START
+    transistor_search.STROBE_SPACING = dcc.STROBE_PERIOD
+    transistor_search.DECISION_DELAY = dcc.DECISION_DELAY
     before = dcc.cpu_seconds()
-    stand_in = lane.StandIn(vdd, 0.5 + INPUT_ERROR / 100, 1.0, folder)
+    stand_in = transistor_search.StandIn(vdd, 0.5 + INPUT_ERROR / 100, 1.0, folder)
     try:
-        code, trim, bracket = lane.search(stand_in)
+        code, trim, bracket = transistor_search.search(stand_in)
     finally:
         stand_in.close()
     closed_error = settled_duty_error(stand_in, code, trim, folder)

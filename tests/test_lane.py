@@ -91,101 +91,6 @@ def test_trim_lines_driven_from_the_code():
     assert [levels[f"trim{bit}"] for bit in range(5)] == [VDD, VDD, 0, 0, VDD]
 
 
-# searches against a fake comparator
-
-class Fake:
-    """Comparator high when trim reaches threshold (shorted) or the code reaches centre + 1/2."""
-
-    def __init__(self, threshold, centre, lsb=5e-3):
-        self.threshold, self.centre, self.lsb = threshold, centre, lsb
-        self.calls = []
-        self.ends = []
-        self.phase = ""
-
-    def difference(self, code):
-        return self.lsb * (code - self.centre)
-
-    def __call__(self, code, trim, cal_short):
-        self.calls.append((self.phase, code, trim, cal_short))
-        if cal_short:
-            return trim >= self.threshold
-        return self.difference(code) > 0
-
-    def trim_ended(self, trim):
-        self.ends.append(trim)
-
-
-@pytest.mark.parametrize("threshold", [-15, -9, -1, 0, 6, 15])
-def test_trim_search_finds_lowest_trim_called_high(threshold):
-    fake = Fake(threshold, 32)
-    assert lane.trim_search(fake, 32) == threshold
-    assert 4 <= len(fake.calls) <= 5
-
-
-@pytest.mark.parametrize("centre", [0.2, 12.6, 31.5, 40.3, 55.8, 62.9])
-def test_dcc_search_ends_on_last_code_called_low(centre):
-    fake = Fake(0, centre)
-    assert lane.dcc_search(fake, 0) == int(np.floor(centre))
-
-
-def test_dcc_search_at_the_ends_of_the_range():
-    assert lane.dcc_search(Fake(0, -3.0), 0) == 0
-    assert lane.dcc_search(Fake(0, 70.0), 0) == 63
-
-
-@pytest.mark.parametrize("centre, picked", [(50.3, 50), (50.7, 51), (20.45, 20), (20.55, 21), (63.4, 63)])
-def test_search_order_and_final_pick(centre, picked):
-    fake = Fake(-2, centre)
-    code, trim, bracket = lane.search(fake)
-    assert (code, trim, bracket) == (picked, -2, min(int(np.floor(centre)), 63))
-    phases = [call[0] for call in fake.calls]
-    assert phases == ["trim"] * 5 + ["dcc"] * 6 + ["trim again"] * 5 + ["dcc again"] * 3
-    first = [call[1] for call in fake.calls if call[0] == "dcc"]
-    trim_code = {call[1] for call in fake.calls if call[0] == "trim again"}
-    assert trim_code == {lane.dcc_search(Fake(-2, centre), -2)}
-    assert {call[1] for call in fake.calls if call[0] == "trim"} == {32}
-    assert first[0] == 32
-    again = [call[1] for call in fake.calls if call[0] == "dcc again"]
-    assert all(code >> 3 == again[0] >> 3 for code in again)
-    assert all(call[3] == (call[0].startswith("trim")) for call in fake.calls)
-    assert fake.ends == [-2, -2]
-
-
-@pytest.mark.parametrize("source_duty, centre", [(0.42, 51.4), (0.58, 13.6)])
-def test_search_follows_either_input_duty(source_duty, centre):
-    fake = Fake(1, centre)
-    code, trim, _ = lane.search(fake)
-    assert code == round(centre) and trim == 1
-
-
-def test_stand_in_takes_clear_decisions_from_the_settled_difference(tmp_path):
-    stand_in = lane.StandIn(VDD, 0.42, folder=tmp_path)
-    stand_in.means = {40: (0.36, 0.34), 20: (0.34, 0.36)}
-    stand_in.trimmed = True
-    assert stand_in(40, 0, False) is True
-    assert stand_in(20, 0, False) is False
-    assert [step["strobed"] for step in stand_in.trace] == [False, False]
-
-
-def test_filter_start_with_and_without_the_short():
-    ripple = {"midp": 1e-3, "midn": -1e-3}
-    open_filter = lane.filter_start((0.30, 0.38), ripple, False)
-    assert open_filter["xsense.xfilter.midp"] == pytest.approx(0.301)
-    assert open_filter["xsense.fn"] == pytest.approx(0.38)
-    shorted = lane.filter_start((0.30, 0.38), {}, True)
-    assert shorted["xsense.fp"] == shorted["xsense.fn"] == pytest.approx(0.34)
-    assert shorted["xsense.xfilter.midp"] == pytest.approx(0.32)
-    assert shorted["xsense.xfilter.midn"] == pytest.approx(0.36)
-
-
-def test_ripple_offset_at_an_instant_with_drift():
-    period = lane.CK8
-    t = np.linspace(0, 4 * period, 40001)
-    values = 0.3 + 1e6 * t + 5e-3 * np.sin(2 * np.pi * t / period + 0.7)
-    instant = 3 * period
-    assert lane.ripple(t, values, instant) == pytest.approx(5e-3 * np.sin(0.7), abs=2e-5)
-
-
 # far-end comparison
 
 def far_end(bits, t_start, delay, amplitude=0.15, sigma=6e-12, flip=None, stop=None):
@@ -201,7 +106,7 @@ def far_end(bits, t_start, delay, amplitude=0.15, sigma=6e-12, flip=None, stop=N
     return t, amplitude * v
 
 
-SENT = lane.line_bits(148)
+SENT = measure.prbs7(148)
 
 
 def test_score_counts_every_bit_compared():
@@ -252,8 +157,50 @@ def test_environment_needs_the_corner_and_duty(monkeypatch):
     with pytest.raises(Exception):
         lane.environment()
     monkeypatch.setenv("SIGNOFF_DUTY", "-8")
-    monkeypatch.setenv("SIGNOFF_SEARCH_SETTLE", "0.5")
+    assert lane.environment() == ("tt", 0.7, pytest.approx(0.42))
+
+
+# the logic's d8 recording
+
+def recording(path, bits):
+    slots = [sum(int(bit) << lane_index for lane_index, bit in enumerate(bits[start:start + 8]))
+             for start in range(0, len(bits), 8)]
+    path.write_text("\n".join(f"{slot:02x}" for slot in slots) + "\n")
+    return path
+
+
+def test_recording_reads_back_by_the_datasheet_map(tmp_path):
+    line = measure.prbs7(40 + 160)[40:]
+    bits = lane.recorded_bits(recording(tmp_path / "d8.txt", line[:160]), 150)
+    assert np.array_equal(bits, line[:150])
+    assert lane.prbs7_phase(bits) == 40
+
+
+def test_recording_with_two_d8_lines_swapped_is_not_prbs7(tmp_path):
+    line = measure.prbs7(160).reshape(-1, 8).copy()
+    line[:, [0, 1]] = line[:, [1, 0]]
+    bits = lane.recorded_bits(recording(tmp_path / "d8.txt", line.ravel()), 160)
     with pytest.raises(ValueError):
-        lane.environment()
-    monkeypatch.setenv("SIGNOFF_SEARCH_SETTLE", "2")
-    assert lane.environment() == ("tt", 0.7, pytest.approx(0.42), 2.0)
+        lane.prbs7_phase(bits)
+
+
+def test_recording_short_or_garbled_fails(tmp_path):
+    path = recording(tmp_path / "d8.txt", measure.prbs7(64))
+    with pytest.raises(ValueError):
+        lane.recorded_bits(path, 160)
+    path.write_text("4f\n1z\n" * 20)
+    with pytest.raises(ValueError):
+        lane.recorded_bits(path, 160)
+    with pytest.raises(FileNotFoundError):
+        lane.recorded_bits(tmp_path / "none.txt", 16)
+
+
+@pytest.mark.parametrize("model, transistor, expected", [(110.0, 100.0, 10.0), (90.0, 100.0, 10.0),
+                                                         (0.5, 0.8, 37.5), (0.8, 0.5, 60.0)])
+def test_agreement_counts_either_sign_against_the_transistor_figure(model, transistor, expected):
+    assert lane.agreement_pct(model, transistor) == pytest.approx(expected)
+
+
+def test_agreement_needs_a_transistor_figure():
+    with pytest.raises(ValueError):
+        lane.agreement_pct(100.0, 0.0)
