@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check
 
 all: netlists channel
 
@@ -44,6 +44,16 @@ plots: all
 
 unit: all
 	$(PYTHON) -m pytest -q tests
+
+RTL := $(wildcard rtl/*.sv)
+LATCH_CHECK := select -assert-count 8 t:$$_DLATCH* t:$$_SR_*; select -assert-count 8 w:serializer.late %ci:+[Q] t:$$_DLATCH* %i
+
+# lint, then synthesis: no combinational loop and no latch but the eight ck1 latch muxes
+rtl-check:
+	verilator --lint-only -Wall --top-module tx16_logic $(RTL)
+	verilator --lint-only -Wall --top-module tx16_prbs_check rtl/tx16_prbs.sv
+	mkdir -p build/rtl
+	yosys -q -p 'read_slang $(RTL) --top tx16_logic; synth -top tx16_logic; check -assert; $(LATCH_CHECK); tee -q -o build/rtl/synth_stat.txt stat'
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
