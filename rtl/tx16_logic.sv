@@ -23,8 +23,8 @@ module tx16_logic (
   localparam logic [5:0] DCC_LOW  = 6'd8;
   localparam logic [5:0] DCC_HIGH = 6'd56;
 
-  logic [1:0]  rst500_sync;
-  logic [1:0]  rst1_sync;
+  logic [1:0]  reset500;
+  logic [1:0]  reset1;
   logic        rst500_n;
   logic        rst1_n;
 
@@ -72,21 +72,23 @@ module tx16_logic (
   logic        trim_timeout;
   logic        dcc_timeout;
 
-  // reset, asserted at once and released on each clock
+  // Reset is asserted at once and released on each clock. The synchronisers
+  // hold ones while in reset, so the internal resets fall on every assertion,
+  // also in a simulator that starts its flops at zero.
   always_ff @(posedge ck500 or negedge rst_n)
     if (!rst_n)
-      rst500_sync <= '0;
+      reset500 <= '1;
     else
-      rst500_sync <= {rst500_sync[0], 1'b1};
+      reset500 <= {reset500[0], 1'b0};
 
   always_ff @(posedge ck1 or negedge rst_n)
     if (!rst_n)
-      rst1_sync <= '0;
+      reset1 <= '1;
     else
-      rst1_sync <= {rst1_sync[0], 1'b1};
+      reset1 <= {reset1[0], 1'b0};
 
-  assign rst500_n = rst500_sync[1];
-  assign rst1_n   = rst1_sync[1];
+  assign rst500_n = !reset500[1];
+  assign rst1_n   = !reset1[1];
 
   assign word_clk = ck500;
 
