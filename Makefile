@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic
 
 all: netlists channel
 
@@ -54,6 +54,10 @@ rtl-check:
 	verilator --lint-only -Wall --top-module tx16_prbs_check rtl/tx16_prbs.sv
 	mkdir -p build/rtl
 	yosys -q -p 'read_slang $(RTL) --top tx16_logic; synth -top tx16_logic; check -assert; $(LATCH_CHECK); tee -q -o build/rtl/synth_stat.txt stat'
+
+# self-checking logic bench around the model, and the reset test
+logic: | venv
+	$(PYTHON) bench/logic.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -61,10 +61,14 @@ module tx16_prbs_check (
 
   logic [30:0] state;
   logic [4:0]  fill;
+  logic        seeded;
   logic        expected;
 
   assign expected = prbs31 ? state[30] ^ state[27] : state[6] ^ state[5];
-  assign locked   = fill == (prbs31 ? 5'd31 : 5'd7);
+  assign seeded   = fill == (prbs31 ? 5'd31 : 5'd7);
+
+  // An all-zero seed would predict zeros for ever, so a dead line never locks.
+  assign locked = seeded && (prbs31 ? state != '0 : state[6:0] != '0);
 
   // the first 7 or 31 bits seed the reference, which then runs on its own
   always_ff @(posedge clk or negedge rst_n)
@@ -76,7 +80,8 @@ module tx16_prbs_check (
     end else if (valid) begin
       if (!locked) begin
         state <= {state[29:0], bit_in};
-        fill  <= fill + 5'd1;
+        if (!seeded)
+          fill <= fill + 5'd1;
       end else begin
         state <= {state[29:0], expected};
         if (bits != '1)

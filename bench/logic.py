@@ -1,0 +1,169 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# name, input duty error (%), comparator offset (mV) or None for the table's own
+CASES = [
+    ("train_minus8", -8.0, None),
+    ("train_zero", 0.0, None),
+    ("train_plus8", 8.0, None),
+    ("offset_50mv", 0.0, 50.0),
+    ("comparator_stuck_low", 0.0, None),
+    ("comparator_stuck_high", 0.0, None),
+    ("drift_in_range", -6.0, None),
+    ("drift_past_range", -10.0, None),
+    ("range_minus15", -15.0, None),
+    ("range_plus15", 15.0, None),
+    ("host_words", 0.0, None),
+    ("registers", 0.0, None),
+]
+
+VERDICT = re.compile(r"^case (\S+) (pass|fail: .*)$")
+FIGURE = re.compile(r"^(reset_unknowns|reset_bits) = (\d+)$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def default_params(root):
+    cases = root / "tests" / "cases"
+    trained = cases / "model_tt.params"
+    return trained if trained.is_file() else cases / "model_linear.params"
+
+
+def sources(folder):
+    files = sorted(Path(folder).glob("*.sv"))
+    if not files:
+        raise BenchError(f"no SystemVerilog sources in {folder}")
+    return files
+
+
+def run(command, cwd):
+    result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
+    return result.returncode, result.stdout + result.stderr
+
+
+def build_model(root, rtl, model, work):
+    # the parameter package must come first
+    model_files = sources(model)
+    model_files.sort(key=lambda path: path.name != "tx16_params.sv")
+    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-j", "1",
+               "-CFLAGS", "-O1", "--top-module", "logic_tb", "-Mdir", work / "obj",
+               "-o", "Vlogic_tb", *model_files, *sources(rtl), root / "bench" / "logic_tb.sv"]
+    code, output = run(command, work)
+    (work / "build.log").write_text(output)
+    binary = work / "obj" / "Vlogic_tb"
+    if code != 0 or not binary.is_file():
+        raise BenchError(f"model build failed, see {work / 'build.log'}")
+    return binary
+
+
+def write_params(base, offset_mv, path):
+    lines = base.read_text().splitlines()
+    keyed = [index for index, line in enumerate(lines) if line.split()[:1] == ["cmp_offset_mv"]]
+    if len(keyed) != 1:
+        raise BenchError(f"{base} has {len(keyed)} cmp_offset_mv lines")
+    lines[keyed[0]] = f"cmp_offset_mv {offset_mv}"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def verdict(name, code, output):
+    """Pass only on a clean exit with exactly one passing verdict line for this case."""
+    if "MISSING" in output:
+        return "fail: the model stopped on a missing table entry"
+    found = [match for match in map(VERDICT.match, output.splitlines()) if match]
+    if len(found) != 1:
+        return f"fail: {len(found)} verdict lines, exit {code}"
+    case, result = found[0].groups()
+    if case != name:
+        return f"fail: verdict for {case}"
+    if code != 0:
+        return f"fail: exit {code}"
+    return result
+
+
+def run_case(binary, params, work, name, input_pct, offset_mv, extra=()):
+    if offset_mv is not None:
+        params = write_params(params, offset_mv, work / f"{name}.params")
+    code, output = run([binary, f"+case={name}", f"+params={params}",
+                        f"+input_duty_pct={input_pct}", *extra], work)
+    (work / f"{name}.log").write_text(output)
+    return verdict(name, code, output)
+
+
+def reset_figures(output):
+    figures = {}
+    for match in map(FIGURE.match, output.splitlines()):
+        if match:
+            if match.group(1) in figures:
+                raise BenchError(f"{match.group(1)} printed twice")
+            figures[match.group(1)] = int(match.group(2))
+    if set(figures) != {"reset_unknowns", "reset_bits"}:
+        raise BenchError("the reset test printed no reset_unknowns or reset_bits")
+    return figures
+
+
+def reset_test(root, rtl, work):
+    image = work / "reset.vvp"
+    code, output = run(["iverilog", "-g2012", "-o", image,
+                        root / "bench" / "logic_reset_tb.sv", *sources(rtl)], work)
+    if code != 0:
+        raise BenchError(f"reset test build failed:\n{output}")
+    code, output = run(["vvp", "-n", image], work)
+    (work / "reset.log").write_text(output)
+    if code != 0:
+        raise BenchError(f"reset test exit {code}")
+    return reset_figures(output)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--root", type=Path, default=ROOT)
+    parser.add_argument("--params", type=Path)
+    parser.add_argument("--model", type=Path)
+    parser.add_argument("--case", action="append", help="run only these cases")
+    args = parser.parse_args(argv)
+
+    root = args.root.resolve()
+    rtl = root / "rtl"
+    model = (args.model or root / "model").resolve()
+    params = (args.params or default_params(root)).resolve()
+    if not params.is_file():
+        raise BenchError(f"no parameter file {params}")
+    work = Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "logic").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+
+    print(f"parameters: {params.name}", flush=True)
+    binary = build_model(root, rtl, model, work)
+    failures = 0
+    cases = 0
+    for name, input_pct, offset_mv in CASES:
+        if args.case and name not in args.case:
+            continue
+        result = run_case(binary, params, work, name, input_pct, offset_mv)
+        print(f"case {name}: {result}", flush=True)
+        cases += 1
+        failures += result != "pass"
+
+    figures = reset_test(root, rtl, work)
+    print(f"failures = {failures}")
+    print(f"cases = {cases}")
+    print(f"reset_unknowns = {figures['reset_unknowns']}")
+    print(f"reset_bits = {figures['reset_bits']}")
+    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError) as error:
+        print(f"logic: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,118 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+
+import logic
+
+
+def project_copy(folder, patch=None):
+    """The RTL and the logic benches in a folder of their own, with a planted bug if given."""
+    for part in ("rtl", "bench", "model"):
+        shutil.copytree(ROOT / part, folder / part)
+    if patch:
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)],
+                       cwd=folder, check=True)
+    return folder
+
+
+def built(root, work):
+    work.mkdir()
+    return logic.build_model(root, root / "rtl", root / "model", work)
+
+
+@pytest.fixture(scope="module")
+def clean_model(tmp_path_factory):
+    work = tmp_path_factory.mktemp("clean")
+    return built(ROOT, work / "obj"), work
+
+
+@pytest.fixture(scope="module")
+def wrapping_model(tmp_path_factory):
+    root = project_copy(tmp_path_factory.mktemp("wrap"), "logic_wrap.patch")
+    return built(root, root / "work"), root / "work"
+
+
+def run_case(binary, work, name, *extra):
+    entry = {case[0]: case for case in logic.CASES}[name]
+    return logic.run_case(binary, logic.default_params(ROOT), work, *entry, extra=extra)
+
+
+# reset test
+
+def test_reset_test_passes_on_the_design(tmp_path):
+    figures = logic.reset_test(ROOT, ROOT / "rtl", tmp_path)
+    assert figures == {"reset_unknowns": 0, "reset_bits": 53}
+
+
+def test_reset_test_finds_a_register_without_reset(tmp_path):
+    root = project_copy(tmp_path / "copy", "logic_reset.patch")
+    figures = logic.reset_test(root, root / "rtl", tmp_path)
+    # post_en and the FFE read-back
+    assert figures["reset_unknowns"] >= 15
+    assert figures["reset_bits"] == 53
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_unknowns = 0\n",
+    "reset_bits = 53\n",
+    "reset_unknowns = 0\nreset_unknowns = 1\nreset_bits = 53\n",
+    "reset_unknowns = x\nreset_bits = 53\n",
+])
+def test_reset_figures_missing_or_garbled(text):
+    with pytest.raises(logic.BenchError):
+        logic.reset_figures(text)
+
+
+def test_reset_figures_read():
+    text = "unknown output bit 3 at 100 ps\nreset_unknowns = 2\nreset_bits = 53\n"
+    assert logic.reset_figures(text) == {"reset_unknowns": 2, "reset_bits": 53}
+
+
+# verdicts
+
+@pytest.mark.parametrize("code, output, expected", [
+    (0, "case train_zero pass\n", "pass"),
+    (0, "case train_zero fail: no lock\n", "fail: no lock"),
+    (1, "case train_zero pass\n", "fail: exit 1"),
+    (0, "", "fail: 0 verdict lines, exit 0"),
+    (0, "case train_zero pass\ncase train_zero pass\n", "fail: 2 verdict lines, exit 0"),
+    (0, "case registers pass\n", "fail: verdict for registers"),
+    (0, "MISSING dcc_code=9 input_pct=-8\ncase train_zero pass\n",
+     "fail: the model stopped on a missing table entry"),
+    (0, "case train_zero passed\n", "fail: 0 verdict lines, exit 0"),
+])
+def test_verdict(code, output, expected):
+    assert logic.verdict("train_zero", code, output) == expected
+
+
+def test_offset_params_replace_one_line(tmp_path):
+    base = tmp_path / "base.params"
+    base.write_text("vdd 0.7\ncmp_offset_mv 0.4  # mV\nshort_ratio 0.02\n")
+    text = logic.write_params(base, 50.0, tmp_path / "out.params").read_text()
+    assert text.splitlines() == ["vdd 0.7", "cmp_offset_mv 50.0", "short_ratio 0.02"]
+    base.write_text("vdd 0.7\n")
+    with pytest.raises(logic.BenchError):
+        logic.write_params(base, 50.0, tmp_path / "out.params")
+
+
+# cases on the model
+
+def test_training_passes_and_a_tight_limit_fails(clean_model):
+    binary, work = clean_model
+    assert run_case(binary, work, "train_minus8") == "pass"
+    result = run_case(binary, work, "train_minus8", "+duty_limit_pct=0.05")
+    assert result.startswith("fail: ck8 duty")
+
+
+def test_wrapping_code_fails_the_drift_case(wrapping_model):
+    binary, work = wrapping_model
+    assert run_case(binary, work, "drift_past_range") != "pass"
+    assert run_case(binary, work, "range_minus15") != "pass"
+    assert run_case(binary, work, "train_zero") == "pass"
