@@ -10,7 +10,6 @@ module tx16_dcc (
   input  logic       abort,
   output logic       decide_req,
   output logic       decide_single,
-  output logic [6:0] decide_settle,
   input  logic       decide_done,
   input  logic       decision,
   output logic [5:0] code,
@@ -22,7 +21,6 @@ module tx16_dcc (
   localparam logic [5:0] DCC_LOW    = 6'd8;
   localparam logic [5:0] DCC_HIGH   = 6'd56;
   localparam logic [5:0] CODE_RESET = 6'd32;
-  localparam int         SETTLE     = 64;
   localparam int         AGREE      = 32;
 
   typedef enum logic [1:0] {IDLE, SEARCH, TRACK} mode_t;
@@ -33,7 +31,6 @@ module tx16_dcc (
   logic [5:0] next_result;
   logic [2:0] bit_index;
   logic       asking;
-  logic       moved;
   logic       last;
   logic [5:0] agree;
   logic [5:0] agree_next;
@@ -61,12 +58,10 @@ module tx16_dcc (
       trial         <= '0;
       bit_index     <= '0;
       asking        <= 1'b0;
-      moved         <= 1'b0;
       last          <= 1'b0;
       agree         <= '0;
       decide_req    <= 1'b0;
       decide_single <= 1'b0;
-      decide_settle <= '0;
       done          <= 1'b0;
       range_error   <= 1'b0;
     end else begin
@@ -96,7 +91,6 @@ module tx16_dcc (
               code          <= clamp(result | (6'd1 << bit_index));
               decide_req    <= 1'b1;
               decide_single <= 1'b0;
-              decide_settle <= 7'(SETTLE);
               asking        <= 1'b1;
             end else if (decide_done) begin
               asking      <= 1'b0;
@@ -117,8 +111,6 @@ module tx16_dcc (
               if (track) begin
                 decide_req    <= 1'b1;
                 decide_single <= 1'b1;
-                decide_settle <= moved ? 7'(SETTLE) : 7'd0;
-                moved         <= 1'b0;
                 asking        <= 1'b1;
               end else begin
                 mode <= IDLE;
@@ -133,8 +125,7 @@ module tx16_dcc (
                 if (at_end) begin
                   range_error <= 1'b1;
                 end else begin
-                  code  <= decision ? code - 6'd1 : code + 6'd1;
-                  moved <= 1'b1;
+                  code <= decision ? code - 6'd1 : code + 6'd1;
                 end
               end else begin
                 agree <= agree_next;
@@ -144,7 +135,6 @@ module tx16_dcc (
           default:
             if (track) begin
               mode  <= TRACK;
-              moved <= 1'b1;
               agree <= '0;
             end
 

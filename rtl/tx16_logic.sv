@@ -48,7 +48,6 @@ module tx16_logic (
   logic        cal_start;
   logic        cal_abort;
   logic        cal_req;
-  logic [6:0]  cal_settle;
   logic        cal_done;
   logic        cal_range_error;
   logic signed [4:0] trim;
@@ -60,7 +59,6 @@ module tx16_logic (
   logic        dcc_abort;
   logic        dcc_req;
   logic        dcc_single;
-  logic [6:0]  dcc_settle;
   logic        dcc_done;
   logic        dcc_range_error;
   logic [5:0]  dcc_search_code;
@@ -142,6 +140,8 @@ module tx16_logic (
     .restart          (restart),
     .tracking_enable  (tracking_enable),
     .dcc_override     (dcc_override),
+    .dcc_code         (dcc_code),
+    .cmp_trim         (cmp_trim),
     .cmp_out          (cmp_out),
     .cmp_clk          (cmp_clk),
     .cal_short        (cal_short),
@@ -149,7 +149,6 @@ module tx16_logic (
     .cal_start        (cal_start),
     .cal_abort        (cal_abort),
     .cal_req          (cal_req),
-    .cal_settle       (cal_settle),
     .cal_done         (cal_done),
     .dcc_restart      (dcc_restart),
     .dcc_search_start (dcc_search_start),
@@ -158,7 +157,6 @@ module tx16_logic (
     .dcc_abort        (dcc_abort),
     .dcc_req          (dcc_req),
     .dcc_single       (dcc_single),
-    .dcc_settle       (dcc_settle),
     .dcc_done         (dcc_done),
     .decide_done      (decide_done),
     .decision         (decision),
@@ -176,7 +174,6 @@ module tx16_logic (
     .start         (cal_start),
     .abort         (cal_abort),
     .decide_req    (cal_req),
-    .decide_settle (cal_settle),
     .decide_done   (decide_done),
     .decision      (decision),
     .trim          (trim),
@@ -194,7 +191,6 @@ module tx16_logic (
     .abort         (dcc_abort),
     .decide_req    (dcc_req),
     .decide_single (dcc_single),
-    .decide_settle (dcc_settle),
     .decide_done   (decide_done),
     .decision      (decision),
     .code          (dcc_search_code),

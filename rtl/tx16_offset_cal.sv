@@ -7,7 +7,6 @@ module tx16_offset_cal (
   input  logic              start,
   input  logic              abort,
   output logic              decide_req,
-  output logic [6:0]        decide_settle,
   input  logic              decide_done,
   input  logic              decision,
   output logic signed [4:0] trim,
@@ -17,8 +16,6 @@ module tx16_offset_cal (
 
   localparam int TRIM_MIN      = -15;
   localparam int TRIM_MAX      = 15;
-  localparam int SETTLE_SHORT  = 64;
-  localparam int SETTLE_TRIM   = 8;
 
   // the lowest trim at which the comparator says 1 lies in (low, high]
   logic signed [5:0] low;
@@ -27,7 +24,6 @@ module tx16_offset_cal (
   logic signed [5:0] probe;
   logic              busy;
   logic              asking;
-  logic              first;
 
   assign middle = (low + high) >>> 1;
 
@@ -39,9 +35,7 @@ module tx16_offset_cal (
       probe         <= '0;
       busy          <= 1'b0;
       asking        <= 1'b0;
-      first         <= 1'b0;
       decide_req    <= 1'b0;
-      decide_settle <= '0;
       done          <= 1'b0;
       range_error   <= 1'b0;
     end else begin
@@ -61,7 +55,6 @@ module tx16_offset_cal (
         high   <= 6'(TRIM_MAX);
         busy   <= 1'b1;
         asking <= 1'b0;
-        first  <= 1'b1;
       end else if (busy && asking) begin
         if (decide_done) begin
           asking <= 1'b0;
@@ -72,13 +65,10 @@ module tx16_offset_cal (
         end
       end else if (busy) begin
         if (high - low > 6'sd1) begin
-          // the first step follows the short closing, so it waits as long as a dcc step
-          trim          <= middle[4:0];
-          probe         <= middle;
-          decide_req    <= 1'b1;
-          decide_settle <= 7'(first ? SETTLE_SHORT : SETTLE_TRIM);
-          first         <= 1'b0;
-          asking        <= 1'b1;
+          trim       <= middle[4:0];
+          probe      <= middle;
+          decide_req <= 1'b1;
+          asking     <= 1'b1;
         end else begin
           trim        <= high[4:0];
           busy        <= 1'b0;

@@ -7,6 +7,8 @@ module tx16_sequencer (
   input  logic       tracking_enable,
   input  logic       dcc_override,
 
+  input  logic [5:0] dcc_code,
+  input  logic [4:0] cmp_trim,
   input  logic       cmp_out,
   output logic       cmp_clk,
   output logic       cal_short,
@@ -15,7 +17,6 @@ module tx16_sequencer (
   output logic       cal_start,
   output logic       cal_abort,
   input  logic       cal_req,
-  input  logic [6:0] cal_settle,
   input  logic       cal_done,
 
   output logic       dcc_restart,
@@ -25,7 +26,6 @@ module tx16_sequencer (
   output logic       dcc_abort,
   input  logic       dcc_req,
   input  logic       dcc_single,
-  input  logic [6:0] dcc_settle,
   input  logic       dcc_done,
 
   output logic       decide_done,
@@ -71,16 +71,18 @@ module tx16_sequencer (
                    && timer == limit;
 
   tx16_strobe strobe (
-    .clk      (clk),
-    .rst_n    (rst_n),
-    .abort    (strobe_abort),
-    .request  (cal_req | dcc_req),
-    .single   (!trimming && dcc_single),
-    .settle   (trimming ? cal_settle : dcc_settle),
-    .cmp_out  (cmp_out),
-    .cmp_clk  (cmp_clk),
-    .done     (decide_done),
-    .decision (decision)
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .abort     (strobe_abort),
+    .request   (cal_req | dcc_req),
+    .single    (!trimming && dcc_single),
+    .dcc_code  (dcc_code),
+    .cmp_trim  (cmp_trim),
+    .cal_short (cal_short),
+    .cmp_out   (cmp_out),
+    .cmp_clk   (cmp_clk),
+    .done      (decide_done),
+    .decision  (decision)
   );
 
   always_ff @(posedge clk or negedge rst_n)
