@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean model-build
 
 all: netlists channel
 
@@ -41,6 +41,18 @@ plots: all
 	$(PYTHON) -m tx16.linkbudget --bathtub plots/bathtub.png
 	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
 	$(PYTHON) -m tx16.plots search --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/search_tt.png
+
+# real-number model around the logic, one binary for the model bench and its tests
+MODEL_DIR ?= build/model
+RTL_DIR ?= rtl
+MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildcard model/*.sv))
+RTL_SOURCES = $(wildcard $(RTL_DIR)/*.sv)
+
+model-build: $(MODEL_DIR)/Vmodel_tb
+
+$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
+	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module model_tb \
+	  -Mdir $(MODEL_DIR) -o Vmodel_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
 
 unit: all
 	$(PYTHON) -m pytest -q tests
