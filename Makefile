@@ -50,7 +50,9 @@ RTL_SOURCES = $(wildcard $(RTL_DIR)/*.sv)
 
 model-build: $(MODEL_DIR)/Vmodel_tb
 
+# a build left by an interrupted run can hold stale precompiled headers, so start clean
 $(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
+	rm -rf $(MODEL_DIR)
 	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module model_tb \
 	  -Mdir $(MODEL_DIR) -o Vmodel_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
 

@@ -124,6 +124,14 @@ module model_tb;
     return count;
   endfunction
 
+  task automatic apply_ffe(int code);
+    write_register(FFE, code);
+    for (int cycle = 0; ones_in(model.post_en) != code; cycle++) begin
+      if (cycle == 16) $fatal(1, "model_tb: FFE code %0d never reached post_en", code);
+      @(posedge word_clk);
+    end
+  endtask
+
   task automatic measure_eye(int bits);
     repeat (SETTLE_BITS) @(rx_strobe);
     eye_clear = 1'b1;
@@ -182,8 +190,7 @@ module model_tb;
     ffe_code = 0;
     best_phase = 128;
     for (int code = 0; code < 16; code++) begin
-      write_register(FFE, code);
-      while (ones_in(model.post_en) != code) @(posedge word_clk);
+      apply_ffe(code);
       measure_eye(TRAINING_BITS);
       $display("ffe_sweep code %0d height_mv %.2f width_ui %.4f", code, eye_height_mv, eye_width_ui);
       if (eye_height_mv > best_height + 1e-9
@@ -194,8 +201,7 @@ module model_tb;
         ffe_code = code;
       end
     end
-    write_register(FFE, ffe_code);
-    while (ones_in(model.post_en) != ffe_code) @(posedge word_clk);
+    apply_ffe(ffe_code);
     dcc_code = int'(model.dcc_code);
     trim_code = model.cmp_trim[4] ? -int'(model.cmp_trim[3:0]) : int'(model.cmp_trim[3:0]);
 
