@@ -98,6 +98,15 @@ module model_tb;
       if (-error > duty_worst) duty_worst = -error;
     end
 
+  // every wait on word_clk would hang once the dividers stop, so ck8 counts the time
+  int ck8_since_word_clk;
+  always @(posedge model.ck8) begin
+    ck8_since_word_clk = rst_n ? ck8_since_word_clk + 1 : 0;
+    if (ck8_since_word_clk > 64)
+      $fatal(1, "model_tb: ck500 stopped, ck8 duty %.2f %%", model.ck8_duty_pct);
+  end
+  always @(posedge word_clk) ck8_since_word_clk = 0;
+
   // d8 as the 8:4 stage takes it
   int record_file;
   bit recording;

@@ -14,28 +14,31 @@ module tx16_dividers #(
 
   import tx16_params::*;
 
-  logic [3:0] state;
+  logic q4, q2, q1, q500;
 
   // the first div2 holds on a ck8 pulse too short for it
   always @(posedge ck8 or negedge rst_n)
     if (!rst_n)
-      state[0] <= 1'b0;
+      q4 <= 1'b0;
     else if (ck8_duty_pct >= div_min_duty_pct && ck8_duty_pct <= div_max_duty_pct)
-      state[0] <= !state[0];
+      q4 <= !q4;
 
   always @(posedge ck4 or negedge rst_n)
-    if (!rst_n) state[1] <= 1'b0;
-    else        state[1] <= !state[1];
+    if (!rst_n) q2 <= 1'b0;
+    else        q2 <= !q2;
 
   always @(posedge ck2 or negedge rst_n)
-    if (!rst_n) state[2] <= 1'b0;
-    else        state[2] <= !state[2];
+    if (!rst_n) q1 <= 1'b0;
+    else        q1 <= !q1;
 
   always @(posedge ck1 or negedge rst_n)
-    if (!rst_n) state[3] <= 1'b0;
-    else        state[3] <= !state[3];
+    if (!rst_n) q500 <= 1'b0;
+    else        q500 <= !q500;
 
   // clock to output
-  always @(state) {ck500, ck1, ck2, ck4} <= #(DELAY_PS) state;
+  always @(q4) ck4 <= #(DELAY_PS) q4;
+  always @(q2) ck2 <= #(DELAY_PS) q2;
+  always @(q1) ck1 <= #(DELAY_PS) q1;
+  always @(q500) ck500 <= #(DELAY_PS) q500;
 
 endmodule

@@ -160,6 +160,15 @@ def test_exponential_step_loses_its_tail(linear):
     assert 370.0 < figures["eye_height_mv"] < 395.0
 
 
+def test_divider_holding_stops_the_run(model, tmp_path):
+    narrow = edited(tmp_path, "narrow.params",
+                    lambda line: line.replace("div_min_duty_pct 18.0", "div_min_duty_pct 55.0"))
+    result, figures = run(model, narrow, "+train_only")
+    assert result.returncode != 0
+    assert "ck500 stopped" in result.stdout + result.stderr
+    assert not figures
+
+
 # table gaps and garbled files
 
 def test_missing_code_stops_with_its_entry(model, tmp_path):
