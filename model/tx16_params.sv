@@ -227,9 +227,8 @@ package tx16_params;
 
   // table look-up
 
-  // Settled ck8 duty and detector difference at a code. Between two input columns the
-  // entries are interpolated linearly; nothing is extrapolated. On a gap the input of the
-  // column that lacks the code (or the input itself, outside every column) is returned.
+  // between two input columns the entries are interpolated, never beyond them; on a gap
+  // missing_pct names the column that lacks the code
   function automatic bit dcc_lookup(int code, real input_pct, output real duty, output real detector,
                                     output real missing_pct);
     real fraction;
