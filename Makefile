@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic model-build
 
 all: netlists channel
 
@@ -42,8 +42,36 @@ plots: all
 	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
 	$(PYTHON) -m tx16.plots search --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/search_tt.png
 
+# real-number model around the logic, one binary for the model bench and its tests
+MODEL_DIR ?= build/model
+RTL_DIR ?= rtl
+MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildcard model/*.sv))
+RTL_SOURCES = $(wildcard $(RTL_DIR)/*.sv)
+
+model-build: $(MODEL_DIR)/Vmodel_tb
+
+# a build left by an interrupted run can hold stale precompiled headers, so start clean
+$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
+	rm -rf $(MODEL_DIR)
+	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module model_tb \
+	  -Mdir $(MODEL_DIR) -o Vmodel_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
+
 unit: all
 	$(PYTHON) -m pytest -q tests
+
+RTL := $(wildcard rtl/*.sv)
+LATCH_CHECK := select -assert-count 8 t:$$_DLATCH* t:$$_SR_*; select -assert-count 8 w:serializer.late %ci:+[Q] t:$$_DLATCH* %i
+
+# lint, then synthesis: no combinational loop and no latch but the eight ck1 latch muxes
+rtl-check:
+	verilator --lint-only -Wall --top-module tx16_logic $(RTL)
+	verilator --lint-only -Wall --top-module tx16_prbs_check rtl/tx16_prbs.sv
+	mkdir -p build/rtl
+	yosys -q -p 'read_slang $(RTL) --top tx16_logic; synth -top tx16_logic; check -assert; $(LATCH_CHECK); tee -q -o build/rtl/synth_stat.txt stat'
+
+# self-checking logic bench around the model, and the reset test
+logic: | venv
+	$(PYTHON) bench/logic.py
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
