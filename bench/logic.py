@@ -22,6 +22,7 @@ CASES = [
     ("range_plus15", 15.0, None),
     ("host_words", 0.0, None),
     ("registers", 0.0, None),
+    ("timeouts", 0.0, None),
 ]
 
 VERDICT = re.compile(r"^case (\S+) (pass|fail: .*)$")

@@ -156,9 +156,13 @@ module logic_tb;
       range_error_state = int'(model.core.state);
 
   int ck500_edges;
+  int strobes;
 
   always @(posedge model.ck500)
     ck500_edges++;
+
+  always @(posedge model.cmp_clk)
+    strobes++;
 
   // register port
 
@@ -437,6 +441,27 @@ module logic_tb;
     expect_that(status[4:1] == 4'b0, $sformatf("status flags %b", status[4:1]));
   endtask
 
+  // an override code that never rests holds back every strobe, so each stage times out
+  task automatic case_timeouts;
+    bit locked;
+    int count;
+    cycles(16);
+    write_register(CTRL, PRBS_EN | DCC_OVERRIDE | TRACKING_ENABLE);
+    for (count = 0; count < LOCK_CYCLES && status[LOCKED] !== 1'b1; count += 32) begin
+      write_register(DCC_VALUE, count % 64 == 0 ? 30 : 34);
+      cycles(30);
+    end
+    locked = status[LOCKED] === 1'b1;
+    $display("measure strobes %0d", strobes);
+    expect_that(locked, "sequence hung before tracking");
+    expect_that(status[TRIM_TIMEOUT] === 1'b1, "trim time-out not set");
+    expect_that(status[DCC_TIMEOUT] === 1'b1, "dcc time-out not set");
+    expect_that(strobes == 0, $sformatf("%0d strobes while the code moved", strobes));
+    write_register(CTRL, PRBS_EN | TRACKING_ENABLE);
+    cycles(200);
+    expect_that(strobes > 0, "no strobe once the code rests");
+  endtask
+
   initial begin
     real input_pct;
 
@@ -462,6 +487,7 @@ module logic_tb;
     code_outside      = 0;
     range_error_state = -1;
     ck500_edges       = 0;
+    strobes           = 0;
 
     // rst_n starts at zero in a two-state simulator, so it is pulsed high once
     // to give the asynchronous resets a falling edge.
@@ -481,6 +507,7 @@ module logic_tb;
       "range_plus15":                             case_range(1'b1);
       "host_words":                               case_host_words();
       "registers":                                case_registers();
+      "timeouts":                                 case_timeouts();
       default: $fatal(1, "logic_tb: unknown case %s", case_name);
     endcase
 
