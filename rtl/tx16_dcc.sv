@@ -8,11 +8,13 @@ module tx16_dcc (
   input  logic       refine_start,
   input  logic       track,
   input  logic       abort,
+  input  logic       override,
+  input  logic [5:0] override_code,
   output logic       decide_req,
   output logic       decide_single,
   input  logic       decide_done,
   input  logic       decision,
-  output logic [5:0] code,
+  output logic [5:0] applied,
   output logic       done,
   output logic       range_error
 );
@@ -26,6 +28,7 @@ module tx16_dcc (
   typedef enum logic [1:0] {IDLE, SEARCH, TRACK} mode_t;
 
   mode_t      mode;
+  logic [5:0] code;
   logic [5:0] result;
   logic [5:0] trial;
   logic [5:0] next_result;
@@ -141,5 +144,12 @@ module tx16_dcc (
         endcase
       end
     end
+
+  // the DAC sees the override clamped into the window as well
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)
+      applied <= CODE_RESET;
+    else
+      applied <= clamp(override ? override_code : code);
 
 endmodule

@@ -20,9 +20,6 @@ module tx16_logic (
   output logic [7:0]  status
 );
 
-  localparam logic [5:0] DCC_LOW  = 6'd8;
-  localparam logic [5:0] DCC_HIGH = 6'd56;
-
   logic [1:0]  reset500;
   logic [1:0]  reset1;
   logic        rst500_n;
@@ -61,7 +58,6 @@ module tx16_logic (
   logic        dcc_single;
   logic        dcc_done;
   logic        dcc_range_error;
-  logic [5:0]  dcc_search_code;
 
   logic        decide_done;
   logic        decision;
@@ -189,11 +185,13 @@ module tx16_logic (
     .refine_start  (dcc_refine_start),
     .track         (dcc_track),
     .abort         (dcc_abort),
+    .override      (dcc_override),
+    .override_code (dcc_value),
     .decide_req    (dcc_req),
     .decide_single (dcc_single),
     .decide_done   (decide_done),
     .decision      (decision),
-    .code          (dcc_search_code),
+    .applied       (dcc_code),
     .done          (dcc_done),
     .range_error   (dcc_range_error)
   );
@@ -204,19 +202,9 @@ module tx16_logic (
   // analog controls, registered so that no decode glitch reaches them
   always_ff @(posedge ck500 or negedge rst500_n)
     if (!rst500_n) begin
-      dcc_code <= 6'd32;
       cmp_trim <= '0;
       post_en  <= '0;
     end else begin
-      if (!dcc_override)
-        dcc_code <= dcc_search_code;
-      else if (dcc_value < DCC_LOW)
-        dcc_code <= DCC_LOW;
-      else if (dcc_value > DCC_HIGH)
-        dcc_code <= DCC_HIGH;
-      else
-        dcc_code <= dcc_value;
-
       if (trim_override)
         cmp_trim <= trim_value;
       else if (trim < 0)
