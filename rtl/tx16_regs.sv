@@ -76,7 +76,7 @@ module tx16_regs (
     else
       restart <= write_ctrl && wdata[4];
 
-  // sticky flags, write 1 to clear; a flag raised in the same cycle stays set
+  // sticky flags, write 1 to clear, and a flag raised in the same cycle stays set
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n)
       flags <= '0;

@@ -46,7 +46,7 @@ module tx16_sequencer (
   localparam logic [2:0] TRACK  = 3'd5;
   localparam logic [2:0] HOLD   = 3'd6;
 
-  // stage time-outs in ck500 cycles, about four times a stage's own length
+  // stage time-outs in ck500 cycles, three to four times a stage's own length
   localparam logic [11:0] TRIM_TIMEOUT   = 12'd1024;
   localparam logic [11:0] SEARCH_TIMEOUT = 12'd2048;
   localparam logic [11:0] REFINE_TIMEOUT = 12'd1024;

@@ -37,7 +37,7 @@ module tx16_strobe (
   assign ones_next = ones + {3'b0, cmp_out};
 
   // No strobe rises within DCC_SETTLE cycles of a change of the applied code
-  // or of the short, or TRIM_SETTLE cycles of a trim change, whoever made it.
+  // or of the short, or TRIM_SETTLE cycles of a trim change, whatever made it.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       dcc_code_q  <= '0;
