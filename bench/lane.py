@@ -37,6 +37,7 @@ LATENCY_UI = 24
 MAX_STEP = 3e-12
 
 TRIM_LIMIT = 15
+DCC_BITS = 6
 
 # dynamic nodes float while the dividers are held in reset, so every node gets a 1 nS shunt
 # (0.7 nA at vdd). Gmin stepping on that shunt converges in most runs; where it fails, the

@@ -10,10 +10,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from tx16 import measure, spice  # noqa: E402
-from lane import (CK8, DATA_SOURCE_OHM, LOGIC_LOAD, SOLVER_SETS, TRIM_LIMIT, clock_sources,  # noqa: E402
+from lane import (CK8, DATA_SOURCE_OHM, DCC_BITS, LOGIC_LOAD, SOLVER_SETS, TRIM_LIMIT, clock_sources,  # noqa: E402
                   code_sources, common_deck, reset_source, static_source, supply_lines, trim_bits)
 
-DCC_BITS = 6
 DCC_START = 32
 REFINED_BITS = 3
 SEARCH_STEP = 4e-12
