@@ -1,0 +1,292 @@
+import numpy as np
+import pytest
+
+from tx16 import blocks, spice
+
+PERIOD = 125e-12
+VDD = 0.7
+
+
+def square(duty, periods=4, first=20e-12, edge=2e-12, points=2000):
+    """ck8 and ck8b with the given high fraction, ck8 rising at first and every period after."""
+    time = np.linspace(0, first + periods * PERIOD, points)
+    phase = ((time - first) % PERIOD) / PERIOD
+    high = (time >= first) & (phase < duty)
+    ck8 = np.where(high, VDD, 0.0)
+    ramp = np.clip((time - first) / edge, 0, 1)
+    return time, ck8 * np.minimum(ramp + (time >= first + edge), 1), VDD - ck8
+
+
+# first-order settling
+
+def test_fit_recovers_the_time_constant():
+    time = np.linspace(0, 40e-9, 400)
+    values = blocks.first_order(time, 0.05, 0.01, 4e-9, 2e-9)
+    values[time < 2e-9] = 0.01
+    final, start, tau = blocks.fit_first_order(time, values, 2e-9, 2e-9)
+    assert tau == pytest.approx(4e-9, rel=1e-3)
+    assert final == pytest.approx(0.05, rel=1e-3)
+    assert start == pytest.approx(0.01, rel=1e-3)
+
+
+def test_fit_needs_points_after_the_step_and_a_move():
+    time = np.linspace(0, 10e-9, 100)
+    with pytest.raises(ValueError):
+        blocks.fit_first_order(time, np.ones(100), 1e-9, 1e-9)
+    with pytest.raises(ValueError):
+        blocks.fit_first_order(time, np.ones(100), 9.99e-9, 1e-9)
+    with pytest.raises(ValueError):
+        blocks.fit_first_order(time, np.ones(99), 1e-9, 1e-9)
+
+
+@pytest.mark.parametrize("start, final", [(0.47, 0.53), (0.53, 0.47)])
+def test_time_constant_is_the_time_to_63_percent(start, final):
+    time = 1e-9 + PERIOD * np.arange(-8, 200)
+    values = np.where(time < 1e-9, start, blocks.first_order(time, final, start, 2e-9, 1e-9))
+    assert blocks.time_constant(time, values, 1e-9) == pytest.approx(2e-9, rel=0.02)
+
+
+def test_time_constant_of_a_late_sharp_move():
+    time = np.linspace(0, 6e-9, 600)
+    values = np.where(time < 2.5e-9, 0.47, 0.53)
+    assert blocks.time_constant(time, values, 1e-9) == pytest.approx(1.5e-9, abs=0.02e-9)
+
+
+def test_period_means_take_whole_periods():
+    time = np.linspace(0, 10 * PERIOD, 5001)
+    values = 0.3 + 0.1 * np.sin(2 * np.pi * time / PERIOD) + 1e9 * 0.01 * time
+    centres, means = blocks.period_means(time, values, 0.0, 4)
+    assert centres == pytest.approx(PERIOD * (np.arange(4) + 0.5))
+    assert means == pytest.approx(0.3 + 1e7 * centres, abs=1e-5)
+
+
+# dcc table
+
+@pytest.mark.parametrize("duty", [0.4, 0.55])
+def test_period_figures_give_duty_and_mean_difference(duty):
+    time, ck8, ck8b = square(duty)
+    measured, difference = blocks.period_figures(time, ck8, ck8b)
+    assert measured == pytest.approx(100 * duty, abs=0.1)
+    assert difference == pytest.approx(VDD * (2 * duty - 1), abs=2e-3)
+
+
+def test_period_figures_swap_with_the_clocks():
+    time, ck8, ck8b = square(0.4)
+    measured, difference = blocks.period_figures(time, ck8b, ck8)
+    assert measured == pytest.approx(60, abs=0.1)
+    assert difference == pytest.approx(0.2 * VDD, abs=2e-3)
+
+
+def test_period_figures_need_a_whole_period():
+    time, ck8, ck8b = square(0.5, periods=1)
+    keep = time < 20e-12 + 0.9 * PERIOD
+    with pytest.raises(ValueError):
+        blocks.period_figures(time[keep], ck8[keep], ck8b[keep])
+    with pytest.raises(ValueError):
+        blocks.period_figures(time, np.full(time.size, VDD), np.zeros(time.size))
+
+
+def test_control_levels_follow_the_segmented_code():
+    code = 0b101011
+    levels = blocks.control_levels(code, VDD)
+    assert len(levels) == 4 * 7 + 4 * 3
+    for index in range(1, 8):
+        on = index <= 5
+        assert levels[f"xclock.xbuffer.therm_f[{index}]"] == (VDD if on else 0)
+        assert levels[f"xclock.xbuffer.therm_b_f[{index}]"] == (0 if on else VDD)
+    assert [levels[f"xclock.xbuffer.bin[{bit}]"] for bit in range(3)] == [VDD, VDD, 0]
+    assert [levels[f"xclock.xbuffer.bin_b_f[{bit}]"] for bit in range(3)] == [0, 0, VDD]
+    with pytest.raises(ValueError):
+        blocks.control_levels(64, VDD)
+
+
+def test_chained_start_sets_the_lines_and_leaves_the_decoder():
+    previous = dict.fromkeys(blocks.control_levels(32, VDD), 0.123)
+    previous.update({"xclock.xbuffer.dec3_x": 0.5, "dcc3": 0.7, "dcc3_src": 0.7, "xclock.ck8x": 0.3, "ck8": 0.1})
+    start = blocks.chained_start(previous, 33, VDD)
+    assert "xclock.xbuffer.dec3_x" not in start and "dcc3" not in start and "dcc3_src" not in start
+    assert start["ck8"] == 0.1 and start["xclock.ck8x"] == 0.3
+    assert start["xclock.xbuffer.bin[0]"] == VDD and start["xclock.xbuffer.bin_b[0]"] == 0
+    assert start["xclock.xbuffer.therm[4]"] == VDD and start["xclock.xbuffer.therm[5]"] == 0
+    previous.pop("xclock.xbuffer.bin_f[2]")
+    with pytest.raises(spice.SimulationError):
+        blocks.chained_start(previous, 33, VDD)
+
+
+def test_clock_loads_are_the_nine_pairs_and_two_converters():
+    loads = blocks.clock_loads()
+    cells = [line.split()[-1] for line in loads]
+    assert cells.count("cml_latch") == 7 and cells.count("cml_mux2") == 2 and cells.count("cmos2cml") == 2
+    assert not any("driver" in line for line in loads)
+
+
+# comparator
+
+def test_trim_line_from_flip_points():
+    offset, step = blocks.trim_line({-15: 0.0391, 0: -0.0004, 15: -0.0389})
+    assert offset == pytest.approx(0.4)
+    assert step == pytest.approx(2.6)
+
+
+def test_trim_line_keeps_a_reversed_trim_negative():
+    _, step = blocks.trim_line({-15: -0.039, 0: 0.0, 15: 0.039})
+    assert step == pytest.approx(-2.6)
+    with pytest.raises(ValueError):
+        blocks.trim_line({0: 0.0, 15: -0.039})
+    with pytest.raises(ValueError):
+        blocks.trim_line({-15: 0.01, 0: 0.01, 15: 0.01})
+
+
+def test_bisection_finds_the_flip_point_to_the_resolution():
+    found = blocks.dcc.flip_point(lambda level: level > 0.01234, -blocks.FLIP_SPAN, blocks.FLIP_SPAN,
+                                  blocks.FLIP_RESOLUTION, blocks.BISECTIONS)
+    assert found == pytest.approx(0.01234, abs=blocks.FLIP_RESOLUTION / 2)
+    with pytest.raises(ValueError):
+        blocks.dcc.flip_point(lambda level: level < 0, -blocks.FLIP_SPAN, blocks.FLIP_SPAN)
+
+
+# dividers
+
+def divider_edges(segments, stop_after):
+    """ck8 rises at every period, ck4 at every other until the segment index stop_after."""
+    starts = blocks.dcc.schedule_times(segments)
+    ck8 = np.arange(starts[0], starts[-1] - 1e-15, PERIOD)
+    stop = starts[stop_after + 1] if stop_after is not None else np.inf
+    ck4 = ck8[0::2][ck8[0::2] < stop] + 20e-12
+    return ck8, ck4
+
+
+def test_last_dividing_segment_down_and_up():
+    down = blocks.divider_segments(25.0, 9.0)
+    assert [50 + segment.error_pct for segment in down[1:4]] == [25.0, 24.0, 23.0]
+    ck8, ck4 = divider_edges(down, 14)
+    assert blocks.last_dividing(down, ck8, ck4) == pytest.approx(12.0)
+    up = blocks.divider_segments(75.0, 91.0)
+    ck8, ck4 = divider_edges(up, 3)
+    assert blocks.last_dividing(up, ck8, ck4) == pytest.approx(77.0)
+
+
+def test_a_divider_that_follows_its_input_does_not_divide():
+    down = blocks.divider_segments(25.0, 9.0)
+    ck8, _ = divider_edges(down, None)
+    assert blocks.last_dividing(down, ck8, ck8 + 20e-12) is None
+    assert blocks.last_dividing(down, ck8, np.array([])) is None
+
+
+# driver and channel
+
+def test_ffe_steps_add_the_units_linearly():
+    main = np.linspace(-0.2, 0.2, 50)
+    post = -np.linspace(-0.2, 0.2, 50) ** 3
+    code15 = (33 * main + 15 * post) / 48
+    steps = blocks.ffe_steps(main, code15)
+    assert len(steps) == 16
+    assert steps[0] == pytest.approx(main)
+    assert steps[15] == pytest.approx(code15)
+    assert steps[12] == pytest.approx((36 * main + 12 * post) / 48)
+    with pytest.raises(ValueError):
+        blocks.ffe_steps(main, code15[:-1])
+
+
+def test_averaged_step_cancels_the_offset_and_times_from_each_edge():
+    time = np.linspace(0, 4e-9, 4001)
+    rise_at, fall_at = 0.5e-9, 2.0e-9
+    edge = lambda start, delay: 0.2 * np.tanh((time - start - delay) / 20e-12)
+    differential = 0.01 + np.where(time < 1.75e-9, edge(rise_at, 300e-12), -edge(fall_at, 300e-12))
+    grid = blocks.step_grid()
+    step = blocks.averaged_step(time, differential, rise_at, fall_at, grid)
+    assert step[0] == pytest.approx(-0.2, abs=1e-3)
+    assert step[-1] == pytest.approx(0.2, abs=1e-3)
+    assert blocks.crossing_time(grid, step) == pytest.approx(300e-12, abs=0.5e-12)
+    late = blocks.averaged_step(time, differential, rise_at - 1e-12, fall_at - 1e-12, grid)
+    assert blocks.crossing_time(grid, late) - blocks.crossing_time(grid, step) == pytest.approx(1e-12, abs=0.05e-12)
+    with pytest.raises(ValueError):
+        blocks.averaged_step(time, differential, rise_at, 3.5e-9, grid)
+
+
+def test_launch_edges_pick_falling_for_even_bits_and_rising_for_odd():
+    line, transitions = blocks.step_line()
+    assert line[transitions["falling"][0]] == 1 and line[transitions["falling"][0] - 1] == 0
+    assert line[transitions["rising"][1]] == 0 and line[transitions["rising"][1] - 1] == 1
+    assert all(index % 2 == 0 for index in transitions["falling"])
+    assert all(index % 2 == 1 for index in transitions["rising"])
+    time = np.linspace(0, 6e-9, 60001)
+    source = ((time - blocks.ffe.FIRST_EDGE - 5e-12) % PERIOD) < PERIOD / 2
+    ck8 = np.where(source, VDD, 0.0)
+    edges = blocks.launch_edges(time, ck8, VDD - ck8, [20, 21])
+    assert edges[20] == pytest.approx(blocks.ffe.T_START + 20 * blocks.UI + 5e-12, abs=0.2e-12)
+    assert edges[21] == pytest.approx(blocks.ffe.T_START + 21 * blocks.UI + 5e-12, abs=0.2e-12)
+
+
+# parameter file and missing entries
+
+def parameters():
+    scalars = {"dcc_tau_ns": 1.6, "detector_tau_ns": 4.0, "short_ratio": 0.02, "cmp_offset_mv": 0.4,
+               "cmp_trim_step_mv": 2.6, "cmp_delay_ps": 60.0, "div_min_duty_pct": 18.0,
+               "div_max_duty_pct": 82.0, "odd_skew_ps": 0.8}
+    steps = [np.linspace(-0.2, 0.2, 5) * (48 - 2 * code) / 48 for code in range(16)]
+    table = {-8.0: {32: (46.1, -0.0546), 40: (49.3, -0.0098)}, 8.0: {32: (53.9, 0.0546)}}
+    return blocks.Parameters(0.7, scalars, steps, table)
+
+
+def test_parameter_file_round_trip():
+    text = blocks.parameter_text(parameters(), "test set")
+    assert text.splitlines()[0] == "# test set"
+    read = blocks.read_parameters(text)
+    assert read["dcc_input"] == {0: -8.0, 1: 8.0}
+    assert read["dcc"][(0, 40)] == pytest.approx((49.3, -9.8))
+    assert read["dcc"][(1, 32)] == pytest.approx((53.9, 54.6))
+    assert read["step"][2] == pytest.approx([-183.333, -91.667, 0.0, 91.667, 183.333], abs=1e-3)
+    assert read["cmp_trim_step_mv"] == 2.6 and read["period_ps"] == 125
+
+
+def test_parameter_writer_refuses_missing_values():
+    incomplete = parameters()
+    del incomplete.scalars["short_ratio"]
+    with pytest.raises(ValueError):
+        blocks.parameter_text(incomplete, "test")
+    empty = parameters()
+    empty.table = {}
+    with pytest.raises(ValueError):
+        blocks.parameter_text(empty, "test")
+    short = parameters()
+    short.steps = short.steps[:15]
+    with pytest.raises(ValueError):
+        blocks.parameter_text(short, "test")
+    bad = parameters()
+    bad.scalars["cmp_delay_ps"] = float("nan")
+    with pytest.raises(ValueError):
+        blocks.parameter_text(bad, "test")
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("short_ratio 0.02\n", ""),
+    lambda text: text.replace("short_ratio 0.02", "short_ratio"),
+    lambda text: text.replace("short_ratio 0.02", "short_ratio 0.0x2"),
+    lambda text: text + "gain 3\n",
+    lambda text: text.replace("step 3 5 ", "step 3 6 "),
+    lambda text: text.replace("dcc_input 1 8.0\n", ""),
+])
+def test_parameter_reader_refuses_garbled_files(change):
+    text = blocks.parameter_text(parameters(), "test")
+    with pytest.raises(ValueError):
+        blocks.read_parameters(change(text))
+
+
+def test_missing_entry_is_read():
+    text = "dcc_code = 30\nMISSING dcc_code=41 input_pct=-8\nmodel: stopped on a missing table entry\n"
+    assert blocks.missing_entry(text) == (41, -8.0)
+    assert blocks.missing_entry("dcc_code = 30\nerrors = 0\n") is None
+
+
+@pytest.mark.parametrize("text", [
+    "MISSING dcc_code=41 input_pct=-8\n",
+    "model: stopped on a missing table entry\n",
+    "MISSING dcc_code=4x1 input_pct=-8\nmodel: stopped on a missing table entry\n",
+    "MISSING dcc_code=41\nmodel: stopped on a missing table entry\n",
+    "MISSING dcc_code=41 input_pct=-8\nMISSING dcc_code=42 input_pct=-8\nmodel: stopped on a missing table entry\n",
+    "MISSING dcc_code=70 input_pct=0\nmodel: stopped on a missing table entry\n",
+])
+def test_missing_entry_refuses_garbled_output(text):
+    with pytest.raises(ValueError):
+        blocks.missing_entry(text)
