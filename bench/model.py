@@ -41,7 +41,7 @@ def cpu_seconds():
 
 # block runs, one folder a task
 
-def block_task(name, vdd, folder, duty=None):
+def block_task(name, vdd, folder, duty=None, seed=None):
     """One block measurement in its own folder; returns its name, result and CPU seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -55,10 +55,10 @@ def block_task(name, vdd, folder, duty=None):
     elif name == "dividers":
         result = blocks.divider_limits(vdd, folder)
     elif name.startswith("step"):
-        result = blocks.step_run(vdd, int(name[4:]), folder)
+        code = int(name[4:])
+        result = blocks.step_run(vdd, code, folder, ("falling", "rising") if code == 0 else ("rising",))
     elif name == "column":
-        result = blocks.Column(duty)
-        blocks.measure_code(result, blocks.MIDDLE_CODE, vdd, folder)
+        result = blocks.start_column(duty, vdd, folder, seed)
     else:
         raise ValueError(f"no block task {name}")
     return name, duty, result, cpu_seconds() - before
@@ -96,23 +96,34 @@ def common_parameters(vdd, results):
 
 
 def measure_blocks(vdd, folder, inputs, pool, build=None):
-    """Every block task and the first table run of each input, spread over the pool.
+    """Every block task and mid-scale of each input, spread over the pool.
 
-    build, if given, is started beside them. Returns the parameters, the
-    columns by input, the CPU of the block runs and the build's result.
+    The input nearest zero starts from its operating point and the others
+    are chained from it. build, if given, is started beside them. Returns
+    the parameters, the columns by input, the CPU of the block runs and the
+    build's result.
     """
     names = ["step0", f"step{blocks.POST_CODE}", "dcc_tau", "comparator", "detector", "dividers"]
     built = pool.submit(*build) if build else None
-    futures = [pool.submit(block_task, "column", vdd, folder / f"table_{duty:+.0f}", duty) for duty in inputs]
-    futures += [pool.submit(block_task, name, vdd, folder / name) for name in names]
+    seed_duty = min(inputs, key=abs)
+    seeded = pool.submit(block_task, "column", vdd, folder / f"table_{seed_duty:+.0f}", seed_duty)
+    futures = [pool.submit(block_task, name, vdd, folder / name) for name in names]
     results, columns, cpu = {}, {}, 0.0
-    for future in futures:
+
+    def collect(future):
         name, duty, result, used = future.result()
-        cpu += used
+        print(f"{name}{'' if duty is None else f' {duty:+.0f} %'}: {used:.1f} cpu s", file=sys.stderr)
         if name == "column":
             columns[duty] = result
         else:
             results[name] = result
+        return used
+
+    cpu += collect(seeded)
+    chained = [pool.submit(block_task, "column", vdd, folder / f"table_{duty:+.0f}", duty, columns[seed_duty])
+               for duty in inputs if duty != seed_duty]
+    for future in futures + chained:
+        cpu += collect(future)
     return common_parameters(vdd, results), columns, cpu, built.result() if built else None
 
 
@@ -122,6 +133,7 @@ def build_model(folder, root=ROOT, rtl=None):
     """The model bench binary, built by the model-build target into folder; returns its path and CPU."""
     before = cpu_seconds()
     folder = Path(folder).resolve()
+    folder.parent.mkdir(parents=True, exist_ok=True)
     command = ["make", "-s", "-C", str(root), "model-build", f"MODEL_DIR={folder}"]
     if rtl:
         command.append(f"RTL_DIR={rtl}")
@@ -230,7 +242,14 @@ def full_table(vdd, corner, folder, root=ROOT):
     """Every code at every input of FULL_INPUTS, written as tests/cases/model_CORNER.params."""
     codes = list(range(blocks.MIDDLE_CODE + 1, blocks.CODES)) + list(range(blocks.MIDDLE_CODE - 1, -1, -1))
     with ProcessPoolExecutor(WORKERS) as pool:
-        parameters, columns, _, _ = measure_blocks(vdd, folder, FULL_INPUTS, pool)
+        parameters, columns, _, _ = measure_blocks(vdd, folder, INPUTS, pool)
+        outer = [duty for duty in FULL_INPUTS if duty not in columns]
+        seeds = {duty: min(INPUTS, key=lambda inner: abs(inner - duty)) for duty in outer}
+        started = [pool.submit(block_task, "column", vdd, folder / f"table_{duty:+.0f}", duty, columns[seeds[duty]])
+                   for duty in outer]
+        for future in started:
+            _, duty, column, _ = future.result()
+            columns[duty] = column
         futures = [pool.submit(column_task, vdd, folder / f"table_{duty:+.0f}", columns[duty], codes)
                    for duty in FULL_INPUTS]
         finished = [future.result() for future in futures]

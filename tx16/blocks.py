@@ -28,6 +28,7 @@ LOGIC_LOAD = lane.LOGIC_LOAD
 TABLE_STEP = 2e-12
 FIRST_PERIODS = 8
 CHAINED_PERIODS = 2
+INPUT_PERIODS = 3
 RESET_RELEASE = 0.14e-9
 CONTROL_NODES = ("therm", "therm_b", "therm_f", "therm_b_f", "bin", "bin_b", "bin_f", "bin_b_f")
 BUFFER = "xclock.xbuffer."
@@ -77,7 +78,7 @@ DIVIDER_UP = (75.0, 91.0)
 DIVIDER_EDGE = CK8_EDGE_MIN
 DIVIDER_TIME_STEP = 3e-12
 
-# driver and channel: runs of ones between runs of zeros, every transition on both ck8 edges
+# driver and channel: long runs of ones and zeros, transitions launched on either ck8 edge
 RUN_BITS = 20
 STEP_DT = 1e-12
 STEP_START = 150e-12
@@ -104,10 +105,6 @@ def environment():
 def ic_lines(nodes):
     items = [f"v({node})={value:.6g}" for node, value in nodes.items()]
     return [".ic " + " ".join(items[index:index + 8]) for index in range(0, len(items), 8)]
-
-
-def final_value(wave, name):
-    return float(wave[name][-1])
 
 
 def snapshot(wave):
@@ -230,8 +227,8 @@ class Column:
     runs: int = 0
 
 
-def table_run(vdd, duty_pct, code, folder, start=None):
-    periods = CHAINED_PERIODS if start else FIRST_PERIODS
+def table_run(vdd, duty_pct, code, folder, start=None, periods=None):
+    periods = periods or (CHAINED_PERIODS if start else FIRST_PERIODS)
     name = f"table_{duty_pct:+.0f}_code{code}"
     spice.run_with_retry(table_deck(vdd, duty_pct, code, periods, start), name, TABLE_SETS, folder)
     wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "table.raw").items()}
@@ -244,16 +241,38 @@ def table_run(vdd, duty_pct, code, folder, start=None):
     return figures, snapshot(wave)
 
 
+def first_run(column, vdd, folder, start=None, periods=None):
+    figures, state = table_run(vdd, column.duty_pct, MIDDLE_CODE, folder, start, periods)
+    column.figures[MIDDLE_CODE], column.states[MIDDLE_CODE] = figures, state
+    column.runs += 1
+    return figures
+
+
+def start_column(duty_pct, vdd, folder, seed=None):
+    """A column with mid-scale measured, from its own operating point or chained from the seed column.
+
+    From a seed the run carries on from the seed's mid-scale end state with
+    the source at the new duty and the duty filter at its new means.
+    """
+    column = Column(duty_pct)
+    if seed is None:
+        first_run(column, vdd, folder)
+        return column
+    duty = 0.5 + duty_pct / 100
+    start = dict(seed.states[MIDDLE_CODE])
+    start.update(lane.filter_start((vdd * duty, vdd * (1 - duty)), {}, False))
+    first_run(column, vdd, folder, start, INPUT_PERIODS)
+    return column
+
+
 def measure_code(column, code, vdd, folder):
     """ck8 duty and detector difference at a code, chained from the nearest code measured at that input."""
     if code in column.figures:
         return column.figures[code]
     if not column.states:
-        figures, state = table_run(vdd, column.duty_pct, MIDDLE_CODE, folder)
-        column.figures[MIDDLE_CODE], column.states[MIDDLE_CODE] = figures, state
-        column.runs += 1
+        first_run(column, vdd, folder)
         if code == MIDDLE_CODE:
-            return figures
+            return column.figures[code]
     nearest = min(column.states, key=lambda known: (abs(known - code), known))
     start = chained_start(column.states[nearest], code, vdd)
     figures, state = table_run(vdd, column.duty_pct, code, folder, start)
@@ -386,7 +405,11 @@ def filter_deck(vdd, segments, cal_short):
 
 
 def detector(vdd, folder):
-    """Filter time constant (ns) and the share of the difference left with the short on."""
+    """Filter time constant (ns) and the share of a difference step left with the short on.
+
+    Both figures come from the step of the input duty, so that an offset of
+    the short itself cancels.
+    """
     segments = [dcc.Segment(0, FILTER_FROM_PCT, FILTER_BEFORE), dcc.Segment(0, FILTER_TO_PCT, FILTER_AFTER)]
     step = dcc.schedule_times(segments)[1]
     settled = {}
@@ -397,12 +420,14 @@ def detector(vdd, folder):
         wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "filter.raw").items()}
         count = FILTER_BEFORE + FILTER_AFTER - 1
         centres, means = period_means(wave["time"], wave["v(fp)"] - wave["v(fn)"], dcc.FIRST_RISE, count)
+        before = float(np.mean(means[FILTER_BEFORE - 4:FILTER_BEFORE - 1]))
         if cal_short:
-            settled[cal_short] = float(np.mean(means[-SETTLED_PERIODS:]))
+            settled[cal_short] = float(np.mean(means[-SETTLED_PERIODS:])) - before
         else:
-            settled[cal_short], _, tau = fit_first_order(centres, means, step, 4e-9)
+            final, _, tau = fit_first_order(centres, means, step, 4e-9)
+            settled[cal_short] = final - before
     if abs(settled[False]) < 1e-3:
-        raise spice.SimulationError(f"the filter difference settles at only {settled[False] * 1e3:.3f} mV")
+        raise spice.SimulationError(f"the filter difference moves by only {settled[False] * 1e3:.3f} mV")
     return tau * 1e9, settled[True] / settled[False]
 
 
@@ -616,19 +641,26 @@ def divider_limits(vdd, folder):
 
 # driver and channel
 
-def step_line(run=RUN_BITS):
-    """Runs of ones between runs of zeros: the first pair of transitions on odd line bits, the second on even.
+def step_line(kinds=("falling", "rising"), run=RUN_BITS):
+    """Runs of ones between runs of zeros, each pair of transitions launched on the named ck8 edge.
 
     Line bits 0, 2, 4 ... leave on a falling ck8 edge and the others on a
     rising one. Returns the bits and the indices of the rising and falling
-    transitions of each pair.
+    transition of each pair.
     """
-    bits = [0] * run + [1] * run + [0] * (run + 1) + [1] * run + [0] * (run + 2)
+    if run % 2:
+        raise ValueError("a run of ones must be even to keep both its transitions on one edge")
+    bits = [0] * run
+    transitions = {}
+    for kind in kinds:
+        if len(bits) % 2 != (0 if kind == "falling" else 1):
+            bits.append(0)
+        transitions[kind] = (len(bits), len(bits) + run)
+        bits += [1] * run + [0] * run
+    bits += [0] * 2
     if len(bits) % 2:
         bits.append(0)
-    falling_launch = (run, 2 * run)
-    rising_launch = (3 * run + 1, 4 * run + 1)
-    return np.asarray(bits, dtype=np.int8), {"falling": falling_launch, "rising": rising_launch}
+    return np.asarray(bits, dtype=np.int8), transitions
 
 
 def step_deck(vdd, code, line, stop):
@@ -699,9 +731,9 @@ def crossing_time(grid, step):
     return float(found[0])
 
 
-def step_run(vdd, code, folder):
-    """Averaged far-end step of one FFE code, launched on a rising and on a falling ck8 edge."""
-    line, transitions = step_line()
+def step_run(vdd, code, folder, kinds=("falling", "rising")):
+    """Averaged far-end step of one FFE code, launched on each named ck8 edge."""
+    line, transitions = step_line(kinds)
     stop = ffe.T_START + (line.size + 1) * UI
     spice.run_with_retry(step_deck(vdd, code, line, stop), f"step_code{code}", PLAIN_SETS, folder)
     wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "step.raw").items()}
