@@ -262,6 +262,7 @@ def full_table(vdd, corner, folder, root=ROOT):
         first, rest = text.split("\n", 1)
         text = "\n".join([first] + stopped + [rest])
     target = root / "tests" / "cases" / f"model_{corner}.params"
+    target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
     print(f"entries = {sum(len(column.figures) for column, _, _ in finished)}")
     print(f"stopped = {sum(len(codes) for _, codes, _ in finished)}")

@@ -14,7 +14,7 @@ FIGURES = {"dcc_code": 30, "trim_code": -2, "ffe_code": 3, "ck8_duty_pct": 50.1,
            "dcc_lock_us": 6.5, "eye_height_mv": 180.0, "eye_width_ui": 0.8, "eye_width_1e12_ui": 0.7,
            "errors": 0, "bits": 100000, "flags": 33}
 
-# stands in for the model binary: asks for code 40 until the table holds it, then prints its figures
+# fake model binary that asks for code 40 until the table holds it
 FAKE = """#!{python}
 import sys
 arguments = dict(item[1:].split("=", 1) for item in sys.argv[1:] if "=" in item)
