@@ -52,22 +52,25 @@ FILTER_STEP = 2e-12
 SETTLED_PERIODS = 16
 
 # comparator, fed through the filter's output section from dc sources
-SOURCE_OHM = "1k"
+SOURCE_OHM = "500"
 SOURCE_CAP = "480f"
-STROBE_PERIOD = 2.5e-9
-STROBE_HIGH = 1e-9
+STROBE_PERIOD = 1.25e-9
+STROBE_HIGH = 0.4e-9
 STROBE_EDGE = 15e-12
-DECISION_DELAY = 0.5e-9
+DECISION_DELAY = 0.3e-9
 STROBE_COUNT = 48
 FLIP_SPAN = 60e-3
 FLIP_RESOLUTION = 0.2e-3
 BISECTIONS = 14
 TRIMS = (-15, 0, 15)
-DELAY_OVERDRIVE = 2e-3
+# at ff the decision after an opposite one needed about 2 mV more than the flip point, so the delay
+# is read 5 mV away from it
+DELAY_OVERDRIVE = 5e-3
 COMPARATOR_STEP = 1e-12
 # near its flip point the comparator can lose the time step at a strobe edge under the default
-# trapezoidal method and under gear with 20 ps steps; each set below ran through the cases that failed
-COMPARATOR_SETS = [("rshunt=1e9 method=gear", 10e-12), ("rshunt=1e9 method=gear", 4e-12), ("rshunt=1e9", 4e-12)]
+# trapezoidal method and under gear with 20 ps steps, and at ff with 10 ps steps it decided +2 mV
+# low and -2 mV high; each set below ran through those cases
+COMPARATOR_SETS = [("rshunt=1e9 method=gear", 4e-12), ("rshunt=1e9 method=gear", 2e-12), ("rshunt=1e9", 2e-12)]
 
 # dividers, duty stepped every few periods until ck4 stops
 DIVIDER_PERIODS = 2
