@@ -15,13 +15,14 @@ sys.path.insert(0, str(ROOT / "bench"))
 import dcc  # noqa: E402
 import ffe  # noqa: E402
 import lane  # noqa: E402
+import transistor_search  # noqa: E402
 from tx16 import measure, spice  # noqa: E402
 from tx16.stimulus import CK8_EDGE_MIN, clock_pwl  # noqa: E402
 
 CK8 = lane.CK8
 UI = lane.UI
 CODES = 1 << lane.DCC_BITS
-MIDDLE_CODE = lane.DCC_START
+MIDDLE_CODE = transistor_search.DCC_START
 LOGIC_LOAD = lane.LOGIC_LOAD
 
 # dcc table: one long run at mid-scale, then each code chained from the nearest one measured
@@ -189,7 +190,7 @@ def table_deck(vdd, duty_pct, code, periods, start=None):
     lines += clock_loads()
     lines += [f"cck1 ck1 0 {LOGIC_LOAD}", f"cck500 ck500 0 {LOGIC_LOAD}",
               "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd vss dccsense"]
-    nodes = dict(start) if start else lane.filter_start((vdd * duty, vdd * (1 - duty)), {}, False)
+    nodes = dict(start) if start else transistor_search.filter_start((vdd * duty, vdd * (1 - duty)), {}, False)
     lines += ic_lines(nodes)
     written = stop - 2 * CK8 - 10e-12
     lines += [f".option {spice.SOLVER}",
@@ -263,7 +264,7 @@ def start_column(duty_pct, vdd, folder, seed=None):
         return column
     duty = 0.5 + duty_pct / 100
     start = dict(seed.states[MIDDLE_CODE])
-    start.update(lane.filter_start((vdd * duty, vdd * (1 - duty)), {}, False))
+    start.update(transistor_search.filter_start((vdd * duty, vdd * (1 - duty)), {}, False))
     first_run(column, vdd, folder, start, INPUT_PERIODS)
     return column
 
@@ -398,7 +399,7 @@ def filter_deck(vdd, segments, cal_short):
     lines += dcc.clock_sources(vdd, segments, lane.CLOCK_EDGE)
     lines += lane.static_source("short", "cal_short", vdd if cal_short else 0)
     lines += ["xfilter ck8_p ck8_n cal_short fp fn vdd 0 duty_filter"]
-    nodes = lane.filter_start((vdd * first, vdd * (1 - first)), {}, cal_short)
+    nodes = transistor_search.filter_start((vdd * first, vdd * (1 - first)), {}, cal_short)
     lines += ic_lines({node.replace("xsense.xfilter.", "xfilter.").replace("xsense.", ""): value
                        for node, value in nodes.items()})
     lines += [f".option {spice.SOLVER}", ".save v(fp) v(fn)",
