@@ -36,11 +36,13 @@ lane: all
 dcc-closed-loop: all
 	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
 
-plots: all
+plots: all model-build
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
 	$(PYTHON) -m tx16.linkbudget --bathtub plots/bathtub.png
 	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
-	$(PYTHON) -m tx16.plots search --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/search_tt.png
+	$(MODEL_DIR)/Vmodel_tb +params=tests/cases/model_tt.params +input_duty_pct=-8 +train_only \
+	  +trace=$(MODEL_DIR)/training_tt.trace
+	$(PYTHON) -m tx16.plots training --trace $(MODEL_DIR)/training_tt.trace --out plots/training_tt.png
 
 # real-number model around the logic, one binary for the model bench and its tests
 MODEL_DIR ?= build/model

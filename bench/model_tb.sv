@@ -12,6 +12,7 @@ module model_tb;
   localparam int  LOCK_TIMEOUT_CYCLES = 50000;
   localparam int  TRAINING_BITS = 2048;
   localparam int  SETTLE_BITS = 64;
+  localparam real TRACE_TRACKING_PS = 3e6;
 
   // random and deterministic jitter assumed for the PLL and supply, which no transistor bench has
   localparam real ASSUMED_RJ_PS = 0.3;
@@ -115,6 +116,44 @@ module model_tb;
     if (recording) begin
       #1 $fdisplay(record_file, "%02x", model.d8_captured);
     end
+
+  // training trace, from reset release to a few microseconds into tracking
+  int  trace_file;
+  bit  tracing;
+  real trace_start_ps;
+
+  function automatic void trace_line();
+    automatic int trim = model.cmp_trim[4] ? -int'(model.cmp_trim[3:0]) : int'(model.cmp_trim[3:0]);
+    if (!tracing) return;
+    $fdisplay(trace_file, "%.5f %0d %0d %0d %0d %0d %.3f", ($realtime - trace_start_ps) / 1e6,
+              model.core.state, model.dcc_code, trim, model.cal_short, model.cmp_out, model.ck8_duty_pct);
+  endfunction
+
+  always @(model.dcc_code, model.cmp_trim, model.cal_short, model.core.state) trace_line();
+
+  // a decision is logged once cmp_out holds it, even when the value does not change
+  always @(posedge model.cmp_clk) begin
+    #(tx16_params::cmp_delay_ps + 1.0);
+    trace_line();
+  end
+
+  initial begin
+    string trace_name;
+    if ($value$plusargs("trace=%s", trace_name)) begin
+      trace_file = $fopen(trace_name, "w");
+      if (trace_file == 0) $fatal(1, "model_tb: cannot write %s", trace_name);
+      $fdisplay(trace_file, "# time_us state dcc_code trim cal_short cmp_out ck8_duty_pct");
+      @(negedge rst_n);
+      @(posedge rst_n);
+      trace_start_ps = $realtime;
+      tracing = 1'b1;
+      trace_line();
+      wait (status[0]);
+      #(TRACE_TRACKING_PS);
+      tracing = 1'b0;
+      $fclose(trace_file);
+    end
+  end
 
   task automatic write_register(int address, int value);
     @(posedge word_clk);
@@ -245,6 +284,7 @@ module model_tb;
     $display("errors = %0d", check_errors);
     $display("bits = %0d", check_bits);
     $display("flags = %0d", status);
+    if (trace_file != 0) wait (!tracing);
     $finish(0);
   end
 

@@ -1,4 +1,4 @@
-"""Plots for the datasheet, made from the lane bench's saved far-end waveform."""
+"""Plots for the datasheet: the lane's far-end eye and the model's training trace."""
 
 import argparse
 import sys
@@ -37,46 +37,93 @@ def eye_plot(run_folder, out, title):
     plt.close(figure)
 
 
-def search_plot(run_folder, out, title):
-    """Steps of the lane's stand-in search in the sequencer's order, each with its decision."""
-    import json
+TRACE_FIELDS = ("time_us", "state", "dcc_code", "trim", "cal_short", "cmp_out", "ck8_duty_pct")
+STAGES = {0: "start", 1: "trim", 2: "search", 3: "trim", 4: "refine", 5: "track", 6: "hold"}
 
+
+def read_trace(path):
+    """The model bench's training trace as one array a column.
+
+    A trace holds one line a comparator decision or code change with the
+    fields of TRACE_FIELDS; lines starting with # are comments. A line that
+    does not parse, a time that runs backwards or an empty trace raises.
+    """
+    columns = {name: [] for name in TRACE_FIELDS}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            if len(fields) != len(TRACE_FIELDS):
+                raise ValueError
+            values = [float(fields[0])] + [int(field) for field in fields[1:6]] + [float(fields[6])]
+            if values[1] not in STAGES or values[4] not in (0, 1) or values[5] not in (0, 1):
+                raise ValueError
+            if not (np.isfinite(values[0]) and 0 < values[6] < 100):
+                raise ValueError
+        except ValueError:
+            raise ValueError(f"{path} line {number} is garbled: '{line.strip()[:60]}'") from None
+        if columns["time_us"] and values[0] < columns["time_us"][-1]:
+            raise ValueError(f"{path} line {number}: time runs backwards")
+        for name, value in zip(TRACE_FIELDS, values):
+            columns[name].append(value)
+    if not columns["time_us"]:
+        raise ValueError(f"{path} holds no trace line")
+    return {name: np.asarray(values) for name, values in columns.items()}
+
+
+def decisions(trace):
+    """True for the lines that log a comparator decision.
+
+    A decision line repeats the state, code, trim and short of the line
+    before it, because the logic changes none of them at a strobe.
+    """
+    changed = np.zeros(trace["time_us"].size, dtype=bool)
+    changed[0] = True
+    for name in ("state", "dcc_code", "trim", "cal_short"):
+        changed[1:] |= np.diff(trace[name]) != 0
+    return ~changed
+
+
+def training_plot(trace_file, out, title):
+    """ck8 duty and dcc_code through the sequencer's stages, each decision marked on the code."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    import matplotlib.ticker
 
-    trace = json.loads((Path(run_folder) / "search_trace.json").read_text())
-    if not trace:
-        raise ValueError("the search trace is empty")
-    steps = np.arange(len(trace))
-    figure, (trim_axes, code_axes, difference_axes) = plt.subplots(3, 1, figsize=(6.4, 5.6), dpi=100,
-                                                                    sharex=True)
-    series = [(trim_axes, "trim", "comparator trim"), (code_axes, "dcc_code", "dcc_code"),
-              (difference_axes, "difference_mv", "settled filter\ndifference (mV)")]
-    for axes, key, label in series:
-        values = [step[key] for step in trace]
-        axes.plot(steps, values, color="grey", linewidth=0.6)
-        for index, step in enumerate(trace):
-            colour = "tab:red" if step["high"] else "tab:blue"
-            axes.plot(index, step[key], marker="^" if step["high"] else "v", linestyle="none",
-                      color=colour, markerfacecolor=colour if step["strobed"] else "none")
-        axes.set_ylabel(label)
-        axes.grid(alpha=0.3)
+    trace = read_trace(trace_file)
+    time = trace["time_us"]
+    figure, (duty_axes, code_axes) = plt.subplots(2, 1, figsize=(8.0, 5.0), dpi=100, sharex=True)
+    duty_axes.step(time, trace["ck8_duty_pct"], where="pre", color="tab:blue", linewidth=0.9)
+    duty_axes.axhline(50, color="black", linewidth=0.5)
+    duty_axes.set_ylabel("ck8 duty (%)")
+    code_axes.step(time, trace["dcc_code"], where="post", color="grey", linewidth=0.9)
 
-    # one band a phase: trim, dcc, trim again, dcc again
+    # decisions of the open detector, up when ck8 is too high
+    decided = np.flatnonzero(decisions(trace) & (trace["cal_short"] == 0))
+    for high, marker, colour in ((1, "^", "tab:red"), (0, "v", "tab:blue")):
+        chosen = decided[trace["cmp_out"][decided] == high]
+        code_axes.plot(time[chosen], trace["dcc_code"][chosen], marker=marker, linestyle="none",
+                       markersize=3, color=colour)
+    code_axes.set_ylabel("dcc_code")
+    code_axes.set_xlabel("time from reset release (us; up: ck8 duty high, down: low)")
+
+    # one band a stage
     start = 0
-    for index in range(1, len(trace) + 1):
-        if index == len(trace) or trace[index]["phase"] != trace[start]["phase"]:
-            for axes, _, _ in series:
-                axes.axvspan(start - 0.5, index - 0.5, color="tab:grey", alpha=0.08 * (1 + len(axes.patches) % 2))
-            trim_axes.text((start + index - 1) / 2, 1.02, trace[start]["phase"], ha="center", va="bottom",
-                           transform=trim_axes.get_xaxis_transform(), fontsize=8)
+    for index in range(1, time.size + 1):
+        if index == time.size or trace["state"][index] != trace["state"][start]:
+            stop = time[index] if index < time.size else time[-1]
+            state = int(trace["state"][start])
+            for axes in (duty_axes, code_axes):
+                axes.axvspan(time[start], stop, color="tab:grey", alpha=0.06 * (1 + state % 2), linewidth=0)
+            if stop - time[start] > 0.04 * (time[-1] - time[0]):
+                duty_axes.text((time[start] + stop) / 2, 1.02, STAGES[state], ha="center", va="bottom",
+                               transform=duty_axes.get_xaxis_transform(), fontsize=8)
             start = index
-    difference_axes.axhline(0, color="black", linewidth=0.5)
-    difference_axes.xaxis.set_major_locator(matplotlib.ticker.MaxNLocator(integer=True))
-    difference_axes.set_xlabel("search step (up: high, down: low; hollow: not strobed)")
-    trim_axes.set_title(title, pad=14)
+    for axes in (duty_axes, code_axes):
+        axes.grid(alpha=0.3)
+        axes.set_xlim(time[0], time[-1])
+    duty_axes.set_title(title, pad=16, fontsize=10)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -84,15 +131,21 @@ def search_plot(run_folder, out, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["eye", "search"])
-    parser.add_argument("--run", required=True, help="lane run folder holding lane_eye.npz")
+    parser.add_argument("kind", choices=["eye", "training"])
+    parser.add_argument("--run", help="lane run folder holding lane_eye.npz")
+    parser.add_argument("--trace", help="training trace written by the model bench with +trace")
     parser.add_argument("--out", required=True)
     parser.add_argument("--title")
     args = parser.parse_args(argv)
     if args.kind == "eye":
+        if not args.run:
+            parser.error("eye needs --run")
         eye_plot(args.run, args.out, args.title or "Far-end eye, transistor lane, tt")
     else:
-        search_plot(args.run, args.out, args.title or "Stand-in search on the transistor detector, tt")
+        if not args.trace:
+            parser.error("training needs --trace")
+        training_plot(args.trace, args.out,
+                      args.title or "Model at tt with the transistor tt table, training at -8 % input duty")
     return 0
 
 
