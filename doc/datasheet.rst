@@ -193,6 +193,362 @@ Ports of tx16_analog
      - out
      - driver outputs to the pads
 
+Real-number model
+-----------------
+
+``tx16_model`` contains ``tx16_logic`` unchanged and one SystemVerilog module
+for each analog block around it. Every analog parameter is read at time 0
+from a text file named by the plusarg ``+params``, one key a line, as
+measured on transistors at one corner. The model bench ``model_tb``
+(``bench/model_tb.sv``) is its top. It is built with Verilator by
+``make model-build`` into ``build/model``. Verilator is used because the
+eye sums the steps of the recent bits at 256 phases of every bit, which was
+too slow under Icarus Verilog, and Icarus Verilog 13 does not compile the
+present sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - File
+     - Models
+   * - ``tx16_clock``
+     - ``model/tx16_clock.sv``
+     - ``ckbuf_dcc``, its DAC and control-line filter, and the ck8 edges
+   * - ``tx16_dividers``
+     - ``model/tx16_dividers.sv``
+     - the four ``div2`` stages
+   * - ``tx16_detector``
+     - ``model/tx16_detector.sv``
+     - ``duty_filter`` with its short, and ``strongarm`` with its offset
+       and trim
+   * - ``tx16_tree``
+     - ``model/tx16_tree.sv``
+     - the 8:4 and 4:2 latch muxes and the final stage's capture and launch
+   * - ``tx16_line``
+     - ``model/tx16_line.sv``
+     - predriver, driver, pads and channel as the far-end step of each FFE
+       code, the receiver's sampler and the eye
+   * - ``tx16_params``
+     - ``model/tx16_params.sv``
+     - the parameter file, its checks and the table look-ups
+
+Equations
+~~~~~~~~~
+
+The ck8 period is T (``period_ps``). The applied code c sets a target duty
+D*(c, x) and a target detector difference V*(c, x) from the DCC table at the
+input duty error x. At a column's own input the table entry is used, and
+between two columns it is interpolated linearly. The table is never
+extrapolated. Once a ck8 cycle, the duty and the difference settle towards
+their targets through the DAC's control-line filter, and ck8 is high for
+T·D/100 of the cycle::
+
+   D[n] = D[n-1] + a·(D*(c, x) - D[n-1])      a = 1 - exp(-T / dcc_tau_ns)
+   V[n] = V[n-1] + a·(V*(c, x) - V[n-1])
+
+The duty filter settles once a ck8 cycle towards V, or towards
+``short_ratio``·V while ``cal_short`` is asserted. On each rising edge of
+``cmp_clk`` the comparator decides on the filtered difference F, and
+``cmp_out`` follows ``cmp_delay_ps`` later and holds to the next strobe::
+
+   F[n] = F[n-1] + b·(V[n] - F[n-1])          b = 1 - exp(-T / detector_tau_ns)
+   cmp_out = F + cmp_offset_mv + trim·cmp_trim_step_mv > 0
+
+Here trim is the signed value of ``cmp_trim`` (-15 to +15).
+
+ck4 toggles on each ck8 rising edge while D stays within
+``div_min_duty_pct`` to ``div_max_duty_pct`` and holds outside it. ck2, ck1
+and ck500 toggle on the rising edge of the clock above. Each stage changes
+25 ps after its parent rises, and the tree's latch muxes 30 ps after their
+select or data. These two delays are nominal and set only the order of
+events, because the line is retimed on ck8.
+
+``d8`` reaches the 8:4 stage 225 ps after it changes, in the middle of its
+window. The 8:4 stage captures it on ck2 rising and the 4:2 stage on ck4
+rising, by the map under Bit order. The final stage takes both streams on a
+ck8 rising edge. It launches the odd bit at the following falling edge plus
+``odd_skew_ps`` and the even bit at the next rising edge.
+
+Line bit n launched at t_n gives the far-end differential voltage by
+superposition of the step s_k of the FFE code k, the number of ``post_en``
+bits set::
+
+   v(t) = s_k(0) + sum over n of (b_n - b_(n-1))·(s_k(t - t_n) - s_k(0))      b_n in {0, 1}
+
+s_k(t) is sampled every ``step_dt_ps`` from ``step_start_ps`` after the
+launching edge. It is linear between samples, its first sample before them
+and its last after them. A bit older than the last sample adds its settled
+term, so each sample sums about 20 bits.
+
+The receiver samples bit n at g_n + c_k + (p - 128)·UI/128 for phases p = 0
+to 255, where g_n is the bit's skew-free launch time, UI is T/2, and c_k is
+the time at which s_k first passes halfway plus UI/2. For each phase the
+lowest one L(p) and the highest zero H(p) are kept. The eye height is the
+largest L(p) - H(p), found at phase p*. The eye width is the span around p*
+over which min(L(p), -H(p)) stays above zero, with both ends interpolated
+linearly to zero, in UI. A bit is decided as v > 0 at the sampling phase.
+
+Model bench
+~~~~~~~~~~~
+
+The bench asserts ``rst_n`` 10 ps after time 0 and releases it 5 ns later.
+It waits for status bit 0 (locked), at most 50,000 ck500 cycles. It then
+writes each FFE code 0 to 15 into the ``ffe`` register and measures the eye
+over 2,048 PRBS31 bits after 64 settling bits. The code with the largest
+height wins, then the widest. The long run sends PRBS31 (or the pattern
+given by ``+pattern``) at that code for ``+bits`` bits (100,000 by default)
+and decides each bit at the winning phase into the PRBS checker of
+``tx16_prbs``. With ``+train_only`` the last step is 2,048 bits long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Computed as
+   * - ``dcc_lock_us``
+     - time from the release of ``rst_n`` to the first ck500 rising edge at
+       which status bit 0 is set
+   * - ``ck8_duty_pct``
+     - mean of D over every ck8 cycle from lock to the end of the run
+   * - ``dcc_residual_pct``
+     - largest deviation of D from 50 over the same cycles
+   * - ``eye_height_mv``, ``eye_width_ui``
+     - the eye of the long run at the chosen FFE code
+   * - ``eye_width_1e12_ui``
+     - ``eye_width_ui`` - (DJ + 2·7.03·RJ)/UI, with an assumed RJ of 0.3 ps
+       rms and DJ of 2 ps printed beside it as ``assumed_rj_ps`` and
+       ``assumed_dj_ps``. They stand for the PLL and the supply, which no
+       transistor bench has.
+   * - ``errors``, ``bits``
+     - the PRBS checker's counts after it has locked
+   * - ``flags``
+     - the status byte at the end of the run
+
+The model stops with a failure on a garbled or missing parameter file, a
+divided clock edge that is not 25 ps after its parent's rising edge, a
+``dcc_code`` outside 8 to 56, an unknown value on any code or control into
+the analog models, a ``post_en`` that is not a thermometer code, 64 ck8
+cycles without a ck500 rising edge, or no lock in time. A code that the
+table lacks at the columns in use stops the run without a failure after the
+lines ``MISSING dcc_code=C input_pct=D`` and ``model: stopped on a missing
+table entry``, so that the entry can be measured and the run repeated.
+
+With ``+trace=FILE`` the bench writes one line for each comparator decision
+and each change of state, code, trim or short, from the release of
+``rst_n`` to 3 us after lock. Each line holds the time from release in us,
+the sequencer state (register 7), ``dcc_code``, the signed trim,
+``cal_short``, ``cmp_out`` and D in %. ``make plots`` draws it as
+``plots/training_tt.png``.
+
+Parameters
+~~~~~~~~~~
+
+The parameters are measured at the file's corner by ``tx16/blocks.py``,
+which the model bench script runs, except those marked fixed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+     - Block run
+   * - ``vdd``
+     - V
+     - supply
+     - fixed, the corner's supply
+   * - ``period_ps``
+     - ps
+     - ck8 period, 125
+     - fixed
+   * - ``dcc_input`` column x
+     - %
+     - input duty error of a table column, ascending
+     - the inputs the bench chooses, -15, -8, 0, 8 and 15 for a full table
+   * - ``dcc`` column code D V
+     - %, mV
+     - settled ck8 duty and detector difference at a code and column
+     - ``table_run``: the clock path with its bias and real ck8 loads (the
+       final stage's eleven CML clock cells with data held, the divider
+       chain, the detector and the logic loads on ck1 and ck500). Code 32 runs
+       8 periods from its operating point. Every other code runs 2 periods
+       chained from the end state of the nearest measured code, with the DAC
+       control lines at the new code, and each other column starts from the
+       code-32 state for 3 periods. The duty is read over the last whole
+       period of ck8 - ck8b and the difference is mean ck8 less mean ck8b
+       over it.
+   * - ``dcc_tau_ns``
+     - ns
+     - first-order settling of the DAC control lines
+     - ``dcc_tau``: ``ckbuf_dcc`` alone with 60 fF a side, code stepped from
+       24 to 40 (thermometer lines only), time to 63 % of the per-period
+       duty's move
+   * - ``detector_tau_ns``
+     - ns
+     - first-order settling of the duty filter
+     - ``detector``: ``duty_filter`` alone, input duty stepped from 0 to
+       4 %, a first-order fit to the per-period mean of fp - fn
+   * - ``short_ratio``
+     - 1
+     - share of the detector difference left with ``cal_short`` asserted
+     - ``detector``: the same step with the short on, the settled move over
+       the last 16 periods against the move with it off
+   * - ``cmp_offset_mv``
+     - mV
+     - comparator offset in the decision rule
+     - ``comparator``: ``strongarm`` alone fed from dc sources through
+       500 ohm and 480 fF, strobed every 1.25 ns in one ngspice session,
+       flip point bisected at trim 0. The offset is minus the flip point.
+   * - ``cmp_trim_step_mv``
+     - mV
+     - input-referred step of one trim LSB
+     - ``comparator``: flip points at trims -15 and +15, their difference
+       over 30
+   * - ``cmp_delay_ps``
+     - ps
+     - strobe rising edge to ``cmp_out`` valid
+     - ``comparator``: strobe at vdd/2 to ``cmp_out`` at vdd/2 with 5 mV of
+       overdrive, the longer of a rising and a falling decision
+   * - ``div_min_duty_pct``, ``div_max_duty_pct``
+     - %
+     - ck8 duty range over which the first ``div2`` divides
+     - ``dividers``: the four ``div2`` stages with the logic loads, input
+       duty stepped by 1 % every 2 periods from 25 down to 9 % and from 75
+       up to 91 %, the last duty at which every ck4 period holds exactly two
+       ck8 periods. A limit at the end of a sweep means that the chain still
+       divided there.
+   * - ``step_dt_ps``, ``step_start_ps``
+     - ps
+     - spacing and start of the step samples after the launching ck8 edge
+     - fixed at 1 and 150
+   * - ``step`` code count samples
+     - mV
+     - far-end step rxp - rxn of each FFE code 0 to 15
+     - ``step0`` and ``step15``: the final stage with its bias, the channel
+       and ``rx_term``, ck8 through 50 ohm and ``odd`` and ``even`` through
+       200 ohm, runs of 20 ones and zeros. The step is half the rising
+       response less the falling one, each from its launching ck8 crossing
+       at the final stage's pins. Codes 1 to 14 are built from codes 0 and
+       15 with the 48 units adding linearly. The post pair's step is
+       p = (48·s_15 - 33·s_0)/15 and s_k = ((48 - k)·s_0 + k·p)/48.
+   * - ``odd_skew_ps``
+     - ps
+     - extra delay of a bit launched on a ck8 falling edge
+     - ``step0``: the halfway crossing of a step launched on a falling edge
+       less that of one launched on a rising edge
+
+Results at tt
+~~~~~~~~~~~~~
+
+The figures below are model estimates. They are from the model bench built
+from commit 3ef0fe4 and run on the tt parameter file written by
+``bench/model.py --full-table`` (``tests/cases/model_tt.params`` of commit
+6d2c38f), PRBS31 throughout. The training runs use ``+train_only``, so their
+eye is measured over 2,048 bits. A training run took 1.3 s and a long run
+6.4 to 7.5 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input duty error (%)
+     - -15
+     - -8
+     - 0
+     - +8
+     - +15
+   * - ``dcc_code``
+     - 56
+     - 53
+     - 32
+     - 11
+     - 8
+   * - ``trim_code``
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``ffe_code``
+     - 5
+     - 5
+     - 5
+     - 5
+     - 6
+   * - ``ck8_duty_pct``
+     - 44.114
+     - 50.029
+     - 50.007
+     - 49.933
+     - 56.379
+   * - ``dcc_residual_pct``
+     - 5.886
+     - 0.277
+     - 0.190
+     - 0.280
+     - 6.539
+   * - ``dcc_lock_us``
+     - 2.302
+     - 2.952
+     - 2.956
+     - 2.956
+     - 2.566
+   * - ``eye_height_mv``
+     - 249.27
+     - 261.65
+     - 261.76
+     - 261.78
+     - 247.40
+   * - ``eye_width_ui``
+     - 0.8308
+     - 0.9363
+     - 0.9379
+     - 0.9381
+     - 0.8158
+   * - ``eye_width_1e12_ui``
+     - 0.7313
+     - 0.8368
+     - 0.8384
+     - 0.8386
+     - 0.7163
+   * - ``flags``
+     - 35
+     - 33
+     - 33
+     - 33
+     - 35
+
+Flags 33 are locked and tracking (status bits 0 and 5). At -15 and +15 %
+the code stops at the end of the window with ``dcc_range_error`` set as well
+(35), because the DAC does not reach 50 % inside codes 8 to 56 at tt. The
+default runs of 100,000 bits at -8 and +8 % trained to the same codes and
+gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Input duty error (%)
+     - Errors in bits
+     - ``eye_height_mv``
+     - ``eye_width_ui``
+     - ``eye_width_1e12_ui``
+     - ``dcc_residual_pct``
+   * - -8
+     - 0 in 100,032
+     - 260.94
+     - 0.9278
+     - 0.8283
+     - 0.277
+   * - +8
+     - 0 in 100,032
+     - 261.03
+     - 0.9280
+     - 0.8285
+     - 0.280
+
+The training trace at -8 % is ``plots/training_tt.png``. Once locked, the
+code alternates between 52 and 53, whose duties lie either side of 50 %.
+
 Results
 -------
 
@@ -684,6 +1040,8 @@ Open items
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The real-number model, the logic and the logic's flow are
-not built, so no figure here comes from the model except the link
-budget's, which is called an estimate where it is given.
+which CI prints. The logic and the logic's flow are not built. The
+real-number model and its bench are built, and their figures under
+Real-number model come from runs at tt only. The model bench under sign-off
+at every corner, the agreement of its eye with the lane's and the planted
+fault that it must catch stay open.
