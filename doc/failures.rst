@@ -281,6 +281,33 @@ Raw files cut inside a point
    A raw file cut in the middle of a point was read as a shorter run. The
    reader now compares the point count with its header and fails.
 
+Model
+-----
+
+Reset never applied in a two-state simulator
+   The model bench held ``rst_n`` low from time 0. Verilator starts every
+   variable at zero, so ``rst_n`` never fell and no asynchronous reset in
+   the logic or the dividers took effect. The run started from the
+   simulator's zero state instead of the reset state. The bench now drives
+   ``rst_n`` high at time 0 and low 10 ps later, and the model's checks
+   start only after a reset has been applied and released.
+
+Endless run when ck500 stops
+   A ck8 duty outside ``div_min_duty_pct`` to ``div_max_duty_pct`` holds the
+   first divider, so ck500 stops. Every wait of the bench on ``word_clk``
+   then never returns, the lock time-out included, because it counts ck500
+   cycles, and the run could go on for ever on ck8 events alone. The bench
+   now counts ck8 rising edges since the last ``word_clk`` rising edge and
+   stops with a failure after 64. A test raises ``div_min_duty_pct`` above
+   the trained duty and expects that stop.
+
+Slow eye arithmetic
+   The eye sums the steps of the earlier bits at 256 phases of every bit,
+   and under Icarus Verilog the FFE sweep's sixteen 2,048-bit eyes were far
+   too slow. The model is built with Verilator, and a bit older than the
+   step's last sample adds only its settled value, so each sample sums about
+   20 bits. The default long run of 100,000 bits at tt and -8 % took 7.5 s.
+
 Link budget
 -----------
 
