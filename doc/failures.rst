@@ -286,11 +286,12 @@ Model
 
 Reset never applied in a two-state simulator
    The model bench held ``rst_n`` low from time 0. Verilator starts every
-   variable at zero, so ``rst_n`` never fell and no asynchronous reset in
-   the logic or the dividers took effect. The run started from the
-   simulator's zero state instead of the reset state. The bench now drives
-   ``rst_n`` high at time 0 and low 10 ps later, and the model's checks
-   start only after a reset has been applied and released.
+   variable at zero, so ``rst_n`` never fell. The logic's clocks stand still
+   while the dividers are in reset, so the logic's flops saw neither an edge
+   of ``rst_n`` nor a clock edge and kept the simulator's zero state instead
+   of their reset values. The bench now drives ``rst_n`` high at time 0 and
+   low 10 ps later, and the model's checks start only after a reset has been
+   applied and released.
 
 Endless run when ck500 stops
    A ck8 duty outside ``div_min_duty_pct`` to ``div_max_duty_pct`` holds the
