@@ -174,8 +174,8 @@ Ports of tx16_analog
    * - ``dcc0`` to ``dcc5``
      - in
      - DCC DAC code, 32 at mid-scale; a higher code gives a higher ck8 duty.
-       The logic resets it to 32; until the logic exists the lane takes it
-       from a stand-in search.
+       The logic resets it to 32 and keeps it within 8 to 56. The lane takes
+       it from the logic trained on the model.
    * - ``trim0`` to ``trim4``
      - in
      - comparator trim, sign and magnitude: ``trim4`` is the sign
@@ -192,6 +192,425 @@ Ports of tx16_analog
    * - ``txp``, ``txn``
      - out
      - driver outputs to the pads
+
+Logic
+-----
+
+``tx16_logic`` is synthesisable SystemVerilog that runs on ck500 and ck1
+from the divider chain. It serialises the host word or a PRBS word onto
+``d8``, holds the register port, and trains the DCC code and the comparator
+trim after reset. Every control to the analog blocks (``post_en``,
+``dcc_code``, ``cmp_trim``, ``cmp_clk`` and ``cal_short``) comes straight
+from a flop on ck500, so no decode glitch reaches them.
+
+``rst_n`` is asserted asynchronously and released through two flops on each
+of ck500 and ck1. The synchronisers are set to ones while ``rst_n`` is low,
+so the internal resets fall on every assertion, also in a simulator that
+starts every flop at zero.
+
+Serialiser
+~~~~~~~~~~
+
+``word_clk`` is ck500 itself. The host launches ``word`` on its rising edge
+and the logic captures it on the next one. The word is handed on in two
+halves on ck1, and eight latch muxes selected by ck1 make the 16:8 step, so
+``d8`` changes on every ck1 edge. ``d8`` carries ``word[7:0]`` while ck1 is
+low, ``word[15:8]`` while it is high, then ``word[23:16]`` and
+``word[31:24]``, which is the map given under Bit order. The upper byte of
+each half is caught in a latch while ck1 is low and held through the high
+phase, so neither mux input moves while it is selected. These eight latches
+are the only latches in the design, and ``make rtl-check`` fails on any
+other.
+
+A word launched at a ``word_clk`` rising edge reaches ``d8`` at the ck1
+falling edge that follows the second rising edge after it. The pipeline is
+therefore two words, and slot 0 starts 4.5 ns after the launching edge, less
+the divider's delay from ck1 to ck500. The setup and hold of ``word`` against
+``word_clk`` are budgets of the logic's flow, which is not built yet.
+
+With ``prbs_en`` set, which is the reset state, a generator replaces the
+host word. It makes PRBS7 (x^7 + x^6 + 1) or, with ``prbs31`` set, PRBS31
+(x^31 + x^28 + 1), 32 bits a word, with the first generated bit in
+``word[0]`` so that it leaves first. The seed is all ones, and the generator
+restarts from it whenever ``prbs_en`` or ``prbs31`` changes. The sequences
+are those of ``prbs7`` and ``prbs31`` in ``tx16.measure``.
+
+The same source file holds ``tx16_prbs_check``, a checker that the logic
+bench runs on the far-end decisions. It seeds its reference from the first
+7 or 31 received bits and counts errors after that. An all-zero seed would
+predict zeros for ever, so the checker never locks on a dead line.
+
+Ports of tx16_logic
+~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Dir
+     - Description
+   * - ``ck500``
+     - in
+     - 500 MHz word clock from the divider chain
+   * - ``ck1``
+     - in
+     - 1 GHz clock from the divider chain, selects the 16:8 latch muxes
+   * - ``rst_n``
+     - in
+     - asynchronous reset, active low, released synchronously inside
+   * - ``word_clk``
+     - out
+     - ck500 to the host, which launches ``word`` on its rising edge
+   * - ``word[31:0]``
+     - in
+     - host word, ``word[0]`` sent first, unused while ``prbs_en`` is set
+   * - ``reg_we``, ``reg_addr[3:0]``, ``reg_wdata[7:0]``
+     - in
+     - register write, taken at the ck500 rising edge while ``reg_we`` is
+       high
+   * - ``reg_rdata[7:0]``
+     - out
+     - register at ``reg_addr``, registered, one ck500 cycle after the
+       address
+   * - ``d8[7:0]``
+     - out
+     - to ``d0`` to ``d7`` of ``tx16_analog``, one 500 ps slot a ck1 phase
+   * - ``post_en[14:0]``
+     - out
+     - thermometer FFE code, ``post_en[k-1:0]`` set for code k
+   * - ``dcc_code[5:0]``
+     - out
+     - applied DCC code, 32 after reset and always within 8 to 56
+   * - ``cmp_trim[4:0]``
+     - out
+     - comparator trim, sign and magnitude (bit 4 set for a negative trim,
+       bits 3:0 the magnitude, -15 to +15), 0 after reset
+   * - ``cmp_clk``
+     - out
+     - comparator strobe, high for three ck500 cycles
+   * - ``cal_short``
+     - out
+     - high during the trim searches
+   * - ``cmp_out``
+     - in
+     - comparator decision, high when the ck8 duty is above 50 %, sampled
+       as the strobe falls
+   * - ``status[7:0]``
+     - out
+     - state and sticky flags, see Status bits
+
+Registers
+~~~~~~~~~
+
+Each register is 8 bits wide. A write takes effect at the ck500 rising edge
+at which ``reg_we`` is high, and ``reg_rdata`` shows the register at
+``reg_addr`` one rising edge later. Unused bits and addresses 8 to 15 read
+0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Addr
+     - Name
+     - Bits
+     - Reset
+   * - 0
+     - ``ctrl``
+     - 0 ``prbs_en``; 1 ``prbs31`` (0 for PRBS7); 2 ``dcc_override``;
+       3 ``trim_override``; 4 ``restart``, self-clearing, reads 0;
+       5 ``tracking_enable``
+     - 0x21
+   * - 1
+     - ``ffe``
+     - 3:0 FFE code
+     - 0
+   * - 2
+     - ``dcc_value``
+     - 5:0 override DCC code
+     - 32
+   * - 3
+     - ``trim_value``
+     - 4:0 override trim, sign and magnitude
+     - 0
+   * - 4
+     - ``flags``
+     - 4:1 sticky flags at their status bit positions, write 1 to clear
+     - 0
+   * - 5
+     - ``dcc_code``
+     - 5:0 applied DCC code, read only
+     - 32
+   * - 6
+     - ``cmp_trim``
+     - 4:0 applied trim, read only
+     - 0
+   * - 7
+     - ``state``
+     - 2:0 sequencer state, read only (see Bring-up sequence)
+     - 0
+
+A flag raised in the same cycle as a write that clears it stays set.
+Setting ``restart`` reruns the sequence from the first trim search with the
+code at 32 and the trim at 0 and keeps the flags. The write also loads the
+other ``ctrl`` bits, so they must be written with their intended values.
+
+``dcc_override`` applies ``dcc_value`` in place of the loop's code and stops
+tracking. The override is clamped into the code window like every other
+code. When it is cleared the loop's own code returns and tracking resumes.
+``trim_override`` applies ``trim_value`` in place of the searched trim.
+
+Status bits
+~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Name
+     - Meaning
+   * - 0
+     - ``locked``
+     - the sequence has finished (state 5 or 6)
+   * - 1
+     - ``dcc_range_error``
+     - sticky, a DCC decision at 8 or 56 asked to go further
+   * - 2
+     - ``cal_range_error``
+     - sticky, a trim search ended at -15 or +15
+   * - 3
+     - ``trim_timeout``
+     - sticky, a trim search timed out
+   * - 4
+     - ``dcc_timeout``
+     - sticky, the DCC search or the refine timed out
+   * - 5
+     - ``tracking``
+     - tracking runs (state 5 without ``dcc_override``)
+   * - 7:6
+     - 
+     - 0
+
+Bring-up sequence
+~~~~~~~~~~~~~~~~~
+
+After reset and after every restart the sequencer runs the stages below in
+order. Each decision of a search is a majority of 8 strobes, taken as 1
+when at least 5 of them give 1, so a tie of 4 counts as 0. In the DCC stages
+a decision of 1 means that the duty is too high, so the search clears the
+bit under trial and tracking steps down. The trim search finds the lowest
+signed trim at which the shorted comparator gives 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State
+     - Stage
+     - Strobes
+     - Time-out (ck500 cycles)
+     - Flag
+   * - 0
+     - start, one cycle
+     - 
+     - 
+     - 
+   * - 1
+     - trim search with ``cal_short`` high at code 32, four or five
+       decisions over -15 to +15
+     - 32 or 40
+     - 1024
+     - ``cal_range_error``, ``trim_timeout``
+   * - 2
+     - 6-bit DCC search from bit 5 with the short open, trial codes clamped
+       into 8 to 56
+     - 48
+     - 2048
+     - ``dcc_range_error``, ``dcc_timeout``
+   * - 3
+     - trim search again at the searched code, now that the filter
+       difference is near zero
+     - 32 or 40
+     - 1024
+     - ``cal_range_error``, ``trim_timeout``
+   * - 4
+     - refine, bits 2:0 searched again with bits 5:3 held
+     - 24
+     - 1024
+     - ``dcc_range_error``, ``dcc_timeout``
+   * - 5
+     - tracking, one strobe a decision, one code up or down after 32
+       equal decisions in a row, saturating at 8 and 56
+     - one every 4 cycles or more
+     - none
+     - ``dcc_range_error``
+   * - 6
+     - hold, entered when ``tracking_enable`` is cleared, code kept and no
+       strobes
+     - 
+     - 
+     - 
+
+A stage that times out stops its search, keeps the last code or trim it
+applied, sets its flag and hands on to the next stage, so the sequence
+never hangs. A time-out is three to four times the stage's own length.
+
+Strobes are spaced for the analog settling. The strobe is high for three
+ck500 cycles, and ``cmp_out`` is sampled at the edge where it falls. Strobes
+are at least 4 cycles apart. No strobe rises within 64 cycles (128 ns) of a
+change of the applied ``dcc_code`` or of ``cal_short``, or within 8 cycles of
+a change of ``cmp_trim``, whichever block made the change. The 64 cycles
+cover the DAC control filter (1.6 ns) and the duty filter, which settles in
+25 ns at ss.
+
+DCC window
+~~~~~~~~~~
+
+The logic never applies a code outside 8 to 56 (``DCC_LOW`` and
+``DCC_HIGH`` in ``tx16_dcc``), which leaves 24 codes on each side of 32.
+Search trials, the override and tracking are all clamped into the window,
+and tracking saturates at its ends instead of wrapping. At ss the end codes
+0 and 63 stop ck8 with a 15 % input duty error (see Results), and with ck8
+the dividers, ck500 and the logic stop, so no time-out could run. Inside the
+window ck8 keeps running. The ``endcodes`` bench at ss (rows
+``endcode_window_*``, run by ``signoff sim`` on commit f013f4e) gave the
+following at the window's ends:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code and input duty
+     - ck8 duty (%)
+     - ck500 edges in 3.3 ns
+     - Divide errors
+     - Capture errors in 32 bits
+   * - 8, 35 %
+     - 24.5
+     - 2
+     - 0
+     - 0
+   * - 56, 65 %
+     - 84.6
+     - 2
+     - 0
+     - 0
+
+Logic bench
+~~~~~~~~~~~
+
+The ``logic`` bench (``bench/logic.py``, ``make logic``) compiles
+``tx16_logic`` unchanged inside the real-number model with Verilator, runs
+the cases below, each from its own reset, and then runs the reset test in
+Icarus. A case passes only on a clean exit with exactly one passing verdict.
+The model stops on a DCC code that its table lacks, which fails the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 38 16
+
+   * - Case
+     - Drives
+     - Expects
+     - Finding
+   * - ``train_minus8``, ``train_zero``, ``train_plus8``
+     - input duty error of -8, 0 and +8 %
+     - locked, tracking, no flag, ck8 duty within 1.5 % of 50 % over 3000
+       cycles of tracking, no tracking step larger than one code
+     - 
+   * - ``offset_50mv``
+     - comparator offset of +50 mV in the model
+     - ``cal_range_error``, sequence reaches tracking
+     - L3
+   * - ``comparator_stuck_low``, ``comparator_stuck_high``
+     - ``cmp_out`` forced to 0 or 1
+     - ``cal_range_error`` and ``dcc_range_error``, code at 56 or 8 and
+       never outside the window, sequence reaches tracking
+     - 
+   * - ``drift_in_range``
+     - input from -6 to -8 % in 100 steps of 50 cycles while tracking
+     - code follows by at least 3, no flag, ck8 duty within 1.5 % of 50 %
+     - 
+   * - ``drift_past_range``
+     - input from -10 to -14 % in 100 steps of 50 cycles while tracking
+     - code saturates at 56, never jumps or leaves the window,
+       ``dcc_range_error``, ck500 keeps running
+     - L3
+   * - ``range_minus15``, ``range_plus15``
+     - input duty error of -15 and +15 %
+     - ``dcc_range_error`` first set in the search or refine, no
+       ``dcc_timeout``, code at 56 or 8, ck500 keeps running
+     - L2
+   * - ``host_words``
+     - PRBS31 words launched by the testbench on ``word_clk`` with
+       ``prbs_en`` cleared
+     - a PRBS31 checker on the far-end receiver locks and sees 4096 bits
+       with no error
+     - O2, R1
+   * - ``registers``
+     - FFE codes, DCC and trim overrides, restart with ``cmp_out`` forced
+       to 0, flag clears
+     - ``post_en``, ``dcc_code`` and ``cmp_trim`` follow the registers,
+       overrides of 60 and 3 apply 56 and 8, read-back agrees, flags 0x06
+       after the restart, each flag clears on its own write of 1
+     - 
+   * - ``timeouts``
+     - override code moved between 30 and 34 every 32 cycles from reset
+     - no strobe while the code moves, ``trim_timeout`` and
+       ``dcc_timeout``, sequence reaches tracking, strobes once the code
+       rests
+     - 
+
+The reset test (``bench/logic_reset_tb.sv``) starts every input of
+``tx16_logic`` unknown, runs the divider clocks, and asserts and releases
+``rst_n`` twice. It checks all 53 output bits every 125 ps over 5000 ck500
+cycles. It prints ``reset_unknowns``, the number of output bits found
+unknown at any check after the first release, and ``reset_bits``. No
+register is written, ``word`` and ``reg_wdata`` stay unknown throughout,
+and ``cmp_out`` stays unknown until the first strobe rises, because the
+logic must not depend on them.
+
+Two planted faults come with the bench. ``tests/faults/logic_wrap.patch``
+drops the upper end of the window check in ``tx16_dcc``. No
+``dcc_range_error`` is then set at 56, and the tracking code runs on past
+56 and wraps to 0, which the clamp of the applied code turns into a jump
+from 56 to 8. ``tests/faults/logic_reset.patch`` removes the reset of the
+FFE code register, and the reset test must then count at least 15 unknown
+bits. ``tests/test_logic_bench.py`` applies both to copies of the design,
+expects ``drift_past_range`` and ``range_minus15`` to fail with the first,
+and also shows that a training case fails against a 0.05 % duty limit. In
+its run on commit f013f4e, ``drift_past_range`` ended at code 19 after a
+jump with no flag, and ``range_minus15`` at 56 without ``dcc_range_error``.
+
+The figures below are from one run of ``python3 bench/logic.py`` on commit
+f013f4e with the hand-written parameter file
+``tests/cases/model_linear.params``. Its DCC table is linear at 0.4 % a code
+and 14 mV a percent at the detector, so the figures show the logic's
+behaviour and not the circuit's. The parameter file from transistor runs is
+not built yet. All 13 cases passed (``failures = 0``, ``cases = 13``), and
+the reset test gave ``reset_unknowns = 0`` and ``reset_bits = 53``.
+``tests/test_logic_bench.py`` passed its 19 tests on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Trained code
+     - ck8 duty (%)
+     - Largest ck8 duty error while tracking (%)
+   * - ``train_minus8``
+     - 52
+     - 49.80
+     - 0.40
+   * - ``train_zero``
+     - 32
+     - 49.80
+     - 0.40
+   * - ``train_plus8``
+     - 12
+     - 49.97
+     - 0.40
+   * - ``drift_in_range``
+     - 46 to 51
+     - 
+     - 0.70
 
 Results
 -------

@@ -41,8 +41,10 @@ part is not built yet, the row says so and the item stands in
      - major
      - ``tx16_logic`` drives ``word_clk`` (ck500) to the host, which launches
        ``word`` on it; the flow holds the port budgets.
-     - Not built yet: the flow's slack rows on the ``word`` inputs and a
-       logic-bench case that sends words on ``word_clk``.
+     - Logic-bench case ``host_words`` (the testbench as host launches
+       PRBS31 words on ``word_clk``, and a PRBS31 checker on the far-end
+       receiver sees them in order with no error). The flow's slack rows on
+       the ``word`` inputs are not built yet.
    * - L1
      - A delay-based DAC step scales about 2:1 between ss and ff, so a DAC
        sized for range at ss keeps 6.9 % at ff, and one sized at ff has a
@@ -66,8 +68,11 @@ part is not built yet, the row says so and the item stands in
      - ``div2`` toggles for 30 to 70 % duty; ``dcc_code`` resets to 32; the
        short joins the comparator inputs behind the filter resistors.
      - Bench ``clockpath`` at ss and ff with 32 % and 68 % input duty (rows
-       ``clockpath_starts`` and ``clockpath_divides``). The logic-bench case
-       at 15 % is not built yet.
+       ``clockpath_starts`` and ``clockpath_divides``); bench ``endcodes``
+       at ss at codes 8 and 56 with 15 % input, the ends of the logic's code
+       window (rows ``endcode_window_*``); logic-bench cases
+       ``range_minus15`` and ``range_plus15`` (``dcc_range_error`` set in
+       the search or the refine, before any time-out, with ck500 running).
    * - L3
      - A duty drifting past the range walks a wrapping counter from 63 to 0;
        a saturating one leaves 2.2 % with no flag. A 50 mV comparator offset
@@ -75,8 +80,13 @@ part is not built yet, the row says so and the item stands in
      - major
      - Tracking saturates and sets a sticky ``dcc_range_error``; a trim that
        ends at a limit sets ``cal_range_error``.
-     - Not built yet: logic-bench cases for a drift past the range and a
-       50 mV model comparator offset.
+     - Logic-bench cases ``drift_past_range`` (input from -10 to -14 %
+       while tracking: the code saturates at 56 and never wraps,
+       ``dcc_range_error`` is set and ck500 runs), ``offset_50mv``
+       (``cal_range_error`` set, the sequence reaches tracking). The planted
+       fault ``tests/faults/logic_wrap.patch`` fails ``drift_past_range``
+       (pytest
+       ``tests/test_logic_bench.py::test_wrapping_code_fails_the_drift_case``).
    * - L4 and B1
      - A closed-loop transistor DCC search over ten seeds and two duties is
        about 38,000 CPU seconds against 300.
@@ -131,8 +141,14 @@ part is not built yet, the row says so and the item stands in
        stream, and the main CML mux sends odd before even. The lane bench
        drives d8 by that map.
      - Bench ``tree`` (odd carries line bits 0, 2, 4 and even 1, 3, 5);
-       bench ``finalstage`` (row ``finalstage_order``); the lane. Driving the
-       lane's d8 from a recording of the real logic is not built yet.
+       bench ``finalstage`` (row ``finalstage_order``); logic-bench case
+       ``host_words`` (host words through the logic's serialiser, the model's
+       tree and final mux and the far-end receiver, in order with no error).
+       The lane drives d8 from a recording of the logic's d8 in PRBS7 mode,
+       read by the datasheet's map, and fails unless it is PRBS7 in order
+       (pytest
+       ``tests/test_lane.py::test_recording_reads_back_by_the_datasheet_map``
+       and ``test_recording_with_two_d8_lines_swapped_is_not_prbs7``).
    * - R2
      - A DAC step made against the clock source's edge scales with the PLL's
        edge rate, which the clock port did not bound; resistor and supply
@@ -163,11 +179,16 @@ part is not built yet, the row says so and the item stands in
      - major
      - The trim search is repeated after the DCC search, with the filter
        difference near zero, and the last DCC bits are searched again.
-     - The lane's stand-in search (trim, DCC, trim again, last DCC bits
-       again) on the transistor detector and comparator, pytest
-       ``tests/test_lane.py::test_search_order_and_final_pick``, and the
-       ``dcc`` bench's trim search with the filter and short driven at
-       +-8 %. The sequencer in the logic is not built yet.
+     - The transistor search of the make target ``dcc-closed-loop`` (trim,
+       DCC, trim again, last DCC bits again) on the transistor detector and
+       comparator, pytest
+       ``tests/test_transistor_search.py::test_search_order_and_final_pick``,
+       and the ``dcc`` bench's trim search with the filter and short driven
+       at +-8 %. The logic's sequencer runs the same stages (states 1 to 4),
+       and the logic-bench training cases run it on the model. Those cases
+       also passed with the second trim left out (run on commit f013f4e with
+       the linear parameter file), so no logic-bench case covers the order
+       yet.
    * - C1
      - Far-end crossing fits of the first lane gave odd and even bit slots
        differing by 1.2 to 7.3 ps, a duty error of up to 2.9 %, while every

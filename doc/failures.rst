@@ -268,6 +268,38 @@ A 100 nS shunt lowered the eye
    only as a guide to the operating point, and the transient runs with the
    1 Gohm shunt.
 
+Logic
+-----
+
+Reset lost in a two-state simulator
+   The reset synchronisers were cleared while ``rst_n`` was low and shifted
+   ones in. Verilator starts every flop at zero, so the internal resets
+   started low and never fell, and the flops kept zero instead of their
+   reset values until the first clock edge. ``dcc_code`` read 0, outside the
+   table, and the model stopped on the missing entry at 125 ps. The
+   Icarus reset test starts from unknown values and passed. The
+   synchronisers are now set to ones while ``rst_n`` is low and shift zeros
+   in, so the internal resets fall on every assertion.
+
+Strobes raced a code change
+   The wait before each strobe was set by the block that asked for it, and
+   only for a code or trim that it had changed itself. A change made
+   elsewhere started no wait, so a strobe could decide on a duty filter
+   that was still settling. Two such changes are an override code written
+   by the host during a search and an override set and cleared while a
+   tracking decision was pending. The strobe block now watches the applied
+   code, ``cal_short`` and ``cmp_trim`` itself and holds every strobe until
+   64 cycles after a change of the code or the short and 8 after a trim
+   change. The ``timeouts`` case of the logic bench moves an override code
+   every 32 cycles and expects no strobe.
+
+PRBS checker passed a dead line
+   The checker locked on the first 7 or 31 received bits, whatever they
+   were. A line that never toggled seeded it with zeros, from which the
+   recursion predicts zeros, so every bit was counted with no error. The
+   checker now locks only on a seed that is not all zero, and the
+   ``host_words`` case fails when it has not locked.
+
 Measurements
 ------------
 
