@@ -8,21 +8,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# name, input duty error (%), comparator offset (mV) or None for the table's own
+# name, input duty error (%), parameter lines replaced in the case's own copy
 CASES = [
-    ("train_minus8", -8.0, None),
-    ("train_zero", 0.0, None),
-    ("train_plus8", 8.0, None),
-    ("offset_50mv", 0.0, 50.0),
-    ("comparator_stuck_low", 0.0, None),
-    ("comparator_stuck_high", 0.0, None),
-    ("drift_in_range", -6.0, None),
-    ("drift_past_range", -10.0, None),
-    ("range_minus15", -15.0, None),
-    ("range_plus15", 15.0, None),
-    ("host_words", 0.0, None),
-    ("registers", 0.0, None),
-    ("timeouts", 0.0, None),
+    ("train_minus8", -8.0, {}),
+    ("train_zero", 0.0, {}),
+    ("train_plus8", 8.0, {}),
+    ("offset_50mv", 0.0, {"cmp_offset_mv": 50.0}),
+    ("comparator_stuck_low", 0.0, {}),
+    ("comparator_stuck_high", 0.0, {}),
+    ("drift_in_range", -6.0, {}),
+    ("drift_past_range", -10.0, {}),
+    ("range_minus15", -15.0, {}),
+    ("range_plus15", 15.0, {}),
+    ("host_words", 0.0, {}),
+    ("registers", 0.0, {}),
+    ("timeouts", 0.0, {}),
+    # At 0.29 the first trim, taken at code 32, takes in 14 trim steps of the
+    # detector difference, which only the second trim removes.
+    ("short_leak_minus8", -8.0, {"short_ratio": 0.29}),
 ]
 
 VERDICT = re.compile(r"^case (\S+) (pass|fail: .*)$")
@@ -34,9 +37,7 @@ class BenchError(Exception):
 
 
 def default_params(root):
-    cases = root / "tests" / "cases"
-    trained = cases / "model_tt.params"
-    return trained if trained.is_file() else cases / "model_linear.params"
+    return root / "tests" / "cases" / "model_tt.params"
 
 
 def sources(folder):
@@ -66,12 +67,13 @@ def build_model(root, rtl, model, work):
     return binary
 
 
-def write_params(base, offset_mv, path):
+def write_params(base, changes, path):
     lines = base.read_text().splitlines()
-    keyed = [index for index, line in enumerate(lines) if line.split()[:1] == ["cmp_offset_mv"]]
-    if len(keyed) != 1:
-        raise BenchError(f"{base} has {len(keyed)} cmp_offset_mv lines")
-    lines[keyed[0]] = f"cmp_offset_mv {offset_mv}"
+    for key, value in changes.items():
+        keyed = [index for index, line in enumerate(lines) if line.split()[:1] == [key]]
+        if len(keyed) != 1:
+            raise BenchError(f"{base} has {len(keyed)} {key} lines")
+        lines[keyed[0]] = f"{key} {value}"
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -91,9 +93,9 @@ def verdict(name, code, output):
     return result
 
 
-def run_case(binary, params, work, name, input_pct, offset_mv, extra=()):
-    if offset_mv is not None:
-        params = write_params(params, offset_mv, work / f"{name}.params")
+def run_case(binary, params, work, name, input_pct, changes, extra=()):
+    if changes:
+        params = write_params(params, changes, work / f"{name}.params")
     code, output = run([binary, f"+case={name}", f"+params={params}",
                         f"+input_duty_pct={input_pct}", *extra], work)
     (work / f"{name}.log").write_text(output)
@@ -128,7 +130,6 @@ def reset_test(root, rtl, work):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--root", type=Path, default=ROOT)
-    parser.add_argument("--params", type=Path)
     parser.add_argument("--model", type=Path)
     parser.add_argument("--case", action="append", help="run only these cases")
     args = parser.parse_args(argv)
@@ -136,9 +137,9 @@ def main(argv=None):
     root = args.root.resolve()
     rtl = root / "rtl"
     model = (args.model or root / "model").resolve()
-    params = (args.params or default_params(root)).resolve()
+    params = default_params(root).resolve()
     if not params.is_file():
-        raise BenchError(f"no parameter file {params}")
+        raise BenchError(f"no parameter file {params}, the bench runs on the tt table only")
     work = Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "logic").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
@@ -146,10 +147,10 @@ def main(argv=None):
     binary = build_model(root, rtl, model, work)
     failures = 0
     cases = 0
-    for name, input_pct, offset_mv in CASES:
+    for name, input_pct, changes in CASES:
         if args.case and name not in args.case:
             continue
-        result = run_case(binary, params, work, name, input_pct, offset_mv)
+        result = run_case(binary, params, work, name, input_pct, changes)
         print(f"case {name}: {result}", flush=True)
         cases += 1
         failures += result != "pass"

@@ -34,6 +34,7 @@ module logic_tb;
   // limits by count: 40 us to lock, 6 us of tracking for the duty figures
   localparam int LOCK_CYCLES  = 20000;
   localparam int TRACK_CYCLES = 3000;
+  localparam int SETTLE_CYCLES = 2000;
   localparam int HOST_BITS    = 4096;
 
   logic        rst_n;
@@ -213,6 +214,10 @@ module logic_tb;
     end
   endtask
 
+  function automatic int trim_steps(logic [4:0] trim);
+    return trim[4] ? -int'(trim[3:0]) : int'(trim[3:0]);
+  endfunction
+
   function automatic int ones_in(logic [14:0] value);
     int count = 0;
     for (int i = 0; i < 15; i++)
@@ -254,6 +259,34 @@ module logic_tb;
     cycles(TRACK_CYCLES);
     duty_window = 1'b0;
     $display("measure dcc_code %0d", model.dcc_code);
+    $display("measure ck8_duty_pct %.3f", duty_sum / duty_cycles);
+    $display("measure dcc_residual_pct %.3f", duty_worst);
+    expect_that(status[4:1] == 4'b0, $sformatf("flags %b", status[4:1]));
+    expect_that(status[TRACKING] === 1'b1, "not tracking");
+    expect_that(duty_worst <= duty_limit_pct,
+                $sformatf("ck8 duty %.3f %% from 50 %%, limit %.3f", duty_worst, duty_limit_pct));
+    expect_that(code_jumps == 0, "tracking step larger than one LSB");
+  endtask
+
+  // The three-bit refine cannot leave the block of eight codes that the search
+  // reached, so tracking is given time to finish before the duty is measured.
+  task automatic case_short_leak;
+    bit locked;
+    int first_trim;
+    int code_locked;
+    wait (model.core.state == STATE_SEARCH);
+    cycles(2);
+    first_trim = trim_steps(model.cmp_trim);
+    wait_locked(locked);
+    expect_that(locked, "no lock");
+    code_locked = int'(model.dcc_code);
+    cycles(SETTLE_CYCLES);
+    start_duty();
+    cycles(TRACK_CYCLES);
+    duty_window = 1'b0;
+    $display("measure cmp_trim %0d after the first trim, %0d after the second", first_trim,
+             trim_steps(model.cmp_trim));
+    $display("measure dcc_code %0d at lock, %0d tracked", code_locked, model.dcc_code);
     $display("measure ck8_duty_pct %.3f", duty_sum / duty_cycles);
     $display("measure dcc_residual_pct %.3f", duty_worst);
     expect_that(status[4:1] == 4'b0, $sformatf("flags %b", status[4:1]));
@@ -508,6 +541,7 @@ module logic_tb;
       "host_words":                               case_host_words();
       "registers":                                case_registers();
       "timeouts":                                 case_timeouts();
+      "short_leak_minus8":                        case_short_leak();
       default: $fatal(1, "logic_tb: unknown case %s", case_name);
     endcase
 

@@ -16,8 +16,7 @@ def project_copy(folder, patch=None):
     for part in ("rtl", "bench", "model"):
         shutil.copytree(ROOT / part, folder / part)
     if patch:
-        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / patch)],
-                       cwd=folder, check=True)
+        subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, check=True)
     return folder
 
 
@@ -34,7 +33,13 @@ def clean_model(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def wrapping_model(tmp_path_factory):
-    root = project_copy(tmp_path_factory.mktemp("wrap"), "logic_wrap.patch")
+    root = project_copy(tmp_path_factory.mktemp("wrap"), "tests/faults/logic_wrap.patch")
+    return built(root, root / "work"), root / "work"
+
+
+@pytest.fixture(scope="module")
+def one_trim_model(tmp_path_factory):
+    root = project_copy(tmp_path_factory.mktemp("one_trim"), "tests/cases/logic_one_trim.patch")
     return built(root, root / "work"), root / "work"
 
 
@@ -51,7 +56,7 @@ def test_reset_test_passes_on_the_design(tmp_path):
 
 
 def test_reset_test_finds_a_register_without_reset(tmp_path):
-    root = project_copy(tmp_path / "copy", "logic_reset.patch")
+    root = project_copy(tmp_path / "copy", "tests/faults/logic_reset.patch")
     figures = logic.reset_test(root, root / "rtl", tmp_path)
     # post_en and the FFE read-back
     assert figures["reset_unknowns"] >= 15
@@ -92,14 +97,29 @@ def test_verdict(code, output, expected):
     assert logic.verdict("train_zero", code, output) == expected
 
 
-def test_offset_params_replace_one_line(tmp_path):
+def test_params_copy_replaces_one_line_a_key(tmp_path):
     base = tmp_path / "base.params"
     base.write_text("vdd 0.7\ncmp_offset_mv 0.4  # mV\nshort_ratio 0.02\n")
-    text = logic.write_params(base, 50.0, tmp_path / "out.params").read_text()
-    assert text.splitlines() == ["vdd 0.7", "cmp_offset_mv 50.0", "short_ratio 0.02"]
-    base.write_text("vdd 0.7\n")
+    changes = {"short_ratio": 0.29, "cmp_offset_mv": 50.0}
+    text = logic.write_params(base, changes, tmp_path / "out.params").read_text()
+    assert text.splitlines() == ["vdd 0.7", "cmp_offset_mv 50.0", "short_ratio 0.29"]
+    assert base.read_text().startswith("vdd 0.7\ncmp_offset_mv 0.4")
+
+
+@pytest.mark.parametrize("text", ["vdd 0.7\n", "short_ratio 0.02\nshort_ratio 0.03\n"])
+def test_params_copy_needs_exactly_one_line(tmp_path, text):
+    base = tmp_path / "base.params"
+    base.write_text(text)
     with pytest.raises(logic.BenchError):
-        logic.write_params(base, 50.0, tmp_path / "out.params")
+        logic.write_params(base, {"short_ratio": 0.29}, tmp_path / "out.params")
+
+
+def test_bench_needs_the_tt_table(tmp_path, monkeypatch):
+    (tmp_path / "tests" / "cases").mkdir(parents=True)
+    (tmp_path / "tests" / "cases" / "model_linear.params").write_text("vdd 0.7\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "work"))
+    with pytest.raises(logic.BenchError, match="model_tt.params"):
+        logic.main(["--root", str(tmp_path)])
 
 
 # cases on the model
@@ -116,3 +136,11 @@ def test_wrapping_code_fails_the_drift_case(wrapping_model):
     assert run_case(binary, work, "drift_past_range") != "pass"
     assert run_case(binary, work, "range_minus15") != "pass"
     assert run_case(binary, work, "train_zero") == "pass"
+
+
+def test_short_leak_needs_the_second_trim(clean_model, one_trim_model):
+    binary, work = clean_model
+    assert run_case(binary, work, "short_leak_minus8") == "pass"
+    binary, work = one_trim_model
+    assert run_case(binary, work, "short_leak_minus8").startswith("fail: ck8 duty")
+    assert run_case(binary, work, "train_minus8") == "pass"
