@@ -557,6 +557,13 @@ The model stops on a DCC code that its table lacks, which fails the case.
        ``dcc_timeout``, sequence reaches tracking, strobes once the code
        rests
      - 
+   * - ``short_leak_minus8``
+     - input duty error of -8 % with ``short_ratio`` raised to 0.29 in the
+       case's own copy of the parameter file
+     - locked, tracking, no flag, ck8 duty within 1.5 % of 50 % over 3000
+       cycles of tracking that start 2000 cycles after lock, no tracking
+       step larger than one code
+     - R4
 
 The reset test (``bench/logic_reset_tb.sv``) starts every input of
 ``tx16_logic`` unknown, runs the divider clocks, and asserts and releases
@@ -567,26 +574,57 @@ register is written, ``word`` and ``reg_wdata`` stay unknown throughout,
 and ``cmp_out`` stays unknown until the first strobe rises, because the
 logic must not depend on them.
 
-Two planted faults come with the bench. ``tests/faults/logic_wrap.patch``
+The bench runs on ``tests/cases/model_tt.params``, the full DCC table that
+the model bench measured on transistors at tt, and fails when that file is
+missing. The hand-written linear file ``tests/cases/model_linear.params``
+serves only the model's own tests.
+
+The case ``short_leak_minus8`` covers the second trim. With 0.29 of the
+filter difference left at the comparator, the first trim sees
+0.29 x -114.5 mV = -33.2 mV at code 32 and -8 % input, and settles on +14
+steps (34.9 mV). Without a second trim the DCC search then stops where the
+detector difference is about -35 mV instead of 0, which is code 46 and a
+ck8 duty of 47.2 %. The second trim, taken at code 46, sees
+0.29 x -39.1 mV and settles on +5 steps, so the loop aims at a detector
+difference of about -12.5 mV (0.8 % of duty). The refine searches only bits
+2:0 and so cannot leave codes 40 to 47. Tracking finishes the last three
+codes, so the case measures the duty only from 2000 cycles after lock.
+Note that a leak of this size leaves about 0.8 % of duty error after both
+trims, while the training cases at the tt table's own leak (0.0049) end
+within 0.3 %.
+
+Three planted faults come with the bench. ``tests/faults/logic_wrap.patch``
 drops the upper end of the window check in ``tx16_dcc``. No
-``dcc_range_error`` is then set at 56, and the tracking code runs on past
+``dcc_range_error`` is then set at 56, and the loop's own code runs on past
 56 and wraps to 0, which the clamp of the applied code turns into a jump
 from 56 to 8. ``tests/faults/logic_reset.patch`` removes the reset of the
 FFE code register, and the reset test must then count at least 15 unknown
-bits. ``tests/test_logic_bench.py`` applies both to copies of the design,
-expects ``drift_past_range`` and ``range_minus15`` to fail with the first,
-and also shows that a training case fails against a 0.05 % duty limit. In
-its run on commit f013f4e, ``drift_past_range`` ended at code 19 after a
-jump with no flag, and ``range_minus15`` at 56 without ``dcc_range_error``.
+bits. ``tests/cases/logic_one_trim.patch`` makes the sequencer go from the
+DCC search straight to the refine. ``tests/test_logic_bench.py`` applies
+each to a copy of the design. It expects ``drift_past_range`` and
+``range_minus15`` to fail with the wrap fault, and ``short_leak_minus8`` to
+fail and ``train_minus8`` to pass with the one-trim fault. It also shows
+that a training case fails against a 0.05 % duty limit and that the bench
+stops when the tt table is missing.
+
+With the wrap fault on commit 4065e42, ``drift_past_range`` ended at code 19
+after a jump with no flag, ``range_minus15`` at 56 without
+``dcc_range_error``, and ``comparator_stuck_low`` and ``registers`` failed
+as well, for want of ``dcc_range_error``. With the one-trim fault on commit
+1605366, ``short_leak_minus8`` kept +14 trim steps, locked at code 46 and
+tracked between 46 and 47, giving a mean ck8 duty of 47.44 % and a largest
+error of 2.76 %, so the case failed.
 
 The figures below are from one run of ``python3 bench/logic.py`` on commit
-f013f4e with the hand-written parameter file
-``tests/cases/model_linear.params``. Its DCC table is linear at 0.4 % a code
-and 14 mV a percent at the detector, so the figures show the logic's
-behaviour and not the circuit's. The parameter file from transistor runs is
-not built yet. All 13 cases passed (``failures = 0``, ``cases = 13``), and
-the reset test gave ``reset_unknowns = 0`` and ``reset_bits = 53``.
-``tests/test_logic_bench.py`` passed its 19 tests on the same commit.
+1605366 with ``tests/cases/model_tt.params``. All 14 cases passed
+(``failures = 0``, ``cases = 14``), and the reset test gave
+``reset_unknowns = 0`` and ``reset_bits = 53``. The trained code is the
+applied code at the end of the measurement. In the same run the stuck
+comparator ended at code 56 with trim +15 (``cmp_out`` at 0) and at code 8
+with trim -15 (at 1), ``offset_50mv`` at trim -15, ``drift_past_range`` and
+``range_minus15`` at 56, ``range_plus15`` at 8, ``host_words`` checked 4096
+bits with no error, and ``timeouts`` saw no strobe while the code moved.
+``tests/test_logic_bench.py`` passed its 23 tests on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -596,21 +634,25 @@ the reset test gave ``reset_unknowns = 0`` and ``reset_bits = 53``.
      - ck8 duty (%)
      - Largest ck8 duty error while tracking (%)
    * - ``train_minus8``
-     - 52
-     - 49.80
-     - 0.40
+     - 53
+     - 50.04
+     - 0.28
    * - ``train_zero``
      - 32
-     - 49.80
-     - 0.40
+     - 50.01
+     - 0.19
    * - ``train_plus8``
-     - 12
-     - 49.97
-     - 0.40
+     - 11
+     - 49.95
+     - 0.28
    * - ``drift_in_range``
-     - 46 to 51
+     - 47 to 52
      - 
-     - 0.70
+     - 0.52
+   * - ``short_leak_minus8``
+     - 47 at lock, 50 tracked
+     - 49.18
+     - 1.04
 
 Results
 -------

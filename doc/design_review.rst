@@ -184,11 +184,18 @@ part is not built yet, the row says so and the item stands in
        comparator, pytest
        ``tests/test_transistor_search.py::test_search_order_and_final_pick``,
        and the ``dcc`` bench's trim search with the filter and short driven
-       at +-8 %. The logic's sequencer runs the same stages (states 1 to 4),
-       and the logic-bench training cases run it on the model. Those cases
-       also passed with the second trim left out (run on commit f013f4e with
-       the linear parameter file), so no logic-bench case covers the order
-       yet.
+       at +-8 %. The logic's sequencer runs the same stages (states 1 to 4).
+       The logic-bench case ``short_leak_minus8`` runs them on the model at
+       -8 % input with ``short_ratio`` raised to 0.29, so that the first trim
+       takes in +14 steps of filter difference at code 32. In the run of
+       ``python3 bench/logic.py`` on commit 1605366 with the tt table the
+       second trim came back to +5 steps and tracking ended at code 50, with
+       a mean ck8 duty of 49.18 % and a largest error of 1.04 % (limit
+       1.5 %). With the second trim left out (``tests/cases/logic_one_trim.patch``
+       on the same commit) the trim stayed at +14, the code at 46 to 47 and
+       the largest error at 2.76 %, so the case failed. Pytest
+       ``tests/test_logic_bench.py::test_short_leak_needs_the_second_trim``
+       checks both outcomes.
    * - C1
      - Far-end crossing fits of the first lane gave odd and even bit slots
        differing by 1.2 to 7.3 ps, a duty error of up to 2.9 %, while every
