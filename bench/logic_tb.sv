@@ -32,10 +32,10 @@ module logic_tb;
   localparam int DCC_HIGH = 56;
 
   // limits by count: 40 us to lock, 6 us of tracking for the duty figures
-  localparam int LOCK_CYCLES  = 20000;
-  localparam int TRACK_CYCLES = 3000;
+  localparam int LOCK_CYCLES   = 20000;
+  localparam int TRACK_CYCLES  = 3000;
   localparam int SETTLE_CYCLES = 2000;
-  localparam int HOST_BITS    = 4096;
+  localparam int HOST_BITS     = 4096;
 
   logic        rst_n;
   logic        word_clk;
@@ -274,7 +274,9 @@ module logic_tb;
     bit locked;
     int first_trim;
     int code_locked;
-    wait (model.core.state == STATE_SEARCH);
+    for (int count = 0; count < LOCK_CYCLES && model.core.state != STATE_SEARCH; count++)
+      @(posedge word_clk);
+    expect_that(model.core.state == STATE_SEARCH, "no DCC search");
     cycles(2);
     first_trim = trim_steps(model.cmp_trim);
     wait_locked(locked);
