@@ -607,16 +607,17 @@ fail and ``train_minus8`` to pass with the one-trim fault. It also shows
 that a training case fails against a 0.05 % duty limit and that the bench
 stops when the tt table is missing.
 
-With the wrap fault on commit 4065e42, ``drift_past_range`` ended at code 19
-after a jump with no flag, ``range_minus15`` at 56 without
-``dcc_range_error``, and ``comparator_stuck_low`` and ``registers`` failed
-as well, for want of ``dcc_range_error``. With the one-trim fault on commit
-1605366, ``short_leak_minus8`` kept +14 trim steps, locked at code 46 and
+With the wrap fault on commit bfdaa9b, 4 of the 14 cases failed.
+``drift_past_range`` ended at code 19 after a jump with no flag,
+``range_minus15`` at 56 without ``dcc_range_error``, and
+``comparator_stuck_low`` at 8 instead of 56, and ``registers`` read no
+``dcc_range_error`` after its restart. With the one-trim fault on the same
+commit, ``short_leak_minus8`` kept +14 trim steps, locked at code 46 and
 tracked between 46 and 47, giving a mean ck8 duty of 47.44 % and a largest
 error of 2.76 %, so the case failed.
 
 The figures below are from one run of ``python3 bench/logic.py`` on commit
-1605366 with ``tests/cases/model_tt.params``. All 14 cases passed
+bfdaa9b with ``tests/cases/model_tt.params``. All 14 cases passed
 (``failures = 0``, ``cases = 14``), and the reset test gave
 ``reset_unknowns = 0`` and ``reset_bits = 53``. The trained code is the
 applied code at the end of the measurement. In the same run the stuck

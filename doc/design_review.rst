@@ -188,7 +188,7 @@ part is not built yet, the row says so and the item stands in
        The logic-bench case ``short_leak_minus8`` runs them on the model at
        -8 % input with ``short_ratio`` raised to 0.29, so that the first trim
        takes in +14 steps of filter difference at code 32. In the run of
-       ``python3 bench/logic.py`` on commit 1605366 with the tt table the
+       ``python3 bench/logic.py`` on commit bfdaa9b with the tt table the
        second trim came back to +5 steps and tracking ended at code 50, with
        a mean ck8 duty of 49.18 % and a largest error of 1.04 % (limit
        1.5 %). With the second trim left out (``tests/cases/logic_one_trim.patch``
