@@ -609,8 +609,8 @@ stops when the tt table is missing.
 
 With the wrap fault on commit bfdaa9b, 4 of the 14 cases failed.
 ``drift_past_range`` ended at code 19 after a jump with no flag,
-``range_minus15`` at 56 without ``dcc_range_error``, and
-``comparator_stuck_low`` at 8 instead of 56, and ``registers`` read no
+``range_minus15`` at 56 without ``dcc_range_error`` and
+``comparator_stuck_low`` at 8 instead of 56. ``registers`` read no
 ``dcc_range_error`` after its restart. With the one-trim fault on the same
 commit, ``short_leak_minus8`` kept +14 trim steps, locked at code 46 and
 tracked between 46 and 47, giving a mean ck8 duty of 47.44 % and a largest
