@@ -7,9 +7,9 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic model-build
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic model-build logic-build
 
-all: netlists channel
+all: netlists channel model-build logic-build
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -50,13 +50,21 @@ RTL_DIR ?= rtl
 MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildcard model/*.sv))
 RTL_SOURCES = $(wildcard $(RTL_DIR)/*.sv)
 
+LOGIC_DIR ?= build/logic
+
 model-build: $(MODEL_DIR)/Vmodel_tb
+logic-build: $(LOGIC_DIR)/Vlogic_tb
 
 # a build left by an interrupted run can hold stale precompiled headers, so start clean
 $(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
 	rm -rf $(MODEL_DIR)
 	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module model_tb \
 	  -Mdir $(MODEL_DIR) -o Vmodel_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
+
+$(LOGIC_DIR)/Vlogic_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/logic_tb.sv
+	rm -rf $(LOGIC_DIR)
+	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module logic_tb \
+	  -Mdir $(LOGIC_DIR) -o Vlogic_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/logic_tb.sv
 
 unit: all
 	$(PYTHON) -m pytest -q tests

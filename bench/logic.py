@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from tx16 import built  # noqa: E402
 
 # name, input duty error (%), parameter lines replaced in the case's own copy
 CASES = [
@@ -50,21 +53,6 @@ def sources(folder):
 def run(command, cwd):
     result = subprocess.run([str(part) for part in command], cwd=cwd, capture_output=True, text=True)
     return result.returncode, result.stdout + result.stderr
-
-
-def build_model(root, rtl, model, work):
-    # the parameter package must come first
-    model_files = sources(model)
-    model_files.sort(key=lambda path: path.name != "tx16_params.sv")
-    command = ["verilator", "--binary", "--timing", "--assert", "-Wno-fatal", "-j", "1",
-               "-CFLAGS", "-O1", "--top-module", "logic_tb", "-Mdir", work / "obj",
-               "-o", "Vlogic_tb", *model_files, *sources(rtl), root / "bench" / "logic_tb.sv"]
-    code, output = run(command, work)
-    (work / "build.log").write_text(output)
-    binary = work / "obj" / "Vlogic_tb"
-    if code != 0 or not binary.is_file():
-        raise BenchError(f"model build failed, see {work / 'build.log'}")
-    return binary
 
 
 def write_params(base, changes, path):
@@ -130,21 +118,19 @@ def reset_test(root, rtl, work):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--root", type=Path, default=ROOT)
-    parser.add_argument("--model", type=Path)
     parser.add_argument("--case", action="append", help="run only these cases")
     args = parser.parse_args(argv)
 
     root = args.root.resolve()
     rtl = root / "rtl"
-    model = (args.model or root / "model").resolve()
     params = default_params(root).resolve()
     if not params.is_file():
         raise BenchError(f"no parameter file {params}, the bench runs on the tt table only")
-    work = Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "logic").resolve()
+    work = Path(os.environ.get("SIGNOFF_DIR") or root / "build" / "logic_bench").resolve()
     work.mkdir(parents=True, exist_ok=True)
 
     print(f"parameters: {params.name}", flush=True)
-    binary = build_model(root, rtl, model, work)
+    binary = built.logic(root)
     failures = 0
     cases = 0
     for name, input_pct, changes in CASES:
@@ -166,6 +152,6 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError) as error:
+    except (BenchError, built.StaleBinary, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

@@ -11,7 +11,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from tx16 import blocks, spice  # noqa: E402
+from tx16 import blocks, built, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 INPUTS = (-8.0, 0.0, 8.0)
@@ -19,7 +19,6 @@ FULL_INPUTS = (-15.0, -8.0, 0.0, 8.0, 15.0)
 WORKERS = 3
 MAX_MISSING = 64
 MODEL_TIMEOUT = 600
-BUILD_TIMEOUT = 1200
 MIN_BITS = 100000
 RECORD = "d8_record.txt"
 
@@ -95,16 +94,14 @@ def common_parameters(vdd, results):
     return blocks.Parameters(vdd, scalars, steps)
 
 
-def measure_blocks(vdd, folder, inputs, pool, build=None):
+def measure_blocks(vdd, folder, inputs, pool):
     """Every block task and mid-scale of each input, spread over the pool.
 
     The input nearest zero starts from its operating point and the others
-    are chained from it. build, if given, is started beside them. Returns
-    the parameters, the columns by input, the CPU of the block runs and the
-    build's result.
+    are chained from it. Returns the parameters, the columns by input and
+    the CPU of the block runs.
     """
     names = ["step0", f"step{blocks.POST_CODE}", "dcc_tau", "comparator", "detector", "dividers"]
-    built = pool.submit(*build) if build else None
     seed_duty = min(inputs, key=abs)
     seeded = pool.submit(block_task, "column", vdd, folder / f"table_{seed_duty:+.0f}", seed_duty)
     futures = [pool.submit(block_task, name, vdd, folder / name) for name in names]
@@ -124,26 +121,10 @@ def measure_blocks(vdd, folder, inputs, pool, build=None):
                for duty in inputs if duty != seed_duty]
     for future in futures + chained:
         cpu += collect(future)
-    return common_parameters(vdd, results), columns, cpu, built.result() if built else None
+    return common_parameters(vdd, results), columns, cpu
 
 
 # the model
-
-def build_model(folder, root=ROOT, rtl=None):
-    """The model bench binary, built by the model-build target into folder; returns its path and CPU."""
-    before = cpu_seconds()
-    folder = Path(folder).resolve()
-    folder.parent.mkdir(parents=True, exist_ok=True)
-    command = ["make", "-s", "-C", str(root), "model-build", f"MODEL_DIR={folder}"]
-    if rtl:
-        command.append(f"RTL_DIR={rtl}")
-    result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_TIMEOUT)
-    (folder.parent / "model_build.log").write_text(result.stdout + result.stderr)
-    binary = folder / "Vmodel_tb"
-    if result.returncode != 0 or not binary.is_file():
-        raise ModelError(f"model-build failed (exit {result.returncode}), see {folder.parent / 'model_build.log'}")
-    return binary, cpu_seconds() - before
-
 
 def run_model(binary, params, duty, folder, name, extra=()):
     """One model run; returns the missing table entry that stopped it (or None) and its output."""
@@ -217,7 +198,7 @@ def environment():
     return corner, vdd, spice.workdir().resolve()
 
 
-def train(duty_pct, folder, root=ROOT, rtl=None):
+def train(duty_pct, folder):
     """Blocks at one input duty and the model trained on them, PRBS7 recorded for the transistor lane.
 
     Returns the codes, the model's ck8 duty, its eye and the path of the d8
@@ -225,10 +206,9 @@ def train(duty_pct, folder, root=ROOT, rtl=None):
     """
     corner, vdd = blocks.environment()
     folder = Path(folder).resolve()
+    binary = built.model()
     with ProcessPoolExecutor(WORKERS) as pool:
-        parameters, columns, _, built = measure_blocks(vdd, folder, (duty_pct,), pool,
-                                                       (build_model, folder / "model_build", root, rtl))
-        binary, _ = built
+        parameters, columns, _ = measure_blocks(vdd, folder, (duty_pct,), pool)
     record = folder / "model" / RECORD
     extra = ("+train_only", "+pattern=prbs7", f"+record={record}")
     figures, _, _, _ = model_task(binary, parameters, columns[duty_pct], vdd, folder / "model", extra,
@@ -242,7 +222,7 @@ def full_table(vdd, corner, folder, root=ROOT):
     """Every code at every input of FULL_INPUTS, written as tests/cases/model_CORNER.params."""
     codes = list(range(blocks.MIDDLE_CODE + 1, blocks.CODES)) + list(range(blocks.MIDDLE_CODE - 1, -1, -1))
     with ProcessPoolExecutor(WORKERS) as pool:
-        parameters, columns, _, _ = measure_blocks(vdd, folder, INPUTS, pool)
+        parameters, columns, _ = measure_blocks(vdd, folder, INPUTS, pool)
         outer = [duty for duty in FULL_INPUTS if duty not in columns]
         seeds = {duty: min(INPUTS, key=lambda inner: abs(inner - duty)) for duty in outer}
         started = [pool.submit(block_task, "column", vdd, folder / f"table_{duty:+.0f}", duty, columns[seeds[duty]])
@@ -274,18 +254,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--full-table", action="store_true",
                         help="measure every code at inputs -15, -8, 0, 8 and 15 %% into tests/cases")
-    parser.add_argument("--rtl", help="folder of the logic's sources, if not the project's rtl")
-    parser.add_argument("--model-root", type=Path, default=ROOT, help="project holding the model-build target")
     options = parser.parse_args(argv)
     corner, vdd, folder = environment()
     if options.full_table:
         return full_table(vdd, corner, folder)
 
     title = f"tx16 model parameters at {corner}, from bench/model.py"
+    binary = built.model()
     with ProcessPoolExecutor(WORKERS) as pool:
-        parameters, columns, blocks_cpu, built = measure_blocks(
-            vdd, folder, INPUTS, pool, (build_model, folder / "model_build", options.model_root, options.rtl))
-        binary, build_cpu = built
+        parameters, columns, blocks_cpu = measure_blocks(vdd, folder, INPUTS, pool)
         futures = {duty: pool.submit(model_task, binary, parameters, columns[duty], vdd, folder / f"model_{duty:+.0f}",
                                      (), FIGURES, title)
                    for duty in INPUTS}
@@ -316,7 +293,6 @@ def main(argv=None):
     print(f"table_entries = {sum(len(column.figures) for column in columns.values())}")
     print(f"model_reruns = {reruns}")
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
-    print(f"build_cpu_s = {build_cpu:.1f}")
     print(f"model_cpu_s = {model_cpu:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
@@ -325,6 +301,7 @@ def main(argv=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ModelError, ValueError, KeyError, OSError, subprocess.SubprocessError) as error:
+    except (spice.SimulationError, ModelError, built.StaleBinary, ValueError, KeyError, OSError,
+            subprocess.SubprocessError) as error:
         print(f"model failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -599,13 +599,15 @@ drops the upper end of the window check in ``tx16_dcc``. No
 56 and wraps to 0, which the clamp of the applied code turns into a jump
 from 56 to 8. ``tests/faults/logic_reset.patch`` removes the reset of the
 FFE code register, and the reset test must then count at least 15 unknown
-bits. ``tests/cases/logic_one_trim.patch`` makes the sequencer go from the
-DCC search straight to the refine. ``tests/test_logic_bench.py`` applies
-each to a copy of the design. It expects ``drift_past_range`` and
-``range_minus15`` to fail with the wrap fault, and ``short_leak_minus8`` to
-fail and ``train_minus8`` to pass with the one-trim fault. It also shows
-that a training case fails against a 0.05 % duty limit and that the bench
-stops when the tt table is missing.
+bits. ``tests/faults/logic_one_trim.patch`` makes the sequencer go from the
+DCC search straight to the refine. Each is a fault entry of
+``signoff/tx16.toml``, which the sign-off run applies to a copy of the
+design, rebuilds and runs; the wrap and one-trim faults must fail
+``logic_failures`` (the one-trim fault through ``short_leak_minus8``) and
+the reset fault ``logic_reset_unknowns``. ``tests/test_logic_bench.py``
+applies the reset fault to a copy for the reset test, shows that a training
+case fails against a 0.05 % duty limit and that the bench stops when the tt
+table is missing.
 
 With the wrap fault on commit bfdaa9b, 4 of the 14 cases failed.
 ``drift_past_range`` ended at code 19 after a jump with no flag,

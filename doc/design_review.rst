@@ -191,11 +191,10 @@ part is not built yet, the row says so and the item stands in
        ``python3 bench/logic.py`` on commit bfdaa9b with the tt table the
        second trim came back to +5 steps and tracking ended at code 50, with
        a mean ck8 duty of 49.18 % and a largest error of 1.04 % (limit
-       1.5 %). With the second trim left out (``tests/cases/logic_one_trim.patch``
+       1.5 %). With the second trim left out (``tests/faults/logic_one_trim.patch``
        on the same commit) the trim stayed at +14, the code at 46 to 47 and
-       the largest error at 2.76 %, so the case failed. Pytest
-       ``tests/test_logic_bench.py::test_short_leak_needs_the_second_trim``
-       checks both outcomes.
+       the largest error at 2.76 %, so the case failed. The patch is a fault
+       entry of the sign-off run, which must fail ``logic_failures``.
    * - C1
      - Far-end crossing fits of the first lane gave odd and even bit slots
        differing by 1.2 to 7.3 ps, a duty error of up to 2.9 %, while every

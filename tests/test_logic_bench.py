@@ -20,27 +20,10 @@ def project_copy(folder, patch=None):
     return folder
 
 
-def built(root, work):
-    work.mkdir()
-    return logic.build_model(root, root / "rtl", root / "model", work)
-
-
 @pytest.fixture(scope="module")
 def clean_model(tmp_path_factory):
     work = tmp_path_factory.mktemp("clean")
-    return built(ROOT, work / "obj"), work
-
-
-@pytest.fixture(scope="module")
-def wrapping_model(tmp_path_factory):
-    root = project_copy(tmp_path_factory.mktemp("wrap"), "tests/faults/logic_wrap.patch")
-    return built(root, root / "work"), root / "work"
-
-
-@pytest.fixture(scope="module")
-def one_trim_model(tmp_path_factory):
-    root = project_copy(tmp_path_factory.mktemp("one_trim"), "tests/cases/logic_one_trim.patch")
-    return built(root, root / "work"), root / "work"
+    return logic.built.logic(ROOT), work
 
 
 def run_case(binary, work, name, *extra):
@@ -129,18 +112,3 @@ def test_training_passes_and_a_tight_limit_fails(clean_model):
     assert run_case(binary, work, "train_minus8") == "pass"
     result = run_case(binary, work, "train_minus8", "+duty_limit_pct=0.05")
     assert result.startswith("fail: ck8 duty")
-
-
-def test_wrapping_code_fails_the_drift_case(wrapping_model):
-    binary, work = wrapping_model
-    assert run_case(binary, work, "drift_past_range") != "pass"
-    assert run_case(binary, work, "range_minus15") != "pass"
-    assert run_case(binary, work, "train_zero") == "pass"
-
-
-def test_short_leak_needs_the_second_trim(clean_model, one_trim_model):
-    binary, work = clean_model
-    assert run_case(binary, work, "short_leak_minus8") == "pass"
-    binary, work = one_trim_model
-    assert run_case(binary, work, "short_leak_minus8").startswith("fail: ck8 duty")
-    assert run_case(binary, work, "train_minus8") == "pass"
