@@ -201,8 +201,8 @@ def environment():
 def train(duty_pct, folder):
     """Blocks at one input duty and the model trained on them, PRBS7 recorded for the transistor lane.
 
-    Returns the codes, the model's ck8 duty, its eye and the path of the d8
-    recording.
+    Returns the codes, the model's ck8 duty over tracking and its table's
+    duty at the trained code, its eye and the path of the d8 recording.
     """
     corner, vdd = blocks.environment()
     folder = Path(folder).resolve()
@@ -211,11 +211,14 @@ def train(duty_pct, folder):
         parameters, columns, _ = measure_blocks(vdd, folder, (duty_pct,), pool)
     record = folder / "model" / RECORD
     extra = ("+train_only", "+pattern=prbs7", f"+record={record}")
-    figures, _, _, _ = model_task(binary, parameters, columns[duty_pct], vdd, folder / "model", extra,
-                                  TRAIN_FIGURES, f"tx16 model parameters at {corner}, from bench/model.py")
+    figures, column, _, _ = model_task(binary, parameters, columns[duty_pct], vdd, folder / "model", extra,
+                                       TRAIN_FIGURES, f"tx16 model parameters at {corner}, from bench/model.py")
     if not record.is_file():
         raise ModelError(f"the model wrote no d8 recording at {record}")
-    return {**figures, "record": record}
+    code = int(figures["dcc_code"])
+    if code not in column.figures:
+        raise ModelError(f"the trained code {code} has no table entry")
+    return {**figures, "table_duty_pct": column.figures[code][0], "record": record}
 
 
 def full_table(vdd, corner, folder, root=ROOT):
