@@ -95,7 +95,9 @@ part is not built yet, the row says so and the item stands in
        search with the real logic; a closed-loop search is a make target.
      - Bench ``dcc`` (open loop per seed, replayed search, its CPU seconds
        printed) and the make target ``dcc-closed-loop`` (one seed, ss, -8 %),
-       whose result and agreement are recorded in the datasheet.
+       whose result and agreement are recorded in the datasheet. The replay
+       follows the sequencer's order in Python rather than running
+       ``tx16_logic``; that item stands in ``signoff/pending``.
    * - L5
      - A binary DAC flips all six bits at the 31/32 carry; with 10 ps of bit
        skew it passes through 0 or 63 and one ck8 edge moves by up to 15 ps.
@@ -128,7 +130,9 @@ part is not built yet, the row says so and the item stands in
      - The corrected eye budget; two swapped DAC bits are the model fault.
      - Pytest ``tests/test_linkbudget.py`` holds the computed eye at each
        corner within 1 % of its height and 0.01 UI of its width, with the
-       best code. The planted model fault is not built yet.
+       best code. The planted fault ``tests/faults/dac_bits.patch`` swaps
+       the ``dcc3`` and ``dcc4`` pins of ``ckbuf_dcc`` and must fail
+       ``model_dcc_residual`` in the sign-off run.
    * - R1
      - The final stage sends the odd stream first. With the usual naming
        (d8[0] even) the line would carry bits 1, 0, 3, 2, and no document
@@ -260,8 +264,11 @@ part is not built yet, the row says so and the item stands in
      - serious
      - The model's DCC transfer is a measured table of ck8 duty at every code
        in use and each input duty, with the real clock loads.
-     - Not built yet: the real-number model and its row on the ck8 duty at
-       the trained code.
+     - Bench ``model``: the DCC table is measured on transistors with the
+       real ck8 loads at every code that the logic applies in its run. Bench
+       ``lane``: row ``model_ck8_agreement`` (and its wire-doubled copy) holds
+       the table's ck8 duty at the trained code within 0.3 % of the ck8 duty
+       of the transistor lane at every corner and input duty.
    * - C7
      - All leaf schematics were written by a program, with no wires, a label
        on every pin and one sizing note for every nine devices.
