@@ -54,9 +54,8 @@ def block_task(name, vdd, folder, duty=None, seed=None):
         result = blocks.comparator(vdd, folder)
     elif name == "dividers":
         result = blocks.divider_limits(vdd, folder)
-    elif name.startswith("step"):
-        code = int(name[4:])
-        result = blocks.step_run(vdd, code, folder, ("falling", "rising") if code == 0 else ("rising",))
+    elif name == "step":
+        result = blocks.step_run(vdd, folder)
     elif name == "column":
         result = blocks.start_column(duty, vdd, folder, seed)
     else:
@@ -88,7 +87,7 @@ def common_parameters(vdd, results):
     detector_tau, short_ratio = results["detector"]
     offset, trim_step, delay, _ = results["comparator"]
     low, high = results["dividers"]
-    steps, skew = blocks.step_figures(results["step0"], results[f"step{blocks.POST_CODE}"])
+    steps, skew = blocks.step_figures(results["step"])
     scalars = {"dcc_tau_ns": tau, "detector_tau_ns": detector_tau, "short_ratio": short_ratio,
                "cmp_offset_mv": offset, "cmp_trim_step_mv": trim_step, "cmp_delay_ps": delay,
                "div_min_duty_pct": low, "div_max_duty_pct": high, "odd_skew_ps": skew}
@@ -103,7 +102,7 @@ def measure_blocks(vdd, folder, inputs, pool, build=None):
     the parameters, the columns by input, the CPU of the block runs and the
     build's result.
     """
-    names = ["step0", f"step{blocks.POST_CODE}", "dcc_tau", "comparator", "detector", "dividers"]
+    names = ["step", "dcc_tau", "comparator", "detector", "dividers"]
     built = pool.submit(*build) if build else None
     seed_duty = min(inputs, key=abs)
     seeded = pool.submit(block_task, "column", vdd, folder / f"table_{seed_duty:+.0f}", seed_duty)

@@ -145,6 +145,27 @@ def test_bisection_finds_the_flip_point_to_the_resolution():
         blocks.dcc.flip_point(lambda level: level < 0, -blocks.FLIP_SPAN, blocks.FLIP_SPAN)
 
 
+@pytest.mark.parametrize("offset, step", [(0.3e-3, 2.5e-3), (-0.3e-3, 2.9e-3), (10e-3, 2.2e-3), (0.3e-3, 3.6e-3)])
+def test_flip_points_near_and_by_fallback(offset, step):
+    decisions = []
+
+    def high(level, trim):
+        decisions.append((level, trim))
+        return level + offset + trim * step > 0
+
+    flips = blocks.flip_points(high)
+    found_offset, found_step = blocks.trim_line(flips)
+    assert found_offset == pytest.approx(offset * 1e3, abs=blocks.FLIP_RESOLUTION * 1e3 / 2)
+    assert found_step == pytest.approx(step * 1e3, abs=blocks.FLIP_RESOLUTION * 1e3 / 30)
+    if abs(offset) < blocks.OFFSET_WINDOW and abs(step - blocks.STEP_GUESS) * 15 < blocks.END_WINDOW:
+        assert len(decisions) <= 21
+
+
+def test_flip_points_fail_without_a_flip():
+    with pytest.raises(ValueError):
+        blocks.flip_points(lambda level, trim: True)
+
+
 # dividers
 
 def divider_edges(segments, stop_after):
@@ -158,12 +179,21 @@ def divider_edges(segments, stop_after):
 
 def test_last_dividing_segment_down_and_up():
     down = blocks.divider_segments(25.0, 9.0)
-    assert [50 + segment.error_pct for segment in down[1:4]] == [25.0, 24.0, 23.0]
-    ck8, ck4 = divider_edges(down, 14)
-    assert blocks.last_dividing(down, ck8, ck4) == pytest.approx(12.0)
+    ck8, ck4 = divider_edges(down, 7)
+    assert blocks.last_dividing(down, ck8, ck4) == pytest.approx(13.0)
     up = blocks.divider_segments(75.0, 91.0)
-    ck8, ck4 = divider_edges(up, 3)
-    assert blocks.last_dividing(up, ck8, ck4) == pytest.approx(77.0)
+    ck8, ck4 = divider_edges(up, 6)
+    assert blocks.last_dividing(up, ck8, ck4) == pytest.approx(86.0)
+
+
+@pytest.mark.parametrize("first, last, coarse", [(25.0, 9.0, [25.0, 21.0, 17.0]), (75.0, 91.0, [75.0, 79.0, 83.0])])
+def test_divider_steps_are_fine_only_near_the_end(first, last, coarse):
+    segments = blocks.divider_segments(first, last)
+    duties = [50 + segment.error_pct for segment in segments]
+    sign = 1 if last > first else -1
+    assert duties[0] == 50.0 and segments[0].periods == blocks.DIVIDER_LEAD
+    assert duties[1:4] == coarse
+    assert duties[4:] == [last - sign * (7 - index) for index in range(8)]
 
 
 def test_a_divider_that_follows_its_input_does_not_divide():
@@ -204,12 +234,19 @@ def test_averaged_step_cancels_the_offset_and_times_from_each_edge():
         blocks.averaged_step(time, differential, rise_at, 3.5e-9, grid)
 
 
+def test_step_line_holds_each_code_apart():
+    line, transitions, switch = blocks.step_line()
+    assert sorted(transitions) == [(0, "falling"), (0, "rising"), (15, "rising")]
+    for (code, kind), (rise, fall) in transitions.items():
+        assert line[rise] == 1 and line[rise - 1] == 0 and line[fall] == 0 and line[fall - 1] == 1
+        assert fall - rise == blocks.RUN_BITS and not line[fall:fall + blocks.RUN_BITS].any()
+        assert rise % 2 == (0 if kind == "falling" else 1) and fall % 2 == rise % 2
+        assert (rise > switch) == (code == 15)
+    assert switch >= transitions[0, "rising"][1] + blocks.RUN_BITS
+    assert transitions[15, "rising"][0] >= switch + blocks.SWITCH_BITS
+
+
 def test_launch_edges_pick_falling_for_even_bits_and_rising_for_odd():
-    line, transitions = blocks.step_line()
-    assert line[transitions["falling"][0]] == 1 and line[transitions["falling"][0] - 1] == 0
-    assert line[transitions["rising"][1]] == 0 and line[transitions["rising"][1] - 1] == 1
-    assert all(index % 2 == 0 for index in transitions["falling"])
-    assert all(index % 2 == 1 for index in transitions["rising"])
     time = np.linspace(0, 6e-9, 60001)
     source = ((time - blocks.ffe.FIRST_EDGE - 5e-12) % PERIOD) < PERIOD / 2
     ck8 = np.where(source, VDD, 0.0)

@@ -61,8 +61,14 @@ STROBE_EDGE = 15e-12
 DECISION_DELAY = 0.3e-9
 STROBE_COUNT = 48
 FLIP_SPAN = 60e-3
-FLIP_RESOLUTION = 0.2e-3
+FLIP_RESOLUTION = 0.5e-3
 BISECTIONS = 14
+# each flip point is first bracketed near where it is expected, the offset near zero and the trim ends
+# from the design step and then from each other; a bracket that misses falls back to the whole span
+OFFSET_WINDOW = 4e-3
+STEP_GUESS = 2.5e-3
+END_WINDOW = 8e-3
+MIRROR_WINDOW = 2e-3
 TRIMS = (-15, 0, 15)
 # at ff the decision after an opposite one needed about 2 mV more than the flip point, so the delay
 # is read 5 mV away from it
@@ -77,13 +83,20 @@ COMPARATOR_SETS = [("rshunt=1e9 method=gear", 4e-12), ("rshunt=1e9 method=gear",
 DIVIDER_PERIODS = 2
 DIVIDER_LEAD = 4
 DIVIDER_STEP_PCT = 1.0
+# 4 % steps down to within 7 % of the sweep's end, which holds the limit at every corner
+DIVIDER_COARSE_PCT = 4.0
+DIVIDER_FINE_SPAN = 7.0
 DIVIDER_DOWN = (25.0, 9.0)
 DIVIDER_UP = (75.0, 91.0)
 DIVIDER_EDGE = CK8_EDGE_MIN
 DIVIDER_TIME_STEP = 3e-12
 
-# driver and channel: long runs of ones and zeros, transitions launched on either ck8 edge
-RUN_BITS = 20
+# driver and channel: both codes in one run, transitions launched on either ck8 edge. A run of 18
+# bits clears the 1.3 ns step window, because the far end moves about 270 ps after the launch
+RUN_BITS = 18
+# the driver's replica sense node drifts for over 9 ns after the operating point and the code-0 level
+# follows it by about 1 mV a ns, so the lead keeps the code-0 rising pair 3.8 to 5 ns into the run
+LEAD_BITS = 24
 STEP_DT = 1e-12
 STEP_START = 150e-12
 STEP_SAMPLES = 1150
@@ -92,6 +105,9 @@ TOTAL_UNITS = 48
 LINE_STEP = 2e-12
 DATA_SOURCE_OHM = 200
 CLOCK_SOURCE_OHM = 50
+ENABLE_EDGE = 15e-12
+# zeros held after the post enables switch, for the channel and the driver's replica loop
+SWITCH_BITS = 18
 
 TABLE_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100",
               ("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0")]
@@ -542,6 +558,31 @@ class Comparator:
             self.session = None
 
 
+def bracketed_flip(high, centre, window):
+    """Flip point of high() bisected from centre +- window, or from the whole span when that misses it."""
+    decisions = {}
+
+    def decided(level):
+        if level not in decisions:
+            decisions[level] = high(level)
+        return decisions[level]
+
+    low, top = max(centre - window, -FLIP_SPAN), min(centre + window, FLIP_SPAN)
+    if not decided(low) and decided(top):
+        return dcc.flip_point(decided, low, top, FLIP_RESOLUTION, BISECTIONS)
+    return dcc.flip_point(decided, -FLIP_SPAN, FLIP_SPAN, FLIP_RESOLUTION, BISECTIONS)
+
+
+def flip_points(high):
+    """Flip points (V) at trims 0, +15 and -15 of high(level, trim)."""
+    flips = {0: bracketed_flip(lambda level: high(level, 0), 0.0, OFFSET_WINDOW)}
+    guess = flips[0] - TRIMS[-1] * STEP_GUESS
+    flips[TRIMS[-1]] = bracketed_flip(lambda level: high(level, TRIMS[-1]), guess, END_WINDOW)
+    mirror = 2 * flips[0] - flips[TRIMS[-1]]
+    flips[TRIMS[0]] = bracketed_flip(lambda level: high(level, TRIMS[0]), mirror, MIRROR_WINDOW)
+    return flips
+
+
 def comparator(vdd, folder):
     """Offset (mV), trim step (mV) and delay (ps) in the model's decision rule.
 
@@ -550,9 +591,7 @@ def comparator(vdd, folder):
     """
     session = Comparator(vdd, folder)
     try:
-        flips = {trim: dcc.flip_point(lambda level, trim=trim: session.high(level, trim), -FLIP_SPAN, FLIP_SPAN,
-                                      FLIP_RESOLUTION, BISECTIONS)
-                 for trim in TRIMS}
+        flips = flip_points(lambda level, trim: session.high(level, trim))
         delays = []
         for level, rising in ((-DELAY_OVERDRIVE, None), (DELAY_OVERDRIVE, True), (-DELAY_OVERDRIVE, False)):
             session.set(flips[0] + level, 0)
@@ -581,10 +620,20 @@ def trim_line(flips):
 # dividers
 
 def divider_segments(first_pct, last_pct):
-    """Input duty held DIVIDER_PERIODS at each step from 50 % over the lead, then first to last."""
+    """Input duty held DIVIDER_PERIODS at each step after DIVIDER_LEAD periods at 50 %.
+
+    The steps are coarse from first_pct and DIVIDER_STEP_PCT over the last
+    DIVIDER_FINE_SPAN before last_pct.
+    """
     sign = 1 if last_pct > first_pct else -1
-    count = int(round(abs(last_pct - first_pct) / DIVIDER_STEP_PCT)) + 1
-    duties = [first_pct + sign * DIVIDER_STEP_PCT * index for index in range(count)]
+    fine_start = last_pct - sign * DIVIDER_FINE_SPAN
+    count = int(round(DIVIDER_FINE_SPAN / DIVIDER_STEP_PCT)) + 1
+    duties = []
+    duty = first_pct
+    while sign * (fine_start - duty) > 0:
+        duties.append(duty)
+        duty += sign * DIVIDER_COARSE_PCT
+    duties += [fine_start + sign * DIVIDER_STEP_PCT * index for index in range(count)]
     return [dcc.Segment(0, 0.0, DIVIDER_LEAD)] + [dcc.Segment(0, duty - 50, DIVIDER_PERIODS) for duty in duties]
 
 
@@ -645,47 +694,64 @@ def divider_limits(vdd, folder):
 
 # driver and channel
 
-def step_line(kinds=("falling", "rising"), run=RUN_BITS):
-    """Runs of ones between runs of zeros, each pair of transitions launched on the named ck8 edge.
+def step_line(run=RUN_BITS, lead=LEAD_BITS, settle=SWITCH_BITS):
+    """Runs of ones between runs of zeros, at code 0 a pair on each ck8 edge, then at code 15 a pair on rising edges.
 
     Line bits 0, 2, 4 ... leave on a falling ck8 edge and the others on a
-    rising one. Returns the bits and the indices of the rising and falling
-    transition of each pair.
+    rising one. Returns the bits, the indices of the rising and falling
+    transition of each pair by (code, kind), and the line bit at whose
+    middle the post enables switch.
     """
     if run % 2:
         raise ValueError("a run of ones must be even to keep both its transitions on one edge")
-    bits = [0] * run
+    bits = [0] * lead
     transitions = {}
-    for kind in kinds:
-        if len(bits) % 2 != (0 if kind == "falling" else 1):
-            bits.append(0)
-        transitions[kind] = (len(bits), len(bits) + run)
-        bits += [1] * run + [0] * run
+    switch = None
+    for code, kinds in ((0, ("falling", "rising")), (POST_CODE, ("rising",))):
+        if code:
+            switch = len(bits)
+            bits += [0] * settle
+        for kind in kinds:
+            if len(bits) % 2 != (0 if kind == "falling" else 1):
+                bits.append(0)
+            transitions[code, kind] = (len(bits), len(bits) + run)
+            bits += [1] * run + [0] * run
     bits += [0] * 2
     if len(bits) % 2:
         bits.append(0)
-    return np.asarray(bits, dtype=np.int8), transitions
+    return np.asarray(bits, dtype=np.int8), transitions, switch
 
 
-def step_deck(vdd, code, line, stop):
+def enable_sources(vdd, switch):
+    """pe0 to pe14 low for code 0 and raised together for code 15, each through its 1 kohm source."""
+    time = ffe.T_START + (switch + 0.5) * UI
+    wave = lane.pwl([(0, 0), (time, 0), (time + ENABLE_EDGE, vdd)])
+    lines = []
+    for unit in range(POST_CODE):
+        lines += [f"vpe{unit} pe{unit}_src 0 {wave}", f"rpe{unit} pe{unit}_src pe{unit} {lane.CONTROL_SOURCE_OHM}"]
+    return lines
+
+
+def step_deck(vdd, line, switch, stop):
     channel = ROOT / "build" / "channel.sp"
     if not channel.is_file():
         raise spice.SimulationError(f"no channel netlist at {channel}; run make channel")
-    lines = ["tx16 blocks: far-end step response", spice.corner_header(), spice.cell_netlist(),
-             spice.level("finalstage"), channel.read_text()]
+    lines = ["tx16 blocks: far-end step response at FFE codes 0 and 15", spice.corner_header(),
+             spice.cell_netlist(), spice.level("finalstage"), channel.read_text()]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += [f"vck8 ck8_src 0 {clock_pwl(0.5, False, stop, first=ffe.FIRST_EDGE)}",
               f"vck8b ck8b_src 0 {clock_pwl(0.5, True, stop, first=ffe.FIRST_EDGE)}",
               f"rck8 ck8_src ck8 {CLOCK_SOURCE_OHM}", f"rck8b ck8b_src ck8b {CLOCK_SOURCE_OHM}",
               f"vodd odd_src 0 {ffe.data_wave(line[0::2])}", f"veven even_src 0 {ffe.data_wave(line[1::2])}",
               f"rodd odd_src odd {DATA_SOURCE_OHM}", f"reven even_src even {DATA_SOURCE_OHM}"]
-    lines += lane.code_sources("pe", 15, (1 << code) - 1, vdd)
+    lines += enable_sources(vdd, switch)
     enables = " ".join(f"pe{unit}" for unit in range(15))
+    saved = "v(rxp) v(rxn) v(ck8) v(ck8b)"
     lines += [f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
               "xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term",
-              f".option {spice.SOLVER}", ".save v(rxp) v(rxn) v(ck8) v(ck8b)",
+              f".option {spice.SOLVER}", f".save {saved}",
               f".tran {LINE_STEP:.1e} {stop:.6e} 0 {LINE_STEP:.1e}",
-              ".control", "set filetype=ascii", "run", "write step.raw v(rxp) v(rxn) v(ck8) v(ck8b)", ".endc",
+              ".control", "set filetype=ascii", "run", f"write step.raw {saved}", ".endc",
               ".end", ""]
     return "\n".join(lines)
 
@@ -735,18 +801,18 @@ def crossing_time(grid, step):
     return float(found[0])
 
 
-def step_run(vdd, code, folder, kinds=("falling", "rising")):
-    """Averaged far-end step of one FFE code, launched on each named ck8 edge."""
-    line, transitions = step_line(kinds)
+def step_run(vdd, folder):
+    """Averaged far-end steps by (code, kind) from one run: code 0 on each ck8 edge, code 15 on rising edges."""
+    line, transitions, switch = step_line()
     stop = ffe.T_START + (line.size + 1) * UI
-    spice.run_with_retry(step_deck(vdd, code, line, stop), f"step_code{code}", PLAIN_SETS, folder)
+    spice.run_with_retry(step_deck(vdd, line, switch, stop), "step", PLAIN_SETS, folder)
     wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "step.raw").items()}
     differential = wave["v(rxp)"] - wave["v(rxn)"]
     edges = launch_edges(wave["time"], wave["v(ck8)"], wave["v(ck8b)"],
                          [index for pair in transitions.values() for index in pair])
     grid = step_grid()
-    return {kind: averaged_step(wave["time"], differential, edges[rise], edges[fall], grid)
-            for kind, (rise, fall) in transitions.items()}
+    return {key: averaged_step(wave["time"], differential, edges[rise], edges[fall], grid)
+            for key, (rise, fall) in transitions.items()}
 
 
 def ffe_steps(main, code15):
@@ -762,14 +828,14 @@ def ffe_steps(main, code15):
     return [((TOTAL_UNITS - code) * main + code * post) / TOTAL_UNITS for code in range(16)]
 
 
-def step_figures(main, code15):
+def step_figures(steps):
     """Far-end steps (V) of codes 0 to 15 and the extra delay (ps) of bits launched on a falling edge.
 
-    main and code15 are step_run() results at codes 0 and 15.
+    steps is a step_run() result.
     """
     grid = step_grid()
-    skew = crossing_time(grid, main["falling"]) - crossing_time(grid, main["rising"])
-    return ffe_steps(main["rising"], code15["rising"]), skew * 1e12
+    skew = crossing_time(grid, steps[0, "falling"]) - crossing_time(grid, steps[0, "rising"])
+    return ffe_steps(steps[0, "rising"], steps[POST_CODE, "rising"]), skew * 1e12
 
 
 # parameter file
