@@ -88,10 +88,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: all
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-# the build in parallel, then the unit tests beside the sign-off run
+# the build in parallel, then the unit tests and the logic's lint and synthesis beside the sign-off run
 test:
 	$(MAKE) -j4 all
-	$(MAKE) -O -j2 unit signoff
+	$(MAKE) -O -j3 unit rtl-check signoff
 
 clean:
 	rm -rf build/cells build/channel.sp build/channel.s4p build/signoff
