@@ -68,25 +68,29 @@ CPU time, and what missed at the crossed corners outside CI (the DAC step, the
 ## Use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
-Python 3.11 and `signoff`, the project's sign-off tool. `signoff run` ends in
-one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+Verilator 5, Icarus Verilog, Yosys with `read_slang`, Python 3.11 and
+`signoff`, the project's sign-off tool. `signoff run` ends in one verdict
+line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the list `signoff/pending`, which CI prints.
 
 Run the whole transistor lane at the typical corner and print its figures:
 
     make lane
 
-Pass the tests (the project's own pytest tests, then `signoff run` on every
-configuration in `signoff/`):
+Pass the tests (the build, then the project's own pytest tests, the logic's
+lint and synthesis and `signoff run` on every configuration in `signoff/`):
 
     make test
 
-`make netlists` writes the leaf-cell netlists from the xschem schematics into
-`build/cells/`, and `make channel` writes the channel netlist and its
-Touchstone file. `make plots` redraws the committed plots from a lane run.
-`make dcc-closed-loop` runs the closed-loop transistor DCC search of one seed
-at ss, and `make crossed` runs each block's shortest bench at the crossed
-corners; neither is part of CI.
+`make all` writes the leaf-cell netlists from the xschem schematics into
+`build/cells/`, the channel netlist and its Touchstone file, and the
+Verilator binaries of the model bench and the logic bench into
+`build/model/` and `build/logic/`; the benches use these binaries and stop if
+one is older than its sources. `make rtl-check` lints and synthesises the
+logic, and `make logic` runs the logic bench by hand. `make plots` redraws the
+committed plots. `make dcc-closed-loop` runs the closed-loop transistor DCC
+search of one seed at ss, and `make crossed` runs each block's shortest bench
+at the crossed corners; neither is part of CI.
 
 ## Layout of the sources
 
@@ -95,9 +99,11 @@ corners; neither is part of CI.
 | `xschem/cells/` | the 11 leaf cells, one schematic each |
 | `xschem/symbols/` | the project's `nmos_lvt` and `pmos_lvt` symbols |
 | `spice/` | the levels above the leaf cells: `tree8to2`, `clockpath`, `finalstage`, `dccsense`, `tx16_analog` |
-| `bench/` | the command benches of `signoff/tx16.toml` |
-| `tx16/` | netlister, channel and receiver models, link budget, measurements, plots |
-| `tests/` | pytest tests of the project's own code |
+| `rtl/` | the synthesisable logic, `tx16_logic` and its blocks |
+| `model/` | the real-number model `tx16_model` around `tx16_logic` |
+| `bench/` | the command benches of `signoff/tx16.toml` and the SystemVerilog tops of the model and logic benches |
+| `tx16/` | netlister, channel and receiver models, link budget, block measurements for the model, measurements, plots |
+| `tests/` | pytest tests of the project's own code, the planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet, design review, design failures |
-| `plots/` | channel loss, bathtub, far-end eye and search trace, drawn by `tx16/channel.py`, `tx16/linkbudget.py` and `tx16/plots.py` (`make plots`) |
+| `plots/` | channel loss, bathtub, far-end eye and the model's training trace, drawn by `tx16/channel.py`, `tx16/linkbudget.py` and `tx16/plots.py` (`make plots`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
