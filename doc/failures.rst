@@ -341,6 +341,56 @@ Slow eye arithmetic
    step's last sample adds only its settled value, so each sample sums about
    20 bits. The default long run of 100,000 bits at tt and -8 % took 7.5 s.
 
+Comparator session lost its time step
+   With the trapezoidal method, and with gear at 20 ps, the comparator's
+   session stopped at strobe edges near the flip point ("Timestep too small"
+   on the input node). It now runs gear at 4 ps, and a failed session
+   reopens under the next solver set and strobes the decision again. At
+   10 ps the decisions at ff were inconsistent (+2 mV called low, -2 mV
+   called high); at 4 ps they agree.
+
+DAC time constant depended on the fit window
+   A first-order fit of the ck8 duty after a code step gave 2.2 or 3.0 ns,
+   because the steering pairs switch late and fast as the filtered lines
+   cross. ``dcc_tau_ns`` is the time to 63 % of the duty's move instead,
+   1.96 ns at tt.
+
+Divider sweep too costly
+   A sweep of the input duty in 1 % steps at a 1 ps time step took 154 CPU s,
+   and 8 % duty with 10 ps edges gave a clock source whose times did not
+   increase. The sweep now takes 4 % steps far from the limit and 1 % steps
+   near it, two periods each, at a 3 ps step (20 to 25 CPU s).
+
+Shorted filter carried an offset
+   About 0.1 mV across the shorted filter outputs did not follow the duty,
+   so a ratio of levels misread ``short_ratio``. It is the ratio of the step
+   in the difference, after less before, with and without the short.
+
+Step amplitude moved with the time in the run
+   The driver's replica sense node settles over tens of nanoseconds from the
+   static operating point (0.158 V at the start, 0.236 V at 8.7 ns), and the
+   far-end level of code 0 moves by about 1 mV a nanosecond with it. The
+   step pair of code 0 is held at the same time in the run as before, so
+   the model's eye moved by 0.26 % when the two step runs became one. A
+   settled start for the step run is still open, and the lane's transient,
+   which starts from the same kind of operating point, carries the same
+   drift.
+
+Model's ck8 duty compared as a tracking mean
+   The lane first compared the model's ck8 duty averaged over tracking, where
+   the code alternates between two neighbours, with the transistor lane held
+   at one code. At tt and -8 % that left 0.217 % against the 0.3 % row,
+   half an LSB of it from the alternation. The lane now compares the table's
+   entry at the trained code, measured with the real ck8 loads, and prints
+   the tracking mean beside it.
+
+Model build in every run
+   Each model and logic bench run first built its own Verilator binary, 45
+   to 55 CPU s, in about twenty runs of CI. ``make all`` now builds the two
+   binaries once from the committed sources, each bench checks that its
+   binary is newer than every source and stops otherwise, and each planted
+   fault that patches a source rebuilds in its copy.
+
 Link budget
 -----------
 
