@@ -86,31 +86,16 @@ def test_period_figures_need_a_whole_period():
         blocks.period_figures(time, np.full(time.size, VDD), np.zeros(time.size))
 
 
-def test_control_levels_follow_the_segmented_code():
-    code = 0b101011
-    levels = blocks.control_levels(code, VDD)
-    assert len(levels) == 4 * 7 + 4 * 3
-    for index in range(1, 8):
-        on = index <= 5
-        assert levels[f"xclock.xbuffer.therm_f[{index}]"] == (VDD if on else 0)
-        assert levels[f"xclock.xbuffer.therm_b_f[{index}]"] == (0 if on else VDD)
-    assert [levels[f"xclock.xbuffer.bin[{bit}]"] for bit in range(3)] == [VDD, VDD, 0]
-    assert [levels[f"xclock.xbuffer.bin_b_f[{bit}]"] for bit in range(3)] == [0, 0, VDD]
-    with pytest.raises(ValueError):
-        blocks.control_levels(64, VDD)
-
-
-def test_chained_start_sets_the_lines_and_leaves_the_decoder():
-    previous = dict.fromkeys(blocks.control_levels(32, VDD), 0.123)
-    previous.update({"xclock.xbuffer.dec3_x": 0.5, "dcc3": 0.7, "dcc3_src": 0.7, "xclock.ck8x": 0.3, "ck8": 0.1})
-    start = blocks.chained_start(previous, 33, VDD)
-    assert "xclock.xbuffer.dec3_x" not in start and "dcc3" not in start and "dcc3_src" not in start
-    assert start["ck8"] == 0.1 and start["xclock.ck8x"] == 0.3
-    assert start["xclock.xbuffer.bin[0]"] == VDD and start["xclock.xbuffer.bin_b[0]"] == 0
-    assert start["xclock.xbuffer.therm[4]"] == VDD and start["xclock.xbuffer.therm[5]"] == 0
-    previous.pop("xclock.xbuffer.bin_f[2]")
+def test_chained_start_leaves_the_code_path_to_the_operating_point():
+    previous = {"xclock.xbuffer.dec3_x": 0.5, "dcc3": 0.7, "dcc3_src": 0.7, "xclock.ck8x": 0.3, "ck8": 0.1,
+                "xclock.xbuffer.therm_f[4]": 0.7, "xclock.xbuffer.therm_b[2]": 0.0,
+                "xclock.xbuffer.bin_b_f[0]": 0.7, "xclock.xbuffer.bin[1]": 0.0,
+                "xclock.xbuffer.shape_n": 0.45, "xclock.xbuffer.unit_therm[4]": 0.12}
+    start = blocks.chained_start(previous)
+    assert start == {"xclock.ck8x": 0.3, "ck8": 0.1, "xclock.xbuffer.shape_n": 0.45,
+                     "xclock.xbuffer.unit_therm[4]": 0.12}
     with pytest.raises(spice.SimulationError):
-        blocks.chained_start(previous, 33, VDD)
+        blocks.chained_start({"dcc0": 0.7, "xclock.xbuffer.bin[0]": 0.7})
 
 
 def test_clock_loads_are_the_nine_pairs_and_two_converters():

@@ -31,7 +31,7 @@ FIRST_PERIODS = 8
 CHAINED_PERIODS = 2
 INPUT_PERIODS = 3
 RESET_RELEASE = 0.14e-9
-CONTROL_NODES = ("therm", "therm_b", "therm_f", "therm_b_f", "bin", "bin_b", "bin_f", "bin_b_f")
+CONTROL_LINE = re.compile(r"^xclock\.xbuffer\.(therm|therm_b|bin|bin_b)(_f)?\[\d\]$")
 BUFFER = "xclock.xbuffer."
 DECODER_INNER = re.compile(r"^xclock\.xbuffer\.dec\d_[a-z]$")
 CLOCK_LOAD_CELLS = ("cmos2cml", "cml_latch", "cml_mux2")
@@ -135,40 +135,18 @@ def snapshot(wave):
 
 # dcc table
 
-def control_levels(code, vdd):
-    """Settled voltage of every DAC control node of ckbuf_dcc at a code."""
-    if not 0 <= code < CODES:
-        raise ValueError(f"code {code} out of range")
-    levels = {}
-    for index in range(1, 8):
-        on = (code >> 3) >= index
-        for name in CONTROL_NODES[:4]:
-            inverted = name.startswith("therm_b")
-            levels[f"{BUFFER}{name}[{index}]"] = vdd if on != inverted else 0.0
-    for bit in range(3):
-        on = bool((code >> bit) & 1)
-        for name in CONTROL_NODES[4:]:
-            inverted = name.startswith("bin_b")
-            levels[f"{BUFFER}{name}[{bit}]"] = vdd if on != inverted else 0.0
-    return levels
+def chained_start(previous):
+    """Initial conditions for a chained run: the previous end state without the DAC's control lines.
 
-
-def chained_start(previous, code, vdd):
-    """Initial conditions for a chained run: the previous end state with the DAC lines at the new code.
-
-    The code inputs and the decoder's inner nodes are left to the operating
-    point, which sets them from the code sources.
+    The code inputs, the decoder and every control line with its filter are
+    left to the operating point, which sets them from the new code through
+    the circuit itself, so that the 1.6 ns control filter starts settled.
     """
-    nodes = {}
-    for node, value in previous.items():
-        if DECODER_INNER.match(node) or re.match(r"^(xclock\.)?dcc\d(_src)?$", node):
-            continue
-        nodes[node] = value
-    levels = control_levels(code, vdd)
-    missing = [node for node in levels if node not in nodes]
-    if missing:
-        raise spice.SimulationError(f"the previous run has no DAC control node {missing[0]}")
-    nodes.update(levels)
+    nodes = {node: value for node, value in previous.items()
+             if not (CONTROL_LINE.match(node) or DECODER_INNER.match(node)
+                     or re.match(r"^(xclock\.)?dcc\d(_src)?$", node))}
+    if not nodes:
+        raise spice.SimulationError("the previous run left no node voltages to start from")
     return nodes
 
 
@@ -294,7 +272,7 @@ def measure_code(column, code, vdd, folder):
         if code == MIDDLE_CODE:
             return column.figures[code]
     nearest = min(column.states, key=lambda known: (abs(known - code), known))
-    start = chained_start(column.states[nearest], code, vdd)
+    start = chained_start(column.states[nearest])
     figures, state = table_run(vdd, column.duty_pct, code, folder, start)
     column.figures[code], column.states[code] = figures, state
     column.runs += 1
