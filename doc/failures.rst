@@ -376,6 +376,15 @@ Step amplitude moved with the time in the run
    which starts from the same kind of operating point, carries the same
    drift.
 
+Chained table runs assumed the DAC's decoding
+   Each chained run of the DCC table set the DAC's control lines by initial
+   condition to the levels that the code should give. With the ``dcc3`` and
+   ``dcc4`` pins of ``ckbuf_dcc`` swapped on purpose the model still trained
+   to a residual of 0.27 % at tt, because the 1.6 ns filters held the
+   assumed levels through the short run. The control lines, their filters and
+   the decoder are now left to the operating point, which sets them from the
+   code through the circuit as wired.
+
 Model's ck8 duty compared as a tracking mean
    The lane first compared the model's ck8 duty averaged over tracking, where
    the code alternates between two neighbours, with the transistor lane held
