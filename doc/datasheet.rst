@@ -837,9 +837,11 @@ which the model bench script runs, except those marked fixed.
        final stage's eleven CML clock cells with data held, the divider
        chain, the detector and the logic loads on ck1 and ck500). Code 32 runs
        8 periods from its operating point. Every other code runs 2 periods
-       chained from the end state of the nearest measured code, with the DAC
-       control lines at the new code, and each other column starts from the
-       code-32 state for 3 periods. The duty is read over the last whole
+       chained from the end state of the nearest measured code, with the
+       code inputs, the decoder and the DAC control lines with their filters
+       left to the operating point, which sets them from the new code through
+       the circuit, and each other column starts from the code-32 state for
+       3 periods. The duty is read over the last whole
        period of ck8 - ck8b and the difference is mean ck8 less mean ck8b
        over it.
    * - ``dcc_tau_ns``
@@ -863,12 +865,14 @@ which the model bench script runs, except those marked fixed.
      - comparator offset in the decision rule
      - ``comparator``: ``strongarm`` alone fed from dc sources through
        500 ohm and 480 fF, strobed every 1.25 ns in one ngspice session,
-       flip point bisected at trim 0. The offset is minus the flip point.
+       flip point bisected to 0.5 mV at trim 0 (within 4 mV of zero, else
+       60 mV). The offset is minus the flip point, the middle of the last
+       bracket.
    * - ``cmp_trim_step_mv``
      - mV
      - input-referred step of one trim LSB
-     - ``comparator``: flip points at trims -15 and +15, their difference
-       over 30
+     - ``comparator``: flip points at trims -15 and +15, bisected to
+       0.5 mV near their expected places, their difference over 30
    * - ``cmp_delay_ps``
      - ps
      - strobe rising edge to ``cmp_out`` valid
@@ -878,9 +882,9 @@ which the model bench script runs, except those marked fixed.
      - %
      - ck8 duty range over which the first ``div2`` divides
      - ``dividers``: the four ``div2`` stages with the logic loads, input
-       duty stepped by 1 % every 2 periods from 25 down to 9 % and from 75
-       up to 91 %, the last duty at which every ck4 period holds exactly two
-       ck8 periods. A limit at the end of a sweep means that the chain still
+       duty stepped every 2 periods from 25 down to 9 % and from 75 up to
+       91 % (4 % steps to 17 and 83 %, then 1 % steps), the last duty at
+       which every ck4 period holds exactly two ck8 periods. A limit at the end of a sweep means that the chain still
        divided there.
    * - ``step_dt_ps``, ``step_start_ps``
      - ps
@@ -889,9 +893,11 @@ which the model bench script runs, except those marked fixed.
    * - ``step`` code count samples
      - mV
      - far-end step rxp - rxn of each FFE code 0 to 15
-     - ``step0`` and ``step15``: the final stage with its bias, the channel
-       and ``rx_term``, ck8 through 50 ohm and ``odd`` and ``even`` through
-       200 ohm, runs of 20 ones and zeros. The step is half the rising
+     - ``step``: one run of the final stage with its bias, the channel and
+       ``rx_term``, ck8 through 50 ohm and ``odd`` and ``even`` through
+       200 ohm, runs of 18 ones and zeros after 24 lead bits, code 0 on both
+       ck8 edges and then, after the post enables rise through their 1 kohm
+       sources and 18 bits settle, code 15. The step is half the rising
        response less the falling one, each from its launching ck8 crossing
        at the final stage's pins. Codes 1 to 14 are built from codes 0 and
        15 with the 48 units adding linearly. The post pair's step is
@@ -899,8 +905,8 @@ which the model bench script runs, except those marked fixed.
    * - ``odd_skew_ps``
      - ps
      - extra delay of a bit launched on a ck8 falling edge
-     - ``step0``: the halfway crossing of a step launched on a falling edge
-       less that of one launched on a rising edge
+     - ``step``: the halfway crossing of a code-0 step launched on a
+       falling edge less that of one launched on a rising edge
 
 Results at tt
 ~~~~~~~~~~~~~
@@ -1017,10 +1023,22 @@ Results
 -------
 
 The lane's figures, run by the ``lane`` bench at every corner and at both
-clock duty errors, are in the README. The block benches give the figures
-below, all from the one run of ``.ci/run`` on a clean clone of commit 8fd4b93
-that also made the lane figures in the README. The DAC's span, step and
-residual over mismatch are given under Duty-cycle correction.
+clock duty errors, and the model bench's are in the README, from the run of
+``.ci/run`` on a clean clone of commit 932c441. The block benches give the
+figures below, from the run of ``.ci/run`` on a clean clone of commit
+8fd4b93; the run of commit 932c441 gave every one of them again unchanged,
+since neither the schematics nor these benches changed in between. The DAC's
+span, step and residual over mismatch are given under Duty-cycle correction.
+
+In the run of commit 932c441 the model bench met its rows at every corner:
+eye height 261.7, 246.1 and 241.1 mV and eye width 0.928, 0.928 and
+0.933 UI at tt, ss and ff, a ck8 duty error after training of 0.30, 0.25
+and 0.39 %, and no error in 100,032 bits of PRBS31 at each corner. These are
+model estimates. The logic bench passed its 14 cases, and each planted
+fault failed its row: two swapped DAC pins gave residuals of 2.35, 2.07 and
+2.86 % at tt, ss and ff (limit 1.5 %), the wrapping code and the skipped
+second trim failed 4 and 1 cases, and the register without reset left 19
+unknown output bits.
 
 .. list-table::
    :header-rows: 1
@@ -1504,4 +1522,5 @@ Open items
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The logic's flow is not built.
+which CI prints. The logic's flow is not built, and the CPU time of the lane,
+of the model bench and of the whole CI run is over its budget.

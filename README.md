@@ -22,48 +22,82 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 
 ## Results
 
-Every figure below comes from the schematic (transistor-level ngspice with
-estimated wire loads), from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit 8fd4b93. The lane bench `lane`
-runs the whole transistor lane with PRBS7 through the pads, the channel and
-the receiver, at a clock source duty error of -8 % and +8 %. Until the logic
-exists, the DCC code and the comparator trim used by the lane come from a
-stand-in search that the lane bench runs on the transistor clock buffer,
-detector and comparator in the sequencer's order. No figure here comes from
-the real-number model, which is not built yet, and no noise is simulated, so
-the bit counts prove no low error rate.
+The figures below are from one run of `.ci/run` (its `signoff run
+signoff/tx16.toml`) on a clean clone of commit 932c441. Each row says
+whether it comes from the schematic (transistor-level ngspice with estimated
+wire loads) or from the real-number model, and the bench that made it.
 
-| Lane figure | tt, -8 % | tt, +8 % | ss, -8 % | ss, +8 % | ff, -8 % | ff, +8 % | Limit |
-|---|---|---|---|---|---|---|---|
-| bit errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| PRBS7 bits compared | 140 | 140 | 140 | 140 | 140 | 140 | at least 127 |
-| eye height at the far-end pad (mV) | 239.9 | 239.7 | 237.8 | 237.8 | 222.7 | 222.9 | at least 100 |
-| eye width at the far-end pad (UI) | 0.935 | 0.940 | 0.921 | 0.927 | 0.952 | 0.946 | at least 0.55 |
-| far-end duty error (%) | 0.19 | -0.34 | -0.40 | -0.13 | -0.23 | 0.19 | within 1.5 |
-| corrected ck8 duty error (%) | 0.22 | -0.36 | -0.29 | -0.05 | -0.23 | 0.17 | |
-| energy (pJ/bit) | 0.937 | 0.937 | 0.815 | 0.815 | 1.101 | 1.101 | at most 2.0 at tt |
-| FFE code, from the link budget | 6 | 6 | 7 | 7 | 6 | 6 | |
-| DCC code, stand-in search | 53 | 10 | 51 | 12 | 50 | 13 | |
-| comparator trim, stand-in search | 0 | 1 | 1 | 0 | 0 | 0 | |
-| CPU seconds, lane transient | 248 | 251 | 261 | 245 | 264 | 268 | budget 250 |
-| CPU seconds, stand-in search | 203 | 210 | 171 | 176 | 202 | 199 | budget 100 |
+The lane bench `lane` first measures the model's parameters on transistors
+at its corner, trains the real logic `tx16_logic` on the model at its input
+duty error, and takes the logic's DCC code, comparator trim and FFE code.
+It then runs the whole transistor lane with those codes and with `d8` from a
+recording of the logic's own serialiser in PRBS7 mode, through the pads, the
+channel and the receiver, at a clock source duty error of -8 % and +8 %. No
+noise is simulated, so the bit counts prove no low error rate.
+
+| Lane figure | Source | tt, -8 % | tt, +8 % | ss, -8 % | ss, +8 % | ff, -8 % | ff, +8 % | Limit |
+|---|---|---|---|---|---|---|---|---|
+| bit errors | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| PRBS7 bits compared | schematic | 128 | 128 | 128 | 128 | 128 | 128 | at least 127 |
+| eye height at the far-end pad (mV) | schematic | 256.4 | 256.5 | 247.2 | 247.3 | 247.8 | 247.7 | at least 100 |
+| eye width at the far-end pad (UI) | schematic | 0.941 | 0.942 | 0.925 | 0.924 | 0.948 | 0.952 | at least 0.55 |
+| far-end duty error (%) | schematic | 0.22 | 0.18 | 0.13 | -0.06 | 0.36 | 0.18 | within 1.5 |
+| ck8 duty error at the trained code (%) | schematic | 0.22 | 0.10 | 0.11 | -0.06 | 0.24 | 0.16 | |
+| energy (pJ/bit) | schematic | 0.938 | 0.938 | 0.814 | 0.814 | 1.102 | 1.102 | at most 2.0 at tt |
+| eye height, same codes and PRBS7 (mV) | model | 268.0 | 268.1 | 252.6 | 252.7 | 249.6 | 249.9 | |
+| eye width, same codes and PRBS7 (UI) | model | 0.944 | 0.946 | 0.944 | 0.946 | 0.950 | 0.954 | |
+| model against schematic, eye height (%) | both | 4.5 | 4.5 | 2.2 | 2.2 | 0.7 | 0.9 | at most 20 |
+| model against schematic, eye width (%) | both | 0.3 | 0.5 | 2.1 | 2.4 | 0.2 | 0.2 | at most 20 |
+| model's ck8 duty at the trained code against the lane's (%) | both | 0.05 | 0.07 | 0.09 | 0.19 | 0.10 | 0.01 | at most 0.3 |
+| FFE code, chosen on the model | model | 5 | 5 | 6 | 6 | 4 | 4 | |
+| DCC code, trained by the logic | model | 53 | 11 | 52 | 12 | 51 | 13 | |
+| comparator trim, trained by the logic | model | 0 | 0 | 0 | 0 | 0 | 0 | |
+| CPU seconds, lane transient | | 265 | 277 | 264 | 259 | 288 | 281 | budget 250 with training |
+| CPU seconds, block runs and training | | 243 | 254 | 212 | 228 | 257 | 258 | |
 
 With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by less than 0.3 mV, the width by at most 0.003 UI and
-the far-end duty error by at most 0.1 %, and the search finds the same DCC
-codes. The CPU seconds were read with the runs of CI sharing eight cores;
-every run's operating point converged with the first solver set. The whole
-CI took 1781 s of wall time. `plots/eye_tt.png` is the tt, -8 % far-end eye
-and `plots/search_tt.png` the search trace of the same run.
+the eye height moves by less than 0.2 mV, the width by at most 0.003 UI, the
+far-end duty error by at most 0.08 %, the model's agreement stays within
+4.7 % on the height, 2.7 % on the width and 0.22 % on the ck8 duty, and the
+logic trains to the same codes. The CPU seconds were read with the runs of CI
+sharing eight cores; every lane transient's operating point converged with
+the first solver set. `plots/eye_tt.png` is a far-end eye of the lane and
+`plots/training_tt.png` a training trace of the model.
 
-The block benches, the link budget and the ports are in the datasheet,
+The model bench `model` measures the same parameters at each corner, trains
+the logic at -8, 0 and +8 % input duty error, chooses the FFE code on the
+model and runs 100,032 bits of PRBS31. Its figures are model estimates, the
+worst over the three inputs; the 1e-12 eye width assumes 0.3 ps rms of
+random jitter and 2 ps of other deterministic jitter besides what the model
+computes.
+
+| Model bench figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| eye height at the far-end pad (mV) | 261.7 | 246.1 | 241.1 | at least 100 |
+| eye width at the far-end pad (UI) | 0.928 | 0.928 | 0.933 | at least 0.55 |
+| ck8 duty error after training (%) | 0.30 | 0.25 | 0.39 | at most 1.5 |
+| PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 |
+| DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
+| eye width at 1e-12, estimate (UI) | 0.829 | 0.828 | 0.833 | at least 0.55 (stretch) |
+| CPU seconds | 333 | 291 | 349 | budget 150 |
+
+The logic bench `logic` passes all 14 of its cases on the model with the tt
+table of `tests/cases/model_tt.params`, and its reset test in Icarus finds no
+unknown bit among the 53 output bits of `tx16_logic`. The planted faults
+(two swapped DAC pins, a tracking code that wraps, a skipped second trim, a
+register without reset and a post unit on the wrong enable) each fail the
+row they are aimed at.
+
+The block benches, the logic's registers and sequence, the model's equations
+and parameters, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
-What is not met or not built yet stands in `signoff/pending`: the
-real-number model, the logic and its flow, the planted faults that need them,
-the end codes at ss with a 15 % input duty error, where ck8 stops, the lane's
-CPU time, and what missed at the crossed corners outside CI (the DAC step, the
-31/32 jump and the DCC residual at some of them).
+What is not met or not built yet stands in `signoff/pending`: the logic's
+flow and its fault, the end codes 0 and 63 at ss with a 15 % input duty error
+(where ck8 stops; the logic keeps its code within 8 to 56, where ck8 runs),
+the CPU time of the lane and the model bench and of the whole CI run, the dcc
+bench's replay of the search in Python, the comparator's memory at ff, and
+what missed at the crossed corners outside CI.
 
 ## Use
 
