@@ -208,8 +208,10 @@ part is not built yet, the row says so and the item stands in
      - serious
      - The lane prints ``duty_error_pct`` (half the even-minus-odd slot
        difference at the far-end pad over the period) and
-       ``ck8_duty_error_pct``. The search decides on the settled filter
-       difference with ck8 loaded by its real loads.
+       ``ck8_duty_error_pct``. The lane's codes come from the logic trained
+       on the model, whose DCC table and detector difference are measured
+       settled with ck8 on its real loads; the stand-in search is no longer
+       part of the lane.
      - Rows ``far_end_duty`` and ``far_end_duty_wire2x`` (at most 1.5 % at
        every corner and duty); pytest ``tests/test_lane_slots.py`` (crossings
        shifted by +2 and -2 ps, with and without ISI) and
@@ -223,7 +225,11 @@ part is not built yet, the row says so and the item stands in
        end codes with the input at +-8 % and +-15 %.
      - Bench ``endcodes`` at ss and ff, codes 0 and 63 with the input at
        +-8 % and +-15 % (rows ``endcode_low_*`` and ``endcode_high_*``: ck500
-       runs, every divider divides, the final stage captures in order).
+       runs, every divider divides, the final stage captures in order). At ss
+       with 15 % the end codes still stop ck8 (rows ``endcode_*15_*`` in
+       ``signoff/pending``), so the logic keeps its code within 8 to 56, and
+       rows ``endcode_window_*`` hold ck500 and the capture at codes 8 and 56
+       with 15 % at ss.
    * - C3
      - The DAC units ran at 0.58 uA per fin in weak inversion, 13.5 % sigma
        for a 32-fin unit, so a carry step was 1 +- 1.5 LSB; the step was
