@@ -95,7 +95,7 @@ DIVIDER_TIME_STEP = 3e-12
 # bits clears the 1.3 ns step window, because the far end moves about 270 ps after the launch
 RUN_BITS = 18
 # the driver's replica sense node drifts for over 9 ns after the operating point and the code-0 level
-# follows it by about 1 mV a ns, so the lead keeps the code-0 rising pair 3.8 to 5 ns into the run
+# follows it by about 1 mV a ns, so the leading bits keep the code-0 rising pair 3.8 to 5 ns into the run
 LEAD_BITS = 24
 STEP_DT = 1e-12
 STEP_START = 150e-12
@@ -634,7 +634,7 @@ def divider_deck(vdd, segments):
 def last_dividing(segments, ck8_rises, ck4_rises):
     """Input duty (%) of the last segment up to which ck4 still divides ck8 by two, or None.
 
-    Each segment is judged with every one before it after the lead, so that
+    Each segment is judged with every one before it after the leading periods, so that
     each ck4 period must hold exactly two ck8 periods from the sweep's start
     to the segment's end.
     """
