@@ -61,8 +61,10 @@ far-end duty error by at most 0.08 %, the model's agreement stays within
 4.7 % on the height, 2.7 % on the width and 0.22 % on the ck8 duty, and the
 logic trains to the same codes. The CPU seconds were read with the runs of CI
 sharing eight cores; every lane transient's operating point converged with
-the first solver set. `plots/eye_tt.png` is a far-end eye of the lane and
-`plots/training_tt.png` a training trace of the model.
+the first solver set. `plots/eye_tt.png` is the far-end eye of the lane at tt and -8 %, drawn
+from the same run in the CI run of commit ff5353a, and
+`plots/training_tt.png` a training trace of the model at tt and -8 % on the
+tt table of `tests/cases/model_tt.params`.
 
 The model bench `model` measures the same parameters at each corner, trains
 the logic at -8, 0 and +8 % input duty error, chooses the FFE code on the
