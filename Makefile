@@ -44,32 +44,31 @@ plots: all model-build
 	  +trace=$(MODEL_DIR)/training_tt.trace
 	$(PYTHON) -m tx16.plots training --trace $(MODEL_DIR)/training_tt.trace --out plots/training_tt.png
 
-# real-number model around the logic, one binary for the model bench and its tests
+# real-number model around the logic, one binary for the model bench and one for the logic bench
 MODEL_DIR ?= build/model
-RTL_DIR ?= rtl
-MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildcard model/*.sv))
-RTL_SOURCES = $(wildcard $(RTL_DIR)/*.sv)
-
 LOGIC_DIR ?= build/logic
+RTL := $(wildcard rtl/*.sv)
+MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildcard model/*.sv))
+
+# a build left by an interrupted run can hold stale precompiled headers, so each starts clean
+define verilate
+	rm -rf $(dir $@)
+	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module $(1) \
+	  -Mdir $(dir $@) -o $(notdir $@) $(MODEL_SOURCES) $(RTL) bench/$(1).sv
+endef
 
 model-build: $(MODEL_DIR)/Vmodel_tb
 logic-build: $(LOGIC_DIR)/Vlogic_tb
 
-# a build left by an interrupted run can hold stale precompiled headers, so start clean
-$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
-	rm -rf $(MODEL_DIR)
-	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module model_tb \
-	  -Mdir $(MODEL_DIR) -o Vmodel_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/model_tb.sv
+$(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL) bench/model_tb.sv
+	$(call verilate,model_tb)
 
-$(LOGIC_DIR)/Vlogic_tb: $(MODEL_SOURCES) $(RTL_SOURCES) bench/logic_tb.sv
-	rm -rf $(LOGIC_DIR)
-	verilator --binary --timing --assert -Wno-fatal -j 1 -CFLAGS -O1 --top-module logic_tb \
-	  -Mdir $(LOGIC_DIR) -o Vlogic_tb $(MODEL_SOURCES) $(RTL_SOURCES) bench/logic_tb.sv
+$(LOGIC_DIR)/Vlogic_tb: $(MODEL_SOURCES) $(RTL) bench/logic_tb.sv
+	$(call verilate,logic_tb)
 
 unit: all
 	$(PYTHON) -m pytest -q tests
 
-RTL := $(wildcard rtl/*.sv)
 LATCH_CHECK := select -assert-count 8 t:$$_DLATCH* t:$$_SR_*; select -assert-count 8 w:serializer.late %ci:+[Q] t:$$_DLATCH* %i
 
 # lint, then synthesis: no combinational loop and no latch but the eight ck1 latch muxes
