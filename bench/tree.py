@@ -24,6 +24,10 @@ LAUNCH = 300e-12
 FILL = 1.25e-9
 WINDOW = (150e-12, 350e-12)
 
+# a 6 ps step against 2 ps moved the tt delays by +0.26 and -0.05 ps and cut
+# the run from 257 to 97 CPU s; 4 ps moved them by +0.09 and -0.06 ps
+STEP = 6e-12
+
 
 def first_edge_after(instant):
     count = math.ceil((instant - FIRST_CK8) / PERIOD)
@@ -87,8 +91,8 @@ Xtree d0 d1 d2 d3 d4 d5 d6 d7 ck2 ck2b ck4 ck4b odd even vdd_tree vss tree8to2
 Codd odd vss 2f
 Ceven even vss 2f
 
-* a 2 ps step takes 180 CPU s at tt against 460 s at 1 ps, and moved the delays by under 0.1 ps
-.tran 2p {stop:.4e} 0 2p
+.save v(ck8) v(ck2) v(odd) v(even) i(Vdd_div4) i(Vdd_div2) i(Vdd_div1) i(Vdd_div500) i(Vdd_tree)
+.tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}
 .meas tran div4_current avg i(Vdd_div4) from={measure_from:.4e} to={stop:.4e}
 .meas tran div2_current avg i(Vdd_div2) from={measure_from:.4e} to={stop:.4e}
 .meas tran div1_current avg i(Vdd_div1) from={measure_from:.4e} to={stop:.4e}
