@@ -16,7 +16,9 @@ SKEW = 20e-12
 FIRST_STEP = 1.25e-9
 SEGMENT = 3e-9
 SETTLED_CYCLES = 8
-STEP = 1e-12
+# a 2 ps step against 1 ps moved the tt LSB by -0.003 %, the carry step by
+# -0.012 LSB and the jump ratio by +0.009, and cut the run from 110 to 67 CPU s
+STEP = 2e-12
 
 # each step: (code before, code after, which bits move first)
 STEPS = [(31, 32, "rise"), (32, 31, "rise"), (31, 32, "fall"), (32, 31, "fall")]
@@ -69,6 +71,7 @@ Xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd vss ckbuf_dcc
 * loads
 {loads["text"]}
 
+.save {" ".join(probes)}
 .tran {STEP:.3g} {stop:.4e} 0 {STEP:.3g}
 .control
 run
@@ -158,6 +161,7 @@ Xbias iref vb_cml vb_drv vb_dac vdd vss bias
 
 * buffers with their clocks, codes and loads
 {chr(10).join(lines)}
+.save {probes}
 .tran {STEP:.3g} {HELD_STOP:.4e} 0 {STEP:.3g}
 .control
 run
