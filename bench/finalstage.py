@@ -23,6 +23,11 @@ CML_OUTPUTS = ["odd1", "odd2", "odd3", "even1", "even2", "even3", "even4", "main
 # settled levels are read this long before each ck8 edge
 SETTLED_LEAD = 8e-12
 
+# a 10 ps step against 3 ps moved the tt CML swing by -0.2 mV and the latency
+# by +0.9 ps (6 ps: +0.2 mV and +0.5 ps); with the data corners below it cut
+# the run from 182 to 108 CPU s
+STEP = 10e-12
+
 
 def pwl(times, values):
     points = " ".join(f"{time * 1e12:.3f}p {value}" for time, value in zip(times, values))
@@ -48,6 +53,9 @@ def data_wave(bits, delays):
     for index, (bit, delay) in enumerate(zip(bits, delays)):
         centre = FIRST_EDGE + index * PERIOD + delay
         level = "{vdd}" if bit else 0
+        # every corner is a breakpoint that restarts the time step, so a repeated bit adds none
+        if level == values[-1]:
+            continue
         times += [centre - EDGE / 2, centre + EDGE / 2]
         values += [values[-1], level]
     return pwl(times, values)
@@ -83,8 +91,8 @@ def deck(odd, even, delays, stop, raw):
         "cpadp txp 0 150f",
         "cpadn txn 0 150f",
         "rload txp txn 100",
-        "* a 3 ps step keeps the sweep near 200 CPU seconds; at tt it moved the eye height and the CML swing by 0.3 mV against 2 ps",
-        f".tran 2p {stop * 1e12:.1f}p 0 3p",
+        f".save v(txp) v(txn) i(vsupply) v(vb_cml) {cml_probes()}",
+        f".tran 2p {stop * 1e12:.1f}p 0 {STEP * 1e12:.0f}p",
         ".control",
         "run",
         "set filetype=ascii",

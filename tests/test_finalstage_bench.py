@@ -111,3 +111,20 @@ def test_settled_swing_fails_without_runs_or_inside_the_wave():
     v[5] = np.nan
     with pytest.raises(ValueError):
         bench.settled_swing(t, v, ahead_of_edges(6, UI))
+
+
+def pwl_points(text, vdd=0.7):
+    pairs = text[len("pwl("):-1].replace("{vdd}", str(vdd)).split()
+    return (np.array([float(value[:-1]) * 1e-12 for value in pairs[0::2]]),
+            np.array([float(value) for value in pairs[1::2]]))
+
+
+def test_data_wave_carries_each_bit_with_corners_only_at_changes():
+    bits = [1, 1, 0, 0, 0, 1, 0, 1, 1]
+    delays = [15e-12] * 4 + [105e-12] * 5
+    times, values = pwl_points(bench.data_wave(bits, delays))
+    assert times.size == 1 + 2 * 5
+    centres = bench.FIRST_EDGE + np.arange(len(bits)) * bench.PERIOD + np.asarray(delays)
+    read = np.interp(centres + bench.EDGE, times, values) > 0.35
+    assert list(read.astype(int)) == bits
+    assert np.interp(centres[5] - bench.EDGE, times, values) == pytest.approx(0.0)
