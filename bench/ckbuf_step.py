@@ -16,8 +16,9 @@ SKEW = 20e-12
 FIRST_STEP = 1.25e-9
 SEGMENT = 3e-9
 SETTLED_CYCLES = 8
-# a 2 ps step against 1 ps moved the tt LSB by -0.003 %, the carry step by
-# -0.012 LSB and the jump ratio by +0.009, and cut the run from 110 to 67 CPU s
+# a 2 ps step against 1 ps moved the LSB by -0.003, -0.001 and -0.005 % at tt,
+# ss and ff, the carry step by at most 0.012 LSB and the jump ratio by at most
+# 0.009, and cut the runs from 110 to 67 to 70 CPU s
 STEP = 2e-12
 
 # each step: (code before, code after, which bits move first)

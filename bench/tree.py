@@ -24,8 +24,8 @@ LAUNCH = 300e-12
 FILL = 1.25e-9
 WINDOW = (150e-12, 350e-12)
 
-# a 6 ps step against 2 ps moved the tt delays by +0.26 and -0.05 ps and cut
-# the run from 257 to 97 CPU s; 4 ps moved them by +0.09 and -0.06 ps
+# a 6 ps step against 2 ps moved the delays by at most 0.26 ps at tt, ss and ff
+# (4 ps at tt: 0.09 ps) and cut the tt run from 257 to 97 CPU s
 STEP = 6e-12
 
 
