@@ -18,7 +18,7 @@ SEGMENT = 3e-9
 SETTLED_CYCLES = 8
 # a 2 ps step against 1 ps moved the LSB by -0.003, -0.001 and -0.005 % at tt,
 # ss and ff, the carry step by at most 0.012 LSB and the jump ratio by at most
-# 0.009, and cut the runs from 110 to 67 to 70 CPU s
+# 0.009, and cut each run from about 110 CPU s to 67 to 70 s
 STEP = 2e-12
 
 # each step: (code before, code after, which bits move first)
