@@ -23,10 +23,11 @@ CML_OUTPUTS = ["odd1", "odd2", "odd3", "even1", "even2", "even3", "even4", "main
 # settled levels are read this long before each ck8 edge
 SETTLED_LEAD = 8e-12
 
-# a 10 ps step against 3 ps moved the tt CML swing by -0.2 mV and the latency
-# by +0.9 ps (6 ps: +0.2 mV and +0.5 ps); with the data corners below it cut
-# the run from 182 to 108 CPU s
-STEP = 10e-12
+# an 8 ps step against 3 ps moved the CML swing by 0.0, +0.5 and -0.8 mV at tt,
+# ss and ff, and with the data corners below cut the tt run from 182 to 100 CPU s
+# (6 ps at tt: +0.2 mV). A 10 ps step aborted at ff just after the operating
+# point, with the time step too small at iref.
+STEP = 8e-12
 
 
 def pwl(times, values):
