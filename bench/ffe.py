@@ -39,6 +39,9 @@ HOLD = 30e-9
 READ_BEFORE = 1e-9
 STATES = ["transition", "steady"]
 TAIL_CURRENTS = ["@r.xdriver.rp[i]", "@r.xdriver.rn[i]"]
+# a 3 ns step against 1 ns moved no tail figure by more than 0.003 mA or 0.1 mV at
+# tt, ss and ff, with 840 time points against 1,426 at tt
+TAIL_STEP = 3e-9
 
 
 def pwl(times, values):
@@ -112,6 +115,7 @@ def deck(line, stop, raw):
         f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
     ] + reference_load() + [
         "* a 3 ps step moved no de-emphasis by more than 0.01 dB against 2 ps at ss",
+        ".save v(txp) v(txn)",
         f".tran 2p {stop * 1e12:.1f}p 0 3p",
         ".control",
         "run",
@@ -165,7 +169,7 @@ def tail_deck(vdd, raw):
     lines += [
         f"xdriver mp mn pp pn {enables} vb_drv txp txn vdd 0 driver",
     ] + reference_load() + [
-        f".tran 0.1n {2 * CODES * HOLD * 1e9:.0f}n 0 1n",
+        f".tran 0.1n {2 * CODES * HOLD * 1e9:.0f}n 0 {TAIL_STEP * 1e9:.0f}n",
         ".control",
         "save v(xdriver.main) " + " ".join(TAIL_CURRENTS),
         "run",
