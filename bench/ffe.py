@@ -39,6 +39,20 @@ HOLD = 30e-9
 READ_BEFORE = 1e-9
 STATES = ["transition", "steady"]
 TAIL_CURRENTS = ["@r.xdriver.rp[i]", "@r.xdriver.rn[i]"]
+# a 3 ns step against 1 ns moved no tail figure by more than 0.003 mA or 0.1 mV at
+# tt, ss and ff, with 840 time points against 1,426 at tt
+TAIL_STEP = 3e-9
+
+
+# gmin stepping fails at tt and ff before source stepping finds the operating point.
+# going straight to source stepping cut the tt operating point from 7.9 to 1.2 CPU s
+# (ss 1.5 to 1.0 s), and the deck as written is kept as the fallback
+def solver_decks(text):
+    """The deck with gmin stepping skipped, then as written, for spice.run_first_clean."""
+    skipped = text.replace("\n.tran", "\n.options gminsteps=0\n.tran", 1)
+    if skipped == text:
+        raise ValueError("deck has no .tran line")
+    return [("gminsteps=0", skipped), ("default", text)]
 
 
 def pwl(times, values):
@@ -112,6 +126,7 @@ def deck(line, stop, raw):
         f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
     ] + reference_load() + [
         "* a 3 ps step moved no de-emphasis by more than 0.01 dB against 2 ps at ss",
+        ".save v(txp) v(txn)",
         f".tran 2p {stop * 1e12:.1f}p 0 3p",
         ".control",
         "run",
@@ -165,7 +180,7 @@ def tail_deck(vdd, raw):
     lines += [
         f"xdriver mp mn pp pn {enables} vb_drv txp txn vdd 0 driver",
     ] + reference_load() + [
-        f".tran 0.1n {2 * CODES * HOLD * 1e9:.0f}n 0 1n",
+        f".tran 0.1n {2 * CODES * HOLD * 1e9:.0f}n 0 {TAIL_STEP * 1e9:.0f}n",
         ".control",
         "save v(xdriver.main) " + " ".join(TAIL_CURRENTS),
         "run",
@@ -226,7 +241,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     line = np.resize(np.asarray(PATTERN, dtype=np.int8), LINE_BITS)
     stop = T_START + (LINE_BITS + 2) * UI
-    spice.run(deck(line, stop, "ffe.raw"), "ffe", folder)
+    spice.run_first_clean(solver_decks(deck(line, stop, "ffe.raw")), "ffe", folder)
     vectors = spice.read_raw_ascii(folder / "ffe.raw")
     t = np.asarray(vectors["time"])
     v = np.asarray(vectors["v(txp)"]) - np.asarray(vectors["v(txn)"])
@@ -239,7 +254,7 @@ def main():
         levels.append(measure.deemphasis_db(t, v, UI, bits, t_start=start, delay=delay,
                                             settle_ui=settle, min_run=MIN_RUN))
 
-    spice.run(tail_deck(vdd, "ffe_tail.raw"), "ffe_tail", folder)
+    spice.run_first_clean(solver_decks(tail_deck(vdd, "ffe_tail.raw")), "ffe_tail", folder)
     held = spice.read_raw_ascii(folder / "ffe_tail.raw")
     t_held = np.asarray(held["time"])
     tails, tail_min, tail_max = held_values(

@@ -23,6 +23,23 @@ CML_OUTPUTS = ["odd1", "odd2", "odd3", "even1", "even2", "even3", "even4", "main
 # settled levels are read this long before each ck8 edge
 SETTLED_LEAD = 8e-12
 
+# an 8 ps step against 3 ps moved the CML swing by 0.0, +0.5 and -0.8 mV at tt,
+# ss and ff, and with the data corners below cut the tt run from 182 to 100 CPU s
+# (6 ps at tt: +0.2 mV). A 10 ps step aborted at ff just after the operating
+# point, with the time step too small at iref.
+STEP = 8e-12
+
+
+# gmin stepping fails at tt and ff before source stepping finds the operating point.
+# going straight to source stepping cut the tt operating point from 9.3 to 1.2 CPU s
+# (ss 1.8 to 1.4 s), and the deck as written is kept as the fallback
+def solver_decks(text):
+    """The deck with gmin stepping skipped, then as written, for spice.run_first_clean."""
+    skipped = text.replace("\n.tran", "\n.options gminsteps=0\n.tran", 1)
+    if skipped == text:
+        raise ValueError("deck has no .tran line")
+    return [("gminsteps=0", skipped), ("default", text)]
+
 
 def pwl(times, values):
     points = " ".join(f"{time * 1e12:.3f}p {value}" for time, value in zip(times, values))
@@ -48,6 +65,9 @@ def data_wave(bits, delays):
     for index, (bit, delay) in enumerate(zip(bits, delays)):
         centre = FIRST_EDGE + index * PERIOD + delay
         level = "{vdd}" if bit else 0
+        # every corner is a breakpoint that restarts the time step, so a repeated bit adds none
+        if level == values[-1]:
+            continue
         times += [centre - EDGE / 2, centre + EDGE / 2]
         values += [values[-1], level]
     return pwl(times, values)
@@ -83,8 +103,8 @@ def deck(odd, even, delays, stop, raw):
         "cpadp txp 0 150f",
         "cpadn txn 0 150f",
         "rload txp txn 100",
-        "* a 3 ps step keeps the sweep near 200 CPU seconds; at tt it moved the eye height and the CML swing by 0.3 mV against 2 ps",
-        f".tran 2p {stop * 1e12:.1f}p 0 3p",
+        f".save v(txp) v(txn) i(vsupply) v(vb_cml) {cml_probes()}",
+        f".tran 2p {stop * 1e12:.1f}p 0 {STEP * 1e12:.0f}p",
         ".control",
         "run",
         "set filetype=ascii",
@@ -149,7 +169,8 @@ def main():
     segment = np.clip((np.arange(pairs) - SETTLE_PAIRS) // SEGMENT_PAIRS, 0, len(DELAYS_PS) - 1)
     delays = np.asarray(DELAYS_PS)[segment] * 1e-12
     stop = FIRST_EDGE + (pairs + 1) * PERIOD
-    spice.run(deck(line[0::2], line[1::2], delays, stop, "finalstage.raw"), "finalstage", folder)
+    spice.run_first_clean(solver_decks(deck(line[0::2], line[1::2], delays, stop, "finalstage.raw")),
+                          "finalstage", folder)
     vectors = spice.read_raw_ascii(folder / "finalstage.raw")
     t = np.asarray(vectors["time"])
     v = np.asarray(vectors["v(txp)"]) - np.asarray(vectors["v(txn)"])
