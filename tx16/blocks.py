@@ -25,7 +25,9 @@ CODES = 1 << lane.DCC_BITS
 MIDDLE_CODE = transistor_search.DCC_START
 LOGIC_LOAD = lane.LOGIC_LOAD
 
-# dcc table: one long run at mid-scale, then each code chained from the nearest one measured
+# dcc table: one long run at mid-scale, then each code chained from the nearest one measured.
+# The table and step decks run under KLU, which took a chained entry from 13.5 to 6.6 cpu s and the
+# first +0 % run from 27 to 19 s with the same duty to 1e-6 %; the smaller block decks gain nothing
 TABLE_STEP = 2e-12
 FIRST_PERIODS = 8
 CHAINED_PERIODS = 2
@@ -111,6 +113,9 @@ SWITCH_BITS = 18
 
 TABLE_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100",
               ("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0")]
+# a chained run's operating point never converged by direct Newton and always went on to gmin
+# stepping, so it starts there: the tt +0 % code 16 entry ran 5.5 s against 6.6 s, figures unchanged
+CHAINED_SETS = ["rshunt=1e9 noopiter"] + TABLE_SETS
 PLAIN_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100"]
 
 
@@ -187,7 +192,7 @@ def table_deck(vdd, duty_pct, code, periods, start=None):
     nodes = dict(start) if start else transistor_search.filter_start((vdd * duty, vdd * (1 - duty)), {}, False)
     lines += ic_lines(nodes)
     written = stop - 2 * CK8 - 10e-12
-    lines += [f".option {spice.SOLVER}",
+    lines += [".option klu", f".option {spice.SOLVER}",
               f".tran {TABLE_STEP:.1e} {stop:.6e} {max(written, 0):.6e} {TABLE_STEP:.1e}",
               ".control", "set filetype=ascii", "run", "write table.raw all", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -228,7 +233,8 @@ class Column:
 def table_run(vdd, duty_pct, code, folder, start=None, periods=None):
     periods = periods or (CHAINED_PERIODS if start else FIRST_PERIODS)
     name = f"table_{duty_pct:+.0f}_code{code}"
-    spice.run_with_retry(table_deck(vdd, duty_pct, code, periods, start), name, TABLE_SETS, folder)
+    sets = CHAINED_SETS if start else TABLE_SETS
+    spice.run_with_retry(table_deck(vdd, duty_pct, code, periods, start), name, sets, folder)
     wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "table.raw").items()}
     if wave["time"][-1] < periods * CK8 * 0.999:
         raise spice.SimulationError(f"{name}: the run stopped at {wave['time'][-1]:.4g} s")
@@ -727,7 +733,7 @@ def step_deck(vdd, line, switch, stop):
     saved = "v(rxp) v(rxn) v(ck8) v(ck8b)"
     lines += [f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
               "xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term",
-              f".option {spice.SOLVER}", f".save {saved}",
+              ".option klu", f".option {spice.SOLVER}", f".save {saved}",
               f".tran {LINE_STEP:.1e} {stop:.6e} 0 {LINE_STEP:.1e}",
               ".control", "set filetype=ascii", "run", f"write step.raw {saved}", ".endc",
               ".end", ""]
