@@ -312,3 +312,20 @@ def test_missing_entry_is_read():
 def test_missing_entry_refuses_garbled_output(text):
     with pytest.raises(ValueError):
         blocks.missing_entry(text)
+
+
+def test_data_start_holds_every_latch_and_mux_at_zero():
+    line = blocks.data_start(0.63)
+    assert line.startswith(".ic ")
+    nodes = dict(item.split("=") for item in line.split()[1:])
+    expected = {f"v(xfinal.{name}n)" for name in
+                ("odd1", "odd2", "odd3", "even1", "even2", "even3", "even4", "main", "post")}
+    assert set(nodes) == expected
+    assert all(float(value) == pytest.approx(0.63) for value in nodes.values())
+
+
+def test_data_start_fails_on_a_changed_final_stage(monkeypatch):
+    text = blocks.spice.level("finalstage")
+    monkeypatch.setattr(blocks.spice, "level", lambda name: text.replace("cml_mux2\n", "cml_mux3\n", 1))
+    with pytest.raises(blocks.spice.SimulationError):
+        blocks.data_start(0.7)

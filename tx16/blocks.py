@@ -96,15 +96,20 @@ DIVIDER_TIME_STEP = 3e-12
 # driver and channel: both codes in one run, transitions launched on either ck8 edge. A run of 18
 # bits clears the 1.3 ns step window, because the far end moves about 270 ps after the launch
 RUN_BITS = 18
-# the driver's replica sense node drifts for over 9 ns after the operating point and the code-0 level
-# follows it by about 1 mV a ns, so the leading bits keep the code-0 rising pair 3.8 to 5 ns into the run
-LEAD_BITS = 24
+# the operating point leaves the final stage's latches in hold and its muxes balanced between two
+# equal inputs, so the driver starts with both halves on and its replica sense node 83 mV low, still
+# drifting 9 ns later, and the code-0 steps came out 11 to 17 mV high. Each n output of those latches
+# and muxes starts at vdd, a line of zeros, and the sense node then moves 2 mV in 7 ns. Against 24
+# leading bits, 4 moved the tt steps by at most 0.03 mV for 13 % fewer time points
+LEAD_BITS = 4
 STEP_DT = 1e-12
 STEP_START = 150e-12
 STEP_SAMPLES = 1150
 POST_CODE = 15
 TOTAL_UNITS = 48
-LINE_STEP = 2e-12
+# a 3 ps step against 2 ps moved the tt model eye by -1.2 mV and its width by +0.001 UI, the steps
+# by at most 2 mV on their edges, for 26 % fewer time points; 1.5 ps against 2 ps moved them 0.8 mV
+LINE_STEP = 3e-12
 DATA_SOURCE_OHM = 200
 CLOCK_SOURCE_OHM = 50
 ENABLE_EDGE = 15e-12
@@ -716,6 +721,18 @@ def enable_sources(vdd, switch):
     return lines
 
 
+def data_start(vdd):
+    """.ic line that starts the final stage's latches and muxes holding a zero, n output at vdd."""
+    outputs = []
+    for line in spice.level("finalstage").splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in ("cml_latch", "cml_mux2"):
+            outputs.append(fields[-4])
+    if len(outputs) != 9:
+        raise spice.SimulationError(f"finalstage holds {len(outputs)} cml_latch and cml_mux2, not 9")
+    return ".ic " + " ".join(f"v(xfinal.{node})={vdd:.6g}" for node in outputs)
+
+
 def step_deck(vdd, line, switch, stop):
     channel = ROOT / "build" / "channel.sp"
     if not channel.is_file():
@@ -732,7 +749,7 @@ def step_deck(vdd, line, switch, stop):
     enables = " ".join(f"pe{unit}" for unit in range(15))
     saved = "v(rxp) v(rxn) v(ck8) v(ck8b)"
     lines += [f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
-              "xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term",
+              "xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term", data_start(vdd),
               ".option klu", f".option {spice.SOLVER}", f".save {saved}",
               f".tran {LINE_STEP:.1e} {stop:.6e} 0 {LINE_STEP:.1e}",
               ".control", "set filetype=ascii", "run", f"write step.raw {saved}", ".endc",
