@@ -894,8 +894,9 @@ which the model bench script runs, except those marked fixed.
      - mV
      - far-end step rxp - rxn of each FFE code 0 to 15
      - ``step``: one run of the final stage with its bias, the channel and
-       ``rx_term``, ck8 through 50 ohm and ``odd`` and ``even`` through
-       200 ohm, runs of 18 ones and zeros after 24 lead bits, code 0 on both
+       ``rx_term``, the latches and muxes starting from a held zero (each n
+       output at vdd), ck8 through 50 ohm and ``odd`` and ``even`` through
+       200 ohm, runs of 18 ones and zeros after 4 lead bits, code 0 on both
        ck8 edges and then, after the post enables rise through their 1 kohm
        sources and 18 bits settle, code 15. The step is half the rising
        response less the falling one, each from its launching ck8 crossing
