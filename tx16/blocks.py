@@ -25,7 +25,9 @@ CODES = 1 << lane.DCC_BITS
 MIDDLE_CODE = transistor_search.DCC_START
 LOGIC_LOAD = lane.LOGIC_LOAD
 
-# dcc table: one long run at mid-scale, then each code chained from the nearest one measured
+# dcc table: one long run at mid-scale, then each code chained from the nearest one measured.
+# The table and step decks run under KLU, which took a chained entry from 13.5 to 6.6 cpu s and the
+# first +0 % run from 27 to 19 s with the same duty to 1e-6 %; the smaller block decks gain nothing
 TABLE_STEP = 2e-12
 FIRST_PERIODS = 8
 CHAINED_PERIODS = 2
@@ -89,20 +91,27 @@ DIVIDER_FINE_SPAN = 7.0
 DIVIDER_DOWN = (25.0, 9.0)
 DIVIDER_UP = (75.0, 91.0)
 DIVIDER_EDGE = CK8_EDGE_MIN
-DIVIDER_TIME_STEP = 3e-12
+# a 6 ps step against 3 ps kept the tt limits at 10 and 91 % for 36 % fewer time points (down and up
+# sweeps 9.8 and 11.1 cpu s against 8.2 and 7.7)
+DIVIDER_TIME_STEP = 6e-12
 
 # driver and channel: both codes in one run, transitions launched on either ck8 edge. A run of 18
 # bits clears the 1.3 ns step window, because the far end moves about 270 ps after the launch
 RUN_BITS = 18
-# the driver's replica sense node drifts for over 9 ns after the operating point and the code-0 level
-# follows it by about 1 mV a ns, so the leading bits keep the code-0 rising pair 3.8 to 5 ns into the run
-LEAD_BITS = 24
+# the operating point leaves the final stage's latches in hold and its muxes balanced between two
+# equal inputs, so the driver starts with both halves on and its replica sense node 83 mV low, still
+# drifting 9 ns later, and the code-0 steps came out 11 to 17 mV high. Each n output of those latches
+# and muxes starts at vdd, a line of zeros, and the sense node then moves 2 mV in 7 ns. Against 24
+# leading bits, 4 moved the tt steps by at most 0.03 mV for 13 % fewer time points
+LEAD_BITS = 4
 STEP_DT = 1e-12
 STEP_START = 150e-12
 STEP_SAMPLES = 1150
 POST_CODE = 15
 TOTAL_UNITS = 48
-LINE_STEP = 2e-12
+# a 3 ps step against 2 ps moved the tt model eye by -1.2 mV and its width by +0.001 UI, the steps
+# by at most 2 mV on their edges, for 26 % fewer time points; 1.5 ps against 2 ps moved them 0.8 mV
+LINE_STEP = 3e-12
 DATA_SOURCE_OHM = 200
 CLOCK_SOURCE_OHM = 50
 ENABLE_EDGE = 15e-12
@@ -111,6 +120,9 @@ SWITCH_BITS = 18
 
 TABLE_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100",
               ("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0")]
+# a chained run's operating point never converged by direct Newton and always went on to gmin
+# stepping, so it starts there: the tt +0 % code 16 entry ran 5.5 s against 6.6 s, figures unchanged
+CHAINED_SETS = ["rshunt=1e9 noopiter"] + TABLE_SETS
 PLAIN_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100"]
 
 
@@ -187,7 +199,7 @@ def table_deck(vdd, duty_pct, code, periods, start=None):
     nodes = dict(start) if start else transistor_search.filter_start((vdd * duty, vdd * (1 - duty)), {}, False)
     lines += ic_lines(nodes)
     written = stop - 2 * CK8 - 10e-12
-    lines += [f".option {spice.SOLVER}",
+    lines += [".option klu", f".option {spice.SOLVER}",
               f".tran {TABLE_STEP:.1e} {stop:.6e} {max(written, 0):.6e} {TABLE_STEP:.1e}",
               ".control", "set filetype=ascii", "run", "write table.raw all", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -228,7 +240,8 @@ class Column:
 def table_run(vdd, duty_pct, code, folder, start=None, periods=None):
     periods = periods or (CHAINED_PERIODS if start else FIRST_PERIODS)
     name = f"table_{duty_pct:+.0f}_code{code}"
-    spice.run_with_retry(table_deck(vdd, duty_pct, code, periods, start), name, TABLE_SETS, folder)
+    sets = CHAINED_SETS if start else TABLE_SETS
+    spice.run_with_retry(table_deck(vdd, duty_pct, code, periods, start), name, sets, folder)
     wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "table.raw").items()}
     if wave["time"][-1] < periods * CK8 * 0.999:
         raise spice.SimulationError(f"{name}: the run stopped at {wave['time'][-1]:.4g} s")
@@ -710,6 +723,18 @@ def enable_sources(vdd, switch):
     return lines
 
 
+def data_start(vdd):
+    """.ic line that starts the final stage's latches and muxes holding a zero, n output at vdd."""
+    outputs = []
+    for line in spice.level("finalstage").splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in ("cml_latch", "cml_mux2"):
+            outputs.append(fields[-4])
+    if len(outputs) != 9:
+        raise spice.SimulationError(f"finalstage holds {len(outputs)} cml_latch and cml_mux2, not 9")
+    return ".ic " + " ".join(f"v(xfinal.{node})={vdd:.6g}" for node in outputs)
+
+
 def step_deck(vdd, line, switch, stop):
     channel = ROOT / "build" / "channel.sp"
     if not channel.is_file():
@@ -726,8 +751,8 @@ def step_deck(vdd, line, switch, stop):
     enables = " ".join(f"pe{unit}" for unit in range(15))
     saved = "v(rxp) v(rxn) v(ck8) v(ck8b)"
     lines += [f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
-              "xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term",
-              f".option {spice.SOLVER}", f".save {saved}",
+              "xchannel txp txn rxp rxn channel", "xrx rxp rxn 0 rx_term", data_start(vdd),
+              ".option klu", f".option {spice.SOLVER}", f".save {saved}",
               f".tran {LINE_STEP:.1e} {stop:.6e} 0 {LINE_STEP:.1e}",
               ".control", "set filetype=ascii", "run", f"write step.raw {saved}", ".endc",
               ".end", ""]
