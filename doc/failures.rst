@@ -141,7 +141,8 @@ ck8 stops at ss with a 15 % input error
 
 ``ckbuf_step`` took 324 CPU seconds
    Four 8 ns segments at a 0.5 ps step. Four buffers held at codes 24, 31,
-   32 and 40 for 1.3 ns, then 3 ns skewed steps at 1 ps, take 96 to 107 s.
+   32 and 40 for 1.3 ns, then 3 ns skewed steps at 2 ps, take 67 to 70 s;
+   the 1 ps step before it moved the LSB by at most 0.005 %.
 
 Detector offset with the short open
    After the trim with the short on, the comparator flipped about 3 mV lower
@@ -359,7 +360,8 @@ Divider sweep too costly
    A sweep of the input duty in 1 % steps at a 1 ps time step took 154 CPU s,
    and 8 % duty with 10 ps edges gave a clock source whose times did not
    increase. The sweep now takes 4 % steps far from the limit and 1 % steps
-   near it, two periods each, at a 3 ps step (20 to 25 CPU s).
+   near it, two periods each, at a 6 ps step (15 to 24 CPU s), which gives
+   the same limits as 3 ps at every corner.
 
 Shorted filter carried an offset
    About 0.1 mV across the shorted filter outputs did not follow the duty,
@@ -367,14 +369,15 @@ Shorted filter carried an offset
    in the difference, after less before, with and without the short.
 
 Step amplitude moved with the time in the run
-   The driver's replica sense node settles over tens of nanoseconds from the
-   static operating point (0.158 V at the start, 0.236 V at 8.7 ns), and the
-   far-end level of code 0 moves by about 1 mV a nanosecond with it. The
-   step pair of code 0 is held at the same time in the run as before, so
-   the model's eye moved by 0.26 % when the two step runs became one. A
-   settled start for the step run is still open, and the lane's transient,
-   which starts from the same kind of operating point, carries the same
-   drift.
+   The step run's operating point left the final stage's holding latches and
+   muxes balanced at 0.531 V on both outputs, so the driver started with both
+   halves on and its replica sense node 83 mV low (0.158 V against 0.241 V),
+   still drifting 9 ns later, and the code-0 steps read 11 to 17 mV high. At
+   tt and +8 % the logic then chose FFE code 5 where 4 gives the wider eye.
+   An initial condition now starts every n output of those latches and muxes
+   at vdd, a line of zeros, and the sense node moves 2 mV in 7 ns, so four
+   leading bits replace 24. The lane's transient starts from the same kind of
+   operating point.
 
 Chained table runs assumed the DAC's decoding
    Each chained run of the DCC table set the DAC's control lines by initial
@@ -399,6 +402,33 @@ Model build in every run
    binaries once from the committed sources, each bench checks that its
    binary is newer than every source and stops otherwise, and each planted
    fault that patches a source rebuilds in its copy.
+
+Simulation cost
+---------------
+
+Decks ran on the sparse solver
+   ngspice here uses KLU only when a deck asks for it. With ``.option klu``
+   a chained DCC table entry took 6.6 CPU s against 13.5 and the step run
+   about 15 % less, with the same figures. KLU's source stepping fails on
+   some decks where the sparse solver converges (the lane, the ``dcc``
+   bench's stepped runs), so there the operating point is found first with
+   the sparse solver.
+
+Final stage aborted at a 10 ps step
+   At ff the final-stage bench stopped 50 ps after its operating point with
+   "timestep too small" at ``iref`` when its maximum step was raised to
+   10 ps, while tt and ss ran. It runs at 8 ps, against 3 ps before, with
+   every figure within 0.8 mV.
+
+FFE tail as a DC sweep
+   A DC sweep with one point per code lost the bias loop's operating point
+   at the first enabled unit at tt, under both gmin and source stepping. The
+   tail stays a transient, now at a 3 ns maximum step.
+
+FFE de-emphasis and the time step
+   A 6 ps step raised every code's de-emphasis by about 0.014 dB against
+   3 ps, more than half of the 0.024 dB left at ff for code 0, so that run
+   keeps its 3 ps step.
 
 Link budget
 -----------
