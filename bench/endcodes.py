@@ -19,8 +19,17 @@ FIRST_CK8 = 0.1e-9
 START_EDGE = 3
 CLOCKS = ["ck8", "ck4", "ck2", "ck1", "ck500"]
 LOGIC_LOAD = "5f"
-SOLVER = ["itl1=100", "rshunt=1e9", "itl1=500 gminsteps=100"]
-CHAIN_SOLVER = ["rshunt=1e9", "itl1=100", "rshunt=1e9 itl1=500 gminsteps=100"]
+
+# a 3 ps step against 4 ps moved the ff ck8 duty at code 63 by +0.25 % and the d8 offsets
+# by under 1 ps, for 23 % more time points and 9 % more CPU
+STEP = 4e-12
+
+# at ff plain Newton and both gmin steppings failed before source stepping found the
+# operating point, about 100 CPU s of the capture deck and 10 of the clock path's own;
+# source stepping alone reached the same clock path nodes within 5 uV, so it leads
+SOLVER = ["gminsteps=0 noopiter", "itl1=100", "rshunt=1e9", "itl1=500 gminsteps=100"]
+CHAIN_SOLVER = ["rshunt=1e9 gminsteps=0 noopiter", "rshunt=1e9", "itl1=100",
+                "rshunt=1e9 itl1=500 gminsteps=100"]
 
 # final-stage latch outputs read, and the ck8 phase in which each holds
 RETIMING = {"odd2": "high", "even2": "high", "odd3": "low", "even3": "low", "even4": "high"}
@@ -187,7 +196,8 @@ Rload txp txn 100
 * the clock path's own operating point, held while the rest settles
 .ic {held_line}
 .option {spice.SOLVER}
-.tran 4p {stop:.4e} 0 4p
+.save {probes} {latches}
+.tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}
 .control
 run
 set filetype=ascii

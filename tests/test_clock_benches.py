@@ -1,3 +1,5 @@
+import math
+import re
 import sys
 from pathlib import Path
 
@@ -8,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import clockpath
 import tree
-from tx16 import measure, stimulus
+from tx16 import measure, spice, stimulus
 
 
 def waveform(pwl, vdd=0.7):
@@ -47,3 +49,30 @@ def test_first_edge_after_release():
     assert edge > 1.05e-9
     assert edge - 1.05e-9 < tree.PERIOD
     assert (edge - tree.FIRST_CK8 - tree.EDGE / 2) / tree.PERIOD == pytest.approx(8)
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+
+
+def test_clockpath_runs_19_ns_after_release():
+    assert clockpath.STOP - clockpath.RELEASE == pytest.approx(19e-9)
+
+
+def test_clockpath_release_keeps_its_clock_phase():
+    phase = (clockpath.RELEASE - stimulus.FIRST_EDGE) / clockpath.PERIOD
+    assert phase - math.floor(phase) == pytest.approx(0.2)
+
+
+def test_clockpath_saves_what_it_writes(signoff_files):
+    text = clockpath.deck(0.32)
+    saved = re.search(r"^\.save (.*)$", text, re.MULTILINE).group(1).split()
+    written = re.search(r"^write clockpath\.raw (.*)$", text, re.MULTILINE).group(1).split()
+    assert saved == written == [f"v({name})" for name in clockpath.CLOCKS]
+    assert f".option {spice.SOLVER}" in text

@@ -291,3 +291,11 @@ def test_a_code_outside_the_dac_fails(monkeypatch, text):
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     with pytest.raises(ValueError):
         endcodes.environment()
+
+
+def test_the_capture_deck_saves_what_it_writes(signoff_files):
+    deck = endcodes.capture_deck(0, 0.42, endcodes.stop_time(), {"xpath.node": 0.1})
+    saved = re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1).split()
+    written = re.search(r"^write endcodes\.raw (.*)$", deck, re.MULTILINE).group(1).split()
+    assert saved == written
+    assert {"v(ck8b)", "v(xfinal.even4n)"} <= set(saved)
