@@ -12,16 +12,20 @@ from tx16.stimulus import clock_pwl
 
 PERIOD = 125e-12
 EDGE = 15e-12
+
+# release four periods earlier than at 1 ns, at the same clock phase; at ff, 68 % input
+# and a 4 ps step the ck8 duty moved by -0.01 % and ck500 kept its 10 edges
 RELEASE = 0.5e-9
 STOP = RELEASE + 19e-9
 CLOCKS = ["ck8", "ck4", "ck2", "ck1", "ck500"]
 
-# a 4 ps step against 2 ps moved the ff ck8 duty at 68 % input by -0.21 % for 40 % fewer
-# time points and half the CPU; 5 ps took 18 % fewer points than 4 ps but 7 % more CPU
-STEP = 4e-12
+# a 5 ps step against 2 ps moved the ff ck8 duty at 68 % input by -0.38 % for half the
+# time points; over 6 ns it took 11 % fewer Newton iterations than 4 ps and 25 % fewer
+# than 3 ps, and 6 or 8 ps rejected time points and saved no more
+STEP = 5e-12
 
-# source stepping alone found the operating point in 1,094 iterations where dynamic gmin
-# stepping took 1,952; the default gmin stepping stays behind it in case it fails
+# source stepping alone found the operating point in 1,064 iterations where dynamic gmin
+# stepping took 1,922; the default gmin stepping stays behind it in case it fails
 SOLVER_SETS = ["gminsteps=0 noopiter", "gminsteps=1"]
 
 

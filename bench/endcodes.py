@@ -20,9 +20,10 @@ START_EDGE = 3
 CLOCKS = ["ck8", "ck4", "ck2", "ck1", "ck500"]
 LOGIC_LOAD = "5f"
 
-# a 3 ps step against 4 ps moved the ff ck8 duty at code 63 by +0.25 % and the d8 offsets
-# by under 1 ps, for 23 % more time points and 9 % more CPU
-STEP = 4e-12
+# at ff and code 63 a 5 ps step against 4 ps moved the ck8 duty by -0.44 % and the
+# earliest d8 change by -0.7 ps, for 14 % fewer time points and 9 % fewer Newton
+# iterations; 3 ps moved the duty by +0.25 % and took 9 % more CPU than 4 ps
+STEP = 5e-12
 
 # at ff plain Newton and both gmin steppings failed before source stepping found the
 # operating point, about 100 CPU s of the capture deck and 10 of the clock path's own;
