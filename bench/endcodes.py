@@ -20,17 +20,17 @@ START_EDGE = 3
 CLOCKS = ["ck8", "ck4", "ck2", "ck1", "ck500"]
 LOGIC_LOAD = "5f"
 
-# at ff and code 63 a 5 ps step against 4 ps moved the ck8 duty by -0.44 % and the
-# earliest d8 change by -0.7 ps, for 14 % fewer time points and 9 % fewer Newton
-# iterations; 3 ps moved the duty by +0.25 % and took 9 % more CPU than 4 ps
-STEP = 5e-12
+# a 5 ps step against 4 ps took 9 % fewer Newton iterations at ff and code 63, but it moved
+# the ck8 duty by -0.44 % there and by +2.2 % at code 0 with 35 % input, where the pulses
+# are about 11 ps wide; 3 ps moved the duty by +0.25 % and took 9 % more CPU than 4 ps
+STEP = 4e-12
 
 # at ff plain Newton and both gmin steppings failed before source stepping found the
-# operating point, about 100 CPU s of the capture deck and 10 of the clock path's own;
-# source stepping alone reached the same clock path nodes within 5 uV, so it leads
+# capture deck's operating point, which took about 100 CPU s, so source stepping alone
+# leads there. The clock path's own operating point stays with gmin stepping first
+# because source stepping alone failed on it at ss, code 63 after 83 CPU s.
 SOLVER = ["gminsteps=0 noopiter", "itl1=100", "rshunt=1e9", "itl1=500 gminsteps=100"]
-CHAIN_SOLVER = ["rshunt=1e9 gminsteps=0 noopiter", "rshunt=1e9", "itl1=100",
-                "rshunt=1e9 itl1=500 gminsteps=100"]
+CHAIN_SOLVER = ["rshunt=1e9", "itl1=100", "rshunt=1e9 itl1=500 gminsteps=100"]
 
 # final-stage latch outputs read, and the ck8 phase in which each holds
 RETIMING = {"odd2": "high", "even2": "high", "odd3": "low", "even3": "low", "even4": "high"}
