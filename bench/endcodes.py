@@ -19,7 +19,17 @@ FIRST_CK8 = 0.1e-9
 START_EDGE = 3
 CLOCKS = ["ck8", "ck4", "ck2", "ck1", "ck500"]
 LOGIC_LOAD = "5f"
-SOLVER = ["itl1=100", "rshunt=1e9", "itl1=500 gminsteps=100"]
+
+# a 5 ps step against 4 ps took 9 % fewer Newton iterations at ff and code 63, but it moved
+# the ck8 duty by -0.44 % there and by +2.2 % at code 0 with 35 % input, where the pulses
+# are about 11 ps wide; 3 ps moved the duty by +0.25 % and took 9 % more CPU than 4 ps
+STEP = 4e-12
+
+# at ff plain Newton and both gmin steppings failed before source stepping found the
+# capture deck's operating point, which took about 100 CPU s, so source stepping alone
+# leads there. The clock path's own operating point stays with gmin stepping first
+# because source stepping alone failed on it at ss, code 63 after 83 CPU s.
+SOLVER = ["gminsteps=0 noopiter", "itl1=100", "rshunt=1e9", "itl1=500 gminsteps=100"]
 CHAIN_SOLVER = ["rshunt=1e9", "itl1=100", "rshunt=1e9 itl1=500 gminsteps=100"]
 
 # final-stage latch outputs read, and the ck8 phase in which each holds
@@ -187,7 +197,8 @@ Rload txp txn 100
 * the clock path's own operating point, held while the rest settles
 .ic {held_line}
 .option {spice.SOLVER}
-.tran 4p {stop:.4e} 0 4p
+.save {probes} {latches}
+.tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}
 .control
 run
 set filetype=ascii
