@@ -430,6 +430,19 @@ FFE de-emphasis and the time step
    3 ps, more than half of the 0.024 dB left at ff for code 0, so that run
    keeps its 3 ps step.
 
+End codes at a 5 ps step
+   A 5 ps step on the end-code capture moved the ck8 duty at ff, code 0 and
+   -15 % from 8.95 to 11.11 % and at code 63 and +15 % from 82.79 to 81.60 %,
+   where ck8's pulses are about 11 ps wide, and at ss it changed how ck8
+   stops. The bench stays at 4 ps; the clock-path bench, whose pulses are
+   wider, runs at 5 ps.
+
+Source stepping first on the clock path's operating point
+   Source stepping, which finds the capture deck's operating point in about
+   11 s at ff against 115 s through plain Newton and gmin stepping, failed on
+   the clock path's own deck at ss with code 63 and +8 %, and the fallback
+   then took 167 s. That deck keeps gmin stepping first.
+
 Link budget
 -----------
 
