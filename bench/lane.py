@@ -49,6 +49,10 @@ SOLVER_SETS = ["rshunt=1e9 itl1=500 gminsteps=100",
                ("rshunt=1e9", "rshunt=1e7 noopiter"),
                ("rshunt=1e9", "rshunt=5e6 noopiter gminsteps=0")]
 
+# gmin stepping fails on the whole lane at every corner before source stepping converges, so the
+# lane skips it first: 15 s of operating point against 22 s at tt, nodes within 17 uV
+LANE_SOLVER_SETS = ["rshunt=1e9 gminsteps=0"] + SOLVER_SETS
+
 
 
 def environment():
@@ -285,7 +289,7 @@ def main():
     phase = prbs7_phase(bits)
     deck, first_launch = lane_deck(vdd, duty, dcc_code, trim_code, ffe_code, bits)
     before = cpu_seconds()
-    _, solver_set = spice.run_with_retry(deck, "lane", SOLVER_SETS, folder)
+    _, solver_set = spice.run_with_retry(deck, "lane", LANE_SOLVER_SETS, folder)
     lane_cpu = cpu_seconds() - before
 
     wave = spice.read_raw_ascii(folder / "lane.raw")
