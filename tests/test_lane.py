@@ -160,6 +160,11 @@ def test_environment_needs_the_corner_and_duty(monkeypatch):
     assert lane.environment() == ("tt", 0.7, pytest.approx(0.42))
 
 
+def test_lane_skips_gmin_stepping_first_and_keeps_every_shared_set():
+    assert "gminsteps=0" in lane.LANE_SOLVER_SETS[0]
+    assert lane.LANE_SOLVER_SETS[1:] == lane.SOLVER_SETS
+
+
 # the logic's d8 recording
 
 def recording(path, bits):
