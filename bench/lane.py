@@ -33,7 +33,9 @@ WARMUP_BITS = 16
 SETTLE_BITS = 8
 LATENCY_UI = 24
 # a 3 ps step against 2 ps moved the tt eye by -0.55 mV and the far-end duty error by +0.05 %
-# for 28 % fewer time points
+# for 28 % fewer time points. A 3.5 ps step moved the far-end duty error at tt, -8 % from
+# +0.215 to -0.129 % and a 4 ps step to -0.084 %. The ck8 rise lands on the short steps that
+# follow each corner of the clock source and the fall on full steps, so their errors differ
 MAX_STEP = 3e-12
 
 TRIM_LIMIT = 15
