@@ -33,7 +33,9 @@ WARMUP_BITS = 16
 SETTLE_BITS = 8
 LATENCY_UI = 24
 # a 3 ps step against 2 ps moved the tt eye by -0.55 mV and the far-end duty error by +0.05 %
-# for 28 % fewer time points
+# for 28 % fewer time points. A 3.5 ps step moved the far-end duty error at tt, -8 % from
+# +0.215 to -0.129 % and a 4 ps step to -0.084 %. The ck8 rise lands on the short steps that
+# follow each corner of the clock source and the fall on full steps, so their errors differ
 MAX_STEP = 3e-12
 
 TRIM_LIMIT = 15
@@ -48,6 +50,10 @@ SOLVER_SETS = ["rshunt=1e9 itl1=500 gminsteps=100",
                ("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0"),
                ("rshunt=1e9", "rshunt=1e7 noopiter"),
                ("rshunt=1e9", "rshunt=5e6 noopiter gminsteps=0")]
+
+# gmin stepping fails on the whole lane at every corner before source stepping converges, so the
+# lane skips it first: 15 s of operating point against 22 s at tt, nodes within 17 uV
+LANE_SOLVER_SETS = ["rshunt=1e9 gminsteps=0"] + SOLVER_SETS
 
 
 
@@ -285,7 +291,7 @@ def main():
     phase = prbs7_phase(bits)
     deck, first_launch = lane_deck(vdd, duty, dcc_code, trim_code, ffe_code, bits)
     before = cpu_seconds()
-    _, solver_set = spice.run_with_retry(deck, "lane", SOLVER_SETS, folder)
+    _, solver_set = spice.run_with_retry(deck, "lane", LANE_SOLVER_SETS, folder)
     lane_cpu = cpu_seconds() - before
 
     wave = spice.read_raw_ascii(folder / "lane.raw")
