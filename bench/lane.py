@@ -126,6 +126,36 @@ def common_deck(title):
 
 
 
+# start state
+
+# the duty filter's nodes, under the lane's tx16_analog instance
+FILTER_NODES = ("xsense.xfilter.midp", "xsense.xfilter.midn", "xsense.fp", "xsense.fn")
+
+
+def held_zero(vdd, prefix):
+    """Final-stage latch and mux n outputs at vdd, a line of zeros, by node under prefix."""
+    outputs = []
+    for line in spice.level("finalstage").splitlines():
+        fields = line.split()
+        if fields and fields[0].lower().startswith("x") and fields[-1] in ("cml_latch", "cml_mux2"):
+            outputs.append(fields[-4])
+    if len(outputs) != 9:
+        raise spice.SimulationError(f"finalstage holds {len(outputs)} cml_latch and cml_mux2, not 9")
+    return {f"{prefix}{node}": vdd for node in outputs}
+
+
+def start_state(vdd):
+    """.ic line for the trained state: the duty filter at mid-rail and the final stage holding zeros.
+
+    The operating point leaves the filter at the rails, where it charges for
+    about 7.5 ns and loads ck8 unevenly, and the final stage's latches
+    balanced, where the driver's replica loop drifts for tens of ns.
+    """
+    nodes = {f"xdut.{node}": vdd / 2 for node in FILTER_NODES}
+    nodes.update(held_zero(vdd, "xdut.xfinal."))
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())
+
+
 # the lane itself
 
 def data_sources(vdd, bits, first_launch):
@@ -171,6 +201,7 @@ def lane_deck(vdd, duty, dcc_code, trim, ffe_code, bits):
         f"cck500 ck500 0 {LOGIC_LOAD}",
         "xchannel txp txn rxp rxn channel",
         "xrx rxp rxn 0 rx_term",
+        start_state(vdd),
         f".option {spice.SOLVER}",
         ".save v(rxp) v(rxn) i(vdd) v(xdut.ck8) v(xdut.ck8b)",
         f".tran {MAX_STEP:.1e} {stop:.4e} 0 {MAX_STEP:.1e}",

@@ -313,10 +313,10 @@ part is not built yet, the row says so and the item stands in
      - The lane's extra CPU at ff was failed operating points: the first two
        solver sets failed after about 40 and 65 s before the third ran.
      - major
-     - A list of solver sets tried in turn, led by gmin stepping on the
-       1 nS shunt, which converged in every lane run of the CI run of commit
-       8fd4b93; a later set runs only after an operating point or time-step
-       failure, the set that ran is printed, and the run is shorter.
+     - A list of solver sets tried in turn, led by source stepping on the
+       1 nS shunt (gmin stepping failed ahead of it in every lane run of the
+       CI run of ff5353a); a later set runs only after an operating point or
+       time-step failure, and the set that ran is printed.
      - Pytest ``tests/test_spice_retry.py``; the lane's CPU seconds in every
        CI run, with what is over budget in ``signoff/pending``.
    * - T4

@@ -260,8 +260,11 @@ Stand-in search decided before the filter settled
 Failed solver sets ahead of the one that converged
    With the drawn clock buffer the guided solver sets failed at ff, -8 %,
    after about 45, 75 and 35 s before gmin stepping on the 1 nS shunt ran
-   (379 CPU seconds for the transient). Gmin stepping now leads the list and
-   converged in every lane run of CI, 221 to 268 CPU seconds each.
+   (379 CPU seconds for the transient). Gmin stepping then led the list,
+   but in every lane run of the CI run of ff5353a it failed before source
+   stepping converged, about 7 CPU s a run. The lane's first set now goes
+   straight to source stepping (15 s of operating point against 22 s at tt,
+   nodes within 17 uV), and the earlier sets follow as fallbacks.
 
 A 100 nS shunt lowered the eye
    A shunt of 100 nS on every node made the ff operating point converge but
@@ -442,6 +445,22 @@ Source stepping first on the clock path's operating point
    11 s at ff against 115 s through plain Newton and gmin stepping, failed on
    the clock path's own deck at ss with code 63 and +8 %, and the fallback
    then took 167 s. That deck keeps gmin stepping first.
+
+Lane started away from its trained state
+   The lane's operating point left the duty filter at the rails and the
+   final stage's latches balanced. The filter (about 7.5 ns) charged through
+   the measured window and loaded ck8 unevenly, so the lane's ck8 duty rose
+   by 0.06 to 0.15 % inside the window in every CI run, and the driver's
+   replica loop drifted as in the step run. An initial condition now starts
+   the filter at mid-rail and the final stage holding a line of zeros, the
+   state that training leaves. At ss, +8 % with the wire loads doubled the
+   ck8 duty error went from -0.141 to 0.054 % with the filter alone.
+
+Far-end duty and the lane's time step
+   At tt and -8 % a 3.5 and a 4 ps step moved the far-end duty error by
+   -0.34 and -0.30 % against 3 ps. After each corner of the clock source the
+   simulator restarts with very short steps, so the ck8 rise is finely
+   resolved and the fall is not. The lane stays at 3 ps.
 
 Link budget
 -----------

@@ -209,3 +209,27 @@ def test_agreement_counts_either_sign_against_the_transistor_figure(model, trans
 def test_agreement_needs_a_transistor_figure():
     with pytest.raises(ValueError):
         lane.agreement_pct(100.0, 0.0)
+
+
+def test_start_state_sets_the_filter_at_mid_rail_and_the_final_stage_to_zeros():
+    line = lane.start_state(0.7)
+    assert line.startswith(".ic ")
+    nodes = {item.split("=")[0]: float(item.split("=")[1]) for item in line.split()[1:]}
+    filter_nodes = {f"v(xdut.{node})" for node in lane.FILTER_NODES}
+    held = {f"v(xdut.xfinal.{name}n)" for name in
+            ("odd1", "odd2", "odd3", "even1", "even2", "even3", "even4", "main", "post")}
+    assert set(nodes) == filter_nodes | held
+    assert all(nodes[node] == pytest.approx(0.35) for node in filter_nodes)
+    assert all(nodes[node] == pytest.approx(0.7) for node in held)
+
+
+def test_lane_deck_carries_the_start_state(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    bits = np.zeros(152, dtype=np.int8)
+    deck, _ = lane.lane_deck(0.7, 0.5, 32, 0, 4, bits)
+    assert lane.start_state(0.7) in deck.splitlines()

@@ -725,14 +725,7 @@ def enable_sources(vdd, switch):
 
 def data_start(vdd):
     """.ic line that starts the final stage's latches and muxes holding a zero, n output at vdd."""
-    outputs = []
-    for line in spice.level("finalstage").splitlines():
-        fields = line.split()
-        if fields and fields[0].lower().startswith("x") and fields[-1] in ("cml_latch", "cml_mux2"):
-            outputs.append(fields[-4])
-    if len(outputs) != 9:
-        raise spice.SimulationError(f"finalstage holds {len(outputs)} cml_latch and cml_mux2, not 9")
-    return ".ic " + " ".join(f"v(xfinal.{node})={vdd:.6g}" for node in outputs)
+    return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in lane.held_zero(vdd, "xfinal.").items())
 
 
 def step_deck(vdd, line, switch, stop):
