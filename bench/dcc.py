@@ -41,8 +41,24 @@ FIRST_SETTLE_PERIODS = 1
 SETTLE_PERIODS = 1
 MEASURED_PERIODS = 1
 LSB_GUESS = 0.4
+
+# every stepped run's gmin stepping failed before source stepping found the operating point, so the
+# first edge at a code takes it from source stepping alone in a run cut to two time steps (5.7 s
+# against 15.8 s at ss, code 32, every node within 1 uV). KLU's source stepping failed at tt, codes
+# 0, 16 and 48
+GUIDE_SETS = ["rshunt=1e9 noopiter gminsteps=0"]
+
+# each run starts Newton at that operating point with KLU, which left every figure of the run within
+# 0.0001 % and 1 uV and cut its time by a quarter. No gmin stepping, because dynamic gmin stepping
+# lands on another operating point (nodes up to 0.18 V apart)
+STARTED_SET = "rshunt=1e9 gminsteps=0 klu"
+START_TOLERANCE = 1e-3
+
 ALONE_CODES = (16, 32, 48)
-ALONE_PERIODS = 2
+
+# one period against two moved the ck8 duty at code 48 by -0.0032 % nominal and -0.0029 % at seed
+# 10 (tt), so a seed's offset from the nominal buffer by 0.0003 %
+ALONE_PERIODS = 1
 
 # detector sessions: each decision is read just before the next strobe
 STROBE_EDGE = 15e-12
@@ -50,10 +66,18 @@ STROBE_START = 0.05e-9
 STROBE_PERIOD = 0.5e-9
 STROBE_HIGH = 0.25e-9
 DECISION_DELAY = STROBE_PERIOD - 0.05e-9
+
+# the output latch holds the decision until the next strobe, so it is read 0.15 ns after its
+# strobe and the session runs on to DECISION_DELAY, where the trim lines change, only when it
+# strobes again
+READ_DELAY = 0.15e-9
 FLIP_RESOLUTION = 0.3e-3
 FLIP_SPAN = 60e-3
 BISECTIONS = 14
 OP_SETS = ["rshunt=1e9", "rshunt=1e9 gminsteps=0", "rshunt=1e9 noopiter", "rshunt=1e9 itl1=500 gminsteps=100"]
+# KLU took 1.7 s against 2.0 s for an alone run at tt, code 32, and a seed's alone run starts
+# Newton at the nominal operating point
+ALONE_SETS = [f"{options} klu" for options in OP_SETS]
 DETECTOR_SETS = [("rshunt=1e9", 10e-12), ("rshunt=1e9 method=gear", 10e-12), ("rshunt=1e9", 4e-12),
                  ("rshunt=1e9 method=gear", 2e-12)]
 
@@ -307,11 +331,13 @@ def code_sources(vdd, segments):
     return lines
 
 
-def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0):
+def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0, start=None):
     """ckbuf_dcc with the lane's ck8 loads, the code and the input duty stepped segment by segment.
 
     The filter starts at the ck8 means of the expected first duty error, so
-    that its charging current does not pull the buffer's edges.
+    that its charging current does not pull the buffer's edges. start holds
+    node voltages of an earlier operating point at the same code, given as
+    nodesets.
     """
     stop = schedule_times(segments)[-1]
     lines = ["tx16 dcc: stepped ck8 duty transfer", spice.corner_header(), netlist]
@@ -337,6 +363,7 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0):
     first = 0.5 + first_duty_error_pct / 100
     nodes = transistor_search.filter_start((vdd * first, vdd * (1 - first)), {}, False)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in (start or {}).items() if node not in nodes]
     lines += [
         f".option {spice.SOLVER}",
         ".save v(ck8) v(ck8b)",
@@ -376,52 +403,101 @@ def segment_figures(time, ck8, ck8b, start, settle, measured):
     return 100 * (float(np.mean(high)) / CK8 - 0.5), mean
 
 
-def code_run(vdd, code, edge, netlist, folder, solver_sets=lane.SOLVER_SETS):
+def same_point(voltages, start, tolerance=START_TOLERANCE):
+    """Whether an operating point has every node of start within tolerance (V)."""
+    missing = [node for node in start if node not in voltages]
+    if missing:
+        raise spice.SimulationError(f"operating point lacks {', '.join(missing[:3])}")
+    return all(abs(voltages[node] - value) <= tolerance for node, value in start.items())
+
+
+def first_point(deck, name, folder):
+    """Node voltages of a deck's operating point from a run cut to two time steps, None where none converged."""
+    tran = spice.TRAN.search(deck)
+    if not tran:
+        raise spice.SimulationError(f"{name}: the deck has no .tran line to cut")
+    cut = deck.replace(tran.group(0), f".tran {tran.group(1)} {2 * float(tran.group(1)):.4e}", 1)
+    for options in GUIDE_SETS:
+        try:
+            return spice.operating_point(spice.run(cut.replace(spice.SOLVER, options), f"{name}.guide", folder))
+        except spice.SimulationError as error:
+            if not spice.CONVERGENCE.search(error.log):
+                raise
+    return None
+
+
+def code_run(vdd, code, edge, netlist, folder, solver_sets=lane.SOLVER_SETS, start=None):
     """Duty error and detector difference at one code for each stepped input error, or None where ck8 stopped.
 
-    Also returns the solver set that ran.
+    start holds the node voltages of an operating point at the same code,
+    from which Newton starts; without it, first_point() finds one. Where
+    neither converges or the run ends at another operating point, the run
+    starts again from the solver sets. Also returns the solver set that ran
+    (None for a run from start) and the operating point.
     """
     settles = [FIRST_SETTLE_PERIODS] + [SETTLE_PERIODS] * (len(STEPPED_ERRORS) - 1)
     segments = [Segment(code, error, settle + MEASURED_PERIODS) for error, settle in zip(STEPPED_ERRORS, settles)]
     segments.append(Segment(code, STEPPED_ERRORS[-1], 1))
     guess = float(np.clip(STEPPED_ERRORS[0] + (code - transistor_search.DCC_START) * LSB_GUESS, -40, 40))
-    deck = stepped_deck(vdd, segments, edge, netlist, guess)
-    _, used = spice.run_with_retry(deck, f"stepped_{edge * 1e12:.0f}ps_code{code}", solver_sets, folder)
+    name = f"stepped_{edge * 1e12:.0f}ps_code{code}"
+    log, ran = None, None
+    plain = stepped_deck(vdd, segments, edge, netlist, guess)
+    start = start or first_point(plain, name, folder)
+    if start:
+        deck = stepped_deck(vdd, segments, edge, netlist, guess, start)
+        try:
+            log = spice.run(deck.replace(spice.SOLVER, STARTED_SET), name, folder)
+        except spice.SimulationError as error:
+            if not spice.CONVERGENCE.search(error.log):
+                raise
+        if log and not same_point(spice.operating_point(log), start):
+            log = None
+    if log is None:
+        log, used = spice.run_with_retry(plain, name, solver_sets, folder)
+        ran = solver_sets[used - 1]
     waves = spice.read_raw_ascii(Path(folder) / "stepped.raw")
     time = np.asarray(waves["time"])
     starts = schedule_times(segments)
-    figures = {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], start, settle,
+    figures = {(code, segment.error_pct): segment_figures(time, waves["v(ck8)"], waves["v(ck8b)"], begin, settle,
                                                           MEASURED_PERIODS)
-               for segment, start, settle in zip(segments[:-1], starts, settles)}
-    return figures, solver_sets[used - 1]
+               for segment, begin, settle in zip(segments[:-1], starts, settles)}
+    return figures, ran, spice.operating_point(log)
 
 
-def alone_deck(vdd, netlist, code, edge):
-    """ckbuf_dcc alone at one code and zero input error, each output on 60 fF."""
+def alone_deck(vdd, netlist, code, edge, start=None):
+    """ckbuf_dcc alone at one code and zero input error, each output on 60 fF, nodesets from start."""
     segments = [Segment(code, 0.0, FIRST_SETTLE_PERIODS + ALONE_PERIODS), Segment(code, 0.0, 1)]
     stop = schedule_times(segments)[-1]
     lines = ["tx16 dcc: ckbuf_dcc alone", spice.corner_header(), netlist]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += clock_sources(vdd, segments, edge) + code_sources(vdd, segments)
     lines += ["xbuf ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac ck8 ck8b vdd 0 ckbuf_dcc",
-              "cck8 ck8 0 60f", "cck8b ck8b 0 60f",
-              f".option {spice.SOLVER}", ".save v(ck8) v(ck8b)", f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+              "cck8 ck8 0 60f", "cck8b ck8b 0 60f"]
+    lines += [f".nodeset v({node})={value:.6g}" for node, value in (start or {}).items()]
+    lines += [f".option {spice.SOLVER}", ".save v(ck8) v(ck8b)", f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
               ".control", "set filetype=ascii", "run", "write alone.raw v(ck8) v(ck8b)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def alone_runs(vdd, netlist, folder):
-    """Duty error and detector difference of ckbuf_dcc alone at each of ALONE_CODES."""
+def alone_runs(vdd, netlist, folder, starts=None):
+    """Duty error and detector difference of ckbuf_dcc alone at each of ALONE_CODES, and the operating points.
+
+    starts maps codes to the node voltages of operating points (the nominal
+    ones for a mismatched copy), from which Newton starts.
+    """
     figures = {}
+    voltages = {}
     for code in ALONE_CODES:
         name = f"alone_code{code}"
-        spice.run_with_retry(alone_deck(vdd, netlist, code, EDGES[0]), name, OP_SETS, folder)
+        deck = alone_deck(vdd, netlist, code, EDGES[0], (starts or {}).get(code))
+        log, _ = spice.run_with_retry(deck, name, ALONE_SETS, folder)
+        voltages[code] = spice.operating_point(log)
         waves = spice.read_raw_ascii(Path(folder) / "alone.raw")
         figures[code] = segment_figures(np.asarray(waves["time"]), waves["v(ck8)"], waves["v(ck8b)"], FIRST_RISE,
                                         FIRST_SETTLE_PERIODS, ALONE_PERIODS)
         if figures[code] is None:
             raise spice.SimulationError(f"{name}: ck8 stopped")
-    return figures
+    return figures, voltages
 
 
 # composition
@@ -627,7 +703,7 @@ def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
     nodes = transistor_search.filter_start(means, {}, cal_short)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
     lines += [f".option {spice.SOLVER}", f".tran {step:.1e} {stop:.4e} 0 {step:.1e}",
-              ".save v(cmp_out) v(xsense.fp) v(xsense.fn)", ".end", ""]
+              ".save v(cmp_out) v(xsense.fp) v(xsense.fn) v(xsense.xcmp.op) v(xsense.xcmp.on)", ".end", ""]
     return "\n".join(lines)
 
 
@@ -661,15 +737,36 @@ class Detector:
 
     def decide(self, session, strobes, used, trim, label):
         if used:
+            session.run_to(strobes[used] + DECISION_DELAY)
             for bit in range(5):
                 level = self.vdd if (lane.trim_bits(trim) >> bit) & 1 else 0
                 session.command(f"alter vtrim{bit} dc = {level:.6g}")
         edge = strobes[used + 1]
+        session.run_to(edge + READ_DELAY)
+        decision = self.early_decision(session, edge + READ_DELAY)
+        if decision is not None:
+            return decision
         session.run_to(edge + DECISION_DELAY)
-        decision = session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")
-        if abs(decision - self.vdd / 2) < 0.3 * self.vdd:
-            raise spice.SimulationError(f"comparator output {decision:.3f} V at {label} has not resolved")
-        return decision > self.vdd / 2
+        output = session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")
+        if abs(output - self.vdd / 2) < 0.3 * self.vdd:
+            raise spice.SimulationError(f"comparator output {output:.3f} V at {label} has not resolved")
+        return output > self.vdd / 2
+
+    def early_decision(self, session, when):
+        """The decision at when, or None unless the comparator has regenerated and its output agrees.
+
+        The output latch still holds the last decision until the new one has
+        passed through it, so the regenerated side decides and the output
+        must already show it.
+        """
+        values = [session.measure(f"meas tran {name} find v({node}) at={when:.6e}")
+                  for name, node in (("output", "cmp_out"), ("side_p", "xsense.xcmp.op"),
+                                     ("side_n", "xsense.xcmp.on"))]
+        output, side_p, side_n = values
+        if abs(side_p - side_n) < 0.6 * self.vdd or abs(output - self.vdd / 2) < 0.3 * self.vdd:
+            return None
+        high = side_p < side_n
+        return high if (output > self.vdd / 2) == high else None
 
     def high(self, difference, trim, cal_short):
         """The comparator's decision, strobed in an open session where there is one.
@@ -883,16 +980,19 @@ def environment():
 
 
 def nominal_transfers(vdd, netlist, weights, folder, edges=EDGES):
-    transfers = {}
+    points = {edge: {} for edge in edges}
     # a failed operating point costs as much as a run, so the set that ran last is tried first
     solver_sets = list(lane.SOLVER_SETS)
+    for code in STEPPED_CODES:
+        start = None
+        for edge in edges:
+            figures, ran, start = code_run(vdd, code, edge, netlist, folder, solver_sets, start)
+            points[edge].update(figures)
+            if ran:
+                solver_sets = [ran] + [other for other in solver_sets if other != ran]
+    transfers = {}
     for edge in edges:
-        points = {}
-        for code in STEPPED_CODES:
-            figures, ran = code_run(vdd, code, edge, netlist, folder, solver_sets)
-            points.update(figures)
-            solver_sets = [ran] + [other for other in solver_sets if other != ran]
-        transfers[edge] = Transfer(points, weights)
+        transfers[edge] = Transfer(points[edge], weights)
         for code in transfers[edge].stopped:
             print(f"note: ck8 stopped at code {code} with a {edge * 1e12:.0f} ps edge", file=sys.stderr)
     return transfers
@@ -902,14 +1002,15 @@ def run_seed(seed, vdd, avt_mv, netlist, nominal, folder):
     """One seed: mismatched copy, unit weights, buffer gain and offset, searches at -8 and +8 %, figures.
 
     nominal holds the nominal unit weights, their operating points, the
-    transfers per edge limit and the nominal buffer's alone_runs() figures.
+    transfers per edge limit and the nominal buffer's alone_runs() figures
+    and operating points.
     """
-    weights_nominal, voltages, transfers, alone_nominal = nominal
+    weights_nominal, voltages, transfers, (alone_nominal, alone_starts) = nominal
     seed_folder = Path(folder) / f"seed{seed}"
     seed_folder.mkdir(exist_ok=True)
     text, _ = mismatched(netlist, MISMATCHED, avt_mv, np.random.default_rng(seed).standard_normal)
     weights, _ = unit_weights(vdd, text, seed_folder, "weights", voltages)
-    alone = alone_runs(vdd, text, seed_folder)
+    alone, _ = alone_runs(vdd, text, seed_folder, alone_starts)
     composed = {edge: Composed(transfer, weights,
                                buffer_correction(transfer, weights_nominal, weights, alone_nominal, alone))
                 for edge, transfer in transfers.items()}
