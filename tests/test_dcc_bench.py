@@ -176,6 +176,74 @@ def test_segment_figures_of_a_stopped_clock_is_none():
     assert dcc.segment_figures(t, ck8, ck8b, 20e-12, 2, 2) is None
 
 
+
+def operating_point_log(voltages):
+    rows = "\n".join(f"{node:38s}{value:>12.6g}" for node, value in voltages.items())
+    return f"Initial Transient Solution\n--------------------------\n\nNode  Voltage\n----  -------\n{rows}\n\n"
+
+
+def test_same_point_within_the_tolerance_only():
+    start = {"ck8": 0.70, "xbuf.tail": 0.12}
+    assert dcc.same_point({"ck8": 0.7004, "xbuf.tail": 0.1196, "other": 0.3}, start)
+    assert not dcc.same_point({"ck8": 0.7020, "xbuf.tail": 0.12}, start)
+    assert not dcc.same_point({"ck8": 0.70, "xbuf.tail": 0.1180}, start)
+    with pytest.raises(spice.SimulationError):
+        dcc.same_point({"ck8": 0.70}, start)
+
+
+def test_first_point_cuts_the_run_and_reads_its_operating_point(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, name, folder=None, timeout=3600):
+        decks.append(deck)
+        return operating_point_log({"ck8": 0.7, "ck8b": 0.0})
+
+    monkeypatch.setattr(dcc.spice, "run", run)
+    deck = f".option {spice.SOLVER}\n.tran 4.0e-12 8.9500e-10 0 4.0e-12\n.end\n"
+    assert dcc.first_point(deck, "stepped", tmp_path) == {"ck8": 0.7, "ck8b": 0.0}
+    assert ".tran 4.0e-12 8.0000e-12 0 4.0e-12\n" in decks[0] and dcc.GUIDE_SETS[0] in decks[0]
+    with pytest.raises(spice.SimulationError):
+        dcc.first_point(deck.replace(".tran", "* .tran"), "stepped", tmp_path)
+
+
+def test_first_point_is_none_only_after_convergence_failures(monkeypatch, tmp_path):
+    deck = f".option {spice.SOLVER}\n.tran 4.0e-12 8.9500e-10 0 4.0e-12\n.end\n"
+
+    def stuck(deck, name, folder=None, timeout=3600):
+        raise spice.SimulationError("stuck", "Warning: source stepping failed\nTimestep too small")
+
+    def broken(deck, name, folder=None, timeout=3600):
+        raise spice.SimulationError("broken", "Error on line 3")
+
+    monkeypatch.setattr(dcc.spice, "run", stuck)
+    assert dcc.first_point(deck, "stepped", tmp_path) is None
+    monkeypatch.setattr(dcc.spice, "run", broken)
+    with pytest.raises(spice.SimulationError):
+        dcc.first_point(deck, "stepped", tmp_path)
+
+
+@pytest.mark.parametrize("shift, fallback", [(0.0, False), (0.05, True)])
+def test_code_run_from_a_start_falls_back_where_it_lands_elsewhere(monkeypatch, tmp_path, shift, fallback):
+    start = {"ck8": 0.7, "xbuf.tail": 0.12}
+    retried = []
+    monkeypatch.setattr(dcc, "stepped_deck", lambda *args: f".option {spice.SOLVER}\n.tran 4e-12 9e-10 0 4e-12\n")
+    monkeypatch.setattr(dcc.spice, "run",
+                        lambda *args, **kwargs: operating_point_log({"ck8": 0.7, "xbuf.tail": 0.12 + shift}))
+
+    def run_with_retry(deck, name, option_sets, folder=None, timeout=3600):
+        retried.append(name)
+        return operating_point_log(start), 2
+
+    monkeypatch.setattr(dcc.spice, "run_with_retry", run_with_retry)
+    monkeypatch.setattr(dcc.spice, "read_raw_ascii", lambda path: {"time": [0.0], "v(ck8)": [0.0], "v(ck8b)": [0.0]})
+    monkeypatch.setattr(dcc, "segment_figures", lambda *args: (0.1, 0.002))
+    figures, ran, point = dcc.code_run(0.7, 32, 10e-12, "", tmp_path, ["first", "second"], start)
+    assert retried == (["stepped_10ps_code32"] if fallback else [])
+    assert ran == ("second" if fallback else None)
+    assert point == start if fallback else point["xbuf.tail"] == pytest.approx(0.12)
+    assert sorted(figures) == [(32, error) for error in sorted(dcc.STEPPED_ERRORS)]
+
+
 # composition
 
 def linear_points(gain=2.0, offset=0.3, slope=1.0e-2):
@@ -369,6 +437,36 @@ def test_flip_point_fails_without_a_change():
         dcc.flip_point(lambda level: True, -5e-3, 5e-3)
     with pytest.raises(ValueError):
         dcc.flip_point(lambda level: level < 0, -5e-3, 5e-3)
+
+
+
+class ReadSession:
+    def __init__(self, output, side_p, side_n):
+        self.values = {"output": output, "side_p": side_p, "side_n": side_n}
+
+    def measure(self, line):
+        return self.values[line.split()[2]]
+
+
+@pytest.mark.parametrize("output, side_p, side_n, expected", [
+    (0.70, 0.01, 0.69, True),
+    (0.00, 0.69, 0.01, False),
+    (0.70, 0.69, 0.01, None),
+    (0.00, 0.01, 0.69, None),
+    (0.35, 0.01, 0.69, None),
+    (0.70, 0.30, 0.55, None),
+])
+def test_early_decision_only_once_regenerated_and_latched(output, side_p, side_n, expected):
+    detector = dcc.Detector(0.7, "", ".", "detector")
+    assert detector.early_decision(ReadSession(output, side_p, side_n), 0.7e-9) is expected
+
+
+def test_early_decision_fails_on_a_missing_reading():
+    detector = dcc.Detector(0.7, "", ".", "detector")
+    session = ReadSession(0.7, 0.01, 0.69)
+    del session.values["side_n"]
+    with pytest.raises(KeyError):
+        detector.early_decision(session, 0.7e-9)
 
 
 def test_buffer_correction_takes_out_the_dac_part():
