@@ -81,8 +81,14 @@ OP_SETS = ["rshunt=1e9", "rshunt=1e9 gminsteps=0", "rshunt=1e9 noopiter", "rshun
 # Newton at the nominal operating point
 ALONE_SETS = [f"{options} klu" for options in OP_SETS]
 
-DETECTOR_SETS = [("rshunt=1e9", 10e-12), ("rshunt=1e9 method=gear", 10e-12), ("rshunt=1e9", 4e-12),
-                 ("rshunt=1e9 method=gear", 2e-12)]
+# a 10 ps step moved flip points by up to 2.3 mV (seed 1, trim 0 at tt: -0.59 mV against -2.93 mV). 5 ps
+# against 2.5 ps gave the same flip point for seeds 1, 3 and 4 at tt (-2.93, -3.87 and -2.23 mV) and seeds 1
+# and 2 at ss (-3.16 and -2.93 mV). Seed 2 at tt (trim -3) gave 0.59 mV at 5 ps and at 1.2 ps but 0.12 mV at
+# 2.5 ps, because decisions within about 0.5 mV of its flip point change with the step at every step tried.
+# Gear at 2.5 ps gave the flips of 5 ps (seeds 1 and 3 at tt) and gear at 5 ps did not (-0.59 mV), so the
+# fallbacks are trap and gear at 2.5 ps. A bisection of 11 decisions took 8.1 s at 5 ps against 5.4 s at
+# 10 ps, and KLU gave the same flips in the same time
+DETECTOR_SETS = [("rshunt=1e9", 5e-12), ("rshunt=1e9", 2.5e-12), ("rshunt=1e9 method=gear", 2.5e-12)]
 
 UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE | re.MULTILINE)
@@ -706,7 +712,7 @@ def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
     nodes = transistor_search.filter_start(means, {}, cal_short)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
     lines += [f".option {spice.SOLVER}", f".tran {step:.1e} {stop:.4e} 0 {step:.1e}",
-              ".save v(cmp_out) v(xsense.fp) v(xsense.fn) v(xsense.xcmp.op) v(xsense.xcmp.on)", ".end", ""]
+              ".save v(cmp_out) v(xsense.xcmp.op) v(xsense.xcmp.on)", ".end", ""]
     return "\n".join(lines)
 
 
