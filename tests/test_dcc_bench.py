@@ -440,6 +440,42 @@ def test_flip_point_fails_without_a_change():
 
 
 
+class ClosedSession:
+    def close(self):
+        pass
+
+
+def failing_open(failures, tried):
+    def open_session(difference, trim, cal_short, solver):
+        tried.append(solver)
+        if len(tried) <= failures:
+            raise spice.SimulationError("detector: lost its step", "Timestep too small")
+        return ClosedSession(), [0.0] * 7
+    return open_session
+
+
+def test_detector_takes_the_next_set_after_a_convergence_failure(monkeypatch):
+    detector = dcc.Detector(0.7, "", ".", "detector")
+    tried = []
+    monkeypatch.setattr(detector, "open", failing_open(1, tried))
+    monkeypatch.setattr(detector, "decide", lambda *args: True)
+    assert detector.high(1e-3, 0, False) is True
+    assert tried == dcc.DETECTOR_SETS[:2]
+
+
+def test_detector_fails_when_every_set_fails(monkeypatch):
+    detector = dcc.Detector(0.7, "", ".", "detector")
+    monkeypatch.setattr(detector, "open", failing_open(len(dcc.DETECTOR_SETS), []))
+    with pytest.raises(spice.SimulationError):
+        detector.high(1e-3, 0, False)
+
+
+def test_detector_fallbacks_are_no_coarser_than_the_first_set():
+    steps = [step for _, step in dcc.DETECTOR_SETS]
+    assert steps[0] <= 5e-12
+    assert all(step <= steps[0] for step in steps[1:])
+
+
 class ReadSession:
     def __init__(self, output, side_p, side_n):
         self.values = {"output": output, "side_p": side_p, "side_n": side_n}
