@@ -87,7 +87,7 @@ ALONE_SETS = [f"{options} klu" for options in OP_SETS]
 # 2.5 ps, because decisions within about 0.5 mV of its flip point change with the step at every step tried.
 # Gear at 2.5 ps gave the flips of 5 ps (seeds 1 and 3 at tt) and gear at 5 ps did not (-0.59 mV), so the
 # fallbacks are trap and gear at 2.5 ps. A bisection of 11 decisions took 8.1 s at 5 ps against 5.4 s at
-# 10 ps, and KLU gave the same flips in the same time
+# 10 ps, and KLU gave the same flips in the same time. No session lost its step in the six dcc runs at 5 ps
 DETECTOR_SETS = [("rshunt=1e9", 5e-12), ("rshunt=1e9", 2.5e-12), ("rshunt=1e9 method=gear", 2.5e-12)]
 
 UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
