@@ -196,6 +196,40 @@ Operating points at ff
    sessions lost their time step at a strobe after resuming. Source stepping
    alone is tried as well, and sessions fall back to shorter steps.
 
+Detector decisions not converged at 10 ps
+   The detector sessions ran at a 10 ps step, which under-resolves the
+   StrongARM's regeneration: a flip point moved by up to 2.3 mV against
+   5 ps and 2.5 ps, a 1 uV shift of the input moved one by 0.235 mV, and
+   the residual moved by 0.1 to 0.2 % under changes that left the circuit
+   alone. The sessions run at 5 ps (checked against 2.5 ps on four seeds at
+   tt and two at ss) with trap and gear fallbacks at 2.5 ps; gear at 5 ps is
+   not converged. The ss residual is 1.5025 % at 5 ps against 1.4886 % at
+   10 ps.
+
+First strobe decided differently
+   A decision at the first strobe from the DC start shifts the flip point by
+   2 to 3 mV, because the comparator carries state from one strobe to the
+   next. Every session keeps one warm-up strobe; a second changed nothing.
+
+Trim carry sets the ss residual (open)
+   At ss, seed 5 trains to trim 8, whose open-input flip is -12.24 mV (0.92 %
+   of duty), because the comparator's trim steps by about 12 mV at its 7 to 8
+   carry under that seed's mismatch (trims 5 to 8 flip at about +2, +1, -1
+   and -13 mV) against a nominal step of 2.6 mV. Larger filter capacitors or
+   smaller filter resistors did not move the flip. The residual at ss is
+   1.5025 % against 1.5 %, and the row stands in ``signoff/pending``. A trim
+   that stays monotone within one step across its carry under mismatch is
+   the fix that is not built yet.
+
+Stepped runs found a different operating point by gmin stepping
+   In the stepped deck dynamic gmin stepping failed in every CI run and,
+   where it converged, landed on a different operating point from source
+   stepping (nodes up to 0.18 V apart). Each code now finds its operating
+   point once by source stepping with the sparse solver (KLU's source
+   stepping failed at tt codes 0, 16 and 48), both edges start Newton from
+   it under KLU, and a run that ends more than 1 mV away reruns with the
+   earlier solver sets.
+
 Dividers and tree
 -----------------
 
