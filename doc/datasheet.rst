@@ -1025,21 +1025,19 @@ Results
 
 The lane's figures, run by the ``lane`` bench at every corner and at both
 clock duty errors, and the model bench's are in the README, from the run of
-``.ci/run`` on a clean clone of commit 932c441. The block benches give the
-figures below, from the run of ``.ci/run`` on a clean clone of commit
-8fd4b93; the run of commit 932c441 gave every one of them again unchanged,
-since neither the schematics nor these benches changed in between. The DAC's
-span, step and residual over mismatch are given under Duty-cycle correction.
+``.ci/run`` on a clean clone of commit df83954 (1,781 s of wall time on
+eight cores). The block benches give the figures below, from the same run.
+The DAC's span, step and residual over mismatch are given under Duty-cycle
+correction.
 
-In the run of commit 932c441 the model bench met its rows at every corner:
-eye height 261.7, 246.1 and 241.1 mV and eye width 0.928, 0.928 and
-0.933 UI at tt, ss and ff, a ck8 duty error after training of 0.30, 0.25
-and 0.39 %, and no error in 100,032 bits of PRBS31 at each corner. These are
-model estimates. The logic bench passed its 14 cases, and each planted
-fault failed its row: two swapped DAC pins gave residuals of 2.35, 2.07 and
-2.86 % at tt, ss and ff (limit 1.5 %), the wrapping code and the skipped
-second trim failed 4 and 1 cases, and the register without reset left 19
-unknown output bits.
+In that run the model bench met its rows at every corner: eye height 245.4,
+245.5 and 234.1 mV and eye width 0.924, 0.928 and 0.935 UI at tt, ss and ff,
+a ck8 duty error after training of 0.30, 0.25 and 0.39 %, and no error in
+100,032 bits of PRBS31 at each corner. These are model estimates. The logic
+bench passed its 14 cases, and each planted fault failed its row: two
+swapped DAC pins gave residuals of 2.35, 2.07 and 2.86 % at tt, ss and ff
+(limit 1.5 %), the wrapping code and the skipped second trim failed 4 and 1
+cases, and the register without reset left 19 unknown output bits.
 
 .. list-table::
    :header-rows: 1
@@ -1065,14 +1063,14 @@ unknown output bits.
    * - ``finalstage``
      - smallest CML latch or mux output swing (mV)
      - 347.0
-     - 325.6
-     - 368.5
+     - 326.2
+     - 367.7
      - at least 300
    * - ``finalstage``
      - supply current of the final stage and bias (mA)
-     - 18.45
-     - 16.40
-     - 20.67
+     - 18.49
+     - 16.45
+     - 20.70
      - 
    * - ``ffe``
      - de-emphasis at code 0 (dB)
@@ -1094,7 +1092,7 @@ unknown output bits.
      - at least 8; 0.05
    * - ``ffe``
      - driver tail over codes 0 to 15 (mA)
-     - 8.05 to 8.15
+     - 8.05 to 8.16
      - 8.03 to 8.09
      - 8.05 to 8.14
      - 7.6 to 8.4
@@ -1130,8 +1128,8 @@ unknown output bits.
      - 0
    * - ``tree``
      - ck8 rising to odd/even change (ps)
-     - 41.7 to 50.2
-     - 55.5 to 68.6
+     - 42.0 to 50.1
+     - 55.6 to 68.6
      - 32.7 to 39.1
      - 15 to 105
    * - ``clockpath``
@@ -1149,25 +1147,25 @@ unknown output bits.
    * - ``clockpath``
      - buffered ck8 duty at 32 % / 68 % input (%)
      - 
-     - 30.8 / 75.6
-     - 29.7 / 68.2
+     - 31.1 / 75.3
+     - 29.8 / 67.8
      - 
    * - ``ckbuf_step``
      - largest cycle-to-cycle duty change over one LSB plus 0.1 %, codes 31 and 32 with 20 ps bit skew
-     - 0.34
+     - 0.35
      - 0.58
      - 0.50
      - at most 1 (ss, ff)
    * - ``ckbuf_step``
      - DAC LSB, mean settled step of codes 24 to 40 other than the carry (% of 125 ps)
-     - 0.393
-     - 0.444
-     - 0.431
+     - 0.390
+     - 0.442
+     - 0.426
      - 0.34 to 0.47
    * - ``ckbuf_step``
      - settled 31 to 32 carry step (LSB)
-     - 1.02
-     - 1.05
+     - 1.01
+     - 1.04
      - 1.01
      - 0.5 to 1.5 (ss, ff)
    * - ``endcodes``
@@ -1411,10 +1409,10 @@ point, plus the detector error, the ck8 duty error at the flip point.
    * - ``cpu_s``
      - CPU seconds of the run (budget 500)
 
-The figures below are from the ``dcc`` runs of the CI run of commit 8fd4b93
+The figures below are from the ``dcc`` runs of the CI run of commit df83954
 (tt, ss and ff, each with the wire loads doubled too), with the drawn
-``ckbuf_dcc`` of degenerated DAC units and the duty filter's second section
-at 2.5 kohm and 480 fF.
+``ckbuf_dcc`` of degenerated DAC units, the duty filter's second section at
+2.5 kohm and 480 fF, and every comparator decision at a 5 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -1428,20 +1426,20 @@ at 2.5 kohm and 480 fF.
      - ff, wire 2
      - Limit
    * - ``residual_pct`` (%)
-     - 1.05
-     - 1.34
-     - 1.49
-     - 1.47
-     - 1.40
-     - 1.28
+     - 1.25
+     - 1.36
+     - 1.50
+     - 1.48
+     - 1.30
+     - 1.19
      - at most 1.5
    * - ``range_pct`` (%)
-     - 12.63
+     - 12.62
      - 12.70
      - 13.69
      - 13.84
      - 14.09
-     - 14.21
+     - 14.20
      - at least 10
    * - ``seeds``
      - 10
@@ -1468,37 +1466,40 @@ at 2.5 kohm and 480 fF.
      - 1.52
      - 1.5 (plan)
    * - ``detector_error_pct`` (%)
-     - 0.50
-     - 0.82
-     - 1.05
-     - 1.02
-     - 0.75
-     - 0.74
+     - 0.72
+     - 0.84
+     - 1.06
+     - 1.04
+     - 0.69
+     - 0.59
      - 0.50 (plan: offset after trim and sense path)
    * - ``buffer_offset_pct`` (%)
      - 2.38
-     - 2.41
+     - 2.42
      - 2.80
      - 2.83
      - 2.45
      - 2.43
      - 
    * - ``cpu_s``
-     - 442
-     - 373
-     - 395
-     - 395
-     - 444
-     - 468
+     - 339
+     - 320
+     - 319
+     - 327
+     - 354
+     - 357
      - 500
 
-The residual holds at every corner, with 0.01 % to spare at ss. Its largest
-term is the trimmed detector's error: after the trim with the short on, the
-comparator flips a few mV away from that point with the short off. With the
-filter's second section at 10 kohm and 120 fF (commit f10d0db) the residual
-was 1.86 % at ss; a comparator strobed every 2 ns gave 1.94 %, so charge
-building up between strobes was not the cause. The worst adjacent step at ff
-is 1.53 LSB against the plan's 1.5.
+The residual misses at ss by 0.0025 % (1.5025 % against 1.5 %) and holds
+at the other settings. Its largest term is the trimmed detector's error. At
+ss one seed's comparator trim trains to 8, whose open-input flip lies
+-12.24 mV away (0.92 % of duty), because the trim steps by about 12 mV at
+its 7 to 8 carry under that seed's mismatch against a nominal 2.6 mV. At the
+10 ps step of earlier runs the decisions were not converged and the same
+seeds gave 1.49 %. With the filter's second section at 10 kohm and 120 fF
+(commit f10d0db) the residual was 1.86 % at ss; a comparator strobed every
+2 ns gave 1.94 %, so charge building up between strobes was not the cause.
+The worst adjacent step at ff is 1.53 LSB against the plan's 1.5.
 
 The closed-loop check (``make dcc-closed-loop``, ``bench/dcc_closed_loop.py``)
 runs seed 1 at ss with -8 % input and a 10 ps edge. Its transistor search is

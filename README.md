@@ -23,48 +23,54 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 ## Results
 
 The figures below are from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit 932c441. Each row says
-whether it comes from the schematic (transistor-level ngspice with estimated
-wire loads) or from the real-number model, and the bench that made it.
+signoff/tx16.toml`) on a clean clone of commit df83954, which took 1,781 s
+of wall time on eight cores (1,452 s for the rows, 273 s for the planted
+faults). Each row says whether it comes from the schematic (transistor-level
+ngspice with estimated wire loads) or from the real-number model, and the
+bench that made it.
 
 The lane bench `lane` first measures the model's parameters on transistors
 at its corner, trains the real logic `tx16_logic` on the model at its input
 duty error, and takes the logic's DCC code, comparator trim and FFE code.
 It then runs the whole transistor lane with those codes and with `d8` from a
 recording of the logic's own serialiser in PRBS7 mode, through the pads, the
-channel and the receiver, at a clock source duty error of -8 % and +8 %. No
-noise is simulated, so the bit counts prove no low error rate.
+channel and the receiver, at a clock source duty error of -8 % and +8 %. The
+transient starts from the state that training leaves, with the duty filter
+at mid-rail and the final stage holding a line of zeros. No noise is
+simulated, so the bit counts prove no low error rate.
 
 | Lane figure | Source | tt, -8 % | tt, +8 % | ss, -8 % | ss, +8 % | ff, -8 % | ff, +8 % | Limit |
 |---|---|---|---|---|---|---|---|---|
 | bit errors | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | schematic | 128 | 128 | 128 | 128 | 128 | 128 | at least 127 |
-| eye height at the far-end pad (mV) | schematic | 256.4 | 256.5 | 247.2 | 247.3 | 247.8 | 247.7 | at least 100 |
-| eye width at the far-end pad (UI) | schematic | 0.941 | 0.942 | 0.925 | 0.924 | 0.948 | 0.952 | at least 0.55 |
-| far-end duty error (%) | schematic | 0.22 | 0.18 | 0.13 | -0.06 | 0.36 | 0.18 | within 1.5 |
-| ck8 duty error at the trained code (%) | schematic | 0.22 | 0.10 | 0.11 | -0.06 | 0.24 | 0.16 | |
-| energy (pJ/bit) | schematic | 0.938 | 0.938 | 0.814 | 0.814 | 1.102 | 1.102 | at most 2.0 at tt |
-| eye height, same codes and PRBS7 (mV) | model | 268.0 | 268.1 | 252.6 | 252.7 | 249.6 | 249.9 | |
-| eye width, same codes and PRBS7 (UI) | model | 0.944 | 0.946 | 0.944 | 0.946 | 0.950 | 0.954 | |
-| model against schematic, eye height (%) | both | 4.5 | 4.5 | 2.2 | 2.2 | 0.7 | 0.9 | at most 20 |
-| model against schematic, eye width (%) | both | 0.3 | 0.5 | 2.1 | 2.4 | 0.2 | 0.2 | at most 20 |
-| model's ck8 duty at the trained code against the lane's (%) | both | 0.05 | 0.07 | 0.09 | 0.19 | 0.10 | 0.01 | at most 0.3 |
-| FFE code, chosen on the model | model | 5 | 5 | 6 | 6 | 4 | 4 | |
+| eye height at the far-end pad (mV) | schematic | 253.9 | 253.6 | 232.2 | 232.2 | 239.3 | 239.2 | at least 100 |
+| eye width at the far-end pad (UI) | schematic | 0.932 | 0.933 | 0.922 | 0.921 | 0.944 | 0.948 | at least 0.55 |
+| far-end duty error (%) | schematic | 0.30 | 0.28 | 0.34 | 0.15 | 0.40 | 0.23 | within 1.5 |
+| ck8 duty error at the trained code (%) | schematic | 0.31 | 0.20 | 0.30 | 0.13 | 0.29 | 0.21 | |
+| energy (pJ/bit) | schematic | 0.922 | 0.922 | 0.785 | 0.785 | 1.091 | 1.091 | at most 2.0 at tt |
+| eye height, same codes and PRBS7 (mV) | model | 255.9 | 256.2 | 252.2 | 252.3 | 243.1 | 243.3 | |
+| eye width, same codes and PRBS7 (UI) | model | 0.944 | 0.946 | 0.944 | 0.946 | 0.953 | 0.957 | |
+| model against schematic, eye height (%) | both | 0.8 | 1.0 | 8.6 | 8.7 | 1.6 | 1.7 | at most 20 |
+| model against schematic, eye width (%) | both | 1.3 | 1.5 | 2.4 | 2.6 | 1.0 | 0.9 | at most 20 |
+| model's ck8 duty at the trained code against the lane's (%) | both | 0.05 | 0.03 | 0.10 | 0.00 | 0.05 | 0.06 | at most 0.3 |
+| FFE code, chosen on the model | model | 4 | 4 | 6 | 6 | 4 | 4 | |
 | DCC code, trained by the logic | model | 53 | 11 | 52 | 12 | 51 | 13 | |
 | comparator trim, trained by the logic | model | 0 | 0 | 0 | 0 | 0 | 0 | |
-| CPU seconds, lane transient | | 265 | 277 | 264 | 259 | 288 | 281 | budget 250 with training |
-| CPU seconds, block runs and training | | 243 | 254 | 212 | 228 | 257 | 258 | |
+| CPU seconds, lane transient | | 258 | 261 | 257 | 248 | 267 | 263 | budget 250 with training |
+| CPU seconds, block runs and training | | 166 | 172 | 147 | 151 | 183 | 178 | |
 
 With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by less than 0.2 mV, the width by at most 0.003 UI, the
-far-end duty error by at most 0.08 %, the model's agreement stays within
-4.7 % on the height, 2.7 % on the width and 0.22 % on the ck8 duty, and the
-logic trains to the same codes. The CPU seconds were read with the runs of CI
-sharing eight cores; every lane transient's operating point converged with
-the first solver set. `plots/eye_tt.png` is the far-end eye of the lane at tt and -8 %, drawn
-from the same run in the CI run of commit ff5353a, and
-`plots/training_tt.png` a training trace of the model at tt and -8 % on the
-tt table of `tests/cases/model_tt.params`.
+the eye height moves by at most 0.4 mV, the width by at most 0.003 UI, the
+far-end duty error by at most 0.07 %, the model's agreement stays within
+8.7 % on the height, 2.9 % on the width and 0.13 % on the ck8 duty, and the
+logic trains to the same codes. At ss the model's eye reads 8.6 to 8.7 %
+above the transistors', against 2.2 % before the lane started from its
+trained state; that move is open in `signoff/pending`. The CPU seconds were
+read with the runs of CI sharing eight cores; every lane transient's
+operating point converged with the first solver set. `plots/eye_tt.png` is
+the far-end eye of the lane at tt and -8 % from the same CI run, and
+`plots/training_tt.png` a training trace of the
+model at tt and -8 % on the tt table of `tests/cases/model_tt.params`.
 
 The model bench `model` measures the same parameters at each corner, trains
 the logic at -8, 0 and +8 % input duty error, chooses the FFE code on the
@@ -75,31 +81,41 @@ computes.
 
 | Model bench figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height at the far-end pad (mV) | 261.7 | 246.1 | 241.1 | at least 100 |
-| eye width at the far-end pad (UI) | 0.928 | 0.928 | 0.933 | at least 0.55 |
+| eye height at the far-end pad (mV) | 245.4 | 245.5 | 234.1 | at least 100 |
+| eye width at the far-end pad (UI) | 0.924 | 0.928 | 0.935 | at least 0.55 |
 | ck8 duty error after training (%) | 0.30 | 0.25 | 0.39 | at most 1.5 |
 | PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 |
 | DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
-| eye width at 1e-12, estimate (UI) | 0.829 | 0.828 | 0.833 | at least 0.55 (stretch) |
-| CPU seconds | 333 | 291 | 349 | budget 150 |
+| eye width at 1e-12, estimate (UI) | 0.825 | 0.829 | 0.836 | at least 0.55 (stretch) |
+| CPU seconds | 284 | 258 | 310 | budget 150 |
+
+The `dcc` bench trains ten fixed mismatch seeds through the filter, the
+calibration short and the comparator, each decision a transistor session at
+a 5 ps step. Its residual duty error is 1.25 % at tt, 1.50 % at ss
+(1.5025 %, against at most 1.5 %) and 1.30 % at ff, and 1.36, 1.48 and
+1.19 % with the wire loads doubled. The ss figure misses: one seed trains
+its comparator trim to 8, where the trim's 7 to 8 carry steps by about
+12 mV under that seed's mismatch. The row stands in `signoff/pending`.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
 table of `tests/cases/model_tt.params`, and its reset test in Icarus finds no
 unknown bit among the 53 output bits of `tx16_logic`. The planted faults
 (two swapped DAC pins, a tracking code that wraps, a skipped second trim, a
 register without reset and a post unit on the wrong enable) each fail the
-row they are aimed at.
+row they are aimed at; the swapped DAC pins leave the model's residual at
+2.35, 2.07 and 2.86 % at tt, ss and ff.
 
 The block benches, the logic's registers and sequence, the model's equations
 and parameters, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
-What is not met or not built yet stands in `signoff/pending`: the logic's
-flow and its fault, the end codes 0 and 63 at ss with a 15 % input duty error
-(where ck8 stops; the logic keeps its code within 8 to 56, where ck8 runs),
-the CPU time of the lane and the model bench and of the whole CI run, the dcc
-bench's replay of the search in Python, the comparator's memory at ff, and
-what missed at the crossed corners outside CI.
+What is not met or not built yet stands in `signoff/pending`: the DCC
+residual at ss, the logic's flow and its fault, the end codes 0 and 63 at ss
+with a 15 % input duty error (where ck8 stops; the logic keeps its code
+within 8 to 56, where ck8 runs), the CPU time of the lane and the model
+bench, the model's eye at ss, the dcc bench's replay of the search in
+Python, the comparator's memory at ff, the reset release, and what missed at
+the crossed corners outside CI.
 
 ## Use
 
