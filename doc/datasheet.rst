@@ -1196,10 +1196,10 @@ about 0.3 dB at one crossed corner, so its margin is smaller than the figure
 suggests.
 
 CPU seconds a run in that CI run, with eight runs sharing eight cores:
-``dcc`` 373 to 468 (budget 500), ``ffe`` 52 to 80 (budget 90),
-``finalstage`` 152 to 191, ``tree`` 230 to 239, ``clockpath`` 295 to 338,
-``endcodes`` 92 to 191, ``ckbuf_step`` 107 to 112 and ``bias_loops`` 34 to
-48. The lane's are in the README.
+``dcc`` 319 to 357 (budget 500), ``ffe`` 62 to 69 (budget 90),
+``finalstage`` 107 to 116, ``tree`` 127 to 145, ``clockpath`` 177 to 194,
+``endcodes`` 66 to 94, ``ckbuf_step`` 62 to 67 and ``bias_loops`` 39 to 56.
+The lane's and the model bench's are in the README.
 
 The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
 the channel's analytic response, the driver's output capacitance from the
@@ -1524,5 +1524,6 @@ Open items
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The logic's flow is not built, and the CPU time of the lane,
-of the model bench and of the whole CI run is over its budget.
+which CI prints. The DCC residual misses at ss, the logic's flow is not
+built, and the CPU time of the lane and of the model bench is over its
+budget.
