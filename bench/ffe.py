@@ -44,17 +44,6 @@ TAIL_CURRENTS = ["@r.xdriver.rp[i]", "@r.xdriver.rn[i]"]
 TAIL_STEP = 3e-9
 
 
-# gmin stepping fails at tt and ff before source stepping finds the operating point.
-# going straight to source stepping cut the tt operating point from 7.9 to 1.2 CPU s
-# (ss 1.5 to 1.0 s), and the deck as written is kept as the fallback
-def solver_decks(text):
-    """The deck with gmin stepping skipped, then as written, for spice.run_first_clean."""
-    skipped = text.replace("\n.tran", "\n.options gminsteps=0\n.tran", 1)
-    if skipped == text:
-        raise ValueError("deck has no .tran line")
-    return [("gminsteps=0", skipped), ("default", text)]
-
-
 def pwl(times, values):
     points = " ".join(f"{time * 1e12:.3f}p {value}" for time, value in zip(times, values))
     return f"pwl({points})"
@@ -241,7 +230,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     line = np.resize(np.asarray(PATTERN, dtype=np.int8), LINE_BITS)
     stop = T_START + (LINE_BITS + 2) * UI
-    spice.run_first_clean(solver_decks(deck(line, stop, "ffe.raw")), "ffe", folder)
+    # gmin stepping fails at tt and ff ahead of source stepping, so the operating point
+    # goes to source stepping first (7.9 to 1.2 CPU s at tt), the deck as written behind it
+    spice.run_first_clean(spice.source_stepping_first(deck(line, stop, "ffe.raw")), "ffe", folder)
     vectors = spice.read_raw_ascii(folder / "ffe.raw")
     t = np.asarray(vectors["time"])
     v = np.asarray(vectors["v(txp)"]) - np.asarray(vectors["v(txn)"])
@@ -254,7 +245,7 @@ def main():
         levels.append(measure.deemphasis_db(t, v, UI, bits, t_start=start, delay=delay,
                                             settle_ui=settle, min_run=MIN_RUN))
 
-    spice.run_first_clean(solver_decks(tail_deck(vdd, "ffe_tail.raw")), "ffe_tail", folder)
+    spice.run_first_clean(spice.source_stepping_first(tail_deck(vdd, "ffe_tail.raw")), "ffe_tail", folder)
     held = spice.read_raw_ascii(folder / "ffe_tail.raw")
     t_held = np.asarray(held["time"])
     tails, tail_min, tail_max = held_values(

@@ -30,17 +30,6 @@ SETTLED_LEAD = 8e-12
 STEP = 8e-12
 
 
-# gmin stepping fails at tt and ff before source stepping finds the operating point.
-# going straight to source stepping cut the tt operating point from 9.3 to 1.2 CPU s
-# (ss 1.8 to 1.4 s), and the deck as written is kept as the fallback
-def solver_decks(text):
-    """The deck with gmin stepping skipped, then as written, for spice.run_first_clean."""
-    skipped = text.replace("\n.tran", "\n.options gminsteps=0\n.tran", 1)
-    if skipped == text:
-        raise ValueError("deck has no .tran line")
-    return [("gminsteps=0", skipped), ("default", text)]
-
-
 def pwl(times, values):
     points = " ".join(f"{time * 1e12:.3f}p {value}" for time, value in zip(times, values))
     return f"pwl({points})"
@@ -169,7 +158,9 @@ def main():
     segment = np.clip((np.arange(pairs) - SETTLE_PAIRS) // SEGMENT_PAIRS, 0, len(DELAYS_PS) - 1)
     delays = np.asarray(DELAYS_PS)[segment] * 1e-12
     stop = FIRST_EDGE + (pairs + 1) * PERIOD
-    spice.run_first_clean(solver_decks(deck(line[0::2], line[1::2], delays, stop, "finalstage.raw")),
+    # gmin stepping fails at tt and ff ahead of source stepping, so the operating point
+    # goes to source stepping first (9.3 to 1.2 CPU s at tt), the deck as written behind it
+    spice.run_first_clean(spice.source_stepping_first(deck(line[0::2], line[1::2], delays, stop, "finalstage.raw")),
                           "finalstage", folder)
     vectors = spice.read_raw_ascii(folder / "finalstage.raw")
     t = np.asarray(vectors["time"])

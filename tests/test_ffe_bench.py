@@ -159,12 +159,3 @@ def test_driver_drives_the_pads_and_the_reference_load(corner_files):
     tail = bench.tail_deck(0.7, "tail.raw")
     assert re.search(r"^rload txp txn 100$", tail, re.MULTILINE)
 
-
-def test_solver_decks_skip_gmin_stepping_first():
-    text = "title\nr1 a 0 1k\n.tran 2p 1n 0 3p\n.end\n"
-    (first_label, first), (second_label, second) = bench.solver_decks(text)
-    assert first == "title\nr1 a 0 1k\n.options gminsteps=0\n.tran 2p 1n 0 3p\n.end\n"
-    assert second == text
-    assert (first_label, second_label) == ("gminsteps=0", "default")
-    with pytest.raises(ValueError):
-        bench.solver_decks("title\nr1 a 0 1k\n.op\n.end\n")

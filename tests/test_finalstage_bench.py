@@ -129,12 +129,3 @@ def test_data_wave_carries_each_bit_with_corners_only_at_changes():
     assert list(read.astype(int)) == bits
     assert np.interp(centres[5] - bench.EDGE, times, values) == pytest.approx(0.0)
 
-
-def test_solver_decks_skip_gmin_stepping_first():
-    text = "title\nr1 a 0 1k\n.tran 2p 1n 0 3p\n.end\n"
-    (first_label, first), (second_label, second) = bench.solver_decks(text)
-    assert first == "title\nr1 a 0 1k\n.options gminsteps=0\n.tran 2p 1n 0 3p\n.end\n"
-    assert second == text
-    assert (first_label, second_label) == ("gminsteps=0", "default")
-    with pytest.raises(ValueError):
-        bench.solver_decks("title\nr1 a 0 1k\n.op\n.end\n")

@@ -245,3 +245,13 @@ def test_raw_file_without_header_fails(tmp_path, text):
 def test_missing_raw_file_fails(tmp_path):
     with pytest.raises(OSError):
         spice.read_raw_ascii(tmp_path / "absent.raw")
+
+
+def test_source_stepping_first_skips_gmin_stepping_then_keeps_the_deck():
+    text = "title\nr1 a 0 1k\n.tran 2p 1n 0 3p\n.end\n"
+    (first_label, first), (second_label, second) = spice.source_stepping_first(text)
+    assert first == "title\nr1 a 0 1k\n.options gminsteps=0\n.tran 2p 1n 0 3p\n.end\n"
+    assert second == text
+    assert (first_label, second_label) == ("gminsteps=0", "default")
+    with pytest.raises(spice.SimulationError):
+        spice.source_stepping_first("title\nr1 a 0 1k\n.op\n.end\n")

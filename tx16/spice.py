@@ -150,6 +150,14 @@ def run_first_clean(decks, name, folder=None, timeout=3600):
     raise SimulationError(f"{name}: every alternative failed: " + "; ".join(failures))
 
 
+def source_stepping_first(text):
+    """The deck with gmin stepping skipped, then as written, for run_first_clean."""
+    skipped = text.replace("\n.tran", "\n.options gminsteps=0\n.tran", 1)
+    if skipped == text:
+        raise SimulationError("deck has no .tran line")
+    return [("gminsteps=0", skipped), ("default", text)]
+
+
 def run_with_fallback(deck_text, name, option_sets, folder=None, timeout=3600):
     """Run a deck whose '.option __solver_options__' line takes each option set in turn."""
     if SOLVER not in deck_text:
