@@ -21,6 +21,8 @@ MAX_MISSING = 64
 MODEL_TIMEOUT = 600
 MIN_BITS = 100000
 RECORD = "d8_record.txt"
+# the far-end steps of FFE codes 0 and 15, one run each so that they run side by side
+STEP_TASKS = {"step0": 0, "step15": blocks.POST_CODE}
 
 FIGURES = ("dcc_code", "trim_code", "ffe_code", "ck8_duty_pct", "dcc_residual_pct", "dcc_lock_us",
            "eye_height_mv", "eye_width_ui", "eye_width_1e12_ui", "errors", "bits", "flags")
@@ -53,8 +55,8 @@ def block_task(name, vdd, folder, duty=None, seed=None):
         result = blocks.comparator(vdd, folder)
     elif name == "dividers":
         result = blocks.divider_limits(vdd, folder)
-    elif name == "step":
-        result = blocks.step_run(vdd, folder)
+    elif name in STEP_TASKS:
+        result = blocks.step_run(vdd, folder, STEP_TASKS[name])
     elif name == "column":
         result = blocks.start_column(duty, vdd, folder, seed)
     else:
@@ -86,7 +88,7 @@ def common_parameters(vdd, results):
     detector_tau, short_ratio = results["detector"]
     offset, trim_step, delay, _ = results["comparator"]
     low, high = results["dividers"]
-    steps, skew = blocks.step_figures(results["step"])
+    steps, skew = blocks.step_figures({**results["step0"], **results["step15"]})
     scalars = {"dcc_tau_ns": tau, "detector_tau_ns": detector_tau, "short_ratio": short_ratio,
                "cmp_offset_mv": offset, "cmp_trim_step_mv": trim_step, "cmp_delay_ps": delay,
                "div_min_duty_pct": low, "div_max_duty_pct": high, "odd_skew_ps": skew}
@@ -100,7 +102,7 @@ def measure_blocks(vdd, folder, inputs, pool):
     are chained from it. Returns the parameters, the columns by input and
     the CPU of the block runs.
     """
-    names = ["step", "dcc_tau", "comparator", "detector", "dividers"]
+    names = [*STEP_TASKS, "dcc_tau", "comparator", "detector", "dividers"]
     seed_duty = min(inputs, key=abs)
     seeded = pool.submit(block_task, "column", vdd, folder / f"table_{seed_duty:+.0f}", seed_duty)
     futures = [pool.submit(block_task, name, vdd, folder / name) for name in names]

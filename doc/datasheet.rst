@@ -893,13 +893,14 @@ which the model bench script runs, except those marked fixed.
    * - ``step`` code count samples
      - mV
      - far-end step rxp - rxn of each FFE code 0 to 15
-     - ``step``: one run of the final stage with its bias, the channel and
-       ``rx_term``, the latches and muxes starting from a held zero (each n
-       output at vdd), ck8 through 50 ohm and ``odd`` and ``even`` through
-       200 ohm, runs of 18 ones and zeros after 4 lead bits, code 0 on both
-       ck8 edges and then, after the post enables rise through their 1 kohm
-       sources and 18 bits settle, code 15. The step is half the rising
-       response less the falling one, each from its launching ck8 crossing
+     - ``step``: one run for code 0 and one for code 15, side by side, each
+       of the final stage with its bias, the channel and ``rx_term``, the
+       post enables held through their 1 kohm sources, the latches and muxes
+       starting from a held zero (each n output at vdd), ck8 through 50 ohm
+       and ``odd`` and ``even`` through 200 ohm, runs of 18 ones and zeros
+       after 4 lead bits, at code 0 a pair on each ck8 edge and at code 15 a
+       pair on rising edges. The step is half the rising response less the
+       falling one, each from its launching ck8 crossing
        at the final stage's pins. Codes 1 to 14 are built from codes 0 and
        15 with the 48 units adding linearly. The post pair's step is
        p = (48·s_15 - 33·s_0)/15 and s_k = ((48 - k)·s_0 + k·p)/48.

@@ -440,6 +440,15 @@ Model build in every run
    binary is newer than every source and stops otherwise, and each planted
    fault that patches a source rebuilds in its copy.
 
+Code-15 step measured after the enables switched
+   The step run held code 0, then raised the 15 post enables in the run and
+   measured code 15 after 18 bits. At ss the model's eye then read 8.7 %
+   above the lane's, because the driver's replica loop was still settling
+   from the switch. Codes 0 and 15 now run apart, side by side, each with its
+   enables held from the start, and the model's eye at ss and +8 % came to
+   245.9 mV against 232.2 mV on transistors (5.9 %). The two runs also halve
+   the step's share of the model bench's wall time.
+
 Simulation cost
 ---------------
 

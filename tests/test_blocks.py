@@ -219,16 +219,26 @@ def test_averaged_step_cancels_the_offset_and_times_from_each_edge():
         blocks.averaged_step(time, differential, rise_at, 3.5e-9, grid)
 
 
-def test_step_line_holds_each_code_apart():
-    line, transitions, switch = blocks.step_line()
-    assert sorted(transitions) == [(0, "falling"), (0, "rising"), (15, "rising")]
-    for (code, kind), (rise, fall) in transitions.items():
-        assert line[rise] == 1 and line[rise - 1] == 0 and line[fall] == 0 and line[fall - 1] == 1
-        assert fall - rise == blocks.RUN_BITS and not line[fall:fall + blocks.RUN_BITS].any()
-        assert rise % 2 == (0 if kind == "falling" else 1) and fall % 2 == rise % 2
-        assert (rise > switch) == (code == 15)
-    assert switch >= transitions[0, "rising"][1] + blocks.RUN_BITS
-    assert transitions[15, "rising"][0] >= switch + blocks.SWITCH_BITS
+def test_step_line_holds_each_pair_apart():
+    for code, kinds in ((0, ["falling", "rising"]), (15, ["rising"])):
+        line, transitions = blocks.step_line(code)
+        assert sorted(transitions) == [(code, kind) for kind in kinds]
+        assert not line[:blocks.LEAD_BITS].any() and not line[-2:].any()
+        for (_, kind), (rise, fall) in transitions.items():
+            assert line[rise] == 1 and line[rise - 1] == 0 and line[fall] == 0 and line[fall - 1] == 1
+            assert fall - rise == blocks.RUN_BITS and not line[fall:fall + blocks.RUN_BITS].any()
+            assert rise % 2 == (0 if kind == "falling" else 1) and fall % 2 == rise % 2
+    with pytest.raises(ValueError):
+        blocks.step_line(7)
+
+
+def test_enable_sources_hold_the_code():
+    lines = blocks.enable_sources(0.7, 15)
+    levels = [float(line.split()[-1]) for line in lines if line.startswith("vpe")]
+    assert levels == [0.7] * 15
+    lines = blocks.enable_sources(0.7, 0)
+    assert [float(line.split()[-1]) for line in lines if line.startswith("vpe")] == [0.0] * 15
+    assert all(line.split()[-1] == str(blocks.lane.CONTROL_SOURCE_OHM) for line in lines if line.startswith("rpe"))
 
 
 def test_launch_edges_pick_falling_for_even_bits_and_rising_for_odd():

@@ -137,9 +137,9 @@ def test_model_task_fails_on_a_missing_figure(tmp_path, monkeypatch):
 def test_common_parameters_take_each_block(monkeypatch):
     results = {"dcc_tau": 1.9, "detector": (7.2, 0.005), "comparator": (0.06, 2.5, 122.0, {}),
                "dividers": (10.0, 91.0),
-               "step": {(0, "rising"): np.linspace(-0.2, 0.2, blocks.STEP_SAMPLES),
-                        (0, "falling"): np.linspace(-0.2, 0.2, blocks.STEP_SAMPLES),
-                        (15, "rising"): np.linspace(-0.08, 0.08, blocks.STEP_SAMPLES)}}
+               "step0": {(0, "rising"): np.linspace(-0.2, 0.2, blocks.STEP_SAMPLES),
+                         (0, "falling"): np.linspace(-0.2, 0.2, blocks.STEP_SAMPLES)},
+               "step15": {(15, "rising"): np.linspace(-0.08, 0.08, blocks.STEP_SAMPLES)}}
     parameters = model.common_parameters(0.7, results)
     assert parameters.scalars["cmp_trim_step_mv"] == 2.5 and parameters.scalars["div_max_duty_pct"] == 91.0
     assert parameters.scalars["short_ratio"] == 0.005 and parameters.scalars["odd_skew_ps"] == pytest.approx(0)

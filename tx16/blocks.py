@@ -95,8 +95,8 @@ DIVIDER_EDGE = CK8_EDGE_MIN
 # sweeps 9.8 and 11.1 cpu s against 8.2 and 7.7)
 DIVIDER_TIME_STEP = 6e-12
 
-# driver and channel: both codes in one run, transitions launched on either ck8 edge. A run of 18
-# bits clears the 1.3 ns step window, because the far end moves about 270 ps after the launch
+# driver and channel: transitions launched on either ck8 edge. A run of 18 bits clears the 1.3 ns
+# step window, because the far end moves about 270 ps after the launch
 RUN_BITS = 18
 # the operating point leaves the final stage's latches in hold and its muxes balanced between two
 # equal inputs, so the driver starts with both halves on and its replica sense node 83 mV low, still
@@ -115,8 +115,8 @@ LINE_STEP = 3e-12
 DATA_SOURCE_OHM = 200
 CLOCK_SOURCE_OHM = 50
 ENABLE_EDGE = 15e-12
-# zeros held after the post enables switch, for the channel and the driver's replica loop
-SWITCH_BITS = 18
+# one run a code, so the two run side by side and the post enables never switch
+STEP_KINDS = {0: ("falling", "rising"), POST_CODE: ("rising",)}
 
 TABLE_SETS = ["rshunt=1e9", "rshunt=1e9 itl1=500 gminsteps=100",
               ("rshunt=1e9", "rshunt=1e7 noopiter gminsteps=0")]
@@ -685,41 +685,36 @@ def divider_limits(vdd, folder):
 
 # driver and channel
 
-def step_line(run=RUN_BITS, lead=LEAD_BITS, settle=SWITCH_BITS):
-    """Runs of ones between runs of zeros, at code 0 a pair on each ck8 edge, then at code 15 a pair on rising edges.
+def step_line(code, run=RUN_BITS, lead=LEAD_BITS):
+    """Runs of ones between runs of zeros: at code 0 a pair on each ck8 edge, at code 15 a pair on rising edges.
 
     Line bits 0, 2, 4 ... leave on a falling ck8 edge and the others on a
-    rising one. Returns the bits, the indices of the rising and falling
-    transition of each pair by (code, kind), and the line bit at whose
-    middle the post enables switch.
+    rising one. Returns the bits and the indices of the rising and falling
+    transition of each pair by (code, kind).
     """
     if run % 2:
         raise ValueError("a run of ones must be even to keep both its transitions on one edge")
+    if code not in STEP_KINDS:
+        raise ValueError(f"no step run at FFE code {code}")
     bits = [0] * lead
     transitions = {}
-    switch = None
-    for code, kinds in ((0, ("falling", "rising")), (POST_CODE, ("rising",))):
-        if code:
-            switch = len(bits)
-            bits += [0] * settle
-        for kind in kinds:
-            if len(bits) % 2 != (0 if kind == "falling" else 1):
-                bits.append(0)
-            transitions[code, kind] = (len(bits), len(bits) + run)
-            bits += [1] * run + [0] * run
+    for kind in STEP_KINDS[code]:
+        if len(bits) % 2 != (0 if kind == "falling" else 1):
+            bits.append(0)
+        transitions[code, kind] = (len(bits), len(bits) + run)
+        bits += [1] * run + [0] * run
     bits += [0] * 2
     if len(bits) % 2:
         bits.append(0)
-    return np.asarray(bits, dtype=np.int8), transitions, switch
+    return np.asarray(bits, dtype=np.int8), transitions
 
 
-def enable_sources(vdd, switch):
-    """pe0 to pe14 low for code 0 and raised together for code 15, each through its 1 kohm source."""
-    time = ffe.T_START + (switch + 0.5) * UI
-    wave = lane.pwl([(0, 0), (time, 0), (time + ENABLE_EDGE, vdd)])
+def enable_sources(vdd, code):
+    """pe0 to pe14 held for the code, each through its 1 kohm source."""
     lines = []
     for unit in range(POST_CODE):
-        lines += [f"vpe{unit} pe{unit}_src 0 {wave}", f"rpe{unit} pe{unit}_src pe{unit} {lane.CONTROL_SOURCE_OHM}"]
+        level = vdd if unit < code else 0
+        lines += [f"vpe{unit} pe{unit}_src 0 {level:.6g}", f"rpe{unit} pe{unit}_src pe{unit} {lane.CONTROL_SOURCE_OHM}"]
     return lines
 
 
@@ -728,11 +723,11 @@ def data_start(vdd):
     return ".ic " + " ".join(f"v({node})={value:.6g}" for node, value in lane.held_zero(vdd, "xfinal.").items())
 
 
-def step_deck(vdd, line, switch, stop):
+def step_deck(vdd, line, code, stop):
     channel = ROOT / "build" / "channel.sp"
     if not channel.is_file():
         raise spice.SimulationError(f"no channel netlist at {channel}; run make channel")
-    lines = ["tx16 blocks: far-end step response at FFE codes 0 and 15", spice.corner_header(),
+    lines = [f"tx16 blocks: far-end step response at FFE code {code}", spice.corner_header(),
              spice.cell_netlist(), spice.level("finalstage"), channel.read_text()]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += [f"vck8 ck8_src 0 {clock_pwl(0.5, False, stop, first=ffe.FIRST_EDGE)}",
@@ -740,7 +735,7 @@ def step_deck(vdd, line, switch, stop):
               f"rck8 ck8_src ck8 {CLOCK_SOURCE_OHM}", f"rck8b ck8b_src ck8b {CLOCK_SOURCE_OHM}",
               f"vodd odd_src 0 {ffe.data_wave(line[0::2])}", f"veven even_src 0 {ffe.data_wave(line[1::2])}",
               f"rodd odd_src odd {DATA_SOURCE_OHM}", f"reven even_src even {DATA_SOURCE_OHM}"]
-    lines += enable_sources(vdd, switch)
+    lines += enable_sources(vdd, code)
     enables = " ".join(f"pe{unit}" for unit in range(15))
     saved = "v(rxp) v(rxn) v(ck8) v(ck8b)"
     lines += [f"xfinal odd even ck8 ck8b {enables} vb_cml vb_drv txp txn vdd 0 finalstage",
@@ -797,11 +792,11 @@ def crossing_time(grid, step):
     return float(found[0])
 
 
-def step_run(vdd, folder):
-    """Averaged far-end steps by (code, kind) from one run: code 0 on each ck8 edge, code 15 on rising edges."""
-    line, transitions, switch = step_line()
+def step_run(vdd, folder, code):
+    """Averaged far-end steps by (code, kind) from one run at one FFE code held from the start."""
+    line, transitions = step_line(code)
     stop = ffe.T_START + (line.size + 1) * UI
-    spice.run_with_retry(step_deck(vdd, line, switch, stop), "step", PLAIN_SETS, folder)
+    spice.run_with_retry(step_deck(vdd, line, code, stop), "step", PLAIN_SETS, folder)
     wave = {key: np.asarray(values) for key, values in spice.read_raw_ascii(Path(folder) / "step.raw").items()}
     differential = wave["v(rxp)"] - wave["v(rxn)"]
     edges = launch_edges(wave["time"], wave["v(ck8)"], wave["v(ck8b)"],
@@ -827,7 +822,7 @@ def ffe_steps(main, code15):
 def step_figures(steps):
     """Far-end steps (V) of codes 0 to 15 and the extra delay (ps) of bits launched on a falling edge.
 
-    steps is a step_run() result.
+    steps holds the step_run() results of codes 0 and 15 together.
     """
     grid = step_grid()
     skew = crossing_time(grid, steps[0, "falling"]) - crossing_time(grid, steps[0, "rising"])
