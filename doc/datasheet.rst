@@ -1038,7 +1038,11 @@ a ck8 duty error after training of 0.30, 0.25 and 0.39 %, and no error in
 bench passed its 14 cases, and each planted fault failed its row: two
 swapped DAC pins gave residuals of 2.35, 2.07 and 2.86 % at tt, ss and ff
 (limit 1.5 %), the wrapping code and the skipped second trim failed 4 and 1
-cases, and the register without reset left 19 unknown output bits.
+cases, and the register without reset left 19 unknown output bits. In the
+run of commit dec8155, after the step runs of FFE codes 0 and 15 were split
+and their post enables held from the start, the model bench gave eye heights
+of 244.2, 238.9 and 232.4 mV and widths of 0.933, 0.927 and 0.935 UI, with
+the same duty errors, and every block figure below came out unchanged.
 
 .. list-table::
    :header-rows: 1

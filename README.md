@@ -23,11 +23,14 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 ## Results
 
 The figures below are from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit df83954, which took 1,781 s
-of wall time on eight cores (1,452 s for the rows, 273 s for the planted
-faults). Each row says whether it comes from the schematic (transistor-level
-ngspice with estimated wire loads) or from the real-number model, and the
-bench that made it.
+signoff/tx16.toml`) on a clean clone of commit dec8155. That run shared the
+machine with other simulations and took 3,148 s of wall time; the run of
+commit df83954 before it, alone on eight cores, took 1,781 s (1,452 s for
+the rows, 273 s for the planted faults). Between the two, the model's step
+runs for FFE codes 0 and 15 were split into two runs with the post enables
+held from the start. Each row says whether it comes from the schematic
+(transistor-level ngspice with estimated wire loads) or from the real-number
+model, and the bench that made it.
 
 The lane bench `lane` first measures the model's parameters on transistors
 at its corner, trains the real logic `tx16_logic` on the model at its input
@@ -43,32 +46,35 @@ simulated, so the bit counts prove no low error rate.
 |---|---|---|---|---|---|---|---|---|
 | bit errors | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | schematic | 128 | 128 | 128 | 128 | 128 | 128 | at least 127 |
-| eye height at the far-end pad (mV) | schematic | 253.9 | 253.6 | 232.2 | 232.2 | 239.3 | 239.2 | at least 100 |
-| eye width at the far-end pad (UI) | schematic | 0.932 | 0.933 | 0.922 | 0.921 | 0.944 | 0.948 | at least 0.55 |
-| far-end duty error (%) | schematic | 0.30 | 0.28 | 0.34 | 0.15 | 0.40 | 0.23 | within 1.5 |
+| eye height at the far-end pad (mV) | schematic | 243.0 | 243.1 | 232.2 | 232.2 | 239.3 | 239.2 | at least 100 |
+| eye width at the far-end pad (UI) | schematic | 0.935 | 0.935 | 0.922 | 0.921 | 0.944 | 0.948 | at least 0.55 |
+| far-end duty error (%) | schematic | 0.31 | 0.27 | 0.34 | 0.15 | 0.40 | 0.23 | within 1.5 |
 | ck8 duty error at the trained code (%) | schematic | 0.31 | 0.20 | 0.30 | 0.13 | 0.29 | 0.21 | |
-| energy (pJ/bit) | schematic | 0.922 | 0.922 | 0.785 | 0.785 | 1.091 | 1.091 | at most 2.0 at tt |
-| eye height, same codes and PRBS7 (mV) | model | 255.9 | 256.2 | 252.2 | 252.3 | 243.1 | 243.3 | |
-| eye width, same codes and PRBS7 (UI) | model | 0.944 | 0.946 | 0.944 | 0.946 | 0.953 | 0.957 | |
-| model against schematic, eye height (%) | both | 0.8 | 1.0 | 8.6 | 8.7 | 1.6 | 1.7 | at most 20 |
-| model against schematic, eye width (%) | both | 1.3 | 1.5 | 2.4 | 2.6 | 1.0 | 0.9 | at most 20 |
+| energy (pJ/bit) | schematic | 0.921 | 0.921 | 0.785 | 0.785 | 1.091 | 1.091 | at most 2.0 at tt |
+| eye height, same codes and PRBS7 (mV) | model | 250.6 | 250.7 | 245.8 | 245.9 | 241.5 | 241.8 | |
+| eye width, same codes and PRBS7 (UI) | model | 0.949 | 0.951 | 0.943 | 0.945 | 0.952 | 0.956 | |
+| model against schematic, eye height (%) | both | 3.2 | 3.1 | 5.8 | 5.9 | 0.9 | 1.1 | at most 20 |
+| model against schematic, eye width (%) | both | 1.5 | 1.7 | 2.3 | 2.5 | 0.9 | 0.9 | at most 20 |
 | model's ck8 duty at the trained code against the lane's (%) | both | 0.05 | 0.03 | 0.10 | 0.00 | 0.05 | 0.06 | at most 0.3 |
-| FFE code, chosen on the model | model | 4 | 4 | 6 | 6 | 4 | 4 | |
+| FFE code, chosen on the model | model | 5 | 5 | 6 | 6 | 4 | 4 | |
 | DCC code, trained by the logic | model | 53 | 11 | 52 | 12 | 51 | 13 | |
 | comparator trim, trained by the logic | model | 0 | 0 | 0 | 0 | 0 | 0 | |
-| CPU seconds, lane transient | | 258 | 261 | 257 | 248 | 267 | 263 | budget 250 with training |
-| CPU seconds, block runs and training | | 166 | 172 | 147 | 151 | 183 | 178 | |
+| CPU seconds, lane transient | | 264 | 270 | 259 | 258 | 283 | 293 | budget 250 with training |
+| CPU seconds, block runs and training | | 176 | 181 | 150 | 151 | 187 | 189 | |
 
 With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by at most 0.4 mV, the width by at most 0.003 UI, the
+the eye height moves by at most 0.2 mV, the width by at most 0.003 UI, the
 far-end duty error by at most 0.07 %, the model's agreement stays within
-8.7 % on the height, 2.9 % on the width and 0.13 % on the ck8 duty, and the
-logic trains to the same codes. At ss the model's eye reads 8.6 to 8.7 %
+5.8 % on the height, 2.8 % on the width and 0.13 % on the ck8 duty, and the
+logic trains to the same codes. At ss the model's eye reads 5.8 to 5.9 %
 above the transistors', against 2.2 % before the lane started from its
-trained state; that move is open in `signoff/pending`. The CPU seconds were
-read with the runs of CI sharing eight cores; every lane transient's
-operating point converged with the first solver set. `plots/eye_tt.png` is
-the far-end eye of the lane at tt and -8 % from the same CI run, and
+trained state; that difference is open in `signoff/pending`. At tt the model
+chooses FFE code 5, where the transistors' eye is 243 mV, while at code 4
+they gave 254 mV in the run of df83954, so the model's choice of code is not
+the transistors' best there. The CPU seconds were read with the runs of CI
+sharing the machine; every lane transient's operating point converged with
+the first solver set. `plots/eye_tt.png` is
+the far-end eye of the lane at tt and -8 % from the CI run of df83954, and
 `plots/training_tt.png` a training trace of the
 model at tt and -8 % on the tt table of `tests/cases/model_tt.params`.
 
@@ -81,15 +87,15 @@ computes.
 
 | Model bench figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height at the far-end pad (mV) | 245.4 | 245.5 | 234.1 | at least 100 |
-| eye width at the far-end pad (UI) | 0.924 | 0.928 | 0.935 | at least 0.55 |
+| eye height at the far-end pad (mV) | 244.2 | 238.9 | 232.4 | at least 100 |
+| eye width at the far-end pad (UI) | 0.933 | 0.927 | 0.935 | at least 0.55 |
 | ck8 duty error after training (%) | 0.30 | 0.25 | 0.39 | at most 1.5 |
 | PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 |
 | DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
-| eye width at 1e-12, estimate (UI) | 0.825 | 0.829 | 0.836 | at least 0.55 (stretch) |
-| CPU seconds | 284 | 258 | 310 | budget 150 |
+| eye width at 1e-12, estimate (UI) | 0.834 | 0.828 | 0.835 | at least 0.55 (stretch) |
+| CPU seconds | 260 | 231 | 269 | budget 150 |
 
-The `dcc` bench trains ten fixed mismatch seeds through the filter, the
+The `dcc` bench (same figures in both runs) trains ten fixed mismatch seeds through the filter, the
 calibration short and the comparator, each decision a transistor session at
 a 5 ps step. Its residual duty error is 1.25 % at tt, 1.50 % at ss
 (1.5025 %, against at most 1.5 %) and 1.30 % at ff, and 1.36, 1.48 and
