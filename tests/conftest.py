@@ -22,3 +22,14 @@ def pytest_collection_modifyitems(config, items):
     for item in items:
         if item.nodeid in misses:
             item.add_marker(pytest.mark.xfail(reason=misses[item.nodeid], strict=True))
+
+
+@pytest.fixture
+def signoff_files(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    return tmp_path

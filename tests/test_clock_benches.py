@@ -51,16 +51,6 @@ def test_first_edge_after_release():
     assert (edge - tree.FIRST_CK8 - tree.EDGE / 2) / tree.PERIOD == pytest.approx(8)
 
 
-@pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-
-
 def test_clockpath_runs_19_ns_after_release():
     assert clockpath.STOP - clockpath.RELEASE == pytest.approx(19e-9)
 

@@ -178,16 +178,6 @@ def test_data_lines_carry_their_bits():
     assert value[-1] == pytest.approx(0.7 * bits[-1])
 
 
-@pytest.fixture
-def signoff_files(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* corner\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-
-
 def test_d8_lane_j_carries_line_bits_j_plus_8n(signoff_files):
     stop = endcodes.stop_time()
     words, line = endcodes.line_words(stop)

@@ -223,13 +223,7 @@ def test_start_state_sets_the_filter_at_mid_rail_and_the_final_stage_to_zeros():
     assert all(nodes[node] == pytest.approx(0.7) for node in held)
 
 
-def test_lane_deck_carries_the_start_state(monkeypatch, tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text("* header\n")
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+def test_lane_deck_carries_the_start_state(signoff_files):
     bits = np.zeros(152, dtype=np.int8)
     deck, _ = lane.lane_deck(0.7, 0.5, 32, 0, 4, bits)
     assert lane.start_state(0.7) in deck.splitlines()
