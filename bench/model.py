@@ -17,6 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 INPUTS = (-8.0, 0.0, 8.0)
 FULL_INPUTS = (-15.0, -8.0, 0.0, 8.0, 15.0)
 WORKERS = 3
+# the model bench's own runs spread wider, because a planted fault reruns it corner after corner
+# and waits on its wall time; the lane keeps three, as twelve of its runs share CI's cores
+BENCH_WORKERS = 5
 MAX_MISSING = 64
 MODEL_TIMEOUT = 600
 MIN_BITS = 100000
@@ -265,7 +268,7 @@ def main(argv=None):
 
     title = f"tx16 model parameters at {corner}, from bench/model.py"
     binary = built.model()
-    with ProcessPoolExecutor(WORKERS) as pool:
+    with ProcessPoolExecutor(BENCH_WORKERS) as pool:
         parameters, columns, blocks_cpu = measure_blocks(vdd, folder, INPUTS, pool)
         futures = {duty: pool.submit(model_task, binary, parameters, columns[duty], vdd, folder / f"model_{duty:+.0f}",
                                      (), FIGURES, title)
