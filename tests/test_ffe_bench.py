@@ -139,18 +139,7 @@ def test_measured_window_is_one_whole_pattern_after_the_settle():
         assert settle - bench.MIN_RUN == bench.SEGMENT_BITS - len(bench.PATTERN)
 
 
-@pytest.fixture
-def corner_files(tmp_path, monkeypatch):
-    header = tmp_path / "header.spice"
-    header.write_text("* tt\n.param vdd=0.7\n")
-    cells = tmp_path / "cells.spice"
-    cells.write_text("* cells\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
-    return tmp_path
-
-
-def test_driver_drives_the_pads_and_the_reference_load(corner_files):
+def test_driver_drives_the_pads_and_the_reference_load(signoff_files):
     line = np.resize(np.asarray(bench.PATTERN, dtype=np.int8), bench.LINE_BITS)
     text = bench.deck(line, 1e-9, "ffe.raw")
     for device in ("cpadp txp 0 150f", "cpadn txn 0 150f", "rload txp txn 100"):
