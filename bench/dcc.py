@@ -422,13 +422,9 @@ def same_point(voltages, start, tolerance=START_TOLERANCE):
 
 def first_point(deck, name, folder):
     """Node voltages of a deck's operating point from a run cut to two time steps, None where none converged."""
-    tran = spice.TRAN.search(deck)
-    if not tran:
-        raise spice.SimulationError(f"{name}: the deck has no .tran line to cut")
-    cut = deck.replace(tran.group(0), f".tran {tran.group(1)} {2 * float(tran.group(1)):.4e}", 1)
     for options in GUIDE_SETS:
         try:
-            return spice.operating_point(spice.run(cut.replace(spice.SOLVER, options), f"{name}.guide", folder))
+            return spice.cut_point(deck, options, name, folder)
         except spice.SimulationError as error:
             if not spice.CONVERGENCE.search(error.log):
                 raise

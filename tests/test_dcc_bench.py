@@ -201,7 +201,7 @@ def test_first_point_cuts_the_run_and_reads_its_operating_point(monkeypatch, tmp
     monkeypatch.setattr(dcc.spice, "run", run)
     deck = f".option {spice.SOLVER}\n.tran 4.0e-12 8.9500e-10 0 4.0e-12\n.end\n"
     assert dcc.first_point(deck, "stepped", tmp_path) == {"ck8": 0.7, "ck8b": 0.0}
-    assert ".tran 4.0e-12 8.0000e-12 0 4.0e-12\n" in decks[0] and dcc.GUIDE_SETS[0] in decks[0]
+    assert ".tran 4.0e-12 8.0000e-12\n" in decks[0] and dcc.GUIDE_SETS[0] in decks[0]
     with pytest.raises(spice.SimulationError):
         dcc.first_point(deck.replace(".tran", "* .tran"), "stepped", tmp_path)
 

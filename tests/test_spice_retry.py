@@ -153,3 +153,19 @@ def test_session_error_raises_and_ends(tmp_path):
 def test_session_needs_the_solver_line(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.Session(RC.replace(".option __solver_options__\n", ""), "rc", "reltol=1e-4", tmp_path)
+
+
+def test_cut_point_drops_the_start_time_and_reads_the_operating_point(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, name, folder=None, timeout=3600):
+        decks.append(deck)
+        return "Initial Transient Solution\n\nNode Voltage\n---- -------\na 0.5\nvdd#branch -1e-3\n\n"
+
+    monkeypatch.setattr(spice, "run", run)
+    deck = f"title\n.option {spice.SOLVER}\n.tran 2e-12 1e-9 7.4e-10 2e-12\n.end\n"
+    assert spice.cut_point(deck, "gminsteps=0", "table", tmp_path) == {"a": 0.5}
+    assert ".tran 2e-12 4.0000e-12\n" in decks[0] and "7.4e-10" not in decks[0]
+    assert ".option gminsteps=0" in decks[0]
+    with pytest.raises(spice.SimulationError):
+        spice.cut_point(deck.replace(".tran", "* .tran"), "gminsteps=0", "table", tmp_path)

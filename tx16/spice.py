@@ -15,6 +15,7 @@ FATAL = re.compile(r"(aborted|timestep too small|fatal error|error on line|"
                    r"could not find|simulation\(s\) aborted|"
                    r"^error|\berror:)", re.IGNORECASE | re.MULTILINE)
 TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
+TRAN_LINE = re.compile(r"^\.tran\s+(\S+)\s+\S+.*$", re.MULTILINE | re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
 
@@ -166,6 +167,19 @@ def run_with_fallback(deck_text, name, option_sets, folder=None, timeout=3600):
     return run_first_clean(decks, name, folder, timeout)
 
 
+def cut_point(deck_text, options, name, folder=None, timeout=3600):
+    """Node voltages of a deck's operating point under options, from a run cut to two time steps.
+
+    The whole .tran line is replaced, because a start time left in place
+    would lie past the cut run's stop.
+    """
+    tran = TRAN_LINE.search(deck_text)
+    if not tran:
+        raise SimulationError(f"{name}: the deck has no .tran line to cut")
+    short = deck_text.replace(tran.group(0), f".tran {tran.group(1)} {2 * float(tran.group(1)):.4e}", 1)
+    return operating_point(run(short.replace(SOLVER, options), f"{name}.guide", folder, timeout))
+
+
 def guided(deck_text, options, guide, name, folder=None, timeout=3600):
     """The deck with options, its operating point guided by that of the same deck under guide.
 
@@ -174,12 +188,7 @@ def guided(deck_text, options, guide, name, folder=None, timeout=3600):
     to two time steps, become .nodeset lines, from which Newton needs only a
     few iterations.
     """
-    tran = TRAN.search(deck_text)
-    if not tran:
-        raise SimulationError(f"{name}: the deck has no .tran line to cut")
-    step = float(tran.group(1))
-    short = deck_text.replace(tran.group(0), f".tran {tran.group(1)} {2 * step:.4e}", 1)
-    voltages = operating_point(run(short.replace(SOLVER, guide), f"{name}.guide", folder, timeout))
+    voltages = cut_point(deck_text, guide, name, folder, timeout)
     nodesets = "\n".join(f".nodeset v({node})={value:.6g}" for node, value in voltages.items())
     return deck_text.replace(f".option {SOLVER}", f".option {options}\n{nodesets}")
 
