@@ -14,7 +14,6 @@ FATAL = re.compile(r"(aborted|timestep too small|fatal error|error on line|"
                    r"unknown subckt|"
                    r"could not find|simulation\(s\) aborted|"
                    r"^error|\berror:)", re.IGNORECASE | re.MULTILINE)
-TRAN = re.compile(r"^\.tran\s+(\S+)\s+(\S+)", re.MULTILINE | re.IGNORECASE)
 TRAN_LINE = re.compile(r"^\.tran\s+(\S+)\s+\S+.*$", re.MULTILINE | re.IGNORECASE)
 MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.MULTILINE)
 
