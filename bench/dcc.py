@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
@@ -31,6 +32,10 @@ EDGES = (CK8_EDGE_MIN, CK8_EDGE_MAX)
 SEARCH_ERRORS = (-8.0, 8.0)
 GRID_STEP = 0.5
 GRID_LIMIT = 8.0
+
+# codes that tx16_dcc applies, DCC_LOW and DCC_HIGH of the logic
+WINDOW = (8, 56)
+RTL_WINDOW = re.compile(r"localparam\s+logic\s*\[5:0\]\s*DCC_(LOW|HIGH)\s*=\s*6'd(\d+)\s*;")
 
 # the transfer is measured at these codes, each from its own operating point, and the input
 # duty errors within each run; the first segment settles from the operating point, the others
@@ -951,13 +956,29 @@ def steps(composed, codes):
     return (duties[-1] - duties[0]) / (last - first), float(np.max(np.abs(np.diff(duties))))
 
 
+def window_reach(composed, window=WINDOW, limit=GRID_LIMIT):
+    """Smaller margin of the window's ends: duty error at the top code with -limit input, and less the one at the
+    bottom code with +limit input. Both must stay positive for the logic to correct the whole input range."""
+    low, high = window
+    return min(composed.duty(-limit, high), -composed.duty(limit, low))
+
+
+def rtl_window(text):
+    """DCC_LOW and DCC_HIGH of tx16_dcc."""
+    found = dict(RTL_WINDOW.findall(text))
+    if set(found) != {"LOW", "HIGH"}:
+        raise ValueError("tx16_dcc has no DCC_LOW and DCC_HIGH")
+    return int(found["LOW"]), int(found["HIGH"])
+
+
 def summary(results):
     """Figures over seeds and edge limits from each seed's per-edge results.
 
     results holds one dict per completed seed, mapping each edge limit to
-    (residual record, span down, span up, mean step, largest step). The
-    residual and largest step take the worst seed and edge, the range the
-    smaller direction of the worst, the LSB the larger edge mean.
+    (residual record, span down, span up, mean step, largest step, window
+    reach). The residual and largest step take the worst seed and edge, the
+    range the smaller direction of the worst, the LSB the larger edge mean,
+    the window reach the smallest.
     """
     if not results:
         raise ValueError("no seed completed")
@@ -972,6 +993,7 @@ def summary(results):
         "range_pct": min(min(result[edge][1], result[edge][2]) for result in results for edge in edges),
         "lsb_pct": max(lsb.values()),
         "worst_step_lsb": max(result[edge][4] / lsb[edge] for result in results for edge in edges),
+        "window_reach_pct": min(result[edge][5] for result in results for edge in edges),
         "seeds": len(results),
     }
 
@@ -1032,12 +1054,14 @@ def run_seed(seed, vdd, avt_mv, netlist, nominal, folder):
         worst, codes = seed_figures(seed_transfer, searches)
         down, up = span(seed_transfer)
         lsb, largest = steps(seed_transfer, codes)
-        result[edge] = (worst, down, up, lsb, largest)
+        result[edge] = (worst, down, up, lsb, largest, window_reach(seed_transfer))
     return result, searches, composed, detector.strobed
 
 
 def main():
     vdd, avt_mv = environment()
+    if rtl_window((ROOT / "rtl" / "tx16_dcc.sv").read_text()) != WINDOW:
+        raise ValueError(f"the bench's code window {WINDOW} is not the logic's")
     folder = spice.workdir()
     netlist = resolved(spice.cell_netlist())
 
@@ -1060,6 +1084,8 @@ def main():
         strobes += strobed
         extrapolated = max([extrapolated] + [len(seed_transfer.extrapolated) for seed_transfer in composed.values()])
         detector_errors += [abs(result[edge][0]["detector"]) for edge in result]
+        print(f"seed {seed}: window reach " + ", ".join(f"{reach[5]:.3f} % ({edge * 1e12:.0f} ps)"
+                                                       for edge, reach in result.items()), file=sys.stderr)
         for error, search in searches.items():
             print(f"seed {seed} at {error:+.0f} %: trim {search.first_trim} then {search.trim}, "
                   f"code {search.coarse} then {search.fine}, flip {search.first_threshold * 1e3:.2f} then "
@@ -1071,6 +1097,7 @@ def main():
     print(f"seeds = {figures['seeds']}")
     print(f"lsb_pct = {figures['lsb_pct']:.4f}")
     print(f"worst_step_lsb = {figures['worst_step_lsb']:.3f}")
+    print(f"window_reach_pct = {figures['window_reach_pct']:.3f}")
     for edge in EDGES:
         label = f"{edge * 1e12:.0f}ps"
         print(f"residual_{label}_pct = {max(result[edge][0]['residual'] for result in results):.4f}")

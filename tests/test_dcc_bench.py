@@ -371,8 +371,48 @@ def test_seed_figures_worst_over_the_input_grid_in_both_orders():
 
 # figures over seeds
 
-def record(residual, down, up, lsb=0.4, largest=0.5):
-    return ({"residual": residual, "detector": 0.0}, down, up, lsb, largest)
+def record(residual, down, up, lsb=0.4, largest=0.5, reach=1.0):
+    return ({"residual": residual, "detector": 0.0}, down, up, lsb, largest, reach)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_window_reach_is_the_smallest(order):
+    results = [{10e-12: record(0.5, 12, 12, reach=1.2), 25e-12: record(0.5, 12, 12, reach=0.7)},
+               {10e-12: record(0.5, 12, 12, reach=0.9), 25e-12: record(0.5, 12, 12, reach=-0.2)}][::order]
+    assert dcc.summary(results)["window_reach_pct"] == pytest.approx(-0.2)
+
+
+class LinearTransfer:
+    """Duty error of input error plus gain times the code's distance from 32."""
+
+    def __init__(self, gain, offset=0.0):
+        self.gain, self.offset = gain, offset
+
+    def duty(self, error, code):
+        return error + self.offset + self.gain * (code - 32)
+
+
+def test_window_reach_known_answer_at_both_ends():
+    # 24 codes of 0.4 % reach 9.6 %, 1.6 % past the 8 % input at either end
+    assert dcc.window_reach(LinearTransfer(0.4)) == pytest.approx(1.6)
+    # an offset of +1 % leaves 2.6 % at the top end and 0.6 % at the bottom
+    assert dcc.window_reach(LinearTransfer(0.4, 1.0)) == pytest.approx(0.6)
+    assert dcc.window_reach(LinearTransfer(0.4, -1.0)) == pytest.approx(0.6)
+    # a gain too low leaves the window short of the input
+    assert dcc.window_reach(LinearTransfer(0.3)) == pytest.approx(-0.8)
+
+
+def test_window_reach_uses_the_window_ends():
+    assert dcc.window_reach(LinearTransfer(0.4), window=(0, 63)) == pytest.approx(4.4)
+    assert dcc.window_reach(LinearTransfer(0.4), window=(16, 56)) == pytest.approx(-1.6)
+
+
+def test_rtl_window_is_read_from_the_logic():
+    text = (dcc.ROOT / "rtl" / "tx16_dcc.sv").read_text()
+    assert dcc.rtl_window(text) == dcc.WINDOW
+    assert dcc.rtl_window(text.replace("6'd56", "6'd58")) == (8, 58)
+    with pytest.raises(ValueError):
+        dcc.rtl_window(text.replace("DCC_HIGH", "CODE_TOP"))
 
 
 @pytest.mark.parametrize("order", [1, -1])
