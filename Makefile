@@ -7,9 +7,10 @@ CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic model-build logic-build
+.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic model-build logic-build \
+	dcc-build
 
-all: netlists channel model-build logic-build
+all: netlists channel model-build logic-build dcc-build
 
 $(VENV)/stamp: requirements.txt
 	$(PYTHON_BASE) -m venv $(VENV)
@@ -32,7 +33,7 @@ channel: build/channel.sp
 lane: all
 	signoff sim signoff/tx16.toml lane --corner $(CORNER)
 
-# closed-loop transistor DCC search of one seed at ss and -8 % against the dcc bench's replay
+# closed-loop transistor DCC search of one seed at ss and -8 %, the logic in the loop, against the dcc bench
 dcc-closed-loop: all
 	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
 
@@ -44,9 +45,11 @@ plots: all model-build
 	  +trace=$(MODEL_DIR)/training_tt.trace
 	$(PYTHON) -m tx16.plots training --trace $(MODEL_DIR)/training_tt.trace --out plots/training_tt.png
 
-# real-number model around the logic, one binary for the model bench and one for the logic bench
+# real-number model around the logic, one binary for the model bench and one for the logic bench,
+# and the logic alone for the dcc bench
 MODEL_DIR ?= build/model
 LOGIC_DIR ?= build/logic
+DCC_DIR ?= build/dcc
 RTL := $(wildcard rtl/*.sv)
 MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildcard model/*.sv))
 
@@ -54,18 +57,23 @@ MODEL_SOURCES := model/tx16_params.sv $(filter-out model/tx16_params.sv,$(wildca
 # the generated C++ compiles four files at a time: 17 s against 44 s for the model binary
 define verilate
 	rm -rf $(dir $@)
+	mkdir -p $(dir $@)
 	verilator --binary --timing --assert -Wno-fatal -j 4 -CFLAGS -O1 --top-module $(1) \
-	  -Mdir $(dir $@) -o $(notdir $@) $(MODEL_SOURCES) $(RTL) bench/$(1).sv
+	  -Mdir $(dir $@) -o $(notdir $@) $(2) bench/$(1).sv
 endef
 
 model-build: $(MODEL_DIR)/Vmodel_tb
 logic-build: $(LOGIC_DIR)/Vlogic_tb
+dcc-build: $(DCC_DIR)/Vdcc_tb
 
 $(MODEL_DIR)/Vmodel_tb: $(MODEL_SOURCES) $(RTL) bench/model_tb.sv
-	$(call verilate,model_tb)
+	$(call verilate,model_tb,$(MODEL_SOURCES) $(RTL))
 
 $(LOGIC_DIR)/Vlogic_tb: $(MODEL_SOURCES) $(RTL) bench/logic_tb.sv
-	$(call verilate,logic_tb)
+	$(call verilate,logic_tb,$(MODEL_SOURCES) $(RTL))
+
+$(DCC_DIR)/Vdcc_tb: $(RTL) bench/dcc_tb.sv
+	$(call verilate,dcc_tb,$(RTL))
 
 unit: all
 	$(PYTHON) -m pytest -q tests

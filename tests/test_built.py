@@ -46,3 +46,23 @@ def test_a_missing_binary_or_source_fails(tmp_path):
         built.model(root)
     with pytest.raises(built.StaleBinary, match="missing"):
         built.logic(root)
+
+
+def test_the_dcc_bench_binary_follows_the_logic_and_its_bench_top(tmp_path):
+    root = project(tmp_path)
+    (root / "bench" / "dcc_tb.sv").write_text("module dcc_tb; endmodule\n")
+    os.utime(root / "bench" / "dcc_tb.sv", (1000, 1000))
+    path = root / "build" / "dcc" / "Vdcc_tb"
+    path.parent.mkdir(parents=True)
+    path.write_text("")
+    os.utime(path, (2000, 2000))
+    assert built.dcc(root) == path
+    os.utime(root / "model" / "b.sv", (3000, 3000))
+    assert built.dcc(root) == path
+    os.utime(root / "rtl" / "a.sv", (3000, 3000))
+    with pytest.raises(built.StaleBinary, match="a.sv"):
+        built.dcc(root)
+    os.utime(root / "rtl" / "a.sv", (1000, 1000))
+    os.utime(root / "bench" / "dcc_tb.sv", (3000, 3000))
+    with pytest.raises(built.StaleBinary, match="dcc_tb.sv"):
+        built.dcc(root)

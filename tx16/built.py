@@ -36,3 +36,7 @@ def model(root=ROOT):
 
 def logic(root=ROOT):
     return fresh(Path(root) / "build" / "logic" / "Vlogic_tb", sources(root, MODEL_SOURCES, "logic_tb.sv"))
+
+
+def dcc(root=ROOT):
+    return fresh(Path(root) / "build" / "dcc" / "Vdcc_tb", sources(root, ("rtl/*.sv",), "dcc_tb.sv"))
