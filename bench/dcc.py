@@ -4,6 +4,7 @@
 import os
 import re
 import resource
+import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
 import transistor_search  # noqa: E402
-from tx16 import measure, spice  # noqa: E402
+from tx16 import built, measure, spice  # noqa: E402
 from tx16.stimulus import CK8_EDGE_MAX, CK8_EDGE_MIN  # noqa: E402
 
 CK8 = lane.CK8
@@ -29,7 +30,6 @@ STEP = 4e-12
 SEEDS = tuple(range(1, 11))
 MISMATCHED = ("ckbuf_dcc", "duty_filter", "strongarm")
 EDGES = (CK8_EDGE_MIN, CK8_EDGE_MAX)
-SEARCH_ERRORS = (-8.0, 8.0)
 GRID_STEP = 0.5
 GRID_LIMIT = 8.0
 
@@ -610,78 +610,6 @@ def buffer_correction(transfer, nominal_weights, weights, nominal, seed):
     return gain, offset[0], offset[1]
 
 
-# the sequencer's search replayed
-
-def sar(high, start=0, first_bit=transistor_search.DCC_BITS - 1):
-    """Successive approximation from start: a bit stays set while the comparator calls the duty low."""
-    code = start
-    for bit in range(first_bit, -1, -1):
-        trial = code | (1 << bit)
-        if not high(trial):
-            code = trial
-    return code
-
-
-def track(high, code, top=(1 << transistor_search.DCC_BITS) - 1):
-    """Low code of the pair that +-1 tracking settles on from code, saturating at 0 and top."""
-    if high(code):
-        while code > 0 and high(code):
-            code -= 1
-        return code
-    while code < top and not high(code + 1):
-        code += 1
-    return code
-
-
-def replay(difference, first_threshold, threshold):
-    """Codes of the sequencer's DCC search against a transfer, with the comparator's trimmed thresholds.
-
-    The full search decides against the threshold of the first trim, the
-    last three bits against that of the second. Returns the code of the full
-    search, the code after the last bits again and the low code that
-    tracking settles on.
-    """
-    coarse = sar(lambda code: difference(code) > first_threshold)
-    refined_bits = transistor_search.REFINED_BITS
-    fine = sar(lambda code: difference(code) > threshold, start=coarse & ~((1 << refined_bits) - 1),
-               first_bit=refined_bits - 1)
-    tracked = track(lambda code: difference(code) > threshold, fine)
-    return coarse, fine, tracked
-
-
-def pair(low, top=(1 << transistor_search.DCC_BITS) - 1):
-    return (low, low + 1) if low < top else (top,)
-
-
-def detector_error(duty, difference, threshold, low):
-    """ck8 duty error at which the trimmed detector flips, along the code pair at low."""
-    codes = pair(low) if low < (1 << transistor_search.DCC_BITS) - 1 else (low - 1, low)
-    first, second = codes
-    span = difference(second) - difference(first)
-    if span == 0:
-        raise ValueError(f"codes {first} and {second} give the same detector difference")
-    weight = (threshold - difference(first)) / span
-    return duty(first) + weight * (duty(second) - duty(first))
-
-
-def residual(duty, difference, first_threshold, threshold):
-    """Residual duty error at one input error: the worst code pair that the search or tracking rests on.
-
-    For each pair, the larger of its step and the distance of either code from
-    the detector's flip point, plus the detector's own error. Returns the
-    residual, the detector error and the codes of replay().
-    """
-    codes = replay(difference, first_threshold, threshold)
-    error = detector_error(duty, difference, threshold, codes[2])
-    worst = 0.0
-    for low in codes[1:]:
-        resting = pair(low)
-        step = abs(duty(resting[-1]) - duty(resting[0]))
-        away = max(abs(duty(code) - error) for code in resting)
-        worst = max(worst, step, away)
-    return worst + abs(error), error, codes
-
-
 # detector and comparator with mismatch
 
 def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
@@ -730,7 +658,6 @@ class Detector:
         self.decided = {}
         self.strobed = 0
         self.opened = 0
-        self.flips = {}
 
     def open(self, difference, trim, cal_short, solver):
         options, step = solver
@@ -844,65 +771,200 @@ def flip_point(high, low, top, resolution=FLIP_RESOLUTION, limit=BISECTIONS):
     raise ValueError(f"no flip point within {resolution * 1e3:.3f} mV after {limit} steps")
 
 
-@dataclass(frozen=True)
-class Search:
-    first_trim: int
-    coarse: int
-    trim: int
-    fine: int
-    first_threshold: float
-    threshold: float
+# the seed's comparator as the logic's plant
+
+class Contradiction(ValueError):
+    pass
 
 
-def detector_search(detector, difference):
-    """The sequencer's search on the transistor detector, then the flip point at both trims.
+class Decisions:
+    """The seed's comparator decisions by trim and short, over the detector difference.
 
-    The second trim's flip point is bisected, or taken again where it was
-    found before at the same trim. The first trim's, which steers only the
-    full search, is the middle of the bracket that its decisions left.
-
-    difference(code) is the detector difference at a code. As in the lane,
-    a DCC decision further than DIRECT_MARGIN from zero after a trim ended
-    inside its range is taken from its sign.
+    A decision is taken from those already strobed at the same trim and
+    short where the comparator's monotonicity in the difference decides it
+    (a 1 at or below it, a 0 at or above it), and strobed otherwise.
     """
-    trimmed = [False]
-    visited = {}
 
-    def high(code, trim, cal_short):
-        level = difference(code)
-        if not cal_short and trimmed[0] and abs(level) > transistor_search.DIRECT_MARGIN:
-            decision = level > 0
-        else:
-            decision = detector.high(level, trim, cal_short)
-        if not cal_short:
-            visited.setdefault(trim, []).append((level, decision))
+    def __init__(self, strobe):
+        self.strobe = strobe
+        self.bounds = {}
+
+    def known(self, difference, trim, cal_short):
+        low, high = self.bounds.get((trim, bool(cal_short)), (-np.inf, np.inf))
+        if difference >= high:
+            return True
+        if difference <= low:
+            return False
+        return None
+
+    def record(self, difference, trim, cal_short, decision):
+        place = trim, bool(cal_short)
+        expected = self.known(difference, trim, cal_short)
+        if expected is not None and expected != decision:
+            raise Contradiction(f"decision {int(decision)} at {difference * 1e3:.4f} mV, trim {trim}, short "
+                                f"{int(cal_short)} contradicts those strobed before")
+        low, high = self.bounds.get(place, (-np.inf, np.inf))
+        self.bounds[place] = (low, min(high, difference)) if decision else (max(low, difference), high)
+
+    def __call__(self, difference, trim, cal_short):
+        decision = self.known(difference, trim, cal_short)
+        if decision is None:
+            decision = bool(self.strobe(difference, trim, cal_short))
+            self.record(difference, trim, cal_short, decision)
         return decision
 
-    first_trim = transistor_search.trim_search(high, transistor_search.DCC_START)
-    trimmed[0] = -lane.TRIM_LIMIT < first_trim < lane.TRIM_LIMIT
-    coarse = transistor_search.dcc_search(high, first_trim)
-    trim = transistor_search.trim_search(high, coarse)
-    trimmed[0] = -lane.TRIM_LIMIT < trim < lane.TRIM_LIMIT
-    refined = transistor_search.REFINED_BITS
-    fine = transistor_search.dcc_search(high, trim, start=coarse & ~((1 << refined) - 1), first_bit=refined - 1)
+    def table(self, difference, codes=range(1 << transistor_search.DCC_BITS)):
+        """Every (code, trim, short) entry that the decisions strobed so far decide, difference(code) given."""
+        levels = {code: difference(code) for code in codes}
+        entries = {}
+        for trim, cal_short in self.bounds:
+            for code, level in levels.items():
+                decision = self.known(level, trim, cal_short)
+                if decision is not None:
+                    entries[(code, trim, int(cal_short))] = decision
+        return entries
 
-    thresholds = []
-    for used, exact in ((first_trim, False), (trim, True)):
-        if used in detector.flips:
-            thresholds.append(detector.flips[used])
-            continue
-        lows = [level for level, decision in visited.get(used, []) if not decision]
-        highs = [level for level, decision in visited.get(used, []) if decision]
-        low = max(lows) if lows else -FLIP_SPAN
-        top = min(highs) if highs else FLIP_SPAN
-        if low < top and not exact and lows and highs:
-            thresholds.append((low + top) / 2)
-            continue
-        if low >= top:
-            low, top = -FLIP_SPAN, FLIP_SPAN
-        detector.flips[used] = flip_point(lambda level, used=used: detector.high(level, used, False), low, top)
-        thresholds.append(detector.flips[used])
-    return Search(first_trim, coarse, trim, fine, thresholds[0], thresholds[1])
+
+# tx16_logic on the plant
+
+class LogicError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    codes: tuple
+    first_trim: int
+    trim: int
+    flags: tuple
+    decisions: int
+    reruns: int
+
+    @property
+    def flagged(self):
+        return any(self.flags)
+
+    def turns(self):
+        """Times the applied code turned from stepping up to stepping down or back."""
+        moves = np.sign(np.diff(self.codes))
+        return int(np.count_nonzero(np.diff(moves[moves != 0])))
+
+
+QUERY = re.compile(r"^query (\d+) (-?\d+) ([01])$")
+LOCK = re.compile(r"^lock (\d+) (\d+) (-?\d+) (-?\d+)$")
+CODE = re.compile(r"^code (\d+) (\d+)$")
+FLAGS = re.compile(r"^flags ([01]) ([01]) ([01]) ([01])$")
+END = re.compile(r"^end (\d+) (\d+)$")
+FINISHED = re.compile(r"^- \S+:\d+: Verilog \$finish$")
+FLAG_NAMES = ("dcc_range_error", "cal_range_error", "trim_timeout", "dcc_timeout")
+
+# tracking moves one code after 32 equal decisions, so a run takes 12 moves after lock. Seeds 1, 3, 4, 5
+# and 9 at tt needed at most three to turn round twice, and a walk of up to nine codes still does
+LOGIC_DECISIONS = 384
+RERUNS = 64
+
+
+def logic_output(text, decisions):
+    """The bench top's output: ('query', (code, trim, short)) or ('end', codes, first trim, trim, flags).
+
+    Every line must be one of the bench's own or the simulator's $finish
+    line, a query ends the output, and a finished run has one lock line,
+    the applied codes from it on, one flags line and the end line with the
+    count of decisions asked for.
+    """
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not FINISHED.match(line.strip())]
+    if not lines:
+        raise LogicError("the logic bench printed nothing")
+    query = QUERY.match(lines[-1])
+    if query:
+        code, trim, cal_short = (int(value) for value in query.groups())
+        if code > 63 or abs(trim) > lane.TRIM_LIMIT:
+            raise LogicError(f"query out of range: {lines[-1]}")
+        parsed = lines[:-1]
+    else:
+        parsed = lines
+    lock = [index for index, line in enumerate(parsed) if LOCK.match(line)]
+    codes, cycles, flags, end = [], [], None, None
+    for index, line in enumerate(parsed):
+        if LOCK.match(line):
+            if index != 0:
+                raise LogicError(f"lock line after others: {line}")
+        elif CODE.match(line) and lock and end is None and flags is None:
+            cycle, code = (int(value) for value in CODE.match(line).groups())
+            if cycles and cycle <= cycles[-1]:
+                raise LogicError(f"applied codes out of order: {line}")
+            cycles.append(cycle)
+            codes.append(code)
+        elif FLAGS.match(line) and lock and flags is None and end is None:
+            flags = tuple(int(value) for value in FLAGS.match(line).groups())
+        elif END.match(line) and flags is not None and end is None:
+            end = tuple(int(value) for value in END.match(line).groups())
+        else:
+            raise LogicError(f"unreadable logic bench line: {line}")
+    if query:
+        if end is not None:
+            raise LogicError("the logic bench asked for a decision after its end")
+        return "query", (code, trim, cal_short)
+    if len(lock) != 1 or end is None:
+        raise LogicError("the logic bench ended without its lock or end line")
+    _, lock_code, first_trim, trim = (int(value) for value in LOCK.match(parsed[0]).groups())
+    if not codes or codes[0] != lock_code or int(LOCK.match(parsed[0]).group(1)) != cycles[0]:
+        raise LogicError("the first applied code is not the one at lock")
+    if any(abs(value) > lane.TRIM_LIMIT for value in (first_trim, trim)):
+        raise LogicError(f"no trim applied before the search: {parsed[0]}")
+    if end[0] != decisions:
+        raise LogicError(f"the logic bench ended after {end[0]} decisions, not {decisions}")
+    if any(code >= 1 << transistor_search.DCC_BITS for code in codes):
+        raise LogicError("an applied code is out of range")
+    return "end", tuple(codes), first_trim, trim, flags
+
+
+class Logic:
+    """tx16_logic in the bench top dcc_tb, its comparator answering from a table of decisions.
+
+    Where the table has no entry, the bench prints the query and ends; the
+    answer is added and the logic runs again from reset, which replays the
+    same path because the logic is deterministic.
+    """
+
+    def __init__(self, binary, folder, decisions=LOGIC_DECISIONS, reruns=RERUNS):
+        self.binary, self.folder = Path(binary), Path(folder)
+        self.decisions, self.reruns = decisions, reruns
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.runs = 0
+        self.cpu = 0.0
+
+    def simulate(self, table):
+        path = self.folder / "decisions.table"
+        path.write_text("".join(f"{code} {trim} {cal_short} {int(decision)}\n"
+                                for (code, trim, cal_short), decision in sorted(table.items())))
+        before = cpu_seconds()
+        result = subprocess.run([str(self.binary), f"+table={path}", f"+decisions={self.decisions}",
+                                 "+verilator+quiet"], cwd=self.folder, capture_output=True, text=True)
+        self.cpu += cpu_seconds() - before
+        self.runs += 1
+        (self.folder / "logic.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise LogicError(f"the logic bench exited {result.returncode}: {result.stderr.strip()[-300:]}")
+        return logic_output(result.stdout, self.decisions)
+
+    def run(self, answer, known=None):
+        """The logic's run from reset to its end, answer(code, trim, short) giving each decision it lacks.
+
+        known() gives entries that need no answer, added before every run.
+        """
+        table = {}
+        for rerun in range(self.reruns + 1):
+            table.update(known() if known else {})
+            outcome = self.simulate(table)
+            if outcome[0] == "end":
+                _, codes, first_trim, trim, flags = outcome
+                return Run(codes, first_trim, trim, flags, self.decisions, rerun)
+            key = outcome[1]
+            if key in table:
+                raise LogicError(f"the logic bench asked for {key}, which its table holds")
+            table[key] = bool(answer(*key))
+        raise LogicError(f"the logic asked for more than {self.reruns} decisions the table lacked")
 
 
 # figures
@@ -912,30 +974,34 @@ def grid(limit=GRID_LIMIT, step=GRID_STEP):
     return [-limit + index * step for index in range(count + 1)]
 
 
-def seed_figures(composed, searches, errors=None):
-    """Residual, codes in use and detector error of one seed at one edge limit.
+def run_residual(composed, error, run):
+    """Largest |ck8 duty error| over the codes that the logic applied from lock to the end of its run."""
+    return max(abs(composed.duty(error, code)) for code in run.codes)
 
-    searches maps each searched input error (-8 and +8 %) to its Search. The
-    first trim's flip point is interpolated in the input error between them,
-    and each input error takes the worse of the two second-trim flip points.
+
+def detector_error(composed, error, run, decisions):
+    """ck8 duty error at the flip of the trimmed detector, on the code pair that tracking turns round on.
+
+    The flip lies between the highest difference decided 0 and the lowest
+    decided 1 at the run's trim with the short open, over every strobe of
+    the seed, and is taken at the middle; the duty error there is
+    interpolated along the pair. None where the run does not turn round
+    twice on one pair.
     """
-    low, high = min(searches), max(searches)
-    if low == high:
-        raise ValueError("the residual needs searches at two input errors")
-    worst = {"residual": -np.inf}
-    used = set()
-    for error in errors or grid():
-        weight = (error - low) / (high - low)
-        first = searches[low].first_threshold + weight * (searches[high].first_threshold -
-                                                          searches[low].first_threshold)
-        for search in searches.values():
-            value, detector, codes = residual(lambda code: composed.duty(error, code),
-                                              lambda code: composed.difference(error, code),
-                                              first, search.threshold)
-            used.update(code for low_code in codes[1:] for code in pair(low_code))
-            if value > worst["residual"]:
-                worst = {"residual": value, "error": error, "detector": detector, "codes": codes}
-    return worst, sorted(used)
+    if run.turns() < 2:
+        return None
+    low, high = sorted(run.codes[-2:])
+    if high != low + 1:
+        return None
+    bounds = decisions.bounds.get((run.trim, False))
+    if bounds is None:
+        raise ValueError(f"no strobe at trim {run.trim} with the short open")
+    levels = composed.difference(error, low), composed.difference(error, high)
+    if levels[1] <= levels[0]:
+        raise ValueError(f"codes {low} and {high} give no rising detector difference")
+    flip = (max(bounds[0], levels[0]) + min(bounds[1], levels[1])) / 2
+    weight = (flip - levels[0]) / (levels[1] - levels[0])
+    return composed.duty(error, low) + weight * (composed.duty(error, high) - composed.duty(error, low))
 
 
 def span(composed):
@@ -971,14 +1037,41 @@ def rtl_window(text):
     return int(found["LOW"]), int(found["HIGH"])
 
 
-def summary(results):
-    """Figures over seeds and edge limits from each seed's per-edge results.
+def edge_figures(composed, runs, decisions):
+    """Figures of one seed at one edge limit from the logic's runs over the input grid.
 
-    results holds one dict per completed seed, mapping each edge limit to
-    (residual record, span down, span up, mean step, largest step, window
-    reach). The residual and largest step take the worst seed and edge, the
-    range the smaller direction of the worst, the LSB the larger edge mean,
-    the window reach the smallest.
+    runs maps each input error to its Run. Returns the worst run's record,
+    the span down and up, the mean and largest step over the codes applied,
+    the window reach, the count of flagged runs and the largest detector
+    error.
+    """
+    worst = {"residual": -np.inf}
+    applied = set()
+    errors = []
+    for error, run in runs.items():
+        if not run.flagged and run.turns() < 2:
+            raise LogicError(f"tracking did not turn round twice in {run.decisions} decisions at {error:+.1f} % "
+                             f"(codes {' '.join(map(str, run.codes))})")
+        value = run_residual(composed, error, run)
+        applied.update(run.codes)
+        if value > worst["residual"]:
+            worst = {"residual": value, "error": error, "codes": run.codes, "trims": (run.first_trim, run.trim)}
+        found = detector_error(composed, error, run, decisions)
+        if found is not None:
+            errors.append(abs(found))
+    down, up = span(composed)
+    lsb, largest = steps(composed, applied)
+    flagged = sum(run.flagged for run in runs.values())
+    return worst, down, up, lsb, largest, window_reach(composed), flagged, max(errors, default=0.0)
+
+
+def summary(results):
+    """Figures over seeds and edge limits from each seed's edge_figures() per edge limit.
+
+    The residual and largest step take the worst seed and edge, the range
+    the smaller direction of the worst, the LSB the larger edge mean, the
+    window reach the smallest, and the flagged runs and detector error the
+    sum and the largest.
     """
     if not results:
         raise ValueError("no seed completed")
@@ -994,6 +1087,8 @@ def summary(results):
         "lsb_pct": max(lsb.values()),
         "worst_step_lsb": max(result[edge][4] / lsb[edge] for result in results for edge in edges),
         "window_reach_pct": min(result[edge][5] for result in results for edge in edges),
+        "range_flags": sum(result[edge][6] for result in results for edge in edges),
+        "detector_error_pct": max(result[edge][7] for result in results for edge in edges),
         "seeds": len(results),
     }
 
@@ -1025,8 +1120,8 @@ def nominal_transfers(vdd, netlist, weights, folder, edges=EDGES):
     return transfers
 
 
-def run_seed(seed, vdd, avt_mv, netlist, nominal, folder):
-    """One seed: mismatched copy, unit weights, buffer gain and offset, searches at -8 and +8 %, figures.
+def seed_transfers(seed, vdd, avt_mv, netlist, nominal, folder):
+    """One seed's mismatched netlist, folder and composed transfer per edge limit.
 
     nominal holds the nominal unit weights, their operating points, the
     transfers per edge limit and the nominal buffer's alone_runs() figures
@@ -1041,21 +1136,95 @@ def run_seed(seed, vdd, avt_mv, netlist, nominal, folder):
     composed = {edge: Composed(transfer, weights,
                                buffer_correction(transfer, weights_nominal, weights, alone_nominal, alone))
                 for edge, transfer in transfers.items()}
+    return text, seed_folder, composed
+
+
+def expected_levels(levels):
+    """Differences that a run may strobe, by short, from its difference at every code of the window.
+
+    With the short on, the trim searches at code 32 and at the code that
+    the search ends on, taken as the low one of the pair around zero; with
+    it open, any code of the window.
+    """
+    low = max([index for index, level in enumerate(levels) if level < 0], default=0)
+    return {True: (levels[transistor_search.DCC_START - WINDOW[0]], levels[low]), False: tuple(levels)}
+
+
+def next_run(pending, expected, decisions):
+    """The pending (input error, edge limit) to run next, the first one where nothing has been strobed yet.
+
+    Of the trims and shorts strobed so far, the one with the most expected
+    differences still undecided is served: where its decisions are bounded
+    on one side only, by the run with the difference furthest on the other
+    side, whose strobe may decide all of them; where they are bounded on
+    both sides, by the run nearest their median, so that each strobe halves
+    what is left.
+    """
+    undecided = {}
+    for key in pending:
+        for (trim, cal_short), (low, high) in decisions.bounds.items():
+            for level in expected[key][cal_short]:
+                if low < level < high:
+                    undecided.setdefault((trim, cal_short), []).append((level, key))
+    if not undecided:
+        return pending[0]
+    place = max(sorted(undecided), key=lambda item: len(undecided[item]))
+    levels = undecided[place]
+    low, high = decisions.bounds[place]
+    if high == np.inf:
+        return max(levels)[1]
+    if low == -np.inf:
+        return min(levels)[1]
+    middle = float(np.median([level for level, _ in levels]))
+    return min(levels, key=lambda item: abs(item[0] - middle))[1]
+
+
+def logic_run(logic, composed, decisions, error):
+    """The logic's run at one input error on a seed's transfer at one edge limit and its decisions."""
+    def difference(code):
+        return composed.difference(error, code)
+
+    return logic.run(lambda code, trim, cal_short: decisions(difference(code), trim, cal_short),
+                     lambda: decisions.table(difference))
+
+
+def logic_runs(logic, composed, decisions, errors):
+    """The logic's run at each input error and edge limit on the seed's decisions, in the order of next_run().
+
+    The first run is at the lowest input error with the first edge limit.
+    The runs with the highest and the lowest difference at code 32 follow,
+    since they bound every trim search, so that a trim that does not flip
+    within the grid needs one or two strobes.
+    """
+    pending = [(error, edge) for error in sorted(errors) for edge in composed]
+    expected = {(error, edge): expected_levels([composed[edge].difference(error, code)
+                                                for code in range(WINDOW[0], WINDOW[1] + 1)])
+                for error, edge in pending}
+    middle = {key: levels[True][0] for key, levels in expected.items()}
+    opening = [pending[0], max(pending, key=middle.get), min(pending, key=middle.get)]
+    runs = {edge: {} for edge in composed}
+    while pending:
+        opening = [key for key in opening if key in pending]
+        error, edge = opening[0] if opening else next_run(pending, expected, decisions)
+        pending.remove((error, edge))
+        runs[edge][error] = logic_run(logic, composed[edge], decisions, error)
+    return runs
+
+
+def run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic, errors=None):
+    """One seed: its composed transfers, then the logic over the input grid at both edge limits on its detector.
+
+    The first run is at -8 % with the faster edge.
+    """
+    text, seed_folder, composed = seed_transfers(seed, vdd, avt_mv, netlist, nominal, folder)
     detector = Detector(vdd, text, seed_folder, "detector")
-    searches = {}
+    decisions = Decisions(detector.high)
     try:
-        for error in SEARCH_ERRORS:
-            searches[error] = detector_search(detector, lambda code, error=error:
-                                              composed[EDGES[0]].difference(error, code))
+        runs = logic_runs(logic, composed, decisions, errors or grid())
     finally:
         detector.close()
-    result = {}
-    for edge, seed_transfer in composed.items():
-        worst, codes = seed_figures(seed_transfer, searches)
-        down, up = span(seed_transfer)
-        lsb, largest = steps(seed_transfer, codes)
-        result[edge] = (worst, down, up, lsb, largest, window_reach(seed_transfer))
-    return result, searches, composed, detector.strobed
+    result = {edge: edge_figures(composed[edge], runs[edge], decisions) for edge in composed}
+    return result, runs, composed, detector.strobed
 
 
 def main():
@@ -1063,6 +1232,7 @@ def main():
     if rtl_window((ROOT / "rtl" / "tx16_dcc.sv").read_text()) != WINDOW:
         raise ValueError(f"the bench's code window {WINDOW} is not the logic's")
     folder = spice.workdir()
+    logic = Logic(built.dcc(ROOT), Path(folder) / "logic")
     netlist = resolved(spice.cell_netlist())
 
     weights, voltages = unit_weights(vdd, netlist, folder, "nominal")
@@ -1073,27 +1243,31 @@ def main():
     results = []
     offsets = []
     gains = []
-    detector_errors = []
     extrapolated = 0
     strobes = 0
     for seed in SEEDS:
-        result, searches, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, nominal, folder)
+        result, runs, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic)
         results.append(result)
         offsets.append(abs(composed[EDGES[0]].offset[0]))
         gains.append(composed[EDGES[0]].gain)
         strobes += strobed
         extrapolated = max([extrapolated] + [len(seed_transfer.extrapolated) for seed_transfer in composed.values()])
-        detector_errors += [abs(result[edge][0]["detector"]) for edge in result]
-        print(f"seed {seed}: window reach " + ", ".join(f"{reach[5]:.3f} % ({edge * 1e12:.0f} ps)"
-                                                       for edge, reach in result.items()), file=sys.stderr)
-        for error, search in searches.items():
-            print(f"seed {seed} at {error:+.0f} %: trim {search.first_trim} then {search.trim}, "
-                  f"code {search.coarse} then {search.fine}, flip {search.first_threshold * 1e3:.2f} then "
-                  f"{search.threshold * 1e3:.2f} mV", file=sys.stderr)
+        for edge, figures in result.items():
+            worst = figures[0]
+            print(f"seed {seed}, {edge * 1e12:.0f} ps: residual {worst['residual']:.3f} % at {worst['error']:+.1f} % "
+                  f"(trims {worst['trims'][0]} then {worst['trims'][1]}, codes {' '.join(map(str, worst['codes']))}), "
+                  f"window reach {figures[5]:.3f} %, flagged runs {figures[6]}", file=sys.stderr)
+            for error, run in sorted(runs[edge].items()):
+                if run.flagged:
+                    raised = ", ".join(name for name, flag in zip(FLAG_NAMES, run.flags) if flag)
+                    print(f"seed {seed}, {edge * 1e12:.0f} ps at {error:+.1f} %: {raised}, codes "
+                          f"{' '.join(map(str, run.codes))}", file=sys.stderr)
+        print(f"seed {seed}: {strobed} strobes, {logic.runs} logic runs so far", file=sys.stderr)
 
     figures = summary(results)
     print(f"residual_pct = {figures['residual_pct']:.4f}")
     print(f"range_pct = {figures['range_pct']:.3f}")
+    print(f"range_flags = {figures['range_flags']}")
     print(f"seeds = {figures['seeds']}")
     print(f"lsb_pct = {figures['lsb_pct']:.4f}")
     print(f"worst_step_lsb = {figures['worst_step_lsb']:.3f}")
@@ -1102,13 +1276,15 @@ def main():
         label = f"{edge * 1e12:.0f}ps"
         print(f"residual_{label}_pct = {max(result[edge][0]['residual'] for result in results):.4f}")
         print(f"range_{label}_pct = {min(min(result[edge][1:3]) for result in results):.3f}")
-    print(f"detector_error_pct = {max(detector_errors):.4f}")
+    print(f"detector_error_pct = {figures['detector_error_pct']:.4f}")
     print(f"buffer_offset_pct = {max(offsets):.3f}")
     print(f"buffer_gain_min = {min(gains):.3f}")
     print(f"buffer_gain_max = {max(gains):.3f}")
     print(f"stopped_codes = {max(len(transfer.stopped) for transfer in transfers.values())}")
     print(f"extrapolated_codes = {extrapolated}")
     print(f"strobes = {strobes}")
+    print(f"logic_runs = {logic.runs}")
+    print(f"logic_cpu_s = {logic.cpu:.1f}")
     print(f"transfer_cpu_s = {transfer_cpu:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
@@ -1117,6 +1293,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError) as error:
+    except (spice.SimulationError, ValueError, KeyError, built.StaleBinary) as error:
         print(f"dcc failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -289,90 +289,10 @@ def test_transfer_leaves_out_stopped_codes_and_needs_enough():
         dcc.Transfer(points, weights())
 
 
-# the search replayed
-
-def ramp(lsb=0.4, crossing=40.3):
-    return lambda code: (code - crossing) * lsb
-
-
-@pytest.mark.parametrize("threshold, expected", [(0.12, 40), (-0.12, 39), (0.3, 41)])
-def test_replay_rests_below_the_comparator_threshold(threshold, expected):
-    coarse, fine, tracked = dcc.replay(ramp(), threshold, threshold)
-    assert coarse == fine == tracked == expected
-
-
-def test_replay_refines_after_a_wrong_first_trim():
-    coarse, fine, tracked = dcc.replay(ramp(), 1.0, 0.0)
-    assert coarse == 42 and fine == 40 and tracked == 40
-
-
-def test_replay_window_misses_and_tracking_walks_on():
-    coarse, fine, tracked = dcc.replay(ramp(), 4.0, 0.0)
-    assert coarse == 50 and fine == 48 and tracked == 40
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_replay_against_a_comparator_of_either_polarity(sign):
-    flipped = lambda code: sign * ramp()(code)
-    _, fine, tracked = dcc.replay(flipped, 0.0, 0.0)
-    if sign > 0:
-        assert (fine, tracked) == (40, 40)
-    else:
-        assert tracked in (0, 63) and fine in (0, 7, 63)
-
-
-def duty_with_step(step_code, step, lsb=0.4, crossing=40.3):
-    def duty(code):
-        return (code - crossing) * lsb + (step - lsb) * (code > step_code)
-    return duty
-
-
-@pytest.mark.parametrize("first, second", [(0.4, 1.2), (1.2, 0.4)])
-def test_residual_takes_the_step_it_rests_on(first, second):
-    duty = duty_with_step(40, first)
-    difference = lambda code: 0.01 * duty(code)
-    value, error, codes = dcc.residual(duty, difference, 0.0, 0.0)
-    assert codes[2] == 40
-    assert error == pytest.approx(0.0, abs=1e-9)
-    assert value == pytest.approx(first)
-    duty = duty_with_step(40, second)
-    value, _, _ = dcc.residual(duty, lambda code: 0.01 * duty(code), 0.0, 0.0)
-    assert value == pytest.approx(second)
-
-
-def test_residual_adds_the_detector_error():
-    duty = ramp()
-    value, error, _ = dcc.residual(duty, lambda code: 0.01 * duty(code) - 0.001, 0.0, 0.0)
-    assert error == pytest.approx(0.1)
-    assert value == pytest.approx(0.4 + 0.1)
-
-
-def test_seed_figures_worst_over_the_input_grid_in_both_orders():
-    class Bumpy:
-        extrapolated = []
-
-        def __init__(self, bump_at):
-            self.bump_at = bump_at
-
-        def duty(self, error, code):
-            base = (code - 32) * 0.4 + error
-            return base + 0.8 * (code > self.bump_at)
-
-        def difference(self, error, code):
-            return 0.01 * self.duty(error, code)
-
-    search = dcc.Search(0, 32, 0, 32, 0.0, 0.0)
-    for bump_at, where in ((44, -4.5), (20, 4.5)):
-        worst, used = dcc.seed_figures(Bumpy(bump_at), {-8.0: search, 8.0: search})
-        assert worst["residual"] == pytest.approx(1.2)
-        assert np.sign(worst["error"]) == np.sign(where)
-        assert min(used) <= 14 and max(used) >= 50
-
-
 # figures over seeds
 
-def record(residual, down, up, lsb=0.4, largest=0.5, reach=1.0):
-    return ({"residual": residual, "detector": 0.0}, down, up, lsb, largest, reach)
+def record(residual, down, up, lsb=0.4, largest=0.5, reach=1.0, flagged=0, detector=0.0):
+    return ({"residual": residual}, down, up, lsb, largest, reach, flagged, detector)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -434,6 +354,15 @@ def test_summary_largest_step_in_lsb_of_its_edge(order):
     assert figures["lsb_pct"] == pytest.approx(0.4)
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_summary_adds_the_flagged_runs_and_takes_the_largest_detector_error(order):
+    results = [{10e-12: record(0.5, 12, 12, flagged=2, detector=0.3), 25e-12: record(0.5, 12, 12, detector=0.7)},
+               {10e-12: record(0.5, 12, 12, flagged=1, detector=0.2), 25e-12: record(0.5, 12, 12)}][::order]
+    figures = dcc.summary(results)
+    assert figures["range_flags"] == 3
+    assert figures["detector_error_pct"] == pytest.approx(0.7)
+
+
 def test_summary_counts_the_seeds_given_and_needs_one():
     results = [{10e-12: record(0.5, 12, 12)}] * 3
     assert dcc.summary(results)["seeds"] == 3
@@ -443,7 +372,7 @@ def test_summary_counts_the_seeds_given_and_needs_one():
         dcc.summary([{10e-12: record(0.5, 12, 12)}, {25e-12: record(0.5, 12, 12)}])
 
 
-def test_a_crashed_seed_fails_the_bench(monkeypatch):
+def test_a_crashed_seed_fails_the_bench(monkeypatch, tmp_path):
     completed = []
 
     def run_seed(seed, *args):
@@ -451,8 +380,11 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch):
             raise spice.SimulationError("seed 3: ngspice exit 1")
         completed.append(seed)
         composed = SimpleNamespace(gain=1.0, offset=(0.0, 0.0), extrapolated=[])
-        return {10e-12: record(0.5, 12, 12)}, {}, {dcc.EDGES[0]: composed}, 0
+        worst = {"residual": 0.5, "error": -8.0, "codes": (40, 41), "trims": (0, 0)}
+        return {10e-12: (worst, *record(0.5, 12, 12)[1:])}, {10e-12: {}}, {dcc.EDGES[0]: composed}, 0
 
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(dcc.built, "dcc", lambda root: tmp_path / "Vdcc_tb")
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setenv("SIGNOFF_AVT_MV", "25")
     monkeypatch.setattr(dcc, "resolved", lambda text: text)
