@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Comparator decisions on the transistor detector, and the sequencer's search order."""
+"""Comparator decisions on the transistor clock path and detector."""
 
 import sys
 from pathlib import Path
@@ -14,7 +14,6 @@ from lane import (CK8, DATA_SOURCE_OHM, DCC_BITS, LOGIC_LOAD, SOLVER_SETS, TRIM_
                   code_sources, common_deck, reset_source, static_source, supply_lines, trim_bits)
 
 DCC_START = 32
-REFINED_BITS = 3
 SEARCH_STEP = 4e-12
 CLOCK_PERIODS = 1
 MEAN_PERIODS = 1
@@ -250,55 +249,3 @@ class StandIn:
 
     def trim_ended(self, trim):
         self.trimmed = -TRIM_LIMIT < trim < TRIM_LIMIT
-
-
-def trim_search(high, code):
-    """Lowest signed trim at which the shorted comparator says high."""
-    low, top = -TRIM_LIMIT, TRIM_LIMIT
-    while low < top:
-        middle = (low + top) // 2
-        if high(code, middle, True):
-            top = middle
-        else:
-            low = middle + 1
-    return low
-
-
-def dcc_search(high, trim, start=0, first_bit=DCC_BITS - 1):
-    """Successive approximation: a bit stays set while ck8's duty is still called low."""
-    code = start
-    for bit in range(first_bit, -1, -1):
-        trial = code | (1 << bit)
-        if not high(trial, trim, False):
-            code = trial
-    return code
-
-
-def nearest(code, difference):
-    """Of the bracket code, code + 1 the one with the smaller settled filter difference.
-
-    The search leaves code called low and code + 1 called high, so both lie
-    within one LSB of the comparator's threshold; keeping the nearer one
-    halves the quantisation error, as the logic's tracking dither does.
-    """
-    if code + 1 >= 1 << DCC_BITS:
-        return code
-    return code + 1 if abs(difference(code + 1)) < abs(difference(code)) else code
-
-
-def search(comparator):
-    """Trim, DCC search, trim again and the last DCC bits again, as the sequencer runs them.
-
-    Returns the code, the trim and the low code of the final bracket.
-    """
-    comparator.phase = "trim"
-    trim = trim_search(comparator, DCC_START)
-    comparator.trim_ended(trim)
-    comparator.phase = "dcc"
-    code = dcc_search(comparator, trim)
-    comparator.phase = "trim again"
-    trim = trim_search(comparator, code)
-    comparator.trim_ended(trim)
-    comparator.phase = "dcc again"
-    code = dcc_search(comparator, trim, start=code & ~((1 << REFINED_BITS) - 1), first_bit=REFINED_BITS - 1)
-    return nearest(code, comparator.difference), trim, code
