@@ -37,3 +37,10 @@ def test_ripple_offset_at_an_instant_with_drift():
     values = 0.3 + 1e6 * t + 5e-3 * np.sin(2 * np.pi * t / period + 0.7)
     instant = 3 * period
     assert search.ripple(t, values, instant) == pytest.approx(5e-3 * np.sin(0.7), abs=2e-5)
+
+
+def test_search_deck_strobes_the_comparator(signoff_files):
+    deck = search.search_deck(VDD, 0.42, 40, -3, False, 1e-9, [0.05e-9, 0.25e-9], {}, snapshot={"ck8": 0.3})
+    strobe = [line for line in deck.splitlines() if line.startswith("vstrobe ")]
+    assert len(strobe) == 1 and "pwl(" in strobe[0] and "2.500000e-10" in strobe[0]
+    assert "vtrim4 trim4_src 0 0.7" in deck
