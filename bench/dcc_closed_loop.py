@@ -47,10 +47,6 @@ def transistor_answer(stand_in):
     return answer
 
 
-def codes_text(codes):
-    return " ".join(str(code) for code in codes)
-
-
 def main():
     vdd, avt_mv = dcc.environment()
     folder = spice.workdir()
@@ -95,15 +91,15 @@ def main():
     composition = max(abs(value - composed.duty(INPUT_ERROR, code)) for code, value in settled.items())
 
     agreement = abs(closed_error - bench_error)
-    print(f"closed_codes = {codes_text(sorted(settled))}")
-    print(f"closed_trims = {closed.first_trim} {closed.trim}")
-    print(f"closed_flags = {int(closed.flagged)}")
+    for name, run in (("closed", closed), ("bench", bench)):
+        print(f"{name}_code_low = {min(run.codes)}")
+        print(f"{name}_code_high = {max(run.codes)}")
+        print(f"{name}_first_trim = {run.first_trim}")
+        print(f"{name}_trim = {run.trim}")
+        print(f"{name}_flags = {int(run.flagged)}")
     for code, value in settled.items():
         print(f"closed_code{code}_duty_error_pct = {value:.3f}")
     print(f"closed_duty_error_pct = {closed_error:.3f}")
-    print(f"bench_codes = {codes_text(sorted(set(bench.codes)))}")
-    print(f"bench_trims = {bench.first_trim} {bench.trim}")
-    print(f"bench_flags = {int(bench.flagged)}")
     print(f"bench_duty_error_pct = {bench_error:.3f}")
     print(f"composition_pct = {composition:.3f}")
     print(f"buffer_offset_pct = {composed.offset[0]:.3f}")
