@@ -1367,23 +1367,86 @@ The nominal circuit is characterised first:
 Each seed then repeats the operating points and the three runs of the buffer
 alone. Its transfer is the nominal one at the DAC current of its own unit
 weights, with its buffer's gain (the duty change from code 16 to 48 that its
-weights do not explain) and offset (at code 32) added. At -8 and +8 % input
-the sequencer's search runs on the seed's filter, short and comparator:
-trim with the short on at code 32, the 6-bit DCC search, trim again, and the
-last three DCC bits again. The detector is fed with the ck8 and ck8b means
-of the seed's transfer through 100 ohm, so the filter's ripple (under
-0.3 mV) is left out, and it is strobed every 0.5 ns. The detector difference
-at which the comparator flips with the second trim is bisected to 0.3 mV;
-that of the first trim, which steers only the full search, is the middle of
-the bracket its decisions leave.
+weights do not explain) and offset (at code 32) added. The detector
+difference at a code is the mean of ck8 less that of ck8b on this transfer
+at the run's input error.
 
-The residual is replayed for every input error from -8 to +8 % in 0.5 %
-steps. The full search decides against the first trim's flip point, taken
-between those at -8 and +8 %, and the last three bits and the +-1 LSB
-tracking against the second trim's (the worse of the two). For the code pairs
-on which the search and the tracking come to rest, the residual is the
-larger of the pair's step and the distance of either code from the flip
-point, plus the detector error, the ck8 duty error at the flip point.
+The logic then trains on every seed. ``tx16_logic`` runs unchanged in the
+bench top ``bench/dcc_tb.sv``, which ``make all`` compiles with Verilator into
+``build/dcc/Vdcc_tb``, and the bench stops if that binary is older than the
+RTL or the bench top. The bench top makes ck1 and ck500, pulses ``rst_n`` and
+leaves the registers at their reset values, which enable tracking. It plays
+the comparator: at every rising ``cmp_clk`` it looks up the applied
+``dcc_code``, the signed trim of ``cmp_trim`` and ``cal_short`` in a table of
+decisions, and drives the decision onto ``cmp_out`` 120 ps later, held until
+the next strobe. The code window, the clamps, the majority of 8 strobes, both
+trim searches, the refine and the tracking are therefore the logic's own.
+
+The table and the bench top's output are lines of text:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Written by
+     - Meaning
+   * - ``CODE TRIM SHORT DECISION``
+     - the bench, file given as ``+table=FILE``
+     - one decision, trim -15 to +15, short and decision 0 or 1
+   * - ``query CODE TRIM SHORT``
+     - the bench top
+     - the table lacks this decision, and the run ends
+   * - ``lock CYCLE CODE FIRST_TRIM TRIM``
+     - the bench top
+     - lock at this ck500 cycle after reset, with the applied code, the trim
+       of the first strobe with the short open and the applied trim
+   * - ``code CYCLE CODE``
+     - the bench top
+     - the applied code at lock and at every change after it
+   * - ``flags DCC_RANGE CAL_RANGE TRIM_TIMEOUT DCC_TIMEOUT``
+     - the bench top
+     - the sticky flags of ``status`` at the end of the run
+   * - ``end DECISIONS CYCLE``
+     - the bench top
+     - the end of the run, after the decisions asked for with
+       ``+decisions=COUNT``
+
+After a query the bench adds the answer and runs the logic again from reset,
+which repeats the same path because the logic is deterministic. Every entry
+that the decisions already strobed decide is written into the table before
+each run, so a rerun costs one strobe. A line of any other form, a missing
+lock, flags or end line, an end after another count of decisions, a query for
+an entry that the table holds, more than 64 queries in one run or a nonzero
+exit fails the bench. A run goes on for 384 decisions after lock, which is
+12 tracking steps, and a run without a flag must turn round at least twice
+in them.
+
+Each decision comes from the seed's filter, short and comparator. The
+detector is fed with the ck8 and ck8b means of the seed's transfer through
+100 ohm, so the filter's ripple (under 0.3 mV) is left out, and it is
+strobed every 0.5 ns in a session at a 5 ps step. For each trim and short
+the decisions strobed so far are kept. A query is answered from them where
+the comparator's monotonicity in the difference decides it (a 1 strobed at
+or below the difference, or a 0 at or above it), and strobed otherwise, so
+that every decision near a flip point is a transistor decision. A strobe that
+contradicts an earlier one at the same trim and short fails the bench.
+
+The logic runs at every input error from -8 to +8 % in 0.5 % steps at both
+edge limits, 66 runs a seed. The first is at -8 % with the 10 ps edge. The
+runs with the highest and the lowest difference at code 32 come next, since
+they bound every trim search, and each later run is the one whose expected
+differences best halve those still undecided at one trim and short. This
+keeps the strobes near 28 a seed. The order decides which decisions are
+strobed and which follow from others. A decision within about 0.5 mV of a
+flip point depends on the comparator's earlier decisions, so one seed's
+residual at one input moved by 0.06 % between two orders (seed 9 at tt,
++8 % input, 10 ps edge).
+
+The residual of a run is the largest ck8 duty error, read from the seed's
+transfer, over the codes that the logic applies from lock to the end of the
+run. A run that ends with ``dcc_range_error``, ``cal_range_error`` or a
+time-out set counts in ``range_flags``. At an input inside the range such a
+flag is a design fault, whatever the residual.
 
 .. list-table::
    :header-rows: 1
@@ -1393,6 +1456,9 @@ point, plus the detector error, the ck8 duty error at the flip point.
    * - ``residual_pct``
      - worst residual over seeds, edge limits and input errors (row
        ``dcc_residual``, at most 1.5 %)
+   * - ``range_flags``
+     - runs over seeds, edge limits and input errors that end with a range
+       flag or a time-out (row ``dcc_range_flags``, 0)
    * - ``range_pct``
      - smaller direction of the span from code 32 at zero input error, worst
        seed and edge limit, over the codes at which ck8 runs (row
@@ -1401,23 +1467,39 @@ point, plus the detector error, the ck8 duty error at the flip point.
      - seeds that completed (row ``dcc_seeds``, at least 10); a seed that
        fails fails the run
    * - ``lsb_pct``
-     - mean step over the codes in use, the larger of the two edge limits
+     - mean step over the codes that the logic applied, the larger of the
+       two edge limits
    * - ``worst_step_lsb``
-     - largest adjacent-code step over the codes in use, in LSB, worst seed
+     - largest adjacent-code step over the codes that the logic applied, in
+       LSB, worst seed
+   * - ``window_reach_pct``
+     - smaller of the ck8 duty error at code 56 with -8 % input and minus
+       that at code 8 with +8 % input, worst seed and edge limit (row
+       ``dcc_window_reach``, at least 0.5 %)
    * - ``detector_error_pct``
-     - largest ck8 duty error at the trimmed detector's flip point
+     - largest ck8 duty error at the trimmed detector's flip point, over the
+       runs that turn round on one pair of codes; the flip is taken at the
+       middle of what the seed's strobes at the run's trim leave open between
+       the pair's differences, and its duty error is interpolated along the
+       pair
    * - ``buffer_offset_pct``, ``buffer_gain_min``, ``buffer_gain_max``
      - spread of the seeds' buffer offset and gain
    * - ``stopped_codes``, ``extrapolated_codes``
      - stepped codes at which ck8 stopped, and codes whose DAC current lies
        outside the characterised span in some seed
+   * - ``strobes``
+     - transistor decisions over all seeds
+   * - ``logic_runs``, ``logic_cpu_s``
+     - runs of the logic, reruns included, and their CPU seconds
+   * - ``transfer_cpu_s``
+     - CPU seconds of the nominal characterisation
    * - ``cpu_s``
      - CPU seconds of the run (budget 500)
 
-The figures below are from the ``dcc`` runs of the CI run of commit df83954
-(tt, ss and ff, each with the wire loads doubled too), with the drawn
-``ckbuf_dcc`` of degenerated DAC units, the duty filter's second section at
-2.5 kohm and 480 fF, and every comparator decision at a 5 ps step.
+The figures below are from ``signoff sim signoff/tx16.toml dcc --corner tt``
+on commit 24ad7df, which runs both wire settings side by side on a machine
+shared with other simulations. The bench has not been run at ss and ff with
+the logic in the loop yet.
 
 .. list-table::
    :header-rows: 1
@@ -1425,110 +1507,125 @@ The figures below are from the ``dcc`` runs of the CI run of commit df83954
    * - Figure
      - tt
      - tt, wire 2
-     - ss
-     - ss, wire 2
-     - ff
-     - ff, wire 2
      - Limit
    * - ``residual_pct`` (%)
-     - 1.25
-     - 1.36
-     - 1.50
-     - 1.48
-     - 1.30
-     - 1.19
+     - 1.130
+     - 1.179
      - at most 1.5
+   * - ``range_flags``
+     - **3**
+     - **3**
+     - 0
    * - ``range_pct`` (%)
      - 12.62
      - 12.70
-     - 13.69
-     - 13.84
-     - 14.09
-     - 14.20
      - at least 10
    * - ``seeds``
-     - 10
-     - 10
-     - 10
-     - 10
      - 10
      - 10
      - at least 10
    * - ``lsb_pct`` (%)
      - 0.404
-     - 0.402
-     - 0.440
-     - 0.444
-     - 0.451
-     - 0.452
+     - 0.401
      - 0.34 to 0.47 (plan)
    * - ``worst_step_lsb``
      - 1.49
      - 1.50
-     - 1.40
-     - 1.43
-     - 1.53
-     - 1.52
      - 1.5 (plan)
+   * - ``window_reach_pct`` (%)
+     - **-0.527**
+     - **-0.600**
+     - at least 0.5
    * - ``detector_error_pct`` (%)
-     - 0.72
-     - 0.84
-     - 1.06
-     - 1.04
-     - 0.69
-     - 0.59
+     - 0.74
+     - 0.85
      - 0.50 (plan: offset after trim and sense path)
    * - ``buffer_offset_pct`` (%)
      - 2.38
      - 2.42
-     - 2.80
-     - 2.83
-     - 2.45
-     - 2.43
+     - 
+   * - ``strobes``
+     - 276
+     - 271
+     - 
+   * - ``logic_runs``
+     - 936
+     - 931
+     - 
+   * - ``logic_cpu_s``
+     - 9.9
+     - 9.8
+     - 
+   * - ``transfer_cpu_s``
+     - 106.7
+     - 111.5
      - 
    * - ``cpu_s``
-     - 339
-     - 320
-     - 319
-     - 327
-     - 354
-     - 357
+     - 255.9
+     - 257.7
      - 500
 
-The residual misses at ss by 0.0025 % (1.5025 % against 1.5 %) and holds
-at the other settings. Its largest term is the trimmed detector's error. At
-ss one seed's comparator trim trains to 8, whose open-input flip lies
--12.24 mV away (0.92 % of duty), because the trim steps by about 12 mV at
-its 7 to 8 carry under that seed's mismatch against a nominal 2.6 mV. At the
-10 ps step of earlier runs the decisions were not converged and the same
-seeds gave 1.49 %. With the filter's second section at 10 kohm and 120 fF
-(commit f10d0db) the residual was 1.86 % at ss; a comparator strobed every
-2 ns gave 1.94 %, so charge building up between strobes was not the cause.
-The worst adjacent step at ff is 1.53 LSB against the plan's 1.5.
+The worst residual is seed 5 with the 25 ps edge, 1.130 % at +3.5 % input
+(1.179 % at -6.5 % with the wire loads doubled). That seed trains its trim to
+8, and its detector error of 0.74 % is most of the residual (see below). Three
+runs set ``dcc_range_error`` at each wire setting, all with the 25 ps edge:
+seed 4 at -8 % ends at code 56 and seed 10 at +8 % at code 8, where the
+window does not reach the input (window reach -0.527 and -0.280 %), and seed
+5 at +8 % ends at code 8 although the duty error there is already -0.39 %,
+because its trimmed detector flips 0.74 % below 50 %. A residual alone would
+not show the last of these, since the code at the window's end leaves 0.39 %.
+
+The replayed search that the bench ran before gave residuals of 1.25, 1.50
+and 1.30 % at tt, ss and ff, and 1.36, 1.48 and 1.19 % with the wire loads
+doubled, in the CI run of commit df83954. It added the trimmed detector's
+error to the largest step or distance of the code pair it rested on, where
+the logic's run is read at the codes it applies. The range and the buffer
+figures do not depend on the search and are unchanged at tt, and the LSB and
+the worst step, taken over the codes in use, moved by at most 0.001 % and
+0.01 LSB. At ss the replay gave 1.5025 % against 1.5 %: seed 5 trains its
+trim to 8 there too, whose open-input flip lies -12.24 mV away (0.92 % of
+duty), because the trim steps by about 12 mV at its 7 to 8 carry under that
+seed's mismatch against a nominal 2.6 mV. At the 10 ps step of earlier runs
+the decisions were not converged and the same seeds gave 1.49 %. With the
+filter's second section at 10 kohm and 120 fF (commit f10d0db) the residual
+was 1.86 % at ss; a comparator strobed every 2 ns gave 1.94 %, so charge
+building up between strobes was not the cause. The worst adjacent step at ff
+was 1.53 LSB against the plan's 1.5.
 
 The closed-loop check (``make dcc-closed-loop``, ``bench/dcc_closed_loop.py``)
-runs seed 1 at ss with -8 % input and a 10 ps edge. Its transistor search is
-the lane's, with the seed's mismatch, the lane's ck8 loads, the filter and
-comparator in the loop and the dcc bench's strobe timing. It prints the
-settled ck8 duty error at the code it ends on and the dcc bench's replayed
-duty error for the same seed, which must agree within 0.2 %.
+runs seed 1 at ss with -8 % input and a 10 ps edge. ``tx16_logic`` runs in
+the same bench top, and every decision it lacks comes from the lane's
+stand-in (``StandIn`` of ``bench/transistor_search.py``): the clock path with
+the seed's mismatch and the lane's ck8 loads, run to its settled ck8 means at
+the code, then a session of the seed's filter and comparator at the dcc
+bench's strobe timing. Once a trim search has ended inside its range, a
+decision whose settled difference lies more than 10 mV from zero is taken
+from its sign. The settled ck8 duty error of every code that the logic
+applies after lock is measured over 8 periods of a 16-period run with the
+filter settled. The target also makes the dcc bench's run of the same seed,
+input and edge, which is the first of the bench's runs for that seed, so
+its decisions are the bench's own. The largest duty error over the codes
+after lock must agree with the dcc bench's within 0.2 %.
 
-Run on commit f10d0db, it ended at code 53 (its bracket 52 and 53, trim 0)
-with a settled ck8 duty error of +0.19 %. The replay reads +0.33 % at code
-53, so the two agree within 0.14 %. The replay itself rests one code lower
-(bracket 51 and 52, -0.18 % at code 52). The loop took 191 CPU seconds and
-the whole target 301. Run again with the changed duty filter (the working
-tree of commit 486a9e0 with the filter of commit 8fd4b93), it ended at the
-same code with the same figures, agreement 0.145 %. On the earlier
-``ckbuf_dcc``, whose DAC units ran in weak inversion, a composition that left
-out the seed's buffer offset and gain missed the check by 0.70 % (codes 47
-and 52); with them it agreed within 0.08 % at code 52.
+Run on commit 24ad7df, the logic on the stand-in trained its trim to 0 and
+then -1 and tracked between codes 52 and 53, whose settled ck8 duty errors
+are -0.324 and +0.191 %, so 0.324 % after lock. The dcc bench's run of the
+same seed came to the same trims and codes and reads 0.336 %, so the two
+agree within 0.012 %. At those two codes the seed's composed transfer lies
+within 0.148 % of the settled runs. The stand-in strobed 16 decisions, the
+loop took 226 CPU seconds and the whole target 298, of which the 40 runs of
+the logic took 0.2 s. On the earlier ``ckbuf_dcc``, whose DAC units ran in
+weak inversion, a composition that left out the seed's buffer offset and gain
+missed the check by 0.70 % (codes 47 and 52); with them it agreed within
+0.08 % at code 52.
 
 Open items
 ----------
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The DCC residual misses at ss, the logic's flow is not
-built, and the CPU time of the lane and of the model bench is over its
-budget.
+which CI prints. The DCC residual misses at ss in the last CI run, the
+logic's code window does not reach the whole input range at every seed and
+three of the dcc bench's runs of the logic end with ``dcc_range_error`` set
+at tt, the logic's flow is not built, and the CPU time of the lane and of the
+model bench is over its budget.

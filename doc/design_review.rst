@@ -91,13 +91,14 @@ part is not built yet, the row says so and the item stands in
      - A closed-loop transistor DCC search over ten seeds and two duties is
        about 38,000 CPU seconds against 300.
      - serious
-     - The ``dcc`` bench characterises each seed open loop and replays the
-       search with the real logic; a closed-loop search is a make target.
-     - Bench ``dcc`` (open loop per seed, replayed search, its CPU seconds
-       printed) and the make target ``dcc-closed-loop`` (one seed, ss, -8 %),
-       whose result and agreement are recorded in the datasheet. The replay
-       follows the sequencer's order in Python rather than running
-       ``tx16_logic``; that item stands in ``signoff/pending``.
+     - The ``dcc`` bench characterises each seed open loop and runs the
+       real logic on it; a closed-loop search is a make target.
+     - Bench ``dcc`` (open loop per seed, ``tx16_logic`` in
+       ``bench/dcc_tb.sv`` on each seed's transistor decisions at every input
+       of the grid, its CPU seconds printed) and the make target
+       ``dcc-closed-loop`` (one seed, ss, -8 %, the logic on the transistor
+       clock path and detector), whose result and agreement are recorded in
+       the datasheet.
    * - L5
      - A binary DAC flips all six bits at the 31/32 carry; with 10 ps of bit
        skew it passes through 0 or 63 and one ck8 edge moves by up to 15 ps.
@@ -183,12 +184,12 @@ part is not built yet, the row says so and the item stands in
      - major
      - The trim search is repeated after the DCC search, with the filter
        difference near zero, and the last DCC bits are searched again.
-     - The transistor search of the make target ``dcc-closed-loop`` (trim,
-       DCC, trim again, last DCC bits again) on the transistor detector and
-       comparator, pytest
-       ``tests/test_transistor_search.py::test_search_order_and_final_pick``,
-       and the ``dcc`` bench's trim search with the filter and short driven
-       at +-8 %. The logic's sequencer runs the same stages (states 1 to 4).
+     - The logic's own stages (trim, DCC, trim again, last DCC bits again,
+       states 1 to 4) in the make target ``dcc-closed-loop`` on the
+       transistor clock path, detector and comparator, and in the ``dcc``
+       bench on each seed's filter, short and comparator at every input from
+       -8 to +8 %; pytest
+       ``tests/test_dcc_logic.py::test_the_second_trim_removes_what_the_short_passed_at_code_32``.
        The logic-bench case ``short_leak_minus8`` runs them on the model at
        -8 % input with ``short_ratio`` raised to 0.29, so that the first trim
        takes in +14 steps of filter difference at code 32. In the run of

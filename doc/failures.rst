@@ -230,6 +230,37 @@ Stepped runs found a different operating point by gmin stepping
    it under KLU, and a run that ends more than 1 mV away reruns with the
    earlier solver sets.
 
+Closed-loop target stopped at its first comparator session
+   ``bench/transistor_search.py`` used ``pwl`` for the strobe source without
+   importing it since the stand-in moved into that module, so every
+   comparator session of ``make dcc-closed-loop`` stopped on a NameError.
+   The import is in place, and a test builds a session's deck.
+
+Strobes grew with the logic in the loop
+   The logic runs 66 times a seed, at every input of the grid at both edge
+   limits. Taken in grid order, ends first and then the middles of the gaps,
+   the runs needed 363 strobes at tt against 304 for the replayed search,
+   and up to 52 a seed where the first trim alternates between two values
+   with the input. The runs now follow the differences still undecided: the
+   highest and lowest difference at code 32 right after the first run, then
+   the run nearest the median of what one trim and short leave open. That
+   gave 276 strobes at tt. Each strobe at a new difference opens its own
+   session, so the seeds' part of the run still took 3 to 7 % more CPU time
+   than with the replayed search.
+
+Logic runs cost 40 ms each
+   The bench top first made ck1 and ck500 from a ck2 source through two
+   divider flops, and ran 640 decisions after lock. A finished run took
+   40 ms of CPU time and the logic 29 s a corner. One loop for both clocks
+   halves the simulation time, and 384 decisions, 12 tracking steps, still
+   turn round twice with room for a walk of nine codes; the logic takes
+   10 s a corner.
+
+Verilator could not write into a missing build folder
+   Built alone in a fresh clone, the bench top's recipe stopped with "Can't
+   write file" because ``build/`` did not exist yet. The Verilator recipe
+   makes its folder before it runs.
+
 Dividers and tree
 -----------------
 

@@ -95,13 +95,23 @@ computes.
 | eye width at 1e-12, estimate (UI) | 0.834 | 0.828 | 0.835 | at least 0.55 (stretch) |
 | CPU seconds | 260 | 231 | 269 | budget 150 |
 
-The `dcc` bench (same figures in both runs) trains ten fixed mismatch seeds through the filter, the
-calibration short and the comparator, each decision a transistor session at
-a 5 ps step. Its residual duty error is 1.25 % at tt, 1.50 % at ss
-(1.5025 %, against at most 1.5 %) and 1.30 % at ff, and 1.36, 1.48 and
-1.19 % with the wire loads doubled. The ss figure misses: one seed trains
-its comparator trim to 8, where the trim's 7 to 8 carry steps by about
-12 mV under that seed's mismatch. The row stands in `signoff/pending`.
+The `dcc` bench runs `tx16_logic` itself on ten fixed mismatch seeds. The
+logic trains at every input duty error from -8 to +8 % in 0.5 % steps at both
+limits of the clock source edge, and every comparator decision near its flip
+point is a transistor session of the seed's filter, short and comparator at a
+5 ps step. Run by `signoff sim` at tt only on commit 24ad7df, its residual
+duty error is 1.13 % (1.18 % with the wire loads doubled), and 3 of its 660
+runs end with `dcc_range_error` set at either wire setting, against none for
+the row `dcc_range_flags`: at two seeds the code window does not reach the
+input (window reach down to -0.527 %), and at the seed whose comparator trim
+trains to 8 the trimmed detector asks for a code below 8 at +8 % input. The
+row stands in `signoff/pending`, and ss and ff have not been run with the
+logic in the loop yet. In the CI runs of dec8155 and df83954 the bench
+replayed the search in Python instead and gave 1.25 % at tt, 1.50 % at ss (1.5025 %, against at most 1.5 %) and
+1.30 % at ff, and 1.36, 1.48 and 1.19 % with the wire loads doubled. The ss
+figure misses: one seed trains its comparator trim to 8, where the trim's 7
+to 8 carry steps by about 12 mV under that seed's mismatch. That row stands
+in `signoff/pending` too.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
 table of `tests/cases/model_tt.params`, and its reset test in Icarus finds no
@@ -119,8 +129,8 @@ What is not met or not built yet stands in `signoff/pending`: the DCC
 residual at ss, the logic's flow and its fault, the end codes 0 and 63 at ss
 with a 15 % input duty error (where ck8 stops; the logic keeps its code
 within 8 to 56, where ck8 runs), the CPU time of the lane and the model
-bench, the model's eye at ss, the dcc bench's replay of the search in
-Python, the comparator's memory at ff, the reset release, and what missed at
+bench, the model's eye at ss, the code window's reach and the dcc bench's
+runs of the logic that end with a range flag, the comparator's memory at ff, the reset release, and what missed at
 the crossed corners outside CI.
 
 ## Use
@@ -142,12 +152,12 @@ lint and synthesis and `signoff run` on every configuration in `signoff/`):
 
 `make all` writes the leaf-cell netlists from the xschem schematics into
 `build/cells/`, the channel netlist and its Touchstone file, and the
-Verilator binaries of the model bench and the logic bench into
-`build/model/` and `build/logic/`; the benches use these binaries and stop if
-one is older than its sources. `make rtl-check` lints and synthesises the
+Verilator binaries of the model bench, the logic bench and the dcc bench into
+`build/model/`, `build/logic/` and `build/dcc/`; the benches use these
+binaries and stop if one is older than its sources. `make rtl-check` lints and synthesises the
 logic, and `make logic` runs the logic bench by hand. `make plots` redraws the
-committed plots. `make dcc-closed-loop` runs the closed-loop transistor DCC
-search of one seed at ss, and `make crossed` runs each block's shortest bench
+committed plots. `make dcc-closed-loop` runs the logic on one seed's
+transistor clock path and detector at ss, and `make crossed` runs each block's shortest bench
 at the crossed corners; neither is part of CI.
 
 ## Layout of the sources
