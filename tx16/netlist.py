@@ -17,7 +17,7 @@ SCHEMATICS = ROOT / "xschem" / "cells"
 RCFILE = ROOT / "xschem" / "xschemrc"
 
 CELLS = [
-    "ckbuf_dcc", "duty_filter", "strongarm", "div2", "latch_mux2", "cmos2cml",
+    "ckbuf_dcc", "duty_filter", "strongarm", "trim_decode", "div2", "latch_mux2", "cmos2cml",
     "cml_latch", "cml_mux2", "predriver", "driver", "bias",
 ]
 
@@ -55,6 +55,9 @@ def subckt_lines(cell, text):
     for line in lines:
         if line.startswith("+") and joined:
             joined[-1] += " " + line[1:].strip()
+        elif line.startswith("*+") and joined and joined[-1].startswith("*"):
+            # a long commented .subckt line goes on as commented continuations
+            joined[-1] += " " + line.lstrip("*")[1:].strip()
         else:
             joined.append(line)
     header = None
@@ -99,7 +102,8 @@ def device_nets(line):
 
 def with_wire_load(cell, text):
     header, body = subckt_lines(cell, text)
-    ports = header.split()[2:]
+    # xschem writes a bus pin as one comma-separated field
+    ports = [port for field in header.split()[2:] for port in field.split(",")]
     if GROUND not in ports:
         raise NetlistError(f"{cell}: no {GROUND} port")
     nets = []
