@@ -3,7 +3,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-CELLS := ckbuf_dcc duty_filter strongarm div2 latch_mux2 cmos2cml cml_latch cml_mux2 predriver driver bias
+CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cml_latch cml_mux2 predriver driver bias
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
