@@ -55,8 +55,16 @@ FILTER_STEP = 2e-12
 SETTLED_PERIODS = 16
 
 # comparator, fed through the filter's output section from dc sources
-SOURCE_OHM = "500"
+SOURCE_OHM = 500
 SOURCE_CAP = "480f"
+# with 500 ohm and 480 fF (0.24 ns) held for the 0.95 ns from a change to the next strobe, the inputs
+# arrived up to 1.2 mV (tt) and 1.5 mV (ff) away from their level after the bisection's larger jumps.
+# The sources drop to 10 ohm (4.8 ps) from the change to 0.2 ns before the next strobe, which then
+# sees 500 ohm again; the inputs then arrive within 1.1 uV
+SETTLE_OHM = 10
+SETTLE_LEAD = 0.2e-9
+# gate leakage through 500 ohm moves an input by about 1 uV
+SETTLED = 10e-6
 STROBE_PERIOD = 1.25e-9
 STROBE_HIGH = 0.4e-9
 STROBE_EDGE = 15e-12
@@ -445,7 +453,7 @@ def detector(vdd, folder):
 # comparator
 
 def comparator_deck(vdd, strobes, max_step):
-    """strongarm alone, each input fed from a dc source through the filter's output section."""
+    """strongarm behind trim_decode, each input fed from a dc source through the filter's output section."""
     middle = vdd / 2
     stop = strobes[-1] + STROBE_PERIOD
     points = [(0, 0)]
@@ -457,9 +465,12 @@ def comparator_deck(vdd, strobes, max_step):
               f"vinp inp_src 0 {middle:.6g}", f"rinp inp_src inp {SOURCE_OHM}", f"cinp inp 0 {SOURCE_CAP}",
               f"vinn inn_src 0 {middle:.6g}", f"rinn inn_src inn {SOURCE_OHM}", f"cinn inn 0 {SOURCE_CAP}"]
     lines += lane.code_sources("trim", 5, 0, vdd)
+    enables = " ".join([f"pos_b{unit}" for unit in range(1, lane.TRIM_LIMIT + 1)]
+                       + [f"neg_b{unit}" for unit in range(1, lane.TRIM_LIMIT + 1)])
     lines += [f"vstrobe cmp_clk_src 0 {lane.pwl(points)}",
               f"rstrobe cmp_clk_src cmp_clk {lane.DATA_SOURCE_OHM}",
-              "xcmp inp inn cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 strongarm",
+              f"xdecode trim0 trim1 trim2 trim3 trim4 {enables} vdd 0 trim_decode",
+              f"xcmp inp inn cmp_clk {enables} cmp_out vdd 0 strongarm",
               f"ccmp cmp_out 0 {LOGIC_LOAD}",
               f".option {spice.SOLVER}", ".save v(cmp_out) v(cmp_clk) v(inp) v(inn)",
               f".tran {COMPARATOR_STEP:.1e} {stop:.6e} 0 {max_step:.1e}", ".end", ""]
@@ -498,6 +509,8 @@ class Comparator:
             bits = lane.trim_bits(trim)
             for bit in range(5):
                 self.session.command(f"alter vtrim{bit} dc = {self.vdd if (bits >> bit) & 1 else 0:.6g}")
+        for side in ("rinp", "rinn"):
+            self.session.command(f"alter {side} = {SETTLE_OHM}")
         self.session.command(f"alter vinp dc = {self.vdd / 2 + level / 2:.6g}")
         self.session.command(f"alter vinn dc = {self.vdd / 2 - level / 2:.6g}")
         self.level, self.trim = level, trim
@@ -524,7 +537,15 @@ class Comparator:
     def _strobe(self):
         edge = self.strobes[self.used]
         self.used += 1
+        self.session.run_to(edge - SETTLE_LEAD)
+        for side in ("rinp", "rinn"):
+            self.session.command(f"alter {side} = {SOURCE_OHM}")
         self.session.run_to(edge + DECISION_DELAY)
+        applied = (self.session.measure(f"meas tran applied_p find v(inp) at={edge:.6e}")
+                   - self.session.measure(f"meas tran applied_n find v(inn) at={edge:.6e}"))
+        if abs(applied - self.level) > SETTLED:
+            raise spice.SimulationError(f"comparator inputs {applied * 1e3:.4f} mV apart at the strobe, "
+                                        f"not {self.level * 1e3:.4f} mV")
         decision = self.session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")
         if abs(decision - self.vdd / 2) < 0.3 * self.vdd:
             raise spice.SimulationError(f"comparator output {decision:.3f} V at {self.level * 1e3:.3f} mV, "
