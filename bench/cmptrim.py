@@ -25,11 +25,11 @@ ENDS = (-UNITS, UNITS)
 SOURCE_OHM = 500
 SOURCE_CAP = "{480f*cscale}"
 
-# 500 ohm and 480 fF (0.24 ns) held through the 0.26 ns from a read to the next strobe left a third of
-# each input step there (a 10 mV step arrived as 6.6 mV). The sources drop to 10 ohm (4.8 ps) from the
-# read of one decision to 50 ps before the next strobe, which then sees 500 ohm again
+# 500 ohm and 480 fF (0.24 ns) held for 0.26 ns from a change to the next strobe left a third of each
+# input step there (a 10 mV step arrived as 6.6 mV). The sources drop to 10 ohm (4.8 ps, 5.5 ps at ss)
+# from the read of one decision to 20 ps before the next strobe, which then sees 500 ohm again
 SETTLE_OHM = 10
-RESTORE_DELAY = 0.45e-9
+RESTORE_DELAY = 0.48e-9
 # gate leakage through 500 ohm moves an input by about 1 uV
 SETTLED = 10e-6
 
@@ -43,13 +43,16 @@ STROBE_PERIOD = dcc.STROBE_PERIOD
 STROBE_HIGH = dcc.STROBE_HIGH
 STROBE_EDGE = dcc.STROBE_EDGE
 FIRST_EDGE = 0.1e-9
-# read just before the strobe falls, the latest point at which the decision is this strobe's own
+# op and on must have parted just before the strobe falls; cmp_out is read later, from the latch,
+# because within microvolts of the flip point it followed them only after 0.24 ns at ss with wire 2
 READ_DELAY = STROBE_HIGH - 0.01e-9
+OUTPUT_DELAY = 0.4e-9
 SESSION_STROBES = 400
 
 # against 2.5 ps, 5 ps moved the mean step by 0.14, 0.22 and 0.35 % at tt, ss and ff and no single
 # step by more than 0.06 mV; 2.5 ps against 1.25 ps at tt moved no flip by more than 0.04 mV. 10 ps
-# lost its time step at tt. A nominal curve took 42 cpu s at 5 ps and 67 s at 2.5 ps
+# lost its time step at tt. A nominal curve took 42 cpu s at 5 ps and 67 s at 2.5 ps. The fallback
+# gear at 2.5 ps moved no flip by more than 0.07 mV against 5 ps at tt
 STEP = 5e-12
 SOLVER_SETS = [("rshunt=1e9", STEP), ("rshunt=1e9", STEP / 2), ("rshunt=1e9 method=gear", STEP / 2)]
 
@@ -343,7 +346,7 @@ class Strobes:
         self.used = 0
         self.levels = {}
         # the first decision from the dc start is off by mV, so each session throws one away
-        self.strobe(0.0, 0)
+        self.strobe(-FLIP_SPAN, 0)
 
     def alter(self, source, value):
         if self.levels.get(source) != value:
@@ -368,11 +371,11 @@ class Strobes:
             self.alter("rinn", SOURCE_OHM)
         else:
             self.apply(level, trim)
-        self.session.run_to(edge + READ_DELAY)
+        self.session.run_to(edge + OUTPUT_DELAY)
         self.used += 1
         self.edge = edge
         self.settled(level, edge)
-        return self.read(edge + READ_DELAY)
+        return self.read(edge)
 
     def settled(self, level, edge):
         """The input difference at the strobe edge must be the level asked for."""
@@ -382,11 +385,13 @@ class Strobes:
             raise spice.SimulationError(f"{self.name}: inputs {applied * 1e3:.4f} mV apart at the strobe, "
                                         f"not {level * 1e3:.4f} mV")
 
-    def read(self, when):
-        """The decision at when: None unless op and on have parted, and cmp_out must agree with them."""
-        output, side_p, side_n = (self.session.measure(f"meas tran {name} find v({node}) at={when:.6e}")
-                                  for name, node in (("output", "cmp_out"), ("side_p", "xcmp.op"),
-                                                     ("side_n", "xcmp.on")))
+    def read(self, edge):
+        """The decision of the strobe at edge: None unless op and on have parted before the strobe falls,
+        and cmp_out must then hold the same decision."""
+        output, side_p, side_n = (self.session.measure(f"meas tran {name} find v({node}) at={edge + delay:.6e}")
+                                  for name, node, delay in (("output", "cmp_out", OUTPUT_DELAY),
+                                                            ("side_p", "xcmp.op", READ_DELAY),
+                                                            ("side_n", "xcmp.on", READ_DELAY)))
         if abs(side_p - side_n) < 0.6 * self.vdd:
             return None
         high = side_p < side_n
