@@ -141,6 +141,193 @@ operating points:
 The gain sigma is therefore 7.6 % at tt and 5.6 % at ss, most of it from the
 ``vb_dac`` mirror.
 
+Comparator and trim
+-------------------
+
+``strongarm`` is a StrongARM latch. While ``cmp_clk`` is low, 2-fin devices
+precharge ``dp``, ``dn``, ``op`` and ``on`` to vdd. On its rising edge a
+16-fin clock device starts the 12-fin input pair, whose gates sit near
+vdd/2 behind the duty filter, and the 4-fin regenerative pairs decide
+``op`` and ``on``. Each of ``op`` and ``on`` drives a 1-fin inverter, and a
+NOR SR latch of 2-fin devices behind the two inverters holds the decision
+while the comparator precharges. A 3-fin inverter drives ``cmp_out`` into
+the logic. ``cmp_out`` is high when ``inp`` lies above ``inn`` by more than
+the flip point.
+
+The offset trim adds capacitance to one integration node. Each of its 15
+units a side is a 4-fin NMOS varactor whose gate is ``dn`` (positive trim)
+or ``dp`` (negative trim) and whose source and drain are its enable line.
+With the line at vss the channel stays inverted while the node falls from
+vdd to about 0.4 V, so the unit's charge hardly depends on its threshold.
+With the line at vdd only the overlap capacitance is left. A unit on ``dn``
+slows that side, so a positive trim lowers the flip point, as in the
+model's decision rule. No switch is in series and no node floats.
+
+``trim_decode`` turns ``cmp_trim[4:0]`` into the 30 active-low lines. Each
+line is a NAND2 of its own, of a row signal (the sign gated by ``trim3`` and
+``trim2``) and a column signal of the magnitude, so an active unit's charge
+leaves through two 1-fin devices in series at every code. The decoder has
+188 devices, all of 1 fin. From a change of ``trim0`` to ``trim4`` through
+1 kohm, every line is within 5 % of its rail after 96 to 266 ps at ss with
+the wire loads doubled (266 ps from trim -15 to +15), so a bench must
+change the trim at least 0.3 ns before the strobe that is to use it. The
+``dcc`` bench's detector changes it 50 ps before and stops (see the
+failure notes).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lines
+     - Low while
+   * - ``pos_b1`` to ``pos_b15``
+     - ``trim4`` is 0 and ``trim3`` to ``trim0`` give at least k
+   * - ``neg_b1`` to ``neg_b15``
+     - ``trim4`` is 1 and ``trim3`` to ``trim0`` give at least k
+
+The units are 4 fins because the trim must reach past the comparator's
+offset at ss, where the step is smallest. There 15 units of 4 fins reach
+29 mV against 24.7 mV of offset at the worst of the ten seeds of the
+``dcc`` bench, while 3 fins would reach 25.5 mV. The nominal step at tt is
+1.90, 2.17 and 2.37 mV with units of 3, 4 and 5 fins.
+
+``bench/cmptrim.py`` measures ``strongarm`` alone, for the ``dcc`` bench to
+call. Its inputs come from dc sources through 500 ohm and 480 fF, which
+drop to 10 ohm while the inputs move, so that every strobe sees its level
+within 10 uV. Its enable lines come from sources through 10 kohm, which
+stands for a decoder line: through ``trim_decode`` every flip point came
+within 0.2 mV at tt and 0.5 mV at ss. The strobe is that of the ``dcc``
+bench (0.5 ns period, 0.25 ns high, 15 ps edges through 200 ohm),
+``cmp_out`` is loaded with 5 fF, and the decisions run at a 5 ps step in
+held-open sessions. A decision counts only if ``op`` and ``on`` have parted
+before the strobe falls, and ``cmp_out`` must hold it 0.4 ns after the
+edge. The nominal comparator's flip point is bisected to 0.05 mV at all 31
+trims, and the memory is the flip point at trim 0 after a forced 0 less
+that after a forced 1. A seed bisects trims 0 and +-15, predicts the other
+flip points from the nominal curve scaled on each side, and verifies each
+prediction with a decision an eighth of the nominal step either side of
+it. It bisects where a prediction misses or where a step is not shown to
+lower the flip point. A reversal is a step whose brackets do not show the
+flip point falling, and the largest step is the upper bound that the
+brackets leave, over the nominal mean step.
+
+The figures below are from the schematic, from ``cmptrim`` under
+``signoff sim`` on commit 50dd0ad (at tt the nominal comparator only), with
+the ten seeds of the ``dcc`` bench at ss and ff. The step and delay are
+the nominal comparator's; a delay is the longer of a rising and a falling
+decision 3 mV from the flip point, strobe at vdd/2 to ``cmp_out`` at vdd/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - tt, wire 2
+     - ss
+     - ss, wire 2
+     - ff
+     - ff, wire 2
+   * - mean step (mV)
+     - 2.169
+     - 2.068
+     - 1.963
+     - 1.847
+     - 2.719
+     - 2.625
+   * - first step over the mean, trim +1 / -1
+     - 1.27 / 1.27
+     - 1.24 / 1.26
+     - 1.22 / 1.24
+     - 1.20 / 1.22
+     - 1.33 / 1.32
+     - 1.32 / 1.31
+   * - last step over the mean, trim +15 / -15
+     - 0.79 / 0.79
+     - 0.80 / 0.81
+     - 0.82 / 0.82
+     - 0.84 / 0.81
+     - 0.76 / 0.77
+     - 0.77 / 0.77
+   * - delay at trim 0 (ps)
+     - 97.4
+     - 108.2
+     - 132.8
+     - 150.0
+     - 72.3
+     - 78.6
+   * - delay at trim +-15 (ps)
+     - 107.7
+     - 118.6
+     - 143.3
+     - 160.8
+     - 81.8
+     - 88.2
+   * - seeds: reversed steps
+     -
+     -
+     - 0
+     - 0
+     - 0
+     - 0
+   * - seeds: largest step over the nominal step, bound
+     -
+     -
+     - 1.45
+     - 1.45
+     - 1.52
+     - 1.51
+   * - seeds: trim reach past the offset (mV)
+     -
+     -
+     - 4.98
+     - 3.22
+     - 16.57
+     - 15.15
+   * - CPU seconds of a seed
+     -
+     -
+     - 19.5
+     - 17.8
+     - 18.3
+     - 18.6
+
+Each added unit loads its node, so the steps compress from the first to
+the last. The largest step bound of a seed is that first step with the
+verification margins on it; five seeds bisected at every trim gave true
+largest steps of 1.22 to 1.36 of the nominal step at ss and ff. Their
+steps departed from the nominal curve, scaled to each seed, by 0.034 mV
+(1.7 %) at ss and 0.038 mV (1.4 %) at ff, one sigma, against a limit of a
+quarter of the step. The trim reach is how far trims -15 and +15 carry the
+worst seed's flip point past zero. Through ``trim_decode`` (the
+comparator behind the decoder, nominal) the mean step is 2.160 mV at tt
+and 1.931 mV at ss and the largest step is the first, 1.30 and 1.25 times
+the mean.
+
+The flip point after a forced 0 and after a forced 1 lie within the
+0.05 mV resolution of the bisection at tt, ss and ff, in the nominal
+comparator and in every seed. With the earlier NAND SR latch on ``op`` and
+``on``, the same measurement gave the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flip point after a 0 less after a 1 (mV)
+     - tt
+     - ss
+     - ff
+   * - NAND SR latch on ``op`` and ``on``
+     - 2.01
+     - 1.28
+     - 3.38
+   * - buffers and NOR SR latch
+     - within 0.05
+     - within 0.05
+     - within 0.05
+
+The model bench at tt (commit 50dd0ad, ``signoff sim``) measured
+``cmp_offset_mv`` -0.25, ``cmp_trim_step_mv`` 2.1625 and ``cmp_delay_ps``
+96.4 through ``trim_decode``, in 41.7 CPU seconds, and its figures stayed
+as in the README.
+
 Ports of tx16_analog
 --------------------
 
@@ -863,11 +1050,12 @@ which the model bench script runs, except those marked fixed.
    * - ``cmp_offset_mv``
      - mV
      - comparator offset in the decision rule
-     - ``comparator``: ``strongarm`` alone fed from dc sources through
-       500 ohm and 480 fF, strobed every 1.25 ns in one ngspice session,
-       flip point bisected to 0.5 mV at trim 0 (within 4 mV of zero, else
-       60 mV). The offset is minus the flip point, the middle of the last
-       bracket.
+     - ``comparator``: ``strongarm`` behind ``trim_decode``, fed from dc
+       sources through 500 ohm and 480 fF (10 ohm while the inputs move,
+       so that each strobe sees its level within 10 uV), strobed every
+       1.25 ns in one ngspice session, flip point bisected to 0.5 mV at
+       trim 0 (within 4 mV of zero, else 60 mV). The offset is minus the
+       flip point, the middle of the last bracket.
    * - ``cmp_trim_step_mv``
      - mV
      - input-referred step of one trim LSB

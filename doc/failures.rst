@@ -155,6 +155,36 @@ Detector offset with the short open
    error over the seeds rose from 0.87 to 1.05 % at the same time, so the
    worst case moved to another seed and code pair, and the margin is thin.
 
+Binary comparator trim stepped 12 mV at its carry
+   The trim added input devices of 1, 2, 4 and 8 fins beside the 12-fin
+   pair, each behind its own switch. Under mismatch the binary weights did
+   not add up, and at ss one seed's trim stepped about 12 mV at the 7 to 8
+   carry against a nominal 2.6 mV. The trim is now a signed thermometer of
+   15 equal units a side, each a 4-fin NMOS varactor on an integration node
+   with its source and drain on an enable line, so every step adds one
+   unit. Over seeds 1 to 10 at ss and ff no step reverses, and the step
+   sigma under mismatch is about 2 % of the step.
+
+Decoder lines shared their footers
+   The first ``trim_decode`` let the lines of a bank share one footer and
+   fed the lower seven lines from a single device once the upper bank was
+   on. A unit's channel charge leaves through its line while the node falls,
+   so an active line dipped 31 mV alone on its footer, 63 mV with six others
+   and 16 mV from its own device. The steps shrank along each bank and the
+   7 to 8 step was 1.94 times the mean at tt and 2.16 at ss. A footer shared
+   with the gate that makes a row signal also held a second stable state at
+   codes 14, 15, 30 and 31. Every line is now a NAND2 of its own, two 1-fin
+   devices in series at every code, and through the decoder the largest step
+   is the first one, 1.27 times the mean at tt.
+
+Comparator memory from its NAND latch
+   The NAND SR latch on ``op`` and ``on`` loaded them by its own state, so
+   the flip point after a 0 lay above that after a 1, by 2.01 mV at tt,
+   1.28 mV at ss and 3.38 mV at ff. Matched inverters now buffer ``op`` and
+   ``on``, and a NOR SR latch behind them holds the decision. The two flip
+   points now lie within the 0.05 mV resolution of the bisection at every
+   corner.
+
 The ``dcc`` bench
 -----------------
 
@@ -211,15 +241,32 @@ First strobe decided differently
    2 to 3 mV, because the comparator carries state from one strobe to the
    next. Every session keeps one warm-up strobe; a second changed nothing.
 
-Trim carry sets the ss residual (open)
-   At ss, seed 5 trains to trim 8, whose open-input flip is -12.24 mV (0.92 %
-   of duty), because the comparator's trim steps by about 12 mV at its 7 to 8
-   carry under that seed's mismatch (trims 5 to 8 flip at about +2, +1, -1
-   and -13 mV) against a nominal step of 2.6 mV. Larger filter capacitors or
-   smaller filter resistors did not move the flip. The residual at ss is
-   1.5025 % against 1.5 %, and the row stands in ``signoff/pending``. A trim
-   that stays monotone within one step across its carry under mismatch is
-   the fix that is not built yet.
+Trim carry set the ss residual
+   At ss, seed 5 trained to trim 8, whose open-input flip was -12.24 mV
+   (0.92 % of duty), because the comparator's trim stepped by about 12 mV at
+   its 7 to 8 carry under that seed's mismatch (trims 5 to 8 flipped at about
+   +2, +1, -1 and -13 mV) against a nominal step of 2.6 mV. Larger filter
+   capacitors or smaller filter resistors did not move the flip. The
+   residual at ss was 1.5025 % against 1.5 %. The trim is now a thermometer
+   of equal units (see Binary comparator trim stepped 12 mV at its carry).
+   With the trim timing of the next entry changed, the ten seeds gave a
+   residual of 0.855 % at ss and a detector error of 0.30 %, with seed 5
+   trained to trim 13.
+
+Trim changed 50 ps before the strobe (open)
+   The detector sessions change the trim lines 0.45 ns after a strobe, 50 ps
+   before the next one. ``trim_decode`` needs 96 to 266 ps at ss with the
+   wire loads doubled to bring every line within 5 % of its rail, so a
+   decision after a trim change still saw the old trim. At seed 1, ss, the
+   trim search with the short on ended at -8 where about 0 was due (1.0 mV
+   across the shorted filter), and a later bisection found no flip between
+   4.46 and 10.65 mV and stopped the bench. With each trim change made right
+   after the decision and one strobe skipped, a change to ``bench/dcc.py``
+   that is not in the bench, the run at ss took 574 CPU seconds against 319
+   before, over its budget of 500. Every detector deck now also carries the
+   188 devices of ``trim_decode``. The logic itself waits 8 ck500 cycles
+   after a trim change. The lane's stand-in search also changes the trim
+   50 ps before its strobe.
 
 Stepped runs found a different operating point by gmin stepping
    In the stepped deck dynamic gmin stepping failed in every CI run and,
@@ -386,6 +433,16 @@ Comparator session lost its time step
    reopens under the next solver set and strobes the decision again. At
    10 ps the decisions at ff were inconsistent (+2 mV called low, -2 mV
    called high); at 4 ps they agree.
+
+Comparator inputs not settled between strobes
+   The comparator's session changed its inputs 0.3 ns after a strobe and
+   strobed again 0.95 ns later, through 500 ohm and 480 fF (0.24 ns), so
+   after the bisection's larger jumps an input arrived up to 1.2 mV (tt) and
+   1.5 mV (ff) from its level. Most of the hysteresis of about 2 mV seen at
+   ff was the latch's memory (a flip point of +1.69 mV after a 0 and
+   -1.69 mV after a 1), and these errors came on top. The sources now drop
+   to 10 ohm while the inputs move and return to 500 ohm 0.2 ns before the
+   strobe, and each decision checks that its inputs arrived within 10 uV.
 
 DAC time constant depended on the fit window
    A first-order fit of the ck8 duty after a code step gave 2.2 or 3.0 ns,

@@ -16,7 +16,7 @@ odd, even --> cmos2cml --> cml_latch L/H(/L) --> cml_mux2 main --> predriver -->
                                    one UI later --> cml_mux2 post --> predriver --> driver post pair
 driver --> txp/txn pads --> channel (coupled RLGC, -5 dB at 8 GHz) --> pads --> 100 ohm receiver
 ck8_p/n --> ckbuf_dcc (6-bit DAC) --> ck8 --> div2 x 4 --> ck4, ck2, ck1, ck500
-ck8 --> duty_filter --> strongarm (5-bit trim) --> cmp_out
+ck8 --> duty_filter --> strongarm (trim_decode: 5-bit code to 15 units a side) --> cmp_out
 iref --> bias --> vb_cml, vb_drv, vb_dac
 ```
 
@@ -154,7 +154,7 @@ at the crossed corners; neither is part of CI.
 
 | Path | Contents |
 |---|---|
-| `xschem/cells/` | the 11 leaf cells, one schematic each |
+| `xschem/cells/` | the 12 leaf cells, one schematic each |
 | `xschem/symbols/` | the project's `nmos_lvt` and `pmos_lvt` symbols |
 | `spice/` | the levels above the leaf cells: `tree8to2`, `clockpath`, `finalstage`, `dccsense`, `tx16_analog` |
 | `rtl/` | the synthesisable logic, `tx16_logic` and its blocks |
