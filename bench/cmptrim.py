@@ -1,7 +1,6 @@
-#!/usr/bin/env python3
 """tx16 cmptrim: the comparator's flip point at every trim, nominal and over fixed-seed mismatch."""
 
-import argparse
+import resource
 import sys
 from collections.abc import Mapping
 from dataclasses import dataclass
@@ -13,7 +12,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-import dcc  # noqa: E402
 import lane  # noqa: E402
 from tx16 import spice  # noqa: E402
 
@@ -39,9 +37,10 @@ SETTLED = 10e-6
 ENABLE_OHM = 10000
 
 # the strobe of the dcc bench's detector sessions
-STROBE_PERIOD = dcc.STROBE_PERIOD
-STROBE_HIGH = dcc.STROBE_HIGH
-STROBE_EDGE = dcc.STROBE_EDGE
+# the dcc bench's detector strobe
+STROBE_PERIOD = 0.5e-9
+STROBE_HIGH = 0.25e-9
+STROBE_EDGE = 15e-12
 FIRST_EDGE = 0.1e-9
 # op and on must have parted just before the strobe falls; cmp_out is read later, from the latch,
 # because within microvolts of the flip point it followed them only after 0.24 ns at ss with wire 2
@@ -237,6 +236,7 @@ class Curve:
     after_low: tuple
     after_high: tuple
     strobes: int = 0
+    cpu: float = 0.0
 
     @property
     def step(self):
@@ -431,13 +431,20 @@ class Strobes:
             self.session = None
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def measured(vdd, netlist, folder, name, procedure):
+    before = cpu_seconds()
     strobes = Strobes(vdd, netlist, folder, name)
     try:
         curve = procedure(strobes.decide)
     finally:
         strobes.close()
     curve.strobes = strobes.strobed
+    curve.cpu = cpu_seconds() - before
     return curve
 
 
@@ -447,7 +454,7 @@ def trim_curve(vdd, netlist, folder):
 
 
 def seed_trim(vdd, netlist, folder, nominal, name="seed"):
-    """A mismatched comparator's Curve (netlist from dcc.mismatched), predicted from the nominal one and verified."""
+    """A mismatched comparator's Curve, predicted from the nominal one and verified."""
     return measured(vdd, netlist, folder, name, lambda decide: seed_curve(decide, nominal))
 
 
@@ -481,69 +488,3 @@ def reach(flips):
 
 def seed_figures(curve, step):
     return reversals(curve.flips), largest_step_ratio(curve.flips, step), curve.memory, reach(curve.flips)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--seeds", type=int, nargs="*", default=list(dcc.SEEDS))
-    parser.add_argument("--no-delay", action="store_true")
-    args = parser.parse_args(argv)
-    vdd, avt_mv = dcc.environment()
-    folder = spice.workdir()
-    netlist = dcc.resolved(spice.cell_netlist())
-
-    nominal = trim_curve(vdd, netlist, folder)
-    step = nominal.step
-    nominal_cpu = dcc.cpu_seconds()
-    for trim in TRIMS:
-        low, high = nominal.flips[trim]
-        print(f"nominal trim {trim:+d}: flip {middle((low, high)) * 1e3:+.3f} mV "
-              f"({low * 1e3:+.3f} to {high * 1e3:+.3f})", file=sys.stderr)
-    first_up, last_up, first_down, last_down = compression(nominal.flips)
-    print(f"step_mv = {step * 1e3:.4f}")
-    print(f"offset_mv = {-middle(nominal.flips[0]) * 1e3:.4f}")
-    print(f"first_step_pos = {first_up:.3f}")
-    print(f"last_step_pos = {last_up:.3f}")
-    print(f"first_step_neg = {first_down:.3f}")
-    print(f"last_step_neg = {last_down:.3f}")
-    print(f"nominal_reversals = {reversals(nominal.flips)}")
-    print(f"nominal_largest_step_ratio = {largest_step_ratio(nominal.flips, step):.3f}")
-    print(f"nominal_memory_mv = {nominal.memory * 1e3:.4f}")
-    print(f"nominal_strobes = {nominal.strobes}")
-    print(f"nominal_cpu_s = {nominal_cpu:.1f}")
-    if not args.no_delay:
-        for trim, (rise, fall) in delays(vdd, netlist, folder, nominal).items():
-            print(f"delay_{'m' if trim < 0 else 'p'}{abs(trim)}_ps = {max(rise, fall) * 1e12:.2f}")
-
-    results = []
-    seed_cpu = 0.0
-    for seed in args.seeds:
-        before = dcc.cpu_seconds()
-        text, _ = dcc.mismatched(netlist, dcc.MISMATCHED, avt_mv, np.random.default_rng(seed).standard_normal)
-        curve = seed_trim(vdd, text, folder, nominal, f"seed{seed}_")
-        used = dcc.cpu_seconds() - before
-        seed_cpu += used
-        figures = seed_figures(curve, step)
-        results.append(figures)
-        print(f"seed {seed}: reversals {figures[0]}, largest step {figures[1]:.3f} of nominal, memory "
-              f"{figures[2] * 1e3:+.3f} mV, offset {-middle(curve.flips[0]) * 1e3:+.2f} mV, {curve.strobes} strobes, "
-              f"{used:.1f} cpu s", file=sys.stderr)
-        print(f"seed {seed} flips (mV): " + " ".join(f"{middle(curve.flips[trim]) * 1e3:.2f}" for trim in TRIMS),
-              file=sys.stderr)
-    if results:
-        print(f"seeds = {len(results)}")
-        print(f"reversals = {max(figure[0] for figure in results)}")
-        print(f"largest_step_ratio = {max(figure[1] for figure in results):.3f}")
-        print(f"memory_mv = {max(abs(figure[2]) for figure in results) * 1e3:.4f}")
-        print(f"reach_mv = {min(figure[3] for figure in results) * 1e3:.3f}")
-        print(f"seed_cpu_s = {seed_cpu / len(results):.1f}")
-    print(f"cpu_s = {dcc.cpu_seconds():.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError, KeyError) as error:
-        print(f"cmptrim failed: {error}", file=sys.stderr)
-        sys.exit(1)

@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import cmptrim  # noqa: E402
 import lane  # noqa: E402
 import transistor_search  # noqa: E402
 from tx16 import built, measure, spice  # noqa: E402
@@ -612,31 +613,100 @@ def buffer_correction(transfer, nominal_weights, weights, nominal, seed):
 
 # detector and comparator with mismatch
 
+def decoder_deck(vdd, netlist, codes):
+    """trim_decode alone, its trim pins through the control source resistance, an operating point at each code."""
+    lines = ["tx16 dcc: trim decoder levels", spice.corner_header(), netlist,
+             f".param supply={vdd}", "vdd vdd 0 {supply}"]
+    lines += lane.code_sources("trim", 5, 0, vdd)
+    lines += ["xdecode trim0 trim1 trim2 trim3 trim4 " + " ".join(cmptrim.ENABLES) + " vdd 0 trim_decode",
+              f".option {spice.SOLVER}", ".control"]
+    for code in codes:
+        lines += [f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0:.6g}" for bit in range(5)]
+        lines += ["op", f"echo levels {code} " + " ".join(f"$&v({line})" for line in cmptrim.ENABLES)]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def decoder_levels(text, codes):
+    """Enable line levels (V) by code from the echoed lines of decoder_deck()'s log."""
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["levels"]:
+            continue
+        if len(fields) != 2 + len(cmptrim.ENABLES):
+            raise spice.SimulationError(f"unreadable decoder levels '{line.strip()}'")
+        try:
+            found[int(fields[1])] = [float(value) for value in fields[2:]]
+        except ValueError:
+            raise spice.SimulationError(f"unreadable decoder levels '{line.strip()}'") from None
+    missing = sorted(set(codes) - set(found))
+    if missing:
+        raise spice.SimulationError(f"no decoder levels at codes {missing}")
+    return found
+
+
+def signed_trim(code):
+    """The signed trim of a sign-magnitude cmp_trim code."""
+    return -(code & 15) if code & 16 else code & 15
+
+
+def decoder_check(vdd, netlist, folder):
+    """trim_decode's lines at every cmp_trim code, which must be those the detector sessions drive.
+
+    The detector sessions drive strongarm's enable lines from sources in
+    place of the decoder, because the decoder's 188 devices tripled the
+    cost of every strobe; this check makes a decoder that differs from the
+    thermometer code fail the bench. A line counts as low under a tenth of
+    vdd and as high above nine tenths.
+    """
+    codes = range(32)
+    text = spice.run(decoder_deck(vdd, netlist, codes), "decoder", folder)
+    levels = decoder_levels(text, codes)
+    for code in codes:
+        expected = cmptrim.enable_levels(signed_trim(code), vdd)
+        wrong = [line for line, value, want in zip(cmptrim.ENABLES, levels[code], expected)
+                 if abs(value - want) > 0.1 * vdd]
+        if wrong:
+            raise ValueError(f"trim_decode at code {code}: {', '.join(wrong)} not at the thermometer level")
+    return len(codes)
+
+
+SENSE = """.subckt sense ck8 ck8b cal_short cmp_clk {enables} cmp_out vdd vss
+xfilter ck8 ck8b cal_short fp fn vdd vss duty_filter
+xcmp fp fn cmp_clk {enables} cmp_out vdd vss strongarm
+.ends sense"""
+
+
 def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
     """Duty filter, short and comparator fed with ck8 and ck8b means that differ by difference.
 
     The means come through 100 ohm onto the 60 fF of the ck8 net, and the
     filter starts at its steady state for them. The filter's ripple (under
     0.3 mV) is left out, which lets the solver take steps as long as step
-    between strobes.
+    between strobes. The comparator's enable lines come from sources through
+    the decoder's output resistance, at the levels that decoder_check() holds
+    the decoder to.
     """
     means = (vdd + difference) / 2, (vdd - difference) / 2
     if min(means) < 0:
         raise ValueError(f"detector difference {difference:.4f} V is out of reach")
     stop = strobes[-1] + DECISION_DELAY + 5e-12
-    lines = ["tx16 dcc: detector decision", spice.corner_header(), netlist, spice.level("dccsense")]
+    enables = " ".join(cmptrim.ENABLES)
+    lines = ["tx16 dcc: detector decision", spice.corner_header(), netlist, SENSE.format(enables=enables)]
     lines += [f".param supply={vdd}", "vdd vdd 0 {supply}",
               f"vck8 ck8_src 0 {means[0]:.6g}", f"rck8 ck8_src ck8 {CLOCK_SOURCE_OHM}",
               f"vck8b ck8b_src 0 {means[1]:.6g}", f"rck8b ck8b_src ck8b {CLOCK_SOURCE_OHM}",
               "cck8 ck8 0 60f", "cck8b ck8b 0 60f"]
-    lines += lane.code_sources("trim", 5, lane.trim_bits(trim), vdd)
+    for line, level in zip(cmptrim.ENABLES, cmptrim.enable_levels(trim, vdd)):
+        lines += [f"v{line} {line}_src 0 {level:.6g}", f"r{line} {line}_src {line} {cmptrim.ENABLE_OHM}"]
     lines += lane.static_source("short", "cal_short", vdd if cal_short else 0)
     points = [(0, 0)]
     for edge in strobes:
         points += [(edge, 0), (edge + STROBE_EDGE, vdd), (edge + STROBE_HIGH, vdd),
                    (edge + STROBE_HIGH + STROBE_EDGE, 0)]
     lines += [f"vstrobe cmp_clk_src 0 {lane.pwl(points)}", f"rstrobe cmp_clk_src cmp_clk {lane.DATA_SOURCE_OHM}"]
-    lines += ["xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
+    lines += [f"xsense ck8 ck8b cal_short cmp_clk {enables} cmp_out vdd 0 sense",
               f"ccmp cmp_out 0 {lane.LOGIC_LOAD}"]
     nodes = transistor_search.filter_start(means, {}, cal_short)
     lines += [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in nodes.items())]
@@ -675,9 +745,8 @@ class Detector:
     def decide(self, session, strobes, used, trim, label):
         if used:
             session.run_to(strobes[used] + DECISION_DELAY)
-            for bit in range(5):
-                level = self.vdd if (lane.trim_bits(trim) >> bit) & 1 else 0
-                session.command(f"alter vtrim{bit} dc = {level:.6g}")
+            for line, level in zip(cmptrim.ENABLES, cmptrim.enable_levels(trim, self.vdd)):
+                session.command(f"alter v{line} dc = {level:.6g}")
         edge = strobes[used + 1]
         session.run_to(edge + READ_DELAY)
         decision = self.early_decision(session, edge + READ_DELAY)
@@ -1211,12 +1280,14 @@ def logic_runs(logic, composed, decisions, errors):
     return runs
 
 
-def run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic, errors=None):
-    """One seed: its composed transfers, then the logic over the input grid at both edge limits on its detector.
+def run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic, trim_nominal, errors=None):
+    """One seed: its composed transfers, its comparator's trim curve, then the logic over the input grid at both
+    edge limits on its detector.
 
     The first run is at -8 % with the faster edge.
     """
     text, seed_folder, composed = seed_transfers(seed, vdd, avt_mv, netlist, nominal, folder)
+    curve = cmptrim.seed_trim(vdd, text, seed_folder, trim_nominal, "trim")
     detector = Detector(vdd, text, seed_folder, "detector")
     decisions = Decisions(detector.high)
     try:
@@ -1224,7 +1295,26 @@ def run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic, errors=None):
     finally:
         detector.close()
     result = {edge: edge_figures(composed[edge], runs[edge], decisions) for edge in composed}
-    return result, runs, composed, detector.strobed
+    return result, runs, composed, detector.strobed, curve
+
+
+def trim_summary(nominal, curves):
+    """Trim figures over the seeds' curves against the nominal curve's mean step.
+
+    The reversals add up over the seeds; the largest step, the memory (by
+    size, the nominal comparator's too) and the reach take the worst seed.
+    """
+    if not curves:
+        raise ValueError("no seed's trim curve")
+    step = nominal.step
+    figures = [cmptrim.seed_figures(curve, step) for curve in curves]
+    return {
+        "trim_step_mv": step * 1e3,
+        "trim_reversals": sum(figure[0] for figure in figures),
+        "trim_largest_step": max(figure[1] for figure in figures),
+        "cmp_memory_mv": max([abs(figure[2]) for figure in figures] + [abs(nominal.memory)]) * 1e3,
+        "trim_reach_mv": min(figure[3] for figure in figures) * 1e3,
+    }
 
 
 def main():
@@ -1235,19 +1325,33 @@ def main():
     logic = Logic(built.dcc(ROOT), Path(folder) / "logic")
     netlist = resolved(spice.cell_netlist())
 
+    decoded = decoder_check(vdd, netlist, folder)
     weights, voltages = unit_weights(vdd, netlist, folder, "nominal")
     transfers = nominal_transfers(vdd, netlist, weights, folder)
     nominal = (weights, voltages, transfers, alone_runs(vdd, netlist, folder))
     transfer_cpu = cpu_seconds()
+    trim_nominal = cmptrim.trim_curve(vdd, netlist, folder)
+    delays = cmptrim.delays(vdd, netlist, folder, trim_nominal)
+    trim_cpu = cpu_seconds() - transfer_cpu
 
     results = []
     offsets = []
     gains = []
     extrapolated = 0
     strobes = 0
+    curves = []
     for seed in SEEDS:
-        result, runs, composed, strobed = run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic)
+        before = cpu_seconds()
+        result, runs, composed, strobed, curve = run_seed(seed, vdd, avt_mv, netlist, nominal, folder, logic,
+                                                           trim_nominal)
         results.append(result)
+        curves.append(curve)
+        trim_cpu += curve.cpu
+        reversed_steps, largest, memory, reach = cmptrim.seed_figures(curve, trim_nominal.step)
+        print(f"seed {seed}: trim offset {-cmptrim.middle(curve.flips[0]) * 1e3:+.2f} mV, reversals "
+              f"{reversed_steps}, largest step {largest:.3f} of nominal, memory {memory * 1e3:+.3f} mV, trim reach "
+              f"{reach * 1e3:.2f} mV, {curve.strobes} trim strobes, {cpu_seconds() - before:.1f} cpu s",
+              file=sys.stderr)
         offsets.append(abs(composed[EDGES[0]].offset[0]))
         gains.append(composed[EDGES[0]].gain)
         strobes += strobed
@@ -1265,6 +1369,8 @@ def main():
         print(f"seed {seed}: {strobed} strobes, {logic.runs} logic runs so far", file=sys.stderr)
 
     figures = summary(results)
+    trims = trim_summary(trim_nominal, curves)
+    first_up, _, first_down, _ = cmptrim.compression(trim_nominal.flips)
     print(f"residual_pct = {figures['residual_pct']:.4f}")
     print(f"range_pct = {figures['range_pct']:.3f}")
     print(f"range_flags = {figures['range_flags']}")
@@ -1277,6 +1383,14 @@ def main():
         print(f"residual_{label}_pct = {max(result[edge][0]['residual'] for result in results):.4f}")
         print(f"range_{label}_pct = {min(min(result[edge][1:3]) for result in results):.3f}")
     print(f"detector_error_pct = {figures['detector_error_pct']:.4f}")
+    print(f"trim_reversals = {trims['trim_reversals']}")
+    print(f"trim_largest_step = {trims['trim_largest_step']:.3f}")
+    print(f"trim_step_mv = {trims['trim_step_mv']:.4f}")
+    print(f"trim_first_step = {max(first_up, first_down):.3f}")
+    print(f"trim_reach_mv = {trims['trim_reach_mv']:.3f}")
+    print(f"cmp_memory_mv = {trims['cmp_memory_mv']:.4f}")
+    print(f"cmp_delay_ps = {max(max(times) for times in delays.values()) * 1e12:.1f}")
+    print(f"decoder_codes = {decoded}")
     print(f"buffer_offset_pct = {max(offsets):.3f}")
     print(f"buffer_gain_min = {min(gains):.3f}")
     print(f"buffer_gain_max = {max(gains):.3f}")
@@ -1286,6 +1400,8 @@ def main():
     print(f"logic_runs = {logic.runs}")
     print(f"logic_cpu_s = {logic.cpu:.1f}")
     print(f"transfer_cpu_s = {transfer_cpu:.1f}")
+    print(f"trim_strobes = {trim_nominal.strobes + sum(curve.strobes for curve in curves)}")
+    print(f"trim_cpu_s = {trim_cpu:.1f}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     return 0
 

@@ -204,7 +204,7 @@ class StandIn:
         raise spice.SimulationError(f"{name}: no option set converged: " + "; ".join(failures))
 
     def close(self):
-        for session, _ in self.sessions.values():
+        for session, _, _ in self.sessions.values():
             session.close()
         self.sessions = {}
 
@@ -219,21 +219,23 @@ class StandIn:
             self.trace.append({**step, "high": high, "strobed": False})
             return high
 
-        # a session stays open for later strobes at its code and short, with the trim lines changed
+        # a session stays open for later strobes at its code and short, with the trim lines changed;
+        # trim_decode takes up to 0.27 ns to settle (ss, wire 2), so the strobe after a change is let pass
         key = (code, cal_short)
-        session, strobe = self.sessions.pop(key, (None, SESSION_STROBES))
-        if strobe >= SESSION_STROBES:
+        session, strobe, used = self.sessions.pop(key, (None, SESSION_STROBES, trim))
+        if strobe + 1 >= SESSION_STROBES:
             if session:
                 session.close()
             if len(self.sessions) >= OPEN_SESSIONS:
                 oldest = next(iter(self.sessions))
                 self.sessions.pop(oldest)[0].close()
             session, strobe = self.open(code, trim, cal_short), 1
-        else:
+        elif trim != used:
             for bit in range(5):
                 level = self.vdd if (trim_bits(trim) >> bit) & 1 else 0
                 session.command(f"alter vtrim{bit} dc = {level:.6g}")
-        self.sessions[key] = (session, strobe + 1)
+            strobe += 1
+        self.sessions[key] = (session, strobe + 1, trim)
         edge = self.strobe_time(strobe)
         session.run_to(edge + DECISION_DELAY)
         decision = session.measure(f"meas tran decision find v(cmp_out) at={edge + DECISION_DELAY:.6e}")

@@ -381,7 +381,8 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch, tmp_path):
         completed.append(seed)
         composed = SimpleNamespace(gain=1.0, offset=(0.0, 0.0), extrapolated=[])
         worst = {"residual": 0.5, "error": -8.0, "codes": (40, 41), "trims": (0, 0)}
-        return {10e-12: (worst, *record(0.5, 12, 12)[1:])}, {10e-12: {}}, {dcc.EDGES[0]: composed}, 0
+        return ({10e-12: (worst, *record(0.5, 12, 12)[1:])}, {10e-12: {}}, {dcc.EDGES[0]: composed}, 0,
+                straight_curve())
 
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(dcc.built, "dcc", lambda root: tmp_path / "Vdcc_tb")
@@ -392,6 +393,9 @@ def test_a_crashed_seed_fails_the_bench(monkeypatch, tmp_path):
     monkeypatch.setattr(dcc, "unit_weights", lambda *args: ({}, {}))
     monkeypatch.setattr(dcc, "nominal_transfers", lambda *args: {})
     monkeypatch.setattr(dcc, "alone_runs", lambda *args: {})
+    monkeypatch.setattr(dcc, "decoder_check", lambda *args: 32)
+    monkeypatch.setattr(dcc.cmptrim, "trim_curve", lambda *args: straight_curve())
+    monkeypatch.setattr(dcc.cmptrim, "delays", lambda *args: {})
     monkeypatch.setattr(dcc, "run_seed", run_seed)
     with pytest.raises(spice.SimulationError):
         dcc.main()
@@ -494,3 +498,106 @@ def test_buffer_correction_takes_out_the_dac_part():
     assert composed.duty(0.0, 48) - composed.duty(0.0, 16) == pytest.approx(
         1.1 * (plain.duty(0.0, 48) - plain.duty(0.0, 16)))
     assert composed.duty(0.0, 32) == pytest.approx(plain.duty(0.0, 32) + 0.25)
+
+
+# trim decoder and trim figures
+
+def decoder_log(levels):
+    return "\n".join(f"levels {code} " + " ".join(f"{value:.6g}" for value in values)
+                     for code, values in levels.items())
+
+
+def thermometer(vdd=0.7):
+    return {code: dcc.cmptrim.enable_levels(dcc.signed_trim(code), vdd) for code in range(32)}
+
+
+def test_signed_trim_of_sign_magnitude_codes():
+    assert [dcc.signed_trim(code) for code in (0, 5, 15, 16, 21, 31)] == [0, 5, 15, 0, -5, -15]
+
+
+def test_decoder_levels_read_every_code():
+    levels = thermometer()
+    found = dcc.decoder_levels(decoder_log(levels), range(32))
+    assert sorted(found) == list(range(32))
+    assert all(found[code] == pytest.approx(levels[code]) for code in range(32))
+
+
+@pytest.mark.parametrize("garble", ["missing", "short", "text"])
+def test_decoder_levels_fail_on_a_missing_or_garbled_line(garble):
+    text = decoder_log(thermometer())
+    if garble == "missing":
+        text = text.replace("levels 7 ", "levelz 7 ")
+    elif garble == "short":
+        text = text.replace("levels 7 0 ", "levels 7 ")
+    else:
+        text = text.replace("levels 7 0 ", "levels 7 nan0x ")
+    with pytest.raises(spice.SimulationError):
+        dcc.decoder_levels(text, range(32))
+
+
+@pytest.mark.parametrize("fault", [None, "swapped", "stuck", "sign"])
+def test_decoder_check_holds_the_decoder_to_the_thermometer(monkeypatch, signoff_files, fault):
+    tmp_path = signoff_files
+    levels = thermometer()
+    if fault == "swapped":
+        levels[3][0], levels[3][15] = levels[3][15], levels[3][0]
+    elif fault == "stuck":
+        levels[12][11] = 0.7
+    elif fault == "sign":
+        levels[21] = levels[5]
+    monkeypatch.setattr(dcc.spice, "run", lambda deck, name, folder: decoder_log(levels))
+    if fault is None:
+        assert dcc.decoder_check(0.7, "", tmp_path) == 32
+    else:
+        with pytest.raises(ValueError):
+            dcc.decoder_check(0.7, "", tmp_path)
+
+
+def test_decoder_deck_sets_every_code(signoff_files):
+    deck = dcc.decoder_deck(0.7, "* cells", range(32))
+    assert deck.count("\nop\n") == 32
+    assert "alter vtrim4 dc = 0.7" in deck and "trim_decode" in deck
+    assert deck.count("echo levels") == 32
+
+
+def test_detector_deck_drives_the_enables_of_its_trim(signoff_files):
+    deck = dcc.detector_deck(0.7, "* cells", 0.0, -3, False, [0.05e-9, 0.55e-9], 5e-12)
+    levels = {line.split()[0][1:]: float(line.split()[3]) for line in deck.splitlines()
+              if line.startswith(("vpos_b", "vneg_b"))}
+    assert [name for name, level in levels.items() if level == 0] == ["neg_b1", "neg_b2", "neg_b3"]
+    assert "trim_decode" not in deck and "xcmp fp fn cmp_clk pos_b1" in deck
+
+
+def curve(centres, memory=0.0):
+    flips = {trim: (centre - 0.02e-3, centre + 0.02e-3) for trim, centre in zip(dcc.cmptrim.TRIMS, centres)}
+    zero = flips[0]
+    return dcc.cmptrim.Curve(flips, (zero[0] + memory / 2, zero[1] + memory / 2),
+                             (zero[0] - memory / 2, zero[1] - memory / 2))
+
+
+def straight_curve(step=2.0e-3, offset=0.0, memory=0.0):
+    return curve([offset - trim * step for trim in dcc.cmptrim.TRIMS], memory)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trim_summary_adds_reversals_and_takes_the_worst_seed(order):
+    nominal = straight_curve()
+    bent = [-trim * 2.0e-3 for trim in dcc.cmptrim.TRIMS]
+    bent[20] = bent[19] + 0.5e-3
+    large = [-trim * 2.0e-3 for trim in dcc.cmptrim.TRIMS]
+    for index in range(5, 31):
+        large[index] -= 4.0e-3
+    seeds = [curve(bent), straight_curve(offset=3e-3, memory=-0.3e-3), curve(large)][::order]
+    figures = dcc.trim_summary(nominal, seeds)
+    assert figures["trim_reversals"] == 1
+    assert figures["trim_largest_step"] == pytest.approx((6.0e-3 + 0.04e-3) / 2.0e-3, rel=1e-3)
+    assert figures["cmp_memory_mv"] == pytest.approx(0.3)
+    assert figures["trim_step_mv"] == pytest.approx(2.0)
+    assert figures["trim_reach_mv"] == pytest.approx(30.0 - 3.0 - 0.02, rel=1e-3)
+
+
+def test_trim_summary_counts_the_nominal_memory_and_needs_a_seed():
+    figures = dcc.trim_summary(straight_curve(memory=0.8e-3), [straight_curve()])
+    assert figures["cmp_memory_mv"] == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        dcc.trim_summary(straight_curve(), [])

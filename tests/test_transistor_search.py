@@ -44,3 +44,39 @@ def test_search_deck_strobes_the_comparator(signoff_files):
     strobe = [line for line in deck.splitlines() if line.startswith("vstrobe ")]
     assert len(strobe) == 1 and "pwl(" in strobe[0] and "2.500000e-10" in strobe[0]
     assert "vtrim4 trim4_src 0 0.7" in deck
+
+
+class RecordingSession:
+    def __init__(self):
+        self.commands = []
+        self.reads = []
+
+    def command(self, line):
+        self.commands.append(line)
+
+    def run_to(self, when):
+        pass
+
+    def measure(self, line):
+        when = float(line.split("at=")[1])
+        self.reads.append((line.split()[2], when))
+        return VDD if "decision" in line else 0.0
+
+    def close(self):
+        pass
+
+
+def test_a_trim_change_lets_the_next_strobe_pass(tmp_path):
+    stand_in = search.StandIn(VDD, 0.42, folder=tmp_path)
+    stand_in.means = {40: (0.3501, 0.3499)}
+    session = RecordingSession()
+    stand_in.open = lambda code, trim, cal_short: session
+    stand_in(40, 0, False)
+    stand_in.decided.clear()
+    stand_in(40, 0, False)
+    stand_in.decided.clear()
+    stand_in(40, 5, False)
+    reads = [when for name, when in session.reads if name == "decision"]
+    strobes = [stand_in.strobe_time(index) + search.DECISION_DELAY for index in (1, 2, 4)]
+    assert reads == pytest.approx(strobes)
+    assert sum("alter vtrim" in line for line in session.commands) == 5
