@@ -19,31 +19,79 @@ C {opin.sym} -580 20 0 0 {name=p11 lab=ck8b}
 C {iopin.sym} -580 80 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -580 120 0 0 {name=p13 lab=vss}
 T {input inverters} -400 -480 0 0 0.3 0.3 {}
-T {6/8 fins, square the 10 to 25 ps input edges so the step does not depend on them} -400 -450 0 0 0.2 0.2 {}
-C {pmos_lvt.sym} -300 -300 0 0 {name=Nrx_p_p nfin=8}
-C {nmos_lvt.sym} -300 -180 0 0 {name=Nrx_p_n nfin=6}
+T {three 16/12-fin inverters a side; the third drives the pair with an edge that no longer follows the 10 to 25 ps source edge} -400 -450 0 0 0.2 0.2 {}
+C {pmos_lvt.sym} -300 -300 0 0 {name=Nrx_p_p nfin=16}
+C {nmos_lvt.sym} -300 -180 0 0 {name=Nrx_p_n nfin=12}
 N -320 -300 -320 -240 {lab=ck8_p}
 N -320 -240 -320 -180 {lab=ck8_p}
-N -280 -270 -280 -240 {lab=rx_n}
-N -280 -240 -280 -210 {lab=rx_n}
+N -280 -270 -280 -240 {lab=sq_p1}
+N -280 -240 -280 -210 {lab=sq_p1}
 C {lab_pin.sym} -320 -240 0 0 {name=l350 lab=ck8_p}
-C {lab_pin.sym} -280 -240 0 1 {name=l351 lab=rx_n}
+C {lab_pin.sym} -280 -240 0 1 {name=l351 lab=sq_p1}
 C {lab_pin.sym} -280 -330 0 1 {name=l352 lab=vdd}
 C {lab_pin.sym} -280 -300 0 1 {name=l353 lab=vdd}
 C {lab_pin.sym} -280 -180 0 1 {name=l354 lab=vss}
 C {lab_pin.sym} -280 -150 0 1 {name=l355 lab=vss}
-C {pmos_lvt.sym} -300 -60 0 0 {name=Nrx_n_p nfin=8}
-C {nmos_lvt.sym} -300 60 0 0 {name=Nrx_n_n nfin=6}
+C {pmos_lvt.sym} -180 -300 0 0 {name=Nrx_p2_p nfin=16}
+C {nmos_lvt.sym} -180 -180 0 0 {name=Nrx_p2_n nfin=12}
+N -200 -300 -200 -240 {lab=sq_p1}
+N -200 -240 -200 -180 {lab=sq_p1}
+N -160 -270 -160 -240 {lab=sq_p2}
+N -160 -240 -160 -210 {lab=sq_p2}
+C {lab_pin.sym} -200 -240 0 0 {name=l362 lab=sq_p1}
+C {lab_pin.sym} -160 -240 0 1 {name=l363 lab=sq_p2}
+C {lab_pin.sym} -160 -330 0 1 {name=l364 lab=vdd}
+C {lab_pin.sym} -160 -300 0 1 {name=l365 lab=vdd}
+C {lab_pin.sym} -160 -180 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} -160 -150 0 1 {name=l367 lab=vss}
+C {pmos_lvt.sym} -60 -300 0 0 {name=Nrx_p3_p nfin=16}
+C {nmos_lvt.sym} -60 -180 0 0 {name=Nrx_p3_n nfin=12}
+N -80 -300 -80 -240 {lab=sq_p2}
+N -80 -240 -80 -180 {lab=sq_p2}
+N -40 -270 -40 -240 {lab=rx_n}
+N -40 -240 -40 -210 {lab=rx_n}
+C {lab_pin.sym} -80 -240 0 0 {name=l368 lab=sq_p2}
+C {lab_pin.sym} -40 -240 0 1 {name=l369 lab=rx_n}
+C {lab_pin.sym} -40 -330 0 1 {name=l370 lab=vdd}
+C {lab_pin.sym} -40 -300 0 1 {name=l371 lab=vdd}
+C {lab_pin.sym} -40 -180 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} -40 -150 0 1 {name=l373 lab=vss}
+C {pmos_lvt.sym} -300 -60 0 0 {name=Nrx_n_p nfin=16}
+C {nmos_lvt.sym} -300 60 0 0 {name=Nrx_n_n nfin=12}
 N -320 -60 -320 0 {lab=ck8_n}
 N -320 0 -320 60 {lab=ck8_n}
-N -280 -30 -280 0 {lab=rx_p}
-N -280 0 -280 30 {lab=rx_p}
+N -280 -30 -280 0 {lab=sq_n1}
+N -280 0 -280 30 {lab=sq_n1}
 C {lab_pin.sym} -320 0 0 0 {name=l356 lab=ck8_n}
-C {lab_pin.sym} -280 0 0 1 {name=l357 lab=rx_p}
+C {lab_pin.sym} -280 0 0 1 {name=l357 lab=sq_n1}
 C {lab_pin.sym} -280 -90 0 1 {name=l358 lab=vdd}
 C {lab_pin.sym} -280 -60 0 1 {name=l359 lab=vdd}
 C {lab_pin.sym} -280 60 0 1 {name=l360 lab=vss}
 C {lab_pin.sym} -280 90 0 1 {name=l361 lab=vss}
+C {pmos_lvt.sym} -180 -60 0 0 {name=Nrx_n2_p nfin=16}
+C {nmos_lvt.sym} -180 60 0 0 {name=Nrx_n2_n nfin=12}
+N -200 -60 -200 0 {lab=sq_n1}
+N -200 0 -200 60 {lab=sq_n1}
+N -160 -30 -160 0 {lab=sq_n2}
+N -160 0 -160 30 {lab=sq_n2}
+C {lab_pin.sym} -200 0 0 0 {name=l374 lab=sq_n1}
+C {lab_pin.sym} -160 0 0 1 {name=l375 lab=sq_n2}
+C {lab_pin.sym} -160 -90 0 1 {name=l376 lab=vdd}
+C {lab_pin.sym} -160 -60 0 1 {name=l377 lab=vdd}
+C {lab_pin.sym} -160 60 0 1 {name=l378 lab=vss}
+C {lab_pin.sym} -160 90 0 1 {name=l379 lab=vss}
+C {pmos_lvt.sym} -60 -60 0 0 {name=Nrx_n3_p nfin=16}
+C {nmos_lvt.sym} -60 60 0 0 {name=Nrx_n3_n nfin=12}
+N -80 -60 -80 0 {lab=sq_n2}
+N -80 0 -80 60 {lab=sq_n2}
+N -40 -30 -40 0 {lab=rx_p}
+N -40 0 -40 30 {lab=rx_p}
+C {lab_pin.sym} -80 0 0 0 {name=l380 lab=sq_n2}
+C {lab_pin.sym} -40 0 0 1 {name=l381 lab=rx_p}
+C {lab_pin.sym} -40 -90 0 1 {name=l382 lab=vdd}
+C {lab_pin.sym} -40 -60 0 1 {name=l383 lab=vdd}
+C {lab_pin.sym} -40 60 0 1 {name=l384 lab=vss}
+C {lab_pin.sym} -40 90 0 1 {name=l385 lab=vss}
 T {receiver and edge shaper} 0 -480 0 0 0.3 0.3 {}
 T {the DAC units pull on shape_n and shape_p, so the step is their current against the tail current into a fixed load capacitance} 0 -450 0 0 0.2 0.2 {}
 C {res.sym} 100 -300 0 0 {name=Rshape_p value="\{250*rscale\}"}
@@ -51,9 +99,9 @@ C {res.sym} 300 -300 0 0 {name=Rshape_n value="\{250*rscale\}"}
 T {250 ohm, 0.2 V swing, low enough that the steering devices stay near saturation at ss} 340 -340 0 0 0.2 0.2 {}
 N 100 -330 300 -330 {lab=vdd}
 C {lab_pin.sym} 100 -330 0 0 {name=l1 lab=vdd}
-C {nmos_lvt.sym} 80 -180 0 0 {name=Nin_n nfin=64}
-C {nmos_lvt.sym} 280 -180 0 0 {name=Nin_p nfin=64}
-T {64 fins, fully switched by the squared input} 340 -220 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 80 -180 0 0 {name=Nin_n nfin=128}
+C {nmos_lvt.sym} 280 -180 0 0 {name=Nin_p nfin=128}
+T {128 fins, fully switched by the squared input; their threshold mismatch moves tail1 between the half periods} 340 -220 0 0 0.2 0.2 {}
 N 100 -270 100 -240 {lab=shape_p}
 N 100 -240 100 -210 {lab=shape_p}
 N 300 -270 300 -240 {lab=shape_n}
@@ -70,39 +118,39 @@ N 100 -150 100 -120 {lab=tail1}
 N 100 -120 200 -120 {lab=tail1}
 N 200 -120 300 -120 {lab=tail1}
 N 300 -150 300 -120 {lab=tail1}
-C {nmos_lvt.sym} 180 -90 0 0 {name=Ntail1 nfin=110}
-T {110 fins, 530 uA from vb_dac} 60 -40 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 180 -90 0 0 {name=Ntail1 nfin=55}
+T {55 fins, 270 uA from vb_dac} 60 -40 0 0 0.2 0.2 {}
 N 300 -120 460 -120 {lab=tail1}
-C {nmos_lvt.sym} 440 -90 0 0 {name=Ntail_unit[5:0] nfin=128}
-T {six copies of a thermometer unit, 270 uA of k vdd / R, a third of the tail} 300 -20 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 440 -90 0 0 {name=Ntail_unit[11:0] nfin=128}
+T {twelve copies of a thermometer unit, 540 uA of k vdd / R, two thirds of the tail, so the LSB stays within 5 % from ss to ff} 300 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 -90 0 0 {name=l340 lab=vb_unit}
 C {lab_pin.sym} 460 -90 0 1 {name=l341 lab=vss}
-N 460 -60 460 -40 {lab=tail_deg[5:0]}
-C {lab_pin.sym} 460 -50 0 1 {name=l342 lab=tail_deg[5:0]}
-C {res.sym} 460 -10 0 0 {name=Rtail_deg[5:0] value="\{3.125k*rscale\}"}
+N 460 -60 460 -40 {lab=tail_deg[11:0]}
+C {lab_pin.sym} 460 -50 0 1 {name=l342 lab=tail_deg[11:0]}
+C {res.sym} 460 -10 0 0 {name=Rtail_deg[11:0] value="\{3.125k*rscale\}"}
 C {lab_pin.sym} 460 20 0 0 {name=l343 lab=vss}
 C {lab_pin.sym} 160 -90 0 0 {name=l8 lab=vb_dac}
 C {lab_pin.sym} 200 -90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 200 -60 0 1 {name=l10 lab=vss}
-C {nmos_lvt.sym} -100 60 0 0 {name=Ncap_p nfin=880}
-C {nmos_lvt.sym} 100 60 0 0 {name=Ncap_n nfin=880}
-T {880-fin gate capacitors, about 55 fF that does not follow cscale, so the step holds from ss to ff} -140 120 0 0 0.2 0.2 {}
-C {lab_pin.sym} -120 60 0 0 {name=l11 lab=shape_p}
-C {lab_pin.sym} 80 60 0 0 {name=l12 lab=shape_n}
-N -80 30 -80 60 {lab=vss}
-N -80 60 -80 90 {lab=vss}
-C {lab_pin.sym} -80 90 0 1 {name=l13 lab=vss}
-N 120 30 120 60 {lab=vss}
-N 120 60 120 90 {lab=vss}
-C {lab_pin.sym} 120 90 0 1 {name=l14 lab=vss}
+C {nmos_lvt.sym} -100 260 0 0 {name=Ncap_p nfin=820}
+C {nmos_lvt.sym} 100 260 0 0 {name=Ncap_n nfin=820}
+T {820-fin gate capacitors; with the limiter gates they set the shaping time constant and so the LSB, and they do not follow cscale} -140 320 0 0 0.2 0.2 {}
+C {lab_pin.sym} -120 260 0 0 {name=l11 lab=shape_p}
+C {lab_pin.sym} 80 260 0 0 {name=l12 lab=shape_n}
+N -80 230 -80 260 {lab=vss}
+N -80 260 -80 290 {lab=vss}
+C {lab_pin.sym} -80 290 0 1 {name=l13 lab=vss}
+N 120 230 120 260 {lab=vss}
+N 120 260 120 290 {lab=vss}
+C {lab_pin.sym} 120 290 0 1 {name=l14 lab=vss}
 T {limiters} 500 -480 0 0 0.3 0.3 {}
-C {res.sym} 600 -300 0 0 {name=Rlim_p value="\{1.5k*rscale\}"}
-C {res.sym} 800 -300 0 0 {name=Rlim_n value="\{1.5k*rscale\}"}
+C {res.sym} 600 -300 0 0 {name=Rlim_p value="\{375*rscale\}"}
+C {res.sym} 800 -300 0 0 {name=Rlim_n value="\{375*rscale\}"}
 N 600 -330 800 -330 {lab=vdd}
 C {lab_pin.sym} 600 -330 0 0 {name=l18 lab=vdd}
-C {nmos_lvt.sym} 580 -180 0 0 {name=Nlim_n nfin=32}
-C {nmos_lvt.sym} 780 -180 0 0 {name=Nlim_p nfin=32}
-T {32 fins, 300 uA into 1.5 kohm, full switching on the offset shape swing} 520 -420 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 580 -180 0 0 {name=Nlim_n nfin=256}
+C {nmos_lvt.sym} 780 -180 0 0 {name=Nlim_p nfin=256}
+T {256 fins, 1.2 mA into 375 ohm; the area sets the offset against the shaped edge, the current keeps the output fast for narrow pulses} 520 -420 0 0 0.2 0.2 {}
 N 600 -270 600 -240 {lab=lim_p}
 N 600 -240 600 -210 {lab=lim_p}
 N 800 -270 800 -240 {lab=lim_n}
@@ -117,17 +165,17 @@ N 600 -150 600 -120 {lab=tail2}
 N 600 -120 700 -120 {lab=tail2}
 N 700 -120 800 -120 {lab=tail2}
 N 800 -150 800 -120 {lab=tail2}
-C {nmos_lvt.sym} 680 -90 0 0 {name=Ntail2 nfin=60}
+C {nmos_lvt.sym} 680 -90 0 0 {name=Ntail2 nfin=240}
 C {lab_pin.sym} 660 -90 0 0 {name=l25 lab=vb_dac}
 C {lab_pin.sym} 700 -90 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 700 -60 0 1 {name=l27 lab=vss}
-C {res.sym} 1000 -300 0 0 {name=Rlim2_p value="\{2.2k*rscale\}"}
-C {res.sym} 1200 -300 0 0 {name=Rlim2_n value="\{2.2k*rscale\}"}
+C {res.sym} 1000 -300 0 0 {name=Rlim2_p value="\{550*rscale\}"}
+C {res.sym} 1200 -300 0 0 {name=Rlim2_n value="\{550*rscale\}"}
 N 1000 -330 1200 -330 {lab=vdd}
 C {lab_pin.sym} 1000 -330 0 0 {name=l28 lab=vdd}
-C {nmos_lvt.sym} 980 -180 0 0 {name=Nlim2_n nfin=32}
-C {nmos_lvt.sym} 1180 -180 0 0 {name=Nlim2_p nfin=32}
-T {2.2 kohm, 0.45 V swing centred near the inverter threshold} 920 -420 0 0 0.2 0.2 {}
+C {nmos_lvt.sym} 980 -180 0 0 {name=Nlim2_n nfin=128}
+C {nmos_lvt.sym} 1180 -180 0 0 {name=Nlim2_p nfin=128}
+T {128 fins, 1.2 mA into 550 ohm, swing centred near the inverter threshold} 920 -420 0 0 0.2 0.2 {}
 N 1000 -270 1000 -240 {lab=lim2_p}
 N 1000 -240 1000 -210 {lab=lim2_p}
 N 1200 -270 1200 -240 {lab=lim2_n}
@@ -142,16 +190,16 @@ N 1000 -150 1000 -120 {lab=tail3}
 N 1000 -120 1100 -120 {lab=tail3}
 N 1100 -120 1200 -120 {lab=tail3}
 N 1200 -150 1200 -120 {lab=tail3}
-C {nmos_lvt.sym} 1080 -90 0 0 {name=Ntail3 nfin=60}
+C {nmos_lvt.sym} 1080 -90 0 0 {name=Ntail3 nfin=240}
 C {lab_pin.sym} 1060 -90 0 0 {name=l35 lab=vb_dac}
 C {lab_pin.sym} 1100 -90 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1100 -60 0 1 {name=l37 lab=vss}
 T {cmos buffers, ck8 from lim2_n and ck8b from lim2_p} 1400 -480 0 0 0.3 0.3 {}
-T {6/16, 20/28 and 64/84 fins, a taper of about 3.5 into 60 fF of clock load} 1400 -450 0 0 0.2 0.2 {}
+T {24/64, 20/28 and 64/84 fins into 60 fF of clock load; the first pair is wide so that its threshold mismatch stays small against the limiter edge} 1400 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -240 0 0 {name=l38 lab=lim2_n}
 N 1420 -240 1500 -240 {lab=lim2_n}
-C {pmos_lvt.sym} 1520 -300 0 0 {name=Nbuf_ck8_0p nfin=16}
-C {nmos_lvt.sym} 1520 -180 0 0 {name=Nbuf_ck8_0n nfin=6}
+C {pmos_lvt.sym} 1520 -300 0 0 {name=Nbuf_ck8_0p nfin=64}
+C {nmos_lvt.sym} 1520 -180 0 0 {name=Nbuf_ck8_0n nfin=24}
 N 1500 -300 1500 -240 {lab=lim2_n}
 N 1500 -240 1500 -180 {lab=lim2_n}
 N 1540 -270 1540 -240 {lab=ck8_x1}
@@ -187,8 +235,8 @@ C {lab_pin.sym} 1860 -180 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} 1860 -150 0 1 {name=l52 lab=vss}
 C {lab_pin.sym} 1420 160 0 0 {name=l53 lab=lim2_p}
 N 1420 160 1500 160 {lab=lim2_p}
-C {pmos_lvt.sym} 1520 100 0 0 {name=Nbuf_ck8b_0p nfin=16}
-C {nmos_lvt.sym} 1520 220 0 0 {name=Nbuf_ck8b_0n nfin=6}
+C {pmos_lvt.sym} 1520 100 0 0 {name=Nbuf_ck8b_0p nfin=64}
+C {nmos_lvt.sym} 1520 220 0 0 {name=Nbuf_ck8b_0n nfin=24}
 N 1500 100 1500 160 {lab=lim2_p}
 N 1500 160 1500 220 {lab=lim2_p}
 N 1540 130 1540 160 {lab=ck8b_x1}
