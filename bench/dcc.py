@@ -34,7 +34,7 @@ GRID_STEP = 0.5
 GRID_LIMIT = 8.0
 
 # codes that tx16_dcc applies, DCC_LOW and DCC_HIGH of the logic
-WINDOW = (8, 56)
+WINDOW = (6, 57)
 RTL_WINDOW = re.compile(r"localparam\s+logic\s*\[5:0\]\s*DCC_(LOW|HIGH)\s*=\s*6'd(\d+)\s*;")
 
 # the transfer is measured at these codes, each from its own operating point, and the input

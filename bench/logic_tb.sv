@@ -28,8 +28,8 @@ module logic_tb;
   localparam int STATE_REFINE = 4;
   localparam int STATE_TRACK  = 5;
 
-  localparam int DCC_LOW  = 8;
-  localparam int DCC_HIGH = 56;
+  localparam int DCC_LOW  = 6;
+  localparam int DCC_HIGH = 57;
 
   // limits by count: 40 us to lock, 6 us of tracking for the duty figures
   localparam int LOCK_CYCLES   = 20000;

@@ -29,8 +29,8 @@ module tx16_model (
   // d8 reaches the 8:4 stage 250 ps after ck2 rising, mid-window
   localparam real D8_DELAY_PS = 225.0;
 
-  localparam int DCC_LOW = 8;
-  localparam int DCC_HIGH = 56;
+  localparam int DCC_LOW = 6;
+  localparam int DCC_HIGH = 57;
 
   real input_duty_pct;
 

@@ -20,8 +20,8 @@ module tx16_dcc (
 );
 
   // the clock buffer keeps ck8 running for 15 % input error only inside this window
-  localparam logic [5:0] DCC_LOW    = 6'd8;
-  localparam logic [5:0] DCC_HIGH   = 6'd56;
+  localparam logic [5:0] DCC_LOW    = 6'd6;
+  localparam logic [5:0] DCC_HIGH   = 6'd57;
   localparam logic [5:0] CODE_RESET = 6'd32;
   localparam int         AGREE      = 32;
 

@@ -394,12 +394,13 @@ class LinearTransfer:
 
 def test_window_reach_known_answer_at_both_ends():
     # 24 codes of 0.4 % reach 9.6 %, 1.6 % past the 8 % input at either end
-    assert dcc.window_reach(LinearTransfer(0.4)) == pytest.approx(1.6)
+    window = (8, 56)
+    assert dcc.window_reach(LinearTransfer(0.4), window=window) == pytest.approx(1.6)
     # an offset of +1 % leaves 2.6 % at the top end and 0.6 % at the bottom
-    assert dcc.window_reach(LinearTransfer(0.4, 1.0)) == pytest.approx(0.6)
-    assert dcc.window_reach(LinearTransfer(0.4, -1.0)) == pytest.approx(0.6)
+    assert dcc.window_reach(LinearTransfer(0.4, 1.0), window=window) == pytest.approx(0.6)
+    assert dcc.window_reach(LinearTransfer(0.4, -1.0), window=window) == pytest.approx(0.6)
     # a gain too low leaves the window short of the input
-    assert dcc.window_reach(LinearTransfer(0.3)) == pytest.approx(-0.8)
+    assert dcc.window_reach(LinearTransfer(0.3), window=window) == pytest.approx(-0.8)
 
 
 def test_window_reach_uses_the_window_ends():
@@ -410,7 +411,8 @@ def test_window_reach_uses_the_window_ends():
 def test_rtl_window_is_read_from_the_logic():
     text = (dcc.ROOT / "rtl" / "tx16_dcc.sv").read_text()
     assert dcc.rtl_window(text) == dcc.WINDOW
-    assert dcc.rtl_window(text.replace("6'd56", "6'd58")) == (8, 58)
+    low, high = dcc.WINDOW
+    assert dcc.rtl_window(text.replace(f"6'd{high}", "6'd60")) == (low, 60)
     with pytest.raises(ValueError):
         dcc.rtl_window(text.replace("DCC_HIGH", "CODE_TOP"))
 
