@@ -19,7 +19,7 @@ C {opin.sym} -580 20 0 0 {name=p11 lab=ck8b}
 C {iopin.sym} -580 80 0 0 {name=p12 lab=vdd}
 C {iopin.sym} -580 120 0 0 {name=p13 lab=vss}
 T {input inverters} -400 -480 0 0 0.3 0.3 {}
-T {three 16/12-fin inverters a side; the third drives the pair with an edge that no longer follows the 10 to 25 ps source edge} -400 -450 0 0 0.2 0.2 {}
+T {three 16/12-fin inverters a side, so the edge into the pair no longer follows the 10 to 25 ps source edge} -400 -450 0 0 0.2 0.2 {}
 C {pmos_lvt.sym} -300 -300 0 0 {name=Nrx_p_p nfin=16}
 C {nmos_lvt.sym} -300 -180 0 0 {name=Nrx_p_n nfin=12}
 N -320 -300 -320 -240 {lab=ck8_p}
@@ -101,7 +101,7 @@ N 100 -330 300 -330 {lab=vdd}
 C {lab_pin.sym} 100 -330 0 0 {name=l1 lab=vdd}
 C {nmos_lvt.sym} 80 -180 0 0 {name=Nin_n nfin=128}
 C {nmos_lvt.sym} 280 -180 0 0 {name=Nin_p nfin=128}
-T {128 fins, fully switched by the squared input; their threshold mismatch moves tail1 between the half periods} 340 -220 0 0 0.2 0.2 {}
+T {128 fins, fully switched, wide so that their mismatch moves tail1 little between the half periods} 340 -220 0 0 0.2 0.2 {}
 N 100 -270 100 -240 {lab=shape_p}
 N 100 -240 100 -210 {lab=shape_p}
 N 300 -270 300 -240 {lab=shape_n}
@@ -134,7 +134,7 @@ C {lab_pin.sym} 200 -90 0 1 {name=l9 lab=vss}
 C {lab_pin.sym} 200 -60 0 1 {name=l10 lab=vss}
 C {nmos_lvt.sym} -100 260 0 0 {name=Ncap_p nfin=820}
 C {nmos_lvt.sym} 100 260 0 0 {name=Ncap_n nfin=820}
-T {820-fin gate capacitors; with the limiter gates they set the shaping time constant and so the LSB, and they do not follow cscale} -140 320 0 0 0.2 0.2 {}
+T {820-fin gate capacitors, with the limiter gates they set the shaping time constant and the LSB, and do not follow cscale} -140 320 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 260 0 0 {name=l11 lab=shape_p}
 C {lab_pin.sym} 80 260 0 0 {name=l12 lab=shape_n}
 N -80 230 -80 260 {lab=vss}
@@ -150,7 +150,7 @@ N 600 -330 800 -330 {lab=vdd}
 C {lab_pin.sym} 600 -330 0 0 {name=l18 lab=vdd}
 C {nmos_lvt.sym} 580 -180 0 0 {name=Nlim_n nfin=256}
 C {nmos_lvt.sym} 780 -180 0 0 {name=Nlim_p nfin=256}
-T {256 fins, 1.2 mA into 375 ohm; the area sets the offset against the shaped edge, the current keeps the output fast for narrow pulses} 520 -420 0 0 0.2 0.2 {}
+T {256 fins, 1.2 mA into 375 ohm, wide for a small offset against the shaped edge and fast for narrow pulses} 520 -420 0 0 0.2 0.2 {}
 N 600 -270 600 -240 {lab=lim_p}
 N 600 -240 600 -210 {lab=lim_p}
 N 800 -270 800 -240 {lab=lim_n}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1060 -90 0 0 {name=l35 lab=vb_dac}
 C {lab_pin.sym} 1100 -90 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 1100 -60 0 1 {name=l37 lab=vss}
 T {cmos buffers, ck8 from lim2_n and ck8b from lim2_p} 1400 -480 0 0 0.3 0.3 {}
-T {24/64, 20/28 and 64/84 fins into 60 fF of clock load; the first pair is wide so that its threshold mismatch stays small against the limiter edge} 1400 -450 0 0 0.2 0.2 {}
+T {24/64, 20/28 and 64/84 fins into 60 fF of clock load, the first pair wide for a small offset against the limiter edge} 1400 -450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -240 0 0 {name=l38 lab=lim2_n}
 N 1420 -240 1500 -240 {lab=lim2_n}
 C {pmos_lvt.sym} 1520 -300 0 0 {name=Nbuf_ck8_0p nfin=64}
