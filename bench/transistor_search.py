@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from tx16 import measure, spice  # noqa: E402
 from lane import (CK8, DATA_SOURCE_OHM, DCC_BITS, LOGIC_LOAD, SOLVER_SETS, TRIM_LIMIT, clock_sources,  # noqa: E402
-                  code_sources, common_deck, reset_source, static_source, supply_lines, trim_bits)
+                  code_sources, common_deck, pwl, reset_source, static_source, supply_lines, trim_bits)
 
 DCC_START = 32
 REFINED_BITS = 3
