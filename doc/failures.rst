@@ -128,16 +128,18 @@ CML-to-CMOS stage at narrow pulses
    limiter drives the inverters directly and the cross pair averages the two
    paths.
 
-ck8 stops at ss with a 15 % input error
+ck8 stopped at ss with a 15 % input error
    At code 0 with 35 % input duty (and code 63 with 65 %) the shaped edge
-   gives about 22.5 % duty, but the limiters and inverters lose pulses below
-   about 20 % at ss. Five attempts did not mend it: a lower DAC full scale
-   (ck8 stopped), a doubled tail (ck8 5.7 %, no division), inverters in
-   place of the mirror amplifiers with faster limiters (13 to 19 %, no
-   division), a resized first inverter (no change), and a four-inverter
-   chain up to 160/200 fins (7 to 10 %, but only 0.43 to 0.47 V high). The
-   case stands in ``signoff/pending``. The plan's other way, dividers clocked
-   ahead of the DAC, is not built.
+   gave about 22.5 % duty, but the 32-fin limiters on 1.5 and 2.2 kohm and
+   the inverters behind them lost pulses below about 20 % at ss. Five
+   attempts did not mend it: a lower DAC full scale (ck8 stopped), a doubled
+   tail (ck8 5.7 %, no division), inverters in place of the mirror
+   amplifiers with faster limiters (13 to 19 %, no division), a resized
+   first inverter (no change), and a four-inverter chain up to 160/200 fins
+   (7 to 10 %, but only 0.43 to 0.47 V high). The limiters built for the
+   window's reach (below) keep the narrow pulses, and ck8 now runs at
+   18.9 % (code 0) and 85.7 % (code 63) at ss with ck500 dividing and no
+   capture error.
 
 ``ckbuf_step`` took 324 CPU seconds
    Four 8 ns segments at a 0.5 ps step. Four buffers held at codes 24, 31,
@@ -154,6 +156,42 @@ Detector offset with the short open
    the short at 64 fins, the residual is 1.49 % at ss. The largest detector
    error over the seeds rose from 0.87 to 1.05 % at the same time, so the
    worst case moved to another seed and code pair, and the margin is thin.
+
+Code window short of the input range
+   With the window at 8 to 56 the worst seed of the ``dcc`` bench ended
+   0.53 % short of the 8 % input at tt and 0.26 % short at ss (row
+   ``dcc_window_reach`` asks for 0.5 % past it). Three things added up. The
+   buffer's own threshold mismatch moved the mid-scale duty by up to 2.4 %
+   (1.07 % for one sigma at tt), of which the 32-fin first limiter against
+   the slow shaped edge gave 0.85 %, the second limiter 0.37 %, the first
+   CMOS inverters 0.40 % and the shaping pair 0.22 % (``ckbuf_dcc`` alone,
+   one device shifted at a time, 1 ps step). The single inverter on each
+   input passed part of the source edge on to the shaping pair, so code 56
+   with -8 % input gave 1.89 % with a 10 ps edge and 1.41 % with a 25 ps
+   edge. And the DAC's mid-scale lies between codes 31 and 32, so code 8
+   was one LSB nearer to it than code 56. Three 16/12-fin inverters a side
+   now square the input (code 57 with -8 % input moves by 0.05 % between
+   the two edges), the limiters are 256 and 128 fins, the shaping pair 128
+   fins and the first CMOS inverters 24/64 fins, which gives 0.51 % for one
+   sigma, and the window is 6 to 57. The worst seed now reaches 1.22, 1.03
+   and 1.68 % past the input at tt, ss and ff, and 0.88 % at ss with the
+   wire loads doubled.
+
+Wider limiters at the old current lost narrow pulses
+   A 256-fin first limiter on 750 ohm at 600 uA and a 128-fin second
+   limiter on 1.1 kohm loaded their own outputs with their drain
+   capacitance. At ss, code 6 with 35 % input gave 25.7 % ck8, but ck8b
+   never fell below 0.15 V and ck500 gave one edge. Each limiter now runs at
+   1.2 mA, into 375 and 550 ohm, which keeps the swing and makes the
+   outputs faster than the old 32-fin stages.
+
+Faster limiters lowered the LSB at ss
+   The old limiters widened the duty at ss more than at tt, and that had
+   held the LSB up at ss. With the faster limiters ``ckbuf_step`` gave
+   0.372, 0.375 and 0.426 % at tt, ss and ff. The tail now takes two thirds
+   of its current from twelve copies of a thermometer unit and one third
+   from the ``vb_dac`` mirror (a third and two thirds before), and the
+   shaping capacitors are 820 fins, which gives 0.404, 0.421 and 0.421 %.
 
 The ``dcc`` bench
 -----------------
@@ -216,10 +254,13 @@ Trim carry sets the ss residual (open)
    of duty), because the comparator's trim steps by about 12 mV at its 7 to 8
    carry under that seed's mismatch (trims 5 to 8 flip at about +2, +1, -1
    and -13 mV) against a nominal step of 2.6 mV. Larger filter capacitors or
-   smaller filter resistors did not move the flip. The residual at ss is
-   1.5025 % against 1.5 %, and the row stands in ``signoff/pending``. A trim
-   that stays monotone within one step across its carry under mismatch is
-   the fix that is not built yet.
+   smaller filter resistors did not move the flip. The residual at ss was
+   1.5025 % against 1.5 %. The rebuilt clock buffer has more devices, so
+   the bench's fixed seeds now draw other thresholds for the filter and the
+   comparator, no seed trains across the carry, and the residual at ss is
+   0.99 %. The carry itself is unchanged, and a trim that stays monotone
+   within one step across its carry under mismatch is the fix that is not
+   built yet.
 
 Stepped runs found a different operating point by gmin stepping
    In the stepped deck dynamic gmin stepping failed in every CI run and,
