@@ -58,13 +58,17 @@ this map and compares the line with the PRBS7 sent.
 Clock buffer and DCC DAC
 ------------------------
 
-An inverter on each of ``ck8_p`` and ``ck8_n`` squares the source edge. A
-differential pair then switches its tail current into 250 ohm loads that
-carry 880-fin gate capacitors, and this sets a slow edge of known slope. The
-DAC units are steered between the two loads, so the code moves the crossing
-along that edge. Two resistor-loaded limiters and three inverters a side
-turn the crossing into ck8 and ck8b, and a weak cross-coupled pair on the
-first inverters holds the two outputs complementary.
+Three inverters on each of ``ck8_p`` and ``ck8_n`` square the source edge,
+so the edge that reaches the next stage does not follow the 10 to 25 ps
+source edge. A differential pair then switches its tail current into 250 ohm
+loads that carry 820-fin gate capacitors, and this sets a slow edge of known
+slope. The DAC units are steered between the two loads, so the code moves
+the crossing along that edge. Two resistor-loaded limiters and three
+inverters a side turn the crossing into ck8 and ck8b, and a weak
+cross-coupled pair on the first inverters holds the two outputs
+complementary. The limiters are 256 and 128 fins at 1.2 mA each, into 375
+and 550 ohm, because their threshold mismatch against the slow edge sets
+most of the buffer's own duty offset, which uses up DAC range.
 
 The DAC is segmented. ``dcc5`` to ``dcc3`` are decoded into seven
 thermometer units of 8 LSB, and ``dcc2`` to ``dcc0`` switch binary units of
@@ -77,9 +81,9 @@ Each unit is a device with its own source resistor. An amplifier holds
 0.35 vdd across ``Rref`` in series with ``Nref``, a copy of one thermometer
 unit, so every unit sits at 0.2 vdd across its resistor and carries
 k·vdd/R from a resistor of the same kind as the loads. The step is the unit
-current against the tail current into the gate capacitance. Six copies of a
-thermometer unit carry a third of the tail current and a ``vb_dac`` mirror
-the rest, which keeps the LSB within 13 % across the corners.
+current against the tail current into the gate capacitance. Twelve copies
+of a thermometer unit carry two thirds of the tail current and a ``vb_dac``
+mirror the rest, which keeps the LSB within 5 % across the corners.
 
 .. list-table::
    :header-rows: 1
@@ -123,23 +127,61 @@ operating points:
      - tt (%)
      - ss (%)
    * - one input device of the reference amplifier (two in all)
-     - 0.58
-     - 0.60
+     - 0.30
+     - 0.30
    * - one load device of the reference amplifier (two in all)
-     - 0.56
-     - 0.56
+     - 0.28
+     - 0.29
    * - ``Nref``
-     - 0.80
-     - 0.80
+     - 0.41
+     - 0.43
    * - ``Ntail1``
-     - 2.1
-     - 1.4
+     - 1.5
+     - 1.3
+   * - one of the twelve unit copies in the tail
+     - 0.07
+     - 0.06
    * - the 10-fin reference device of ``bias`` behind ``vb_dac``
-     - 7.2
-     - 5.1
+     - 3.6
+     - 3.1
 
-The gain sigma is therefore 7.6 % at tt and 5.6 % at ss, most of it from the
-``vb_dac`` mirror.
+The gain sigma is therefore 4.0 % at tt and 3.4 % at ss, most of it from the
+``vb_dac`` mirror. These gain figures are from operating points of the
+schematic of commit 3b42e69. The unit currents above did not change with
+that commit.
+
+The buffer's own duty offset, the mid-scale ck8 duty that the buffer adds
+under mismatch, moves by the following for a one-sigma threshold shift on
+each device of a group, summed as root of squares over the group. The
+figures are from ``ckbuf_dcc`` alone at code 32 with 60 fF on each output, a
+10 ps edge and a 1 ps step at tt, on the schematic of commit 3b42e69.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Duty offset sigma (%)
+   * - first limiter, ``Nlim_n`` and ``Nlim_p``
+     - 0.33
+   * - shaping pair, ``Nin_n`` and ``Nin_p``
+     - 0.26
+   * - second limiter, ``Nlim2_n`` and ``Nlim2_p``
+     - 0.18
+   * - the three input inverters of each side
+     - 0.16
+   * - first CMOS inverters of ck8 and ck8b
+     - 0.14
+   * - second and third CMOS inverters
+     - 0.12
+   * - cross-coupled pair and tail devices
+     - 0.02
+   * - all of the above
+     - 0.51
+
+The shaping pair's part comes mostly from the tail node. Its threshold
+mismatch moves ``tail1`` between the two half periods, and the charge of
+that node (twelve 128-fin unit drains) flows into the load that the pair
+switches to.
 
 Ports of tx16_analog
 --------------------
@@ -174,7 +216,7 @@ Ports of tx16_analog
    * - ``dcc0`` to ``dcc5``
      - in
      - DCC DAC code, 32 at mid-scale; a higher code gives a higher ck8 duty.
-       The logic resets it to 32 and keeps it within 8 to 56. The lane takes
+       The logic resets it to 32 and keeps it within 6 to 57. The lane takes
        it from the logic trained on the model.
    * - ``trim0`` to ``trim4``
      - in
@@ -280,7 +322,7 @@ Ports of tx16_logic
      - thermometer FFE code, ``post_en[k-1:0]`` set for code k
    * - ``dcc_code[5:0]``
      - out
-     - applied DCC code, 32 after reset and always within 8 to 56
+     - applied DCC code, 32 after reset and always within 6 to 57
    * - ``cmp_trim[4:0]``
      - out
      - comparator trim, sign and magnitude (bit 4 set for a negative trim,
@@ -373,7 +415,7 @@ Status bits
      - the sequence has finished (state 5 or 6)
    * - 1
      - ``dcc_range_error``
-     - sticky, a DCC decision at 8 or 56 asked to go further
+     - sticky, a DCC decision at 6 or 57 asked to go further
    * - 2
      - ``cal_range_error``
      - sticky, a trim search ended at -15 or +15
@@ -421,7 +463,7 @@ signed trim at which the shorted comparator gives 1.
      - ``cal_range_error``, ``trim_timeout``
    * - 2
      - 6-bit DCC search from bit 5 with the short open, trial codes clamped
-       into 8 to 56
+       into 6 to 57
      - 48
      - 2048
      - ``dcc_range_error``, ``dcc_timeout``
@@ -438,7 +480,7 @@ signed trim at which the shorted comparator gives 1.
      - ``dcc_range_error``, ``dcc_timeout``
    * - 5
      - tracking, one strobe a decision, one code up or down after 32
-       equal decisions in a row, saturating at 8 and 56
+       equal decisions in a row, saturating at 6 and 57
      - one every 4 cycles or more
      - none
      - ``dcc_range_error``
@@ -464,31 +506,41 @@ cover the DAC control filter (1.6 ns) and the duty filter, which settles in
 DCC window
 ~~~~~~~~~~
 
-The logic never applies a code outside 8 to 56 (``DCC_LOW`` and
-``DCC_HIGH`` in ``tx16_dcc``), which leaves 24 codes on each side of 32.
-Search trials, the override and tracking are all clamped into the window,
-and tracking saturates at its ends instead of wrapping. At ss the end codes
-0 and 63 stop ck8 with a 15 % input duty error (see Results), and with ck8
-the dividers, ck500 and the logic stop, so no time-out could run. Inside the
-window ck8 keeps running. The ``endcodes`` bench at ss (rows
-``endcode_window_*``, run by ``signoff sim`` on commit f013f4e) gave the
-following at the window's ends:
+The logic never applies a code outside 6 to 57 (``DCC_LOW`` and
+``DCC_HIGH`` in ``tx16_dcc``). The DAC's mid-scale lies between codes 31 and
+32, so the window spans 25.5 codes on each side of it. Search trials, the
+override and tracking are all clamped into the window, and tracking
+saturates at its ends instead of wrapping. The window ends are codes at which
+ck8 still runs with a 15 % input duty error at ss under the buffer's
+mismatch, because a stopped ck8 would stop the dividers, ck500 and the
+logic, so no time-out could run. The ``dcc`` bench checks that the window
+reaches past the whole input range at every seed (row ``dcc_window_reach``,
+under Duty-cycle correction).
+
+The ``endcodes`` bench at ss (rows ``endcode_window_*``, run by ``signoff
+sim`` on commit 3b42e69) gave the following at the window's ends. The same
+bench run on the ten mismatched netlists of the ``dcc`` bench (the copies of
+``mismatched()`` in ``bench/dcc.py``, seeds 1 to 10) ran at every seed, with
+the ck8 duty in the range given and the same edge and error counts.
 
 .. list-table::
    :header-rows: 1
 
    * - Code and input duty
      - ck8 duty (%)
+     - ck8 duty over the ten seeds (%)
      - ck500 edges in 3.3 ns
      - Divide errors
      - Capture errors in 32 bits
-   * - 8, 35 %
-     - 24.5
+   * - 6, 35 %
+     - 23.67
+     - 22.39 to 25.99
      - 2
      - 0
      - 0
-   * - 56, 65 %
-     - 84.6
+   * - 57, 65 %
+     - 81.21
+     - 80.28 to 83.87
      - 2
      - 0
      - 0
@@ -521,7 +573,7 @@ The model stops on a DCC code that its table lacks, which fails the case.
      - L3
    * - ``comparator_stuck_low``, ``comparator_stuck_high``
      - ``cmp_out`` forced to 0 or 1
-     - ``cal_range_error`` and ``dcc_range_error``, code at 56 or 8 and
+     - ``cal_range_error`` and ``dcc_range_error``, code at 57 or 6 and
        never outside the window, sequence reaches tracking
      - 
    * - ``drift_in_range``
@@ -530,13 +582,13 @@ The model stops on a DCC code that its table lacks, which fails the case.
      - 
    * - ``drift_past_range``
      - input from -10 to -14 % in 100 steps of 50 cycles while tracking
-     - code saturates at 56, never jumps or leaves the window,
+     - code saturates at 57, never jumps or leaves the window,
        ``dcc_range_error``, ck500 keeps running
      - L3
    * - ``range_minus15``, ``range_plus15``
      - input duty error of -15 and +15 %
      - ``dcc_range_error`` first set in the search or refine, no
-       ``dcc_timeout``, code at 56 or 8, ck500 keeps running
+       ``dcc_timeout``, code at 57 or 6, ck500 keeps running
      - L2
    * - ``host_words``
      - PRBS31 words launched by the testbench on ``word_clk`` with
@@ -548,7 +600,7 @@ The model stops on a DCC code that its table lacks, which fails the case.
      - FFE codes, DCC and trim overrides, restart with ``cmp_out`` forced
        to 0, flag clears
      - ``post_en``, ``dcc_code`` and ``cmp_trim`` follow the registers,
-       overrides of 60 and 3 apply 56 and 8, read-back agrees, flags 0x06
+       overrides of 60 and 3 apply 57 and 6, read-back agrees, flags 0x06
        after the restart, each flag clears on its own write of 1
      - 
    * - ``timeouts``
@@ -576,8 +628,9 @@ logic must not depend on them.
 
 The bench runs on ``tests/cases/model_tt.params``, the full DCC table that
 the model bench measured on transistors at tt, and fails when that file is
-missing. The hand-written linear file ``tests/cases/model_linear.params``
-serves only the model's own tests.
+missing. The table was measured on the clock buffer before its rebuild in
+commit dbc559d and has not been measured again. The hand-written linear file
+``tests/cases/model_linear.params`` serves only the model's own tests.
 
 The case ``short_leak_minus8`` covers the second trim. With 0.29 of the
 filter difference left at the comparator, the first trim sees
@@ -595,9 +648,9 @@ within 0.3 %.
 
 Three planted faults come with the bench. ``tests/faults/logic_wrap.patch``
 drops the upper end of the window check in ``tx16_dcc``. No
-``dcc_range_error`` is then set at 56, and the loop's own code runs on past
-56 and wraps to 0, which the clamp of the applied code turns into a jump
-from 56 to 8. ``tests/faults/logic_reset.patch`` removes the reset of the
+``dcc_range_error`` is then set at 57, and the loop's own code runs on past
+57 and wraps to 0, which the clamp of the applied code turns into a jump
+from 57 to 6. ``tests/faults/logic_reset.patch`` removes the reset of the
 FFE code register, and the reset test must then count at least 15 unknown
 bits. ``tests/faults/logic_one_trim.patch`` makes the sequencer go from the
 DCC search straight to the refine. Each is a fault entry of
@@ -609,25 +662,25 @@ applies the reset fault to a copy for the reset test, shows that a training
 case fails against a 0.05 % duty limit and that the bench stops when the tt
 table is missing.
 
-With the wrap fault on commit bfdaa9b, 4 of the 14 cases failed.
+With the wrap fault on commit 3b42e69, 4 of the 14 cases failed.
 ``drift_past_range`` ended at code 19 after a jump with no flag,
-``range_minus15`` at 56 without ``dcc_range_error`` and
-``comparator_stuck_low`` at 8 instead of 56. ``registers`` read no
-``dcc_range_error`` after its restart. With the one-trim fault on the same
-commit, ``short_leak_minus8`` kept +14 trim steps, locked at code 46 and
+``range_minus15`` at 57 without ``dcc_range_error`` and
+``comparator_stuck_low`` at 6 instead of 57. ``registers`` read no
+``dcc_range_error`` after its restart. With the one-trim fault on commit
+bfdaa9b, ``short_leak_minus8`` kept +14 trim steps, locked at code 46 and
 tracked between 46 and 47, giving a mean ck8 duty of 47.44 % and a largest
 error of 2.76 %, so the case failed.
 
 The figures below are from one run of ``python3 bench/logic.py`` on commit
-bfdaa9b with ``tests/cases/model_tt.params``. All 14 cases passed
+3b42e69 with ``tests/cases/model_tt.params``. All 14 cases passed
 (``failures = 0``, ``cases = 14``), and the reset test gave
 ``reset_unknowns = 0`` and ``reset_bits = 53``. The trained code is the
 applied code at the end of the measurement. In the same run the stuck
-comparator ended at code 56 with trim +15 (``cmp_out`` at 0) and at code 8
+comparator ended at code 57 with trim +15 (``cmp_out`` at 0) and at code 6
 with trim -15 (at 1), ``offset_50mv`` at trim -15, ``drift_past_range`` and
-``range_minus15`` at 56, ``range_plus15`` at 8, ``host_words`` checked 4096
+``range_minus15`` at 57, ``range_plus15`` at 6, ``host_words`` checked 4096
 bits with no error, and ``timeouts`` saw no strobe while the code moved.
-``tests/test_logic_bench.py`` passed its 23 tests on the same commit.
+``tests/test_logic_bench.py`` passed its 21 tests on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -791,7 +844,7 @@ and decides each bit at the winning phase into the PRBS checker of
 
 The model stops with a failure on a garbled or missing parameter file, a
 divided clock edge that is not 25 ps after its parent's rising edge, a
-``dcc_code`` outside 8 to 56, an unknown value on any code or control into
+``dcc_code`` outside 6 to 57, an unknown value on any code or control into
 the analog models, a ``post_en`` that is not a thermometer code, 64 ck8
 cycles without a ck500 rising edge, or no lock in time. A code that the
 table lacks at the columns in use stops the run without a failure after the
@@ -990,11 +1043,11 @@ eye is measured over 2,048 bits. A training run took 1.3 s and a long run
      - 33
      - 35
 
-Flags 33 are locked and tracking (status bits 0 and 5). At -15 and +15 %
-the code stops at the end of the window with ``dcc_range_error`` set as well
-(35), because the DAC does not reach 50 % inside codes 8 to 56 at tt. The
-default runs of 100,000 bits at -8 and +8 % trained to the same codes and
-gave:
+Flags 33 are locked and tracking (status bits 0 and 5). At -15 and +15 % the
+code stops at the end of the window with ``dcc_range_error`` set as well
+(35), because the DAC does not reach 50 % inside the window at tt (codes 8
+to 56 in that run). The default runs of 100,000 bits at -8 and +8 % trained
+to the same codes and gave:
 
 .. list-table::
    :header-rows: 1
@@ -1152,53 +1205,57 @@ the same duty errors, and every block figure below came out unchanged.
    * - ``clockpath``
      - buffered ck8 duty at 32 % / 68 % input (%)
      - 
-     - 31.1 / 75.3
-     - 29.8 / 67.8
+     - 29.6 / 74.6
+     - 29.1 / 67.7
      - 
    * - ``ckbuf_step``
      - largest cycle-to-cycle duty change over one LSB plus 0.1 %, codes 31 and 32 with 20 ps bit skew
-     - 0.35
-     - 0.58
-     - 0.50
+     - 0.69
+     - 0.85
+     - 0.64
      - at most 1 (ss, ff)
    * - ``ckbuf_step``
      - DAC LSB, mean settled step of codes 24 to 40 other than the carry (% of 125 ps)
-     - 0.390
-     - 0.442
-     - 0.426
+     - 0.404
+     - 0.421
+     - 0.421
      - 0.34 to 0.47
    * - ``ckbuf_step``
      - settled 31 to 32 carry step (LSB)
      - 1.01
-     - 1.04
-     - 1.01
+     - 1.06
+     - 1.05
      - 0.5 to 1.5 (ss, ff)
    * - ``endcodes``
      - ck8 duty at code 0, 42 % / 35 % input (%)
      - 
-     - 28.9 / **stopped**
-     - 22.8 / 9.0
+     - 29.2 / 18.9
+     - 23.0 / 13.9
      - ck8 toggles
    * - ``endcodes``
      - ck8 duty at code 63, 58 % / 65 % input (%)
      - 
-     - 77.9 / **stopped**
-     - 73.4 / 82.8
+     - 75.5 / 85.7
+     - 72.6 / 80.8
      - ck8 toggles
    * - ``endcodes``
-     - ck500 edges, divide and capture errors where ck8 runs
+     - ck500 edges, divide and capture errors
      - 
      - 2, 0, 0
      - 2, 0, 0
      - at least 2, 0, 0
 
 With every wire load doubled the ``ffe`` figures move by at most 0.005 dB.
-At ss ck8 stops at code 0 with 35 % input and at code 63 with 65 % input, so
-those ``endcodes`` rows fail there and stand in ``signoff/pending``; every
-other case passes. The code-0 de-emphasis depends on the sampling phase that
-the eye search picks, and a 3 % change of the predriver tail moved it by
-about 0.3 dB at one crossed corner, so its margin is smaller than the figure
-suggests.
+The ``clockpath``, ``ckbuf_step`` and ``endcodes`` figures above are from
+``signoff sim`` runs on commit 3b42e69, after the clock buffer was rebuilt.
+The other block benches were not run again. Every case of ``endcodes``
+passes, at ss with codes 0 and 63 and a 15 % input error too. The largest
+cycle-to-cycle change of ``ckbuf_step`` is that of the first cycle after the
+operating point at every corner. Leaving that cycle out gives 0.29, 0.14 and
+0.51, so the figure says little about the carry itself. The code-0
+de-emphasis depends on the sampling phase that the eye search picks, and a 3
+% change of the predriver tail moved it by about 0.3 dB at one crossed
+corner, so its margin is smaller than the figure suggests.
 
 CPU seconds a run in that CI run, with eight runs sharing eight cores:
 ``dcc`` 319 to 357 (budget 500), ``ffe`` 62 to 69 (budget 90),
@@ -1225,9 +1282,10 @@ also allow the crossings below. Each block's shortest bench was run once at
 each of them outside CI, by ``signoff sim`` with the corner's settings
 changed by ``--at`` (``make crossed`` repeats these runs). The ``tree``
 figures are from commit 579b871, the ``bias_loops``, ``finalstage`` and
-``ffe`` figures from commit 3d6c75c (the wider CML tails), and the
-``ckbuf_step``, ``clockpath`` and ``dcc`` figures from commit 9f6efa9, before
-the detector filter change below. Each entry is the figure of the bench's
+``ffe`` figures from commit 3d6c75c (the wider CML tails), the ``clockpath``
+and ``dcc`` figures from commit 9f6efa9, before the detector filter change
+below and the clock buffer's rebuild, and the ``ckbuf_step`` figures from
+commit 3b42e69, after that rebuild. Each entry is the figure of the bench's
 row, and the limits are the rows'. A figure in bold misses its row.
 
 .. list-table::
@@ -1279,20 +1337,20 @@ row, and the limits are the rows'. A figure in bold misses its row.
      - 53.9 to 66.5
      - 33.5 to 40.1
    * - ``ckbuf_step`` LSB (%), 0.34 to 0.47
-     - 0.369
-     - **0.475**
-     - **0.497**
-     - **0.473**
+     - 0.393
+     - 0.420
+     - 0.378
+     - **0.530**
    * - ``ckbuf_step`` carry step (LSB), 0.5 to 1.5
-     - 1.02
      - 1.03
-     - 1.03
-     - 1.03
+     - 1.04
+     - 1.04
+     - 0.99
    * - ``ckbuf_step`` 31/32 jump over one LSB plus 0.1 %, at most 1
-     - 0.40
-     - 0.35
-     - 0.37
-     - **1.33**
+     - 0.76
+     - 0.58
+     - 0.34
+     - **1.98**
    * - ``clockpath`` ck500 edges, divide errors, at 32 % / 68 % input
      - 10, 0 / 10, 0
      - 10, 0 / 10, 0
@@ -1322,14 +1380,16 @@ depends on the sampling phase that the eye search picks: a 3 % change of the
 predriver tail moved every code by about 0.3 dB at ss and 0 °C.
 
 What missed. The DAC's LSB follows the shaping R-C beyond the locked
-corners, from 0.369 % to 0.497 % (the unit current follows vdd/R, the shaping
-capacitors are MOS gates and do not follow the resistors). At ff with high
-resistors the mid-scale duty is 53.8 % instead of near 50 %, and the 31/32
-jump reaches 1.33 of its limit. At ff, hot and at low supply the residual is
-1.88 %. At ss with low resistors, and at ff, hot, low supply with the wire
-loads doubled, the ``dcc`` bench stops: the comparator decides the same way
-across the whole bracket that its flip-point search starts from (about -11
-to -4 mV). These cases stand in ``signoff/pending``.
+corners, from 0.378 % to 0.530 %. The unit current and two thirds of the
+tail follow vdd/R, so their ratio holds, while the shaping capacitors are
+MOS gates and do not follow the resistors. At ff with high resistors the
+mid-scale duty is 53.5 % instead of near 50 %, and the 31/32 jump reaches
+1.98 of its limit. That figure is the change over the first cycle after the
+operating point, and without that cycle it is 0.29. At ff, hot and at low
+supply the residual is 1.88 %. At ss with low resistors, and at ff, hot, low
+supply with the wire loads doubled, the ``dcc`` bench stops: the comparator
+decides the same way across the whole bracket that its flip-point search
+starts from (about -11 to -4 mV). These cases stand in ``signoff/pending``.
 
 Duty-cycle correction
 ---------------------
@@ -1404,6 +1464,10 @@ point, plus the detector error, the ck8 duty error at the flip point.
      - mean step over the codes in use, the larger of the two edge limits
    * - ``worst_step_lsb``
      - largest adjacent-code step over the codes in use, in LSB, worst seed
+   * - ``window_reach_pct``
+     - smallest margin of the window's ends over seeds and edge limits: the
+       ck8 duty error at code 57 with -8 % input, and minus that at code 6
+       with +8 % input (row ``dcc_window_reach``, at least 0.5 %)
    * - ``detector_error_pct``
      - largest ck8 duty error at the trimmed detector's flip point
    * - ``buffer_offset_pct``, ``buffer_gain_min``, ``buffer_gain_max``
@@ -1414,10 +1478,12 @@ point, plus the detector error, the ck8 duty error at the flip point.
    * - ``cpu_s``
      - CPU seconds of the run (budget 500)
 
-The figures below are from the ``dcc`` runs of the CI run of commit df83954
-(tt, ss and ff, each with the wire loads doubled too), with the drawn
-``ckbuf_dcc`` of degenerated DAC units, the duty filter's second section at
-2.5 kohm and 480 fF, and every comparator decision at a 5 ps step.
+The figures below are from ``signoff sim`` runs of the ``dcc`` bench on
+commit 3b42e69 (tt, ss and ff, each with the wire loads doubled too), with
+the rebuilt ``ckbuf_dcc`` described under Clock buffer and DCC DAC and the
+code window at 6 to 57. Every other setting is that of the CI run of commit
+df83954: the duty filter's second section at 2.5 kohm and 480 fF and every
+comparator decision at a 5 ps step.
 
 .. list-table::
    :header-rows: 1
@@ -1431,20 +1497,20 @@ The figures below are from the ``dcc`` runs of the CI run of commit df83954
      - ff, wire 2
      - Limit
    * - ``residual_pct`` (%)
-     - 1.25
-     - 1.36
-     - 1.50
-     - 1.48
-     - 1.30
-     - 1.19
+     - 1.20
+     - 1.03
+     - 0.99
+     - 0.95
+     - 1.24
+     - 0.83
      - at most 1.5
    * - ``range_pct`` (%)
-     - 12.62
-     - 12.70
-     - 13.69
-     - 13.84
-     - 14.09
-     - 14.20
+     - 13.36
+     - 13.12
+     - 13.18
+     - 13.14
+     - 14.04
+     - 14.19
      - at least 10
    * - ``seeds``
      - 10
@@ -1455,56 +1521,83 @@ The figures below are from the ``dcc`` runs of the CI run of commit df83954
      - 10
      - at least 10
    * - ``lsb_pct`` (%)
-     - 0.404
-     - 0.402
-     - 0.440
-     - 0.444
-     - 0.451
-     - 0.452
+     - 0.427
+     - 0.429
+     - 0.423
+     - 0.425
+     - 0.437
+     - 0.438
      - 0.34 to 0.47 (plan)
    * - ``worst_step_lsb``
-     - 1.49
-     - 1.50
-     - 1.40
-     - 1.43
-     - 1.53
-     - 1.52
+     - 1.35
+     - 1.35
+     - 1.36
+     - 1.35
+     - 1.41
+     - 1.39
      - 1.5 (plan)
+   * - ``window_reach_pct`` (%)
+     - 1.22
+     - 1.24
+     - 1.03
+     - 0.88
+     - 1.68
+     - 1.83
+     - at least 0.5
    * - ``detector_error_pct`` (%)
-     - 0.72
-     - 0.84
-     - 1.06
-     - 1.04
-     - 0.69
-     - 0.59
+     - 0.45
+     - 0.53
+     - 0.37
+     - 0.47
+     - 0.56
+     - 0.36
      - 0.50 (plan: offset after trim and sense path)
    * - ``buffer_offset_pct`` (%)
-     - 2.38
-     - 2.42
-     - 2.80
-     - 2.83
-     - 2.45
-     - 2.43
+     - 1.03
+     - 1.06
+     - 1.21
+     - 1.25
+     - 1.05
+     - 1.07
+     - 
+   * - ``buffer_gain_min`` to ``buffer_gain_max``
+     - 0.989 to 1.013
+     - 0.992 to 1.014
+     - 0.995 to 1.015
+     - 0.996 to 1.018
+     - 0.986 to 1.017
+     - 0.988 to 1.015
      - 
    * - ``cpu_s``
-     - 339
-     - 320
-     - 319
-     - 327
-     - 354
-     - 357
+     - 247
+     - 242
+     - 230
+     - 224
+     - 222
+     - 222
      - 500
 
-The residual misses at ss by 0.0025 % (1.5025 % against 1.5 %) and holds
-at the other settings. Its largest term is the trimmed detector's error. At
-ss one seed's comparator trim trains to 8, whose open-input flip lies
--12.24 mV away (0.92 % of duty), because the trim steps by about 12 mV at
-its 7 to 8 carry under that seed's mismatch against a nominal 2.6 mV. At the
-10 ps step of earlier runs the decisions were not converged and the same
-seeds gave 1.49 %. With the filter's second section at 10 kohm and 120 fF
-(commit f10d0db) the residual was 1.86 % at ss; a comparator strobed every
-2 ns gave 1.94 %, so charge building up between strobes was not the cause.
-The worst adjacent step at ff is 1.53 LSB against the plan's 1.5.
+Every row holds at every setting. The worst seed's window reach is set by
+its buffer offset. Composed without mismatch, the bench's transfer reaches
+2.1 to 2.5 % past the input at either end of the window at tt and ss, and
+the seeds' buffer offsets of up to 1.25 % take it down to the figures
+above. In the CI run of commit df83954,
+with the earlier buffer and the window at 8 to 56, the reach was -0.53 %
+at tt, -0.26 % at ss and 0.49 % at ff, and the buffer offset up to 2.80 %.
+
+The two edge limits differ by up to 0.26 % at the window's ends in these
+runs, while ``ckbuf_dcc`` alone at a 1 ps step gives 2.39 and 2.34 % at code
+57 with -8 % input at tt for 10 and 25 ps edges. Most of that difference
+comes from the bench's 4 ps step: on the buffer alone near the window's ends
+it moved the duty by -0.34 to +0.14 % against 1 ps, depending on the edge.
+
+The residual at ss was 1.5025 % in the run of df83954, where one seed's
+comparator trim trained to 8, whose open-input flip lay -12.24 mV away (0.92
+% of duty), because the trim steps by about 12 mV at its 7 to 8 carry under
+that seed's mismatch against a nominal 2.6 mV. The rebuilt buffer has more
+devices, so the fixed seeds now draw other thresholds for the filter and the
+comparator, no seed trains across that carry, and the residual at ss is
+0.99 %. The carry itself is unchanged.
 
 The closed-loop check (``make dcc-closed-loop``, ``bench/dcc_closed_loop.py``)
 runs seed 1 at ss with -8 % input and a 10 ps edge. Its transistor search is
@@ -1524,11 +1617,18 @@ same code with the same figures, agreement 0.145 %. On the earlier
 out the seed's buffer offset and gain missed the check by 0.70 % (codes 47
 and 52); with them it agreed within 0.08 % at code 52.
 
+Run on commit 777723f, with the rebuilt clock buffer and the code window at 6
+to 57, it ended at code 50 (its bracket 49 and 50, trim 1) with a settled ck8
+duty error of +0.13 %. The replay reads +0.18 % at code 50, so the two agree
+within 0.05 %, with a buffer offset of 1.21 % for this seed. The loop took
+165 CPU seconds and the whole target 241. Before that commit the target
+stopped at its first strobe source, because the search module did not
+import ``pwl``.
+
 Open items
 ----------
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The DCC residual misses at ss, the logic's flow is not
-built, and the CPU time of the lane and of the model bench is over its
-budget.
+which CI prints. The logic's flow is not built, and the CPU time of the
+lane and of the model bench is over its budget.

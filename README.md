@@ -95,13 +95,24 @@ computes.
 | eye width at 1e-12, estimate (UI) | 0.834 | 0.828 | 0.835 | at least 0.55 (stretch) |
 | CPU seconds | 260 | 231 | 269 | budget 150 |
 
-The `dcc` bench (same figures in both runs) trains ten fixed mismatch seeds through the filter, the
+The `dcc` bench trains ten fixed mismatch seeds through the filter, the
 calibration short and the comparator, each decision a transistor session at
-a 5 ps step. Its residual duty error is 1.25 % at tt, 1.50 % at ss
-(1.5025 %, against at most 1.5 %) and 1.30 % at ff, and 1.36, 1.48 and
-1.19 % with the wire loads doubled. The ss figure misses: one seed trains
-its comparator trim to 8, where the trim's 7 to 8 carry steps by about
-12 mV under that seed's mismatch. The row stands in `signoff/pending`.
+a 5 ps step. In runs of commit 3b42e69, after the clock buffer was rebuilt
+and the code window moved to 6 to 57, its residual duty error is 1.20 % at
+tt, 0.99 % at ss and 1.24 % at ff, and 1.03, 0.95 and 0.83 % with the wire
+loads doubled. The code window reaches at least 1.22, 1.03 and 1.68 % past
+the 8 % input at every seed (0.88 % at ss with the wire loads doubled),
+against at least 0.5 %. The ss residual was 1.5025 % in the CI run of
+df83954, where one seed trained its comparator trim across the trim's 7 to 8
+carry, which steps by about 12 mV under that seed's mismatch. The rebuilt
+buffer has more devices, so the seeds now draw other comparator thresholds
+and none trains across that carry. The carry itself is unchanged.
+
+After the rebuild the lane was run again at tt only (commit 3b42e69). It
+sent 128 bits without error at -8 and +8 %, with an eye of 242.9 and
+243.1 mV and 0.933 and 0.936 UI, a far-end duty error of 0.34 and 0.22 %,
+DCC codes 53 and 11, and 1.004 pJ/bit. The 0.08 pJ/bit over the figure
+above is the limiters' extra 1.8 mA. The other corners were not run again.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
 table of `tests/cases/model_tt.params`, and its reset test in Icarus finds no
@@ -115,13 +126,11 @@ The block benches, the logic's registers and sequence, the model's equations
 and parameters, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
-What is not met or not built yet stands in `signoff/pending`: the DCC
-residual at ss, the logic's flow and its fault, the end codes 0 and 63 at ss
-with a 15 % input duty error (where ck8 stops; the logic keeps its code
-within 8 to 56, where ck8 runs), the CPU time of the lane and the model
-bench, the model's eye at ss, the dcc bench's replay of the search in
-Python, the comparator's memory at ff, the reset release, and what missed at
-the crossed corners outside CI.
+What is not met or not built yet stands in `signoff/pending`: the logic's
+flow and its fault, the CPU time of the lane and the model bench, the
+model's eye at ss, the dcc bench's replay of the search in Python, the
+comparator's memory at ff, the reset release, and what missed at the crossed
+corners outside CI.
 
 ## Use
 
