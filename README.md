@@ -99,19 +99,9 @@ The `dcc` bench runs `tx16_logic` itself on ten fixed mismatch seeds. The
 logic trains at every input duty error from -8 to +8 % in 0.5 % steps at both
 limits of the clock source edge, and every comparator decision near its flip
 point is a transistor session of the seed's filter, short and comparator at a
-5 ps step. Run by `signoff sim` at tt only on commit 24ad7df, its residual
-duty error is 1.13 % (1.18 % with the wire loads doubled), and 3 of its 660
-runs end with `dcc_range_error` set at either wire setting, against none for
-the row `dcc_range_flags`: at two seeds the code window does not reach the
-input (window reach down to -0.527 %), and at the seed whose comparator trim
-trains to 8 the trimmed detector asks for a code below 8 at +8 % input. The
-row stands in `signoff/pending`, and ss and ff have not been run with the
-logic in the loop yet. In the CI runs of dec8155 and df83954 the bench
-replayed the search in Python instead and gave 1.25 % at tt, 1.50 % at ss (1.5025 %, against at most 1.5 %) and
-1.30 % at ff, and 1.36, 1.48 and 1.19 % with the wire loads doubled. The ss
-figure misses: one seed trains its comparator trim to 8, where the trim's 7
-to 8 carry steps by about 12 mV under that seed's mismatch. That row stands
-in `signoff/pending` too.
+5 ps step. The bench also measures each seed's comparator at all 31 trims and
+its memory, and holds the code window's reach. Its figures are given below
+with the CI run that made them.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
 table of `tests/cases/model_tt.params`, and its reset test in Icarus finds no
@@ -125,13 +115,10 @@ The block benches, the logic's registers and sequence, the model's equations
 and parameters, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
-What is not met or not built yet stands in `signoff/pending`: the DCC
-residual at ss, the logic's flow and its fault, the end codes 0 and 63 at ss
-with a 15 % input duty error (where ck8 stops; the logic keeps its code
-within 8 to 56, where ck8 runs), the CPU time of the lane and the model
-bench, the model's eye at ss, the code window's reach and the dcc bench's
-runs of the logic that end with a range flag, the comparator's memory at ff, the reset release, and what missed at
-the crossed corners outside CI.
+What is not met or not built yet stands in `signoff/pending`: the logic's
+flow and its fault, the CPU time of the lane and the model bench, the
+model's eye at ss, the reset release, and what missed at the crossed
+corners outside CI.
 
 ## Use
 
