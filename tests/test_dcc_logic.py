@@ -73,7 +73,7 @@ def test_the_input_error_moves_the_pair(logic, error, centre):
     assert set(found.codes[-4:]) == {40, 41}
 
 
-@pytest.mark.parametrize("centre, end", [(60.2, 56), (3.5, 8)])
+@pytest.mark.parametrize("centre, end", [(62.2, dcc.WINDOW[1]), (2.5, dcc.WINDOW[0])])
 def test_a_middle_outside_the_window_ends_at_its_end_with_the_flag(logic, centre, end):
     found = run(logic, Line(centre), comparator(step=0.1 * MV))
     assert found.codes == (end,)
@@ -119,8 +119,10 @@ def test_residual_follows_the_input_error(logic):
 
 
 def test_a_flagged_run_keeps_its_residual_at_the_window_end(logic):
-    transfer = Line(60.0)
+    # the middle 4 codes of 0.4 % past the window's top end
+    transfer = Line(dcc.WINDOW[1] + 4.0)
     found = run(logic, transfer, comparator(step=0.1 * MV))
+    assert found.codes == (dcc.WINDOW[1],)
     assert dcc.run_residual(transfer, 0.0, found) == pytest.approx(1.6)
 
 
