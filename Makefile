@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cm
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop plots unit signoff test clean rtl-check logic model-build logic-build \
+.PHONY: all venv netlists channel lane dcc-closed-loop model-table plots unit signoff test clean rtl-check logic model-build logic-build \
 	dcc-build
 
 all: netlists channel model-build logic-build dcc-build
@@ -32,6 +32,10 @@ channel: build/channel.sp
 # whole transistor lane at one corner, both clock duty errors
 lane: all
 	signoff sim signoff/tx16.toml lane --corner $(CORNER)
+
+# the logic bench's model table, tests/cases/model_tt.params, from the transistor blocks at tt
+model-table: all
+	signoff sim signoff/tx16.toml model_table --corner tt --out build/signoff/model_table
 
 # closed-loop transistor DCC search of one seed at ss and -8 %, the logic in the loop, against the dcc bench
 dcc-closed-loop: all
