@@ -7,6 +7,8 @@ plan by reading and arithmetic. A second reading of the plan and the
 specification added the cases R1 to R4. A reading of the first transistor lane
 (netlists, decks, saved waveforms and short runs of single cells) added C1 to
 C7, and a reading of that lane's tests, benches and documents added T1 to T4.
+A reading of the trained lane, the ``dcc`` bench and the comparator's netlist
+after the logic and model were built added D1 to D4.
 The table keeps each finding, its fix
 and the test or run that covers it. A run named here is a bench of
 ``signoff/tx16.toml`` unless it is called a pytest test. Where the covering
@@ -330,3 +332,66 @@ part is not built yet, the row says so and the item stands in
        edge limits and the run behind each figure in the datasheet, the
        bathtub redrawn after the link-budget change.
      - This table and the datasheet, each figure with the run that made it.
+   * - D1
+     - The comparator's trim added input devices of 1, 2, 4 and 8 fins
+       beside the 12-fin pair. Under mismatch it was not monotone: one seed
+       at ss stepped about 12 mV at the 7 to 8 carry against 2.6 mV nominal,
+       trained to trim 8 with an open-input flip of -12.24 mV, and the ss
+       residual was 1.5025 % against 1.5 %.
+     - serious
+     - A signed thermometer trim of 15 equal units a side on the
+       integration nodes, behind the static decoder ``trim_decode`` (one
+       NAND2 a line), so every step adds one unit on one side. Matched
+       inverters now buffer ``op`` and ``on`` ahead of a NOR latch, which
+       took out the comparator's memory (the flip after a 0 lay 1.3 to
+       3.4 mV above that after a 1).
+     - Bench ``dcc`` at tt, ss and ff with both wire settings: rows
+       ``trim_reversals`` and ``trim_largest_step`` over ten seeds, each
+       seed's flip point at all 31 trims from ``bench/cmptrim.py``, row
+       ``cmp_memory`` (flip after a forced 0 against a forced 1, nominal and
+       every seed) and row ``dcc_residual``; the decoder is held to the
+       thermometer levels at all 32 codes in the same run. Pytest
+       ``tests/test_cmptrim.py`` and the decoder tests of
+       ``tests/test_dcc_bench.py``.
+   * - D2
+     - A 1-fin trim unit has a threshold sigma of 25 mV, so each 2.6 mV step
+       would carry a sigma of about 2 mV, and over 30 units and ten seeds a
+       step above twice nominal is almost certain.
+     - serious
+     - Each unit is a 4-fin NMOS varactor whose source and drain sit on its
+       enable line. With the line at vss the channel stays inverted while
+       the node falls from vdd to about 0.4 V, so the unit's charge hardly
+       depends on its threshold; with the line at vdd only overlap is left.
+       The step's sigma under mismatch is about 2 % of the step.
+     - Bench ``dcc``, row ``trim_largest_step`` (at most twice the nominal
+       comparator's mean step), at every corner and wire setting.
+   * - D3
+     - The logic's code window of 8 to 56 did not reach the input range at
+       every seed: the worst seed ended 0.53 % short of the 8 % input at tt
+       and 0.26 % short at ss, and in the logic's runs it set
+       ``dcc_range_error`` at a legal input.
+     - serious
+     - ``ckbuf_dcc`` rebuilt to cut its own offset from 1.07 to 0.51 % for
+       one sigma (wider limiters at 1.2 mA, a 128-fin shaping pair, 24/64-fin
+       first inverters) and to square the input with three inverters a side,
+       which takes out the source edge's 0.48 %; the window is 6 to 57, where
+       ck8 runs with 15 % input at ss at every seed.
+     - Bench ``dcc``, rows ``dcc_window_reach`` and ``dcc_range_flags`` (and
+       their wire-doubled copies) at tt, ss and ff over ten seeds; bench
+       ``endcodes``, rows ``endcode_window_*`` at codes 6 and 57 with 15 %
+       input at ss.
+   * - D4
+     - The ``dcc`` bench replayed the sequencer's search in Python over codes
+       0 to 63 and ignored the logic's window, clamps, majority, trim search,
+       refine and tracking, so a slip in the RTL left its residual unchanged.
+     - major
+     - The bench runs ``tx16_logic`` itself in ``bench/dcc_tb.sv`` against
+       each seed's composed transfer at every input of the -8 to +8 % grid;
+       every decision near the flip point is a transistor strobe of the
+       seed's filter and comparator, and the residual is read at the codes
+       the logic applies.
+     - Bench ``dcc`` (rows ``dcc_residual`` and ``dcc_range_flags``); pytest
+       ``tests/test_dcc_logic.py`` (known-answer transfers through the RTL,
+       a middle outside the window, a known comparator offset); the make
+       target ``dcc-closed-loop`` (seed 1, ss, -8 %), whose agreement with
+       the bench is recorded in the datasheet.
