@@ -26,6 +26,8 @@ CK8 = lane.CK8
 CLOCK_SOURCE_OHM = 100
 CODE_EDGE = 20e-12
 FIRST_RISE = 20e-12
+# against 1 ps at ss (25 ps edge, the stepped codes at -8, 0 and +8 % input) a 4 ps step moved the ck8
+# duty by at most 0.14 % and the detector difference by up to 2.1 mV, and 2 ps by at most 0.03 %
 STEP = 4e-12
 
 SEEDS = tuple(range(1, 11))

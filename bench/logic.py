@@ -26,9 +26,10 @@ CASES = [
     ("host_words", 0.0, {}),
     ("registers", 0.0, {}),
     ("timeouts", 0.0, {}),
-    # At 0.29 the first trim, taken at code 32, takes in 14 trim steps of the
-    # detector difference, which only the second trim removes.
-    ("short_leak_minus8", -8.0, {"short_ratio": 0.29}),
+    # The short passes 13.5 trim steps of the detector difference at code 32, so
+    # the first trim ends at 14, which only the second trim removes; the ratio
+    # follows the table.
+    ("short_leak_minus8", -8.0, {"short_ratio": lambda text: leak_ratio(text, 13.5, -8.0, 32)}),
 ]
 
 VERDICT = re.compile(r"^case (\S+) (pass|fail: .*)$")
@@ -37,6 +38,27 @@ FIGURE = re.compile(r"^(reset_unknowns|reset_bits) = (\d+)$")
 
 class BenchError(Exception):
     pass
+
+
+def leak_ratio(text, steps, input_pct, code):
+    """Short ratio that lets steps comparator trim steps of the table's detector difference through."""
+    step = None
+    column = None
+    difference = None
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            if fields[:1] == ["cmp_trim_step_mv"] and len(fields) == 2:
+                step = float(fields[1])
+            elif fields[:1] == ["dcc_input"] and len(fields) == 3 and float(fields[2]) == input_pct:
+                column = fields[1]
+            elif fields[:3] == ["dcc", column, str(code)] and len(fields) == 5:
+                difference = float(fields[4])
+        except ValueError:
+            raise BenchError(f"unreadable parameter line '{line}'") from None
+    if step is None or difference is None or not step > 0 or difference == 0:
+        raise BenchError(f"the table has no trim step or no detector difference at {input_pct:+.0f} %, code {code}")
+    return steps * step / abs(difference)
 
 
 def default_params(root):
@@ -82,6 +104,8 @@ def verdict(name, code, output):
 
 
 def run_case(binary, params, work, name, input_pct, changes, extra=()):
+    text = params.read_text()
+    changes = {key: value(text) if callable(value) else value for key, value in changes.items()}
     if changes:
         params = write_params(params, changes, work / f"{name}.params")
     code, output = run([binary, f"+case={name}", f"+params={params}",

@@ -797,8 +797,9 @@ The model stops on a DCC code that its table lacks, which fails the case.
        rests
      - 
    * - ``short_leak_minus8``
-     - input duty error of -8 % with ``short_ratio`` raised to 0.29 in the
-       case's own copy of the parameter file
+     - input duty error of -8 % with ``short_ratio`` raised in the case's
+       own copy of the parameter file until it passes 13.5 trim steps of the
+       detector difference at code 32
      - locked, tracking, no flag, ck8 duty within 1.5 % of 50 % over 3000
        cycles of tracking that start 2000 cycles after lock, no tracking
        step larger than one code
@@ -815,23 +816,26 @@ logic must not depend on them.
 
 The bench runs on ``tests/cases/model_tt.params``, the full DCC table that
 the model bench measured on transistors at tt, and fails when that file is
-missing. The table was measured on the clock buffer before its rebuild in
-commit dbc559d and has not been measured again. The hand-written linear file
+missing. The table is measured by ``make model-table`` (the bench
+``model_table``, ``python3 bench/model.py --full-table``), last on the
+rebuilt clock buffer and the thermometer comparator trim. The hand-written linear file
 ``tests/cases/model_linear.params`` serves only the model's own tests.
 
-The case ``short_leak_minus8`` covers the second trim. With 0.29 of the
-filter difference left at the comparator, the first trim sees
-0.29 x -114.5 mV = -33.2 mV at code 32 and -8 % input, and settles on +14
-steps (34.9 mV). Without a second trim the DCC search then stops where the
-detector difference is about -35 mV instead of 0, which is code 46 and a
-ck8 duty of 47.2 %. The second trim, taken at code 46, sees
-0.29 x -39.1 mV and settles on +5 steps, so the loop aims at a detector
-difference of about -12.5 mV (0.8 % of duty). The refine searches only bits
-2:0 and so cannot leave codes 40 to 47. Tracking finishes the last three
-codes, so the case measures the duty only from 2000 cycles after lock.
-Note that a leak of this size leaves about 0.8 % of duty error after both
-trims, while the training cases at the tt table's own leak (0.0049) end
-within 0.3 %.
+The case ``short_leak_minus8`` covers the second trim. Its short ratio is
+set from the table, so that 13.5 trim steps of the detector difference at
+code 32 and -8 % input reach the comparator (0.256 of -118.2 mV with the
+2.1625 mV step of the current tt table), and the first trim settles on +14
+steps. Without a second trim the DCC search then stops where the detector
+difference is far from 0. In ``python3 bench/logic.py`` on the current tt
+table the second trim, taken at the searched code, came back to +4 steps, the
+code was 47 at lock and 50 after tracking, and the largest ck8 duty error was
+0.954 % (mean duty 49.27 %). With ``tests/faults/logic_one_trim.patch`` the
+trim stayed at +14, the code ended at 48 and the largest error was 2.287 %,
+so the case failed. The refine searches only bits 2:0, so tracking finishes
+the last codes, and the case measures the duty only from 2000 cycles after
+lock. A leak of this size leaves up to about 1 % of duty error after both
+trims, while the training cases at the table's own leak (0.0050) end within
+0.3 %.
 
 Three planted faults come with the bench. ``tests/faults/logic_wrap.patch``
 drops the upper end of the window check in ``tx16_dcc``. No

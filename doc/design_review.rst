@@ -193,14 +193,14 @@ part is not built yet, the row says so and the item stands in
        -8 to +8 %; pytest
        ``tests/test_dcc_logic.py::test_the_second_trim_removes_what_the_short_passed_at_code_32``.
        The logic-bench case ``short_leak_minus8`` runs them on the model at
-       -8 % input with ``short_ratio`` raised to 0.29, so that the first trim
-       takes in +14 steps of filter difference at code 32. In the run of
-       ``python3 bench/logic.py`` on commit bfdaa9b with the tt table the
-       second trim came back to +5 steps and tracking ended at code 50, with
-       a mean ck8 duty of 49.18 % and a largest error of 1.04 % (limit
-       1.5 %). With the second trim left out (``tests/faults/logic_one_trim.patch``
-       on the same commit) the trim stayed at +14, the code at 46 to 47 and
-       the largest error at 2.76 %, so the case failed. The patch is a fault
+       -8 % input with ``short_ratio`` raised until 13.5 trim steps of the
+       filter difference at code 32 pass the short, so that the first trim
+       settles on +14. On the current tt table the second trim came back to
+       +4 steps and tracking ended at code 50 with a largest ck8 duty error
+       of 0.954 % (limit 1.5 %). With the second trim left out
+       (``tests/faults/logic_one_trim.patch``) the trim stayed at +14, the
+       code at 47 to 48 and the largest error at 2.287 %, so the case
+       failed. The patch is a fault
        entry of the sign-off run, which must fail ``logic_failures``.
    * - C1
      - Far-end crossing fits of the first lane gave odd and even bit slots

@@ -112,3 +112,29 @@ def test_training_passes_and_a_tight_limit_fails(clean_model):
     assert run_case(binary, work, "train_minus8") == "pass"
     result = run_case(binary, work, "train_minus8", "+duty_limit_pct=0.05")
     assert result.startswith("fail: ck8 duty")
+
+
+TABLE = """vdd 0.7
+dcc_input 0 -15.0
+dcc_input 1 -8.0
+dcc 0 32 30.0 -300.0
+dcc 1 32 41.5 -120.0
+dcc 1 33 41.9 -115.0
+cmp_trim_step_mv 2.0
+"""
+
+
+def test_leak_ratio_lets_the_steps_through_at_the_code_and_input():
+    assert logic.leak_ratio(TABLE, 13.5, -8.0, 32) == pytest.approx(13.5 * 2.0 / 120.0)
+    assert logic.leak_ratio(TABLE, 13.5, -8.0, 33) == pytest.approx(13.5 * 2.0 / 115.0)
+    assert logic.leak_ratio(TABLE, 10, -15.0, 32) == pytest.approx(10 * 2.0 / 300.0)
+
+
+@pytest.mark.parametrize("garble", ["no step", "no input", "no code", "text"])
+def test_leak_ratio_needs_its_table_lines(garble):
+    text = {"no step": TABLE.replace("cmp_trim_step_mv 2.0\n", ""),
+            "no input": TABLE.replace("dcc_input 1 -8.0\n", ""),
+            "no code": TABLE.replace("dcc 1 32 41.5 -120.0\n", ""),
+            "text": TABLE.replace("-120.0", "-12o.0")}[garble]
+    with pytest.raises(logic.BenchError):
+        logic.leak_ratio(text, 13.5, -8.0, 32)
