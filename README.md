@@ -23,12 +23,12 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 ## Results
 
 The figures below are from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit dec8155. That run shared the
-machine with other simulations and took 3,148 s of wall time; the run of
-commit df83954 before it, alone on eight cores, took 1,781 s (1,452 s for
-the rows, 273 s for the planted faults). Between the two, the model's step
-runs for FFE codes 0 and 15 were split into two runs with the post enables
-held from the start. Each row says whether it comes from the schematic
+signoff/tx16.toml`) on a clean clone of commit c1138bd, which ended SIGNOFF
+OPEN with 100 of 106 rows met (the six rows of the logic's flow, which is not
+built yet, are the rest) and 5 of 5 planted faults caught. It took 1,978 s of
+wall time on eight cores (1,627 s for the rows, 309 s for the planted
+faults), over the 30 minutes that CI aims at; that overrun stands in
+`signoff/pending`. Each row says whether it comes from the schematic
 (transistor-level ngspice with estimated wire loads) or from the real-number
 model, and the bench that made it.
 
@@ -46,37 +46,35 @@ simulated, so the bit counts prove no low error rate.
 |---|---|---|---|---|---|---|---|---|
 | bit errors | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | schematic | 128 | 128 | 128 | 128 | 128 | 128 | at least 127 |
-| eye height at the far-end pad (mV) | schematic | 243.0 | 243.1 | 232.2 | 232.2 | 239.3 | 239.2 | at least 100 |
-| eye width at the far-end pad (UI) | schematic | 0.935 | 0.935 | 0.922 | 0.921 | 0.944 | 0.948 | at least 0.55 |
-| far-end duty error (%) | schematic | 0.31 | 0.27 | 0.34 | 0.15 | 0.40 | 0.23 | within 1.5 |
-| ck8 duty error at the trained code (%) | schematic | 0.31 | 0.20 | 0.30 | 0.13 | 0.29 | 0.21 | |
-| energy (pJ/bit) | schematic | 0.921 | 0.921 | 0.785 | 0.785 | 1.091 | 1.091 | at most 2.0 at tt |
-| eye height, same codes and PRBS7 (mV) | model | 250.6 | 250.7 | 245.8 | 245.9 | 241.5 | 241.8 | |
-| eye width, same codes and PRBS7 (UI) | model | 0.949 | 0.951 | 0.943 | 0.945 | 0.952 | 0.956 | |
-| model against schematic, eye height (%) | both | 3.2 | 3.1 | 5.8 | 5.9 | 0.9 | 1.1 | at most 20 |
-| model against schematic, eye width (%) | both | 1.5 | 1.7 | 2.3 | 2.5 | 0.9 | 0.9 | at most 20 |
-| model's ck8 duty at the trained code against the lane's (%) | both | 0.05 | 0.03 | 0.10 | 0.00 | 0.05 | 0.06 | at most 0.3 |
+| eye height at the far-end pad (mV) | schematic | 242.9 | 243.1 | 231.5 | 231.4 | 239.5 | 239.6 | at least 100 |
+| eye width at the far-end pad (UI) | schematic | 0.933 | 0.936 | 0.922 | 0.921 | 0.947 | 0.952 | at least 0.55 |
+| far-end duty error (%) | schematic | 0.34 | 0.22 | 0.10 | 0.40 | 0.18 | -0.16 | within 1.5 |
+| ck8 duty error at the trained code (%) | schematic | 0.35 | 0.07 | 0.24 | 0.26 | 0.15 | -0.08 | |
+| energy (pJ/bit) | schematic | 1.004 | 1.004 | 0.854 | 0.855 | 1.188 | 1.188 | at most 2.0 at tt |
+| eye height, same codes and PRBS7 (mV) | model | 250.6 | 250.7 | 245.8 | 245.6 | 241.9 | 241.7 | |
+| eye width, same codes and PRBS7 (UI) | model | 0.947 | 0.953 | 0.944 | 0.942 | 0.957 | 0.955 | |
+| model against schematic, eye height (%) | both | 3.2 | 3.1 | 6.2 | 6.1 | 1.0 | 0.9 | at most 20 |
+| model against schematic, eye width (%) | both | 1.5 | 1.8 | 2.4 | 2.3 | 1.1 | 0.4 | at most 20 |
+| model's ck8 duty at the trained code against the lane's (%) | both | 0.01 | 0.02 | 0.08 | 0.02 | 0.08 | 0.05 | at most 0.3 |
 | FFE code, chosen on the model | model | 5 | 5 | 6 | 6 | 4 | 4 | |
-| DCC code, trained by the logic | model | 53 | 11 | 52 | 12 | 51 | 13 | |
-| comparator trim, trained by the logic | model | 0 | 0 | 0 | 0 | 0 | 0 | |
-| CPU seconds, lane transient | | 264 | 270 | 259 | 258 | 283 | 293 | budget 250 with training |
-| CPU seconds, block runs and training | | 176 | 181 | 150 | 151 | 187 | 189 | |
+| DCC code, trained by the logic | model | 53 | 11 | 53 | 11 | 51 | 12 | |
+| comparator trim, trained by the logic | model | 1 | 1 | 1 | 1 | 1 | 1 | |
+| CPU seconds, lane transient | | 272 | 268 | 266 | 260 | 287 | 285 | budget 250 with training |
+| CPU seconds, block runs and training | | 160 | 174 | 146 | 151 | 174 | 189 | |
 
 With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by at most 0.2 mV, the width by at most 0.003 UI, the
-far-end duty error by at most 0.07 %, the model's agreement stays within
-5.8 % on the height, 2.8 % on the width and 0.13 % on the ck8 duty, and the
-logic trains to the same codes. At ss the model's eye reads 5.8 to 5.9 %
-above the transistors', against 2.2 % before the lane started from its
-trained state; that difference is open in `signoff/pending`. At tt the model
-chooses FFE code 5, where the transistors' eye is 243 mV, while at code 4
-they gave 254 mV in the run of df83954, so the model's choice of code is not
-the transistors' best there. The CPU seconds were read with the runs of CI
-sharing the machine; every lane transient's operating point converged with
-the first solver set. `plots/eye_tt.png` is
-the far-end eye of the lane at tt and -8 % from the CI run of df83954, and
-`plots/training_tt.png` a training trace of the
-model at tt and -8 % on the tt table of `tests/cases/model_tt.params`.
+the eye height moves by at most 0.7 mV, the width by at most 0.004 UI and
+the far-end duty error by at most 0.43 % (ss, +8 %, to -0.04 %), the model's
+agreement stays within 6.1 % on the height, 2.7 % on the width and 0.16 % on
+the ck8 duty, and the logic trains to the same codes except at ss and +8 %
+(10 against 11). At ss the model's eye reads about 6 % above the
+transistors'; that difference is open in `signoff/pending`. The energy rose
+from 0.921 to 1.004 pJ/bit at tt when the clock buffer's limiters were
+widened and their current doubled (1.8 mA more), to cut the buffer's offset.
+The CPU seconds were read with the runs of CI sharing the machine.
+`plots/eye_tt.png` is the far-end eye of the lane at tt and -8 % from the CI
+run of c1138bd, and `plots/training_tt.png` a training trace of the model at
+tt and -8 % on the tt table of `tests/cases/model_tt.params`.
 
 The model bench `model` measures the same parameters at each corner, trains
 the logic at -8, 0 and +8 % input duty error, chooses the FFE code on the
@@ -87,38 +85,61 @@ computes.
 
 | Model bench figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height at the far-end pad (mV) | 244.2 | 238.9 | 232.4 | at least 100 |
-| eye width at the far-end pad (UI) | 0.933 | 0.927 | 0.935 | at least 0.55 |
-| ck8 duty error after training (%) | 0.30 | 0.25 | 0.39 | at most 1.5 |
+| eye height at the far-end pad (mV) | 244.1 | 238.5 | 232.2 | at least 100 |
+| eye width at the far-end pad (UI) | 0.933 | 0.925 | 0.933 | at least 0.55 |
+| ck8 duty error after training (%) | 0.38 | 0.61 | 0.59 | at most 1.5 |
 | PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 |
 | DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
-| eye width at 1e-12, estimate (UI) | 0.834 | 0.828 | 0.835 | at least 0.55 (stretch) |
-| CPU seconds | 260 | 231 | 269 | budget 150 |
+| eye width at 1e-12, estimate (UI) | 0.834 | 0.825 | 0.834 | at least 0.55 (stretch) |
+| CPU seconds | 299 | 277 | 328 | budget 150 |
 
 The `dcc` bench runs `tx16_logic` itself on ten fixed mismatch seeds. The
 logic trains at every input duty error from -8 to +8 % in 0.5 % steps at both
 limits of the clock source edge, and every comparator decision near its flip
-point is a transistor session of the seed's filter, short and comparator at a
-5 ps step. The bench also measures each seed's comparator at all 31 trims and
-its memory, and holds the code window's reach. Its figures are given below
-with the CI run that made them.
+point is a transistor session of the seed's filter and comparator at a 5 ps
+step. The residual is the largest ck8 duty error over the codes that the
+logic applies after lock. The bench also bisects every seed's comparator at
+all 31 trims and measures its memory (the flip point after a 0 against after
+a 1), and it holds the code window's reach. The figures are from the
+schematic.
+
+| dcc bench figure | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| residual duty error (%) | 0.785 | 0.859 | 0.895 | 0.992 | 0.763 | 0.759 | at most 1.5 |
+| runs of the logic with a range flag | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| DAC span, smaller direction (%) | 13.36 | 13.12 | 13.18 | 13.14 | 14.04 | 14.19 | at least 10 |
+| code window's reach past the input (%) | 1.22 | 1.24 | 1.03 | 0.88 | 1.68 | 1.83 | at least 0.5 |
+| trim steps that reverse, ten seeds | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| largest trim step over the nominal step | 1.51 | 1.51 | 1.48 | 1.48 | 1.55 | 1.54 | at most 2 |
+| comparator memory (mV) | 0.025 | 0.025 | 0.025 | 0.025 | 0.025 | 0.025 | at most 0.5 |
+| nominal trim step (mV) | 2.17 | 2.07 | 1.96 | 1.85 | 2.72 | 2.63 | |
+| CPU seconds | 550 | 575 | 536 | 553 | 583 | 559 | budget 500 |
+
+The memory figure is the bisection's resolution, 0.05 mV wide brackets; the
+comparator with its earlier NAND latch on `op` and `on` gave 1.3 to 3.4 mV.
+In the CI run of df83954, with the binary trim and the search replayed in
+Python, the ss residual was 1.5025 % against 1.5 %. The closed-loop check
+(`make dcc-closed-loop`, seed 1, ss, -8 %) settles one code away from the
+bench's run of that seed, 0.424 % apart against the 0.2 % it is meant to
+hold; that item stands in `signoff/pending`.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
-table of `tests/cases/model_tt.params`, and its reset test in Icarus finds no
-unknown bit among the 53 output bits of `tx16_logic`. The planted faults
-(two swapped DAC pins, a tracking code that wraps, a skipped second trim, a
-register without reset and a post unit on the wrong enable) each fail the
-row they are aimed at; the swapped DAC pins leave the model's residual at
-2.35, 2.07 and 2.86 % at tt, ss and ff.
+table of `tests/cases/model_tt.params`, regenerated on the rebuilt clock
+buffer and comparator by `make model-table`, and its reset test in Icarus
+finds no unknown bit among the 53 output bits of `tx16_logic`. The planted
+faults (two swapped DAC pins, a tracking code that wraps, a skipped second
+trim, a register without reset and a post unit on the wrong enable) each
+fail the row they are aimed at; the swapped DAC pins leave the model's
+residual at 2.29 to 2.59 % over tt, ss and ff.
 
 The block benches, the logic's registers and sequence, the model's equations
 and parameters, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
 What is not met or not built yet stands in `signoff/pending`: the logic's
-flow and its fault, the CPU time of the lane and the model bench, the
-model's eye at ss, the reset release, and what missed at the crossed
-corners outside CI.
+flow and its fault, CI's wall time and the CPU time of the lane, the model
+bench and the dcc bench, the model's eye at ss, the closed-loop DCC check,
+the reset release, and what missed at the crossed corners outside CI.
 
 ## Use
 
