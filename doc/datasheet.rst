@@ -213,8 +213,11 @@ leaves through two 1-fin devices in series at every code. The decoder has
 1 kohm, every line is within 5 % of its rail after 96 to 266 ps at ss with
 the wire loads doubled (266 ps from trim -15 to +15), so a bench must
 change the trim at least 0.3 ns before the strobe that is to use it. The
-``dcc`` bench's detector changes it 50 ps before and stops (see the
-failure notes).
+logic waits 8 ck500 cycles after a trim change. The closed-loop check lets
+the strobe after a trim change pass, and the ``dcc`` bench's detector
+sessions drive the comparator's enable lines from sources through 10 kohm at
+the levels to which it first holds ``trim_decode`` at all 32 codes (see
+Duty-cycle correction).
 
 .. list-table::
    :header-rows: 1
@@ -228,8 +231,10 @@ failure notes).
 
 The units are 4 fins because the trim must reach past the comparator's
 offset at ss, where the step is smallest. There 15 units of 4 fins reach
-29 mV against 24.7 mV of offset at the worst of the ten seeds of the
-``dcc`` bench, while 3 fins would reach 25.5 mV. The nominal step at tt is
+29 mV against 24.7 mV of offset at the worst of the ten seeds that the
+``dcc`` bench drew before the clock buffer's rebuild, while 3 fins would
+reach 25.5 mV. The seeds now draw other thresholds (the buffer has more
+devices), and the worst leaves 15.2 mV of reach at ss. The nominal step at tt is
 1.90, 2.17 and 2.37 mV with units of 3, 4 and 5 fins.
 
 ``bench/cmptrim.py`` measures ``strongarm`` alone, for the ``dcc`` bench to
@@ -252,11 +257,12 @@ lower the flip point. A reversal is a step whose brackets do not show the
 flip point falling, and the largest step is the upper bound that the
 brackets leave, over the nominal mean step.
 
-The figures below are from the schematic, from ``cmptrim`` under
-``signoff sim`` on commit 50dd0ad (at tt the nominal comparator only), with
-the ten seeds of the ``dcc`` bench at ss and ff. The step and delay are
-the nominal comparator's; a delay is the longer of a rising and a falling
-decision 3 mV from the flip point, strobe at vdd/2 to ``cmp_out`` at vdd/2.
+The figures below are from the schematic. The nominal comparator's rows
+are from ``cmptrim`` under ``signoff sim`` on commit 50dd0ad, and the
+``dcc`` bench of the CI run of commit c1138bd gave the same mean steps,
+first steps and delays at trim +-15. The seeds' rows are from that CI run's
+``dcc`` bench. A delay is the longer of a rising and a falling decision
+3 mV from the flip point, strobe at vdd/2 to ``cmp_out`` at vdd/2.
 
 .. list-table::
    :header-rows: 1
@@ -304,38 +310,39 @@ decision 3 mV from the flip point, strobe at vdd/2 to ``cmp_out`` at vdd/2.
      - 81.8
      - 88.2
    * - seeds: reversed steps
-     -
-     -
+     - 0
+     - 0
      - 0
      - 0
      - 0
      - 0
    * - seeds: largest step over the nominal step, bound
-     -
-     -
-     - 1.45
-     - 1.45
-     - 1.52
      - 1.51
+     - 1.51
+     - 1.48
+     - 1.48
+     - 1.55
+     - 1.54
    * - seeds: trim reach past the offset (mV)
-     -
-     -
-     - 4.98
-     - 3.22
-     - 16.57
-     - 15.15
-   * - CPU seconds of a seed
-     -
-     -
-     - 19.5
-     - 17.8
-     - 18.3
-     - 18.6
+     - 18.68
+     - 17.22
+     - 15.18
+     - 13.50
+     - 26.71
+     - 25.40
+   * - CPU seconds of the nominal curve and ten seeds
+     - 247
+     - 248
+     - 246
+     - 240
+     - 245
+     - 236
 
 Each added unit loads its node, so the steps compress from the first to
 the last. The largest step bound of a seed is that first step with the
-verification margins on it; five seeds bisected at every trim gave true
-largest steps of 1.22 to 1.36 of the nominal step at ss and ff. Their
+verification margins on it; five seeds bisected at every trim on commit
+50dd0ad gave true largest steps of 1.22 to 1.36 of the nominal step at ss
+and ff. Their
 steps departed from the nominal curve, scaled to each seed, by 0.034 mV
 (1.7 %) at ss and 0.038 mV (1.4 %) at ff, one sigma, against a limit of a
 quarter of the step. The trim reach is how far trims -15 and +15 carry the
@@ -365,10 +372,11 @@ comparator and in every seed. With the earlier NAND SR latch on ``op`` and
      - within 0.05
      - within 0.05
 
-The model bench at tt (commit 50dd0ad, ``signoff sim``) measured
-``cmp_offset_mv`` -0.25, ``cmp_trim_step_mv`` 2.1625 and ``cmp_delay_ps``
-96.4 through ``trim_decode``, in 41.7 CPU seconds, and its figures stayed
-as in the README.
+The model bench measures the comparator through ``trim_decode``. At tt
+(commit 50dd0ad, ``signoff sim``) it gave ``cmp_offset_mv`` -0.25,
+``cmp_trim_step_mv`` 2.1625 and ``cmp_delay_ps`` 96.4 in 41.7 CPU seconds,
+the values that ``make model-table`` wrote into
+``tests/cases/model_tt.params`` on commit c1138bd.
 
 Ports of tx16_analog
 --------------------
@@ -1159,11 +1167,10 @@ Results at tt
 ~~~~~~~~~~~~~
 
 The figures below are model estimates. They are from the model bench built
-from commit 3ef0fe4 and run on the tt parameter file written by
-``bench/model.py --full-table`` (``tests/cases/model_tt.params`` of commit
-6d2c38f), PRBS31 throughout. The training runs use ``+train_only``, so their
-eye is measured over 2,048 bits. A training run took 1.3 s and a long run
-6.4 to 7.5 s.
+from commit c1138bd and run on the tt parameter file written by ``make
+model-table`` (``tests/cases/model_tt.params`` of that commit), PRBS31
+throughout. The training runs use ``+train_only``, so their eye is measured
+over 2,048 bits. A long run took about 4.5 CPU seconds.
 
 .. list-table::
    :header-rows: 1
@@ -1175,16 +1182,16 @@ eye is measured over 2,048 bits. A training run took 1.3 s and a long run
      - +8
      - +15
    * - ``dcc_code``
-     - 56
-     - 53
+     - 57
+     - 52
      - 32
      - 11
-     - 8
+     - 6
    * - ``trim_code``
      - 1
-     - 0
-     - 0
-     - 0
+     - 1
+     - 1
+     - 1
      - 0
    * - ``ffe_code``
      - 5
@@ -1193,41 +1200,41 @@ eye is measured over 2,048 bits. A training run took 1.3 s and a long run
      - 5
      - 6
    * - ``ck8_duty_pct``
-     - 44.114
-     - 50.029
-     - 50.007
-     - 49.933
-     - 56.379
+     - 44.472
+     - 49.711
+     - 49.994
+     - 49.838
+     - 55.527
    * - ``dcc_residual_pct``
-     - 5.886
-     - 0.277
-     - 0.190
-     - 0.280
-     - 6.539
+     - 5.528
+     - 0.500
+     - 0.217
+     - 0.374
+     - 5.527
    * - ``dcc_lock_us``
-     - 2.302
-     - 2.952
+     - 2.432
      - 2.956
      - 2.956
-     - 2.566
+     - 2.956
+     - 2.432
    * - ``eye_height_mv``
-     - 249.27
-     - 261.65
-     - 261.76
-     - 261.78
-     - 247.40
+     - 236.34
+     - 245.94
+     - 245.69
+     - 245.75
+     - 233.55
    * - ``eye_width_ui``
-     - 0.8308
-     - 0.9363
-     - 0.9379
-     - 0.9381
-     - 0.8158
+     - 0.8391
+     - 0.9461
+     - 0.9435
+     - 0.9456
+     - 0.8376
    * - ``eye_width_1e12_ui``
-     - 0.7313
-     - 0.8368
-     - 0.8384
-     - 0.8386
-     - 0.7163
+     - 0.7396
+     - 0.8466
+     - 0.8440
+     - 0.8461
+     - 0.7381
    * - ``flags``
      - 35
      - 33
@@ -1237,9 +1244,9 @@ eye is measured over 2,048 bits. A training run took 1.3 s and a long run
 
 Flags 33 are locked and tracking (status bits 0 and 5). At -15 and +15 % the
 code stops at the end of the window with ``dcc_range_error`` set as well
-(35), because the DAC does not reach 50 % inside the window at tt (codes 8
-to 56 in that run). The default runs of 100,000 bits at -8 and +8 % trained
-to the same codes and gave:
+(35), because the DAC does not reach 50 % inside the window of 6 to 57 at
+tt. The default runs of 100,000 bits at -8 and +8 % trained to the same
+codes and gave:
 
 .. list-table::
    :header-rows: 1
@@ -1252,42 +1259,39 @@ to the same codes and gave:
      - ``dcc_residual_pct``
    * - -8
      - 0 in 100,032
-     - 260.94
-     - 0.9278
-     - 0.8283
-     - 0.277
+     - 244.17
+     - 0.9342
+     - 0.8347
+     - 0.500
    * - +8
      - 0 in 100,032
-     - 261.03
-     - 0.9280
-     - 0.8285
-     - 0.280
+     - 244.15
+     - 0.9341
+     - 0.8346
+     - 0.374
 
 The training trace at -8 % is ``plots/training_tt.png``. Once locked, the
-code alternates between 52 and 53, whose duties lie either side of 50 %.
+code alternates between 51 and 52, whose duties lie either side of 50 %.
 
 Results
 -------
 
 The lane's figures, run by the ``lane`` bench at every corner and at both
 clock duty errors, and the model bench's are in the README, from the run of
-``.ci/run`` on a clean clone of commit df83954 (1,781 s of wall time on
+``.ci/run`` on a clean clone of commit c1138bd (1,978 s of wall time on
 eight cores). The block benches give the figures below, from the same run.
 The DAC's span, step and residual over mismatch are given under Duty-cycle
 correction.
 
-In that run the model bench met its rows at every corner: eye height 245.4,
-245.5 and 234.1 mV and eye width 0.924, 0.928 and 0.935 UI at tt, ss and ff,
-a ck8 duty error after training of 0.30, 0.25 and 0.39 %, and no error in
+In that run the model bench met its rows at every corner: eye height 244.1,
+238.5 and 232.2 mV and eye width 0.933, 0.925 and 0.933 UI at tt, ss and ff,
+a ck8 duty error after training of 0.38, 0.61 and 0.59 %, and no error in
 100,032 bits of PRBS31 at each corner. These are model estimates. The logic
 bench passed its 14 cases, and each planted fault failed its row: two
-swapped DAC pins gave residuals of 2.35, 2.07 and 2.86 % at tt, ss and ff
+swapped DAC pins gave model residuals of 2.29 to 2.59 % over tt, ss and ff
 (limit 1.5 %), the wrapping code and the skipped second trim failed 4 and 1
-cases, and the register without reset left 19 unknown output bits. In the
-run of commit dec8155, after the step runs of FFE codes 0 and 15 were split
-and their post enables held from the start, the model bench gave eye heights
-of 244.2, 238.9 and 232.4 mV and widths of 0.933, 0.927 and 0.935 UI, with
-the same duty errors, and every block figure below came out unchanged.
+cases, the register without reset left 19 unknown output bits, and the post
+unit on the wrong enable left no monotonic de-emphasis step.
 
 .. list-table::
    :header-rows: 1
@@ -1438,21 +1442,20 @@ the same duty errors, and every block figure below came out unchanged.
      - at least 2, 0, 0
 
 With every wire load doubled the ``ffe`` figures move by at most 0.005 dB.
-The ``clockpath``, ``ckbuf_step`` and ``endcodes`` figures above are from
-``signoff sim`` runs on commit 3b42e69, after the clock buffer was rebuilt.
-The other block benches were not run again. Every case of ``endcodes``
-passes, at ss with codes 0 and 63 and a 15 % input error too. The largest
-cycle-to-cycle change of ``ckbuf_step`` is that of the first cycle after the
-operating point at every corner. Leaving that cycle out gives 0.29, 0.14 and
-0.51, so the figure says little about the carry itself. The code-0
-de-emphasis depends on the sampling phase that the eye search picks, and a 3
-% change of the predriver tail moved it by about 0.3 dB at one crossed
-corner, so its margin is smaller than the figure suggests.
+Every case of ``endcodes`` passes, at ss with codes 0 and 63 and a 15 %
+input error too, since the clock buffer's rebuild. The largest
+cycle-to-cycle change of ``ckbuf_step`` is that of the first cycle after
+the operating point at every corner; leaving that cycle out gave 0.29, 0.14
+and 0.51 on commit 3b42e69, so the figure says little about the carry
+itself. The code-0 de-emphasis depends on the sampling phase that the eye
+search picks, and a 3 % change of the predriver tail moved it by about
+0.3 dB at one crossed corner, so its margin is smaller than the figure
+suggests.
 
 CPU seconds a run in that CI run, with eight runs sharing eight cores:
-``dcc`` 319 to 357 (budget 500), ``ffe`` 62 to 69 (budget 90),
-``finalstage`` 107 to 116, ``tree`` 127 to 145, ``clockpath`` 177 to 194,
-``endcodes`` 66 to 94, ``ckbuf_step`` 62 to 67 and ``bias_loops`` 39 to 56.
+``dcc`` 536 to 583 (budget 500), ``ffe`` 47 to 49 (budget 90),
+``finalstage`` 79 to 85, ``tree`` 88 to 106, ``clockpath`` 123 to 136,
+``endcodes`` 52 to 79, ``ckbuf_step`` 52 to 54 and ``bias_loops`` 27 to 38.
 The lane's and the model bench's are in the README.
 
 The link budget (``python3 -m tx16.linkbudget``) is a model estimate. It uses
@@ -1676,7 +1679,15 @@ in them.
 Each decision comes from the seed's filter, short and comparator. The
 detector is fed with the ck8 and ck8b means of the seed's transfer through
 100 ohm, so the filter's ripple (under 0.3 mV) is left out, and it is
-strobed every 0.5 ns in a session at a 5 ps step. For each trim and short
+strobed every 0.5 ns in a session at a 5 ps step. The comparator's 30
+enable lines come from sources through 10 kohm, the resistance of a decoder
+line's two series devices, instead of ``trim_decode``, whose 188 devices
+tripled the cost of every strobe. Before any other run the bench holds
+``trim_decode`` to those levels: an operating point at each of the 32 codes
+of ``cmp_trim`` must put every line within a tenth of vdd of its
+thermometer level, or the bench fails (``decoder_codes`` counts the codes).
+For seed 1 at ss the detector with the decoder flipped within 0.18 mV of
+the one without it at trims -1, 0 and 1. For each trim and short
 the decisions strobed so far are kept. A query is answered from them where
 the comparator's monotonicity in the difference decides it (a 1 strobed at
 or below the difference, or a 0 at or above it), and strobed otherwise, so
@@ -1689,10 +1700,17 @@ runs with the highest and the lowest difference at code 32 come next, since
 they bound every trim search, and each later run is the one whose expected
 differences best halve those still undecided at one trim and short. This
 keeps the strobes near 28 a seed. The order decides which decisions are
-strobed and which follow from others. A decision within about 0.5 mV of a
-flip point depends on the comparator's earlier decisions, so one seed's
-residual at one input moved by 0.06 % between two orders (seed 9 at tt,
-+8 % input, 10 ps edge).
+strobed and which follow from others. With the comparator's earlier NAND
+latch, whose memory moved a flip point by up to 3.4 mV, one seed's residual
+at one input moved by 0.06 % between two orders (seed 9 at tt, +8 % input,
+10 ps edge).
+
+Each seed's comparator is also measured alone by ``bench/cmptrim.py`` (see
+Comparator and trim): the nominal comparator is bisected at all 31 trims
+and at trim 0 after a forced 0 and after a forced 1, and every seed's flip
+points at all 31 trims are bisected or verified against the nominal curve,
+with its memory at trim 0. The trim figures take the worst seed, and the
+reversals add up over the seeds.
 
 The residual of a run is the largest ck8 duty error, read from the seed's
 transfer, over the codes that the logic applies from lock to the end of the
@@ -1727,6 +1745,26 @@ flag is a design fault, whatever the residual.
      - smallest margin of the window's ends over seeds and edge limits: the
        ck8 duty error at code 57 with -8 % input, and minus that at code 6
        with +8 % input (row ``dcc_window_reach``, at least 0.5 %)
+   * - ``trim_reversals``
+     - trim steps over every seed whose brackets do not show the flip point
+       moving the way of the trim (row ``trim_reversals``, 0)
+   * - ``trim_largest_step``
+     - upper bound of the largest move of a seed's flip point in one trim
+       step, over the nominal comparator's mean step (row
+       ``trim_largest_step``, at most 2)
+   * - ``cmp_memory_mv``
+     - flip point after a forced 0 less that after a forced 1 at trim 0, by
+       size, the nominal comparator and every seed (row ``cmp_memory``, at
+       most 0.5 mV, a fifth of a trim step)
+   * - ``trim_step_mv``, ``trim_first_step``, ``trim_reach_mv``
+     - the nominal comparator's mean step, its first step over the mean, and
+       how far trims -15 and +15 carry the worst seed's flip point past zero
+   * - ``cmp_delay_ps``
+     - the nominal comparator's longest decision 3 mV from its flip point at
+       trims 0 and +-15
+   * - ``decoder_codes``
+     - codes of ``cmp_trim`` at which ``trim_decode`` was held to the
+       thermometer levels, 32
    * - ``detector_error_pct``
      - largest ck8 duty error at the trimmed detector's flip point, over the
        runs that turn round on one pair of codes; the flip is taken at the
@@ -1744,13 +1782,14 @@ flag is a design fault, whatever the residual.
      - runs of the logic, reruns included, and their CPU seconds
    * - ``transfer_cpu_s``
      - CPU seconds of the nominal characterisation
+   * - ``trim_strobes``, ``trim_cpu_s``
+     - strobes and CPU seconds of the comparator's trim curves and memory
    * - ``cpu_s``
      - CPU seconds of the run (budget 500)
 
-The figures below are from ``signoff sim signoff/tx16.toml dcc --corner tt``
-on commit 24ad7df, which runs both wire settings side by side on a machine
-shared with other simulations. The bench has not been run at ss and ff with
-the logic in the loop yet.
+The figures below are from the ``dcc`` bench of the run of ``.ci/run`` on a
+clean clone of commit c1138bd, with the eight cores shared by the runs of
+CI. They are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -1758,90 +1797,189 @@ the logic in the loop yet.
    * - Figure
      - tt
      - tt, wire 2
+     - ss
+     - ss, wire 2
+     - ff
+     - ff, wire 2
      - Limit
    * - ``residual_pct`` (%)
-     - 1.130
-     - 1.179
+     - 0.785
+     - 0.859
+     - 0.895
+     - 0.992
+     - 0.763
+     - 0.759
      - at most 1.5
    * - ``range_flags``
-     - **3**
-     - **3**
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
      - 0
    * - ``range_pct`` (%)
-     - 12.62
-     - 12.70
+     - 13.36
+     - 13.12
+     - 13.18
+     - 13.14
+     - 14.04
+     - 14.19
      - at least 10
    * - ``seeds``
      - 10
      - 10
+     - 10
+     - 10
+     - 10
+     - 10
      - at least 10
    * - ``lsb_pct`` (%)
-     - 0.404
-     - 0.401
+     - 0.427
+     - 0.430
+     - 0.423
+     - 0.425
+     - 0.436
+     - 0.438
      - 0.34 to 0.47 (plan)
    * - ``worst_step_lsb``
-     - 1.49
-     - 1.50
+     - 1.35
+     - 1.35
+     - 1.36
+     - 1.35
+     - 1.41
+     - 1.39
      - 1.5 (plan)
    * - ``window_reach_pct`` (%)
-     - **-0.527**
-     - **-0.600**
+     - 1.222
+     - 1.240
+     - 1.029
+     - 0.877
+     - 1.679
+     - 1.833
      - at least 0.5
+   * - ``trim_reversals``
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ``trim_largest_step``
+     - 1.512
+     - 1.507
+     - 1.475
+     - 1.477
+     - 1.546
+     - 1.540
+     - at most 2
+   * - ``cmp_memory_mv``
+     - 0.025
+     - 0.025
+     - 0.025
+     - 0.025
+     - 0.025
+     - 0.025
+     - at most 0.5
+   * - ``trim_step_mv``
+     - 2.169
+     - 2.068
+     - 1.963
+     - 1.847
+     - 2.719
+     - 2.625
+     - 
+   * - ``trim_reach_mv``
+     - 18.68
+     - 17.22
+     - 15.18
+     - 13.50
+     - 26.71
+     - 25.40
+     - 
+   * - ``cmp_delay_ps``
+     - 107.7
+     - 118.6
+     - 143.3
+     - 160.8
+     - 81.7
+     - 88.2
+     - within the 250 ps strobe
    * - ``detector_error_pct`` (%)
-     - 0.74
-     - 0.85
+     - 0.386
+     - 0.389
+     - 0.487
+     - 0.609
+     - 0.431
+     - 0.313
      - 0.50 (plan: offset after trim and sense path)
    * - ``buffer_offset_pct`` (%)
-     - 2.38
-     - 2.42
+     - 1.03
+     - 1.06
+     - 1.21
+     - 1.25
+     - 1.05
+     - 1.07
      - 
    * - ``strobes``
-     - 276
-     - 271
+     - 319
+     - 301
+     - 325
+     - 349
+     - 287
+     - 285
      - 
-   * - ``logic_runs``
-     - 936
-     - 931
-     - 
-   * - ``logic_cpu_s``
-     - 9.9
-     - 9.8
+   * - ``trim_strobes``
+     - 1359
+     - 1359
+     - 1357
+     - 1355
+     - 1367
+     - 1365
      - 
    * - ``transfer_cpu_s``
-     - 106.7
-     - 111.5
+     - 169.7
+     - 198.4
+     - 143.3
+     - 163.3
+     - 199.8
+     - 198.2
+     - 
+   * - ``trim_cpu_s``
+     - 247.1
+     - 247.8
+     - 245.7
+     - 239.7
+     - 245.2
+     - 235.5
      - 
    * - ``cpu_s``
-     - 255.9
-     - 257.7
+     - 550.2
+     - 574.7
+     - 536.0
+     - 552.8
+     - 583.2
+     - 559.3
      - 500
 
-The worst residual is seed 5 with the 25 ps edge, 1.130 % at +3.5 % input
-(1.179 % at -6.5 % with the wire loads doubled). That seed trains its trim to
-8, and its detector error of 0.74 % is most of the residual (see below). Three
-runs set ``dcc_range_error`` at each wire setting, all with the 25 ps edge:
-seed 4 at -8 % ends at code 56 and seed 10 at +8 % at code 8, where the
-window does not reach the input (window reach -0.527 and -0.280 %), and seed
-5 at +8 % ends at code 8 although the duty error there is already -0.39 %,
-because its trimmed detector flips 0.74 % below 50 %. A residual alone would
-not show the last of these, since the code at the window's end leaves 0.39 %.
+Every row holds at every corner and wire setting. The worst residual is at
+ss with the wire loads doubled, 0.992 %, where the detector error of the
+worst seed is 0.61 %; the plan budgets 0.5 % for the trimmed comparator and
+the sense path. The memory figure is the bisection's resolution (0.05 mV
+wide brackets). No run of the logic ends with a flag, and the code window
+reaches at least 0.88 % past the input at every seed. Against 1 ps, the
+4 ps step of the stepped transfer runs moved the ck8 duty by up to 0.14 %
+at ss (see the comment beside ``STEP``), which the window's reach and the
+residual carry.
 
-The replayed search that the bench ran before gave residuals of 1.25, 1.50
-and 1.30 % at tt, ss and ff, and 1.36, 1.48 and 1.19 % with the wire loads
-doubled, in the CI run of commit df83954. It added the trimmed detector's
-error to the largest step or distance of the code pair it rested on, where
-the logic's run is read at the codes it applies. The range and the buffer
-figures do not depend on the search and are unchanged at tt, and the LSB and
-the worst step, taken over the codes in use, moved by at most 0.001 % and
-0.01 LSB. At ss the replay gave 1.5025 % against 1.5 %: seed 5 trains its
-trim to 8 there too, whose open-input flip lies -12.24 mV away (0.92 % of
-duty), because the trim steps by about 12 mV at its 7 to 8 carry under that
-seed's mismatch against a nominal 2.6 mV. At the 10 ps step of earlier runs
-the decisions were not converged and the same seeds gave 1.49 %. With the
-filter's second section at 10 kohm and 120 fF (commit f10d0db) the residual
-was 1.86 % at ss; a comparator strobed every 2 ns gave 1.94 %, so charge
-building up between strobes was not the cause. The worst adjacent step at ff
-was 1.53 LSB against the plan's 1.5.
+In the CI run of commit df83954 the bench replayed the search in Python on
+the binary trim and the earlier clock buffer, and gave residuals of 1.25,
+1.50 and 1.30 % at tt, ss and ff (1.5025 % at ss, against 1.5 %), because
+one seed's trim stepped about 12 mV at its 7 to 8 carry. On commit 24ad7df,
+with the logic in the loop but the binary trim and the window at 8 to 56,
+it gave 1.130 % at tt with three runs flagged at two seeds whose window did
+not reach the input and at the seed whose trim crossed the carry.
 
 The closed-loop check (``make dcc-closed-loop``, ``bench/dcc_closed_loop.py``)
 runs seed 1 at ss with -8 % input and a 10 ps edge. ``tx16_logic`` runs in
@@ -1849,9 +1987,10 @@ the same bench top, and every decision it lacks comes from the lane's
 stand-in (``StandIn`` of ``bench/transistor_search.py``): the clock path with
 the seed's mismatch and the lane's ck8 loads, run to its settled ck8 means at
 the code, then a session of the seed's filter and comparator at the dcc
-bench's strobe timing. Once a trim search has ended inside its range, a
-decision whose settled difference lies more than 10 mV from zero is taken
-from its sign. The settled ck8 duty error of every code that the logic
+bench's strobe timing, through ``trim_decode``, with the strobe after a
+trim change let pass while the decoder settles. Once a trim search has ended
+inside its range, a decision whose settled difference lies more than 10 mV
+from zero is taken from its sign. The settled ck8 duty error of every code that the logic
 applies after lock is measured over 8 periods of a 16-period run with the
 filter settled. The target also makes the dcc bench's run of the same seed,
 input and edge, which is the first of the bench's runs for that seed, so
@@ -1871,20 +2010,32 @@ missed the check by 0.70 % (codes 47 and 52); with them it agreed within
 0.08 % at code 52.
 
 Run on commit 777723f, with the rebuilt clock buffer and the code window at 6
-to 57, it ended at code 50 (its bracket 49 and 50, trim 1) with a settled ck8
-duty error of +0.13 %. The replay reads +0.18 % at code 50, so the two agree
-within 0.05 %, with a buffer offset of 1.21 % for this seed. The loop took
-165 CPU seconds and the whole target 241. Before that commit the target
-stopped at its first strobe source, because the search module did not
-import ``pwl``.
+to 57 but the binary trim, it ended at code 50 (its bracket 49 and 50, trim
+1) with a settled ck8 duty error of +0.13 %, against +0.18 % from the bench,
+within 0.05 %.
+
+Run on commit c1138bd, with the thermometer trim, the logic on the stand-in
+trained both trims to 0 and tracked between codes 49 and 50, whose settled
+ck8 duty errors are -0.286 and +0.133 %, so 0.286 % after lock. The dcc
+bench's run of the same seed trained both trims to 1 and tracked between
+codes 48 and 49, and reads 0.711 %, so the two are 0.424 % apart, more than
+the 0.2 % they must hold, and the item stands in ``signoff/pending``. At
+those codes the seed's composed transfer lies within 0.05 % of the settled
+runs, so the transfer is not the cause. The trim searches run with the short
+on, where the comparator sees only the short's residue of the filter
+difference; a near tie there went one way on the transistor clock path and
+the other on the bench's detector, whose ck8 means come in as dc levels
+without the filter's ripple. One trim step (1.96 mV at ss) then moved the
+tracked pair by one code, 0.42 % at ss. The loop took 498 CPU seconds and
+the whole target 590.
 
 Open items
 ----------
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The DCC residual misses at ss in the last CI run, the
-logic's code window does not reach the whole input range at every seed and
-three of the dcc bench's runs of the logic end with ``dcc_range_error`` set
-at tt, the logic's flow is not built, and the CPU time of the lane and of the
-model bench is over its budget.
+which CI prints. The logic's flow is not built, CI's wall time and the CPU
+time of the lane, the model bench and the ``dcc`` bench are over their
+aims, the model's eye at ss reads about 6 % above the transistors', and the
+closed-loop DCC check settles one code away from the ``dcc`` bench's run of
+its seed.
