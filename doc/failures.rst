@@ -287,9 +287,9 @@ Trim carry set the ss residual
    capacitors or smaller filter resistors did not move the flip. The
    residual at ss was 1.5025 % against 1.5 %. The trim is now a thermometer
    of equal units (see Binary comparator trim stepped 12 mV at its carry).
-   With the trim timing of the next entry changed, the ten seeds gave a
-   residual of 0.855 % at ss and a detector error of 0.30 %, with seed 5
-   trained to trim 13.
+   With the thermometer trim and the rebuilt clock buffer the ten seeds
+   give a residual of 0.895 % at ss (0.992 % with the wire loads doubled)
+   in the CI run of commit c1138bd, and no trim step reverses.
 
 Trim changed 50 ps before the strobe
    The detector sessions change the trim lines 0.45 ns after a strobe, 50 ps
