@@ -36,8 +36,7 @@ SETTLED = 10e-6
 # series of a trim_decode line: through the decoder every flip came within 0.2 mV at tt, 0.5 mV at ss
 ENABLE_OHM = 10000
 
-# the strobe of the dcc bench's detector sessions
-# the dcc bench's detector strobe
+# the strobe of the dcc bench's detector sessions too
 STROBE_PERIOD = 0.5e-9
 STROBE_HIGH = 0.25e-9
 STROBE_EDGE = 15e-12

@@ -68,11 +68,11 @@ ALONE_CODES = (16, 32, 48)
 # 10 (tt), so a seed's offset from the nominal buffer by 0.0003 %
 ALONE_PERIODS = 1
 
-# detector sessions
-STROBE_EDGE = 15e-12
+# detector sessions, strobed as the comparator alone in cmptrim
+STROBE_EDGE = cmptrim.STROBE_EDGE
 STROBE_START = 0.05e-9
-STROBE_PERIOD = 0.5e-9
-STROBE_HIGH = 0.25e-9
+STROBE_PERIOD = cmptrim.STROBE_PERIOD
+STROBE_HIGH = cmptrim.STROBE_HIGH
 DECISION_DELAY = STROBE_PERIOD - 0.05e-9
 
 # the output latch holds the decision until the next strobe, so a decision is read 0.15 ns after

@@ -19,7 +19,7 @@ module tx16_dcc (
   output logic       range_error
 );
 
-  // the clock buffer keeps ck8 running for 15 % input error only inside this window
+  // ck8 ran with 15 % input error at ss at every mismatch seed inside this window
   localparam logic [5:0] DCC_LOW    = 6'd6;
   localparam logic [5:0] DCC_HIGH   = 6'd57;
   localparam logic [5:0] CODE_RESET = 6'd32;

@@ -12,6 +12,7 @@ from scipy.optimize import curve_fit
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 
+import cmptrim  # noqa: E402
 import dcc  # noqa: E402
 import ffe  # noqa: E402
 import lane  # noqa: E402
@@ -80,8 +81,8 @@ STEP_GUESS = 2.5e-3
 END_WINDOW = 8e-3
 MIRROR_WINDOW = 2e-3
 TRIMS = (-15, 0, 15)
-# at ff the decision after an opposite one needed about 2 mV more than the flip point, so the delay
-# is read 5 mV away from it
+# with the earlier nand latch on op and on the decision after an opposite one needed about 2 mV more
+# than the flip point at ff, so the delay is read 5 mV away from it
 DELAY_OVERDRIVE = 5e-3
 COMPARATOR_STEP = 1e-12
 # near its flip point the comparator can lose the time step at a strobe edge under the default
@@ -465,8 +466,7 @@ def comparator_deck(vdd, strobes, max_step):
               f"vinp inp_src 0 {middle:.6g}", f"rinp inp_src inp {SOURCE_OHM}", f"cinp inp 0 {SOURCE_CAP}",
               f"vinn inn_src 0 {middle:.6g}", f"rinn inn_src inn {SOURCE_OHM}", f"cinn inn 0 {SOURCE_CAP}"]
     lines += lane.code_sources("trim", 5, 0, vdd)
-    enables = " ".join([f"pos_b{unit}" for unit in range(1, lane.TRIM_LIMIT + 1)]
-                       + [f"neg_b{unit}" for unit in range(1, lane.TRIM_LIMIT + 1)])
+    enables = " ".join(cmptrim.ENABLES)
     lines += [f"vstrobe cmp_clk_src 0 {lane.pwl(points)}",
               f"rstrobe cmp_clk_src cmp_clk {lane.DATA_SOURCE_OHM}",
               f"xdecode trim0 trim1 trim2 trim3 trim4 {enables} vdd 0 trim_decode",
