@@ -205,7 +205,10 @@ def table_deck(vdd, duty_pct, code, periods, start=None):
     lines += clock_loads()
     lines += [f"cck1 ck1 0 {LOGIC_LOAD}", f"cck500 ck500 0 {LOGIC_LOAD}",
               "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd vss dccsense"]
-    nodes = dict(start) if start else transistor_search.filter_start((vdd * duty, vdd * (1 - duty)), {}, False)
+    # the first run holds the filter at mid-rail through the operating point, as the lane does,
+    # so that every input poses ngspice the same DC problem. Held at each input's means, four
+    # of the 17 inputs of the 1 % grid at ff and one at tt found no operating point
+    nodes = dict(start) if start else transistor_search.filter_start((vdd / 2, vdd / 2), {}, False)
     lines += ic_lines(nodes)
     written = stop - 2 * CK8 - 10e-12
     lines += [".option klu", f".option {spice.SOLVER}",
