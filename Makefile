@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cm
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop model-table plots unit signoff test clean rtl-check logic model-build logic-build \
+.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep plots unit signoff test clean rtl-check logic model-build logic-build \
 	dcc-build
 
 all: netlists channel model-build logic-build dcc-build
@@ -40,6 +40,10 @@ model-table: all
 # closed-loop transistor DCC search of one seed at ss and -8 %, the logic in the loop, against the dcc bench
 dcc-closed-loop: all
 	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
+
+# the lane's block runs and training on the model at every input from -8 to +8 % in 1 % steps
+training-sweep: all
+	signoff sim signoff/tx16.toml training --corner ss,tt,ff --out build/signoff/training
 
 plots: all model-build
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png

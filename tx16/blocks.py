@@ -58,7 +58,7 @@ SETTLED_PERIODS = 16
 # comparator, fed through the filter's output section from dc sources
 SOURCE_OHM = 500
 SOURCE_CAP = "480f"
-# with 500 ohm and 480 fF (0.24 ns) held for the 0.95 ns from a change to the next strobe, the inputs
+# with 500 ohm and 480 fF (0.24 ns) held for the 0.95 ns from a change to the next strobe of a 1.25 ns period, the inputs
 # arrived up to 1.2 mV (tt) and 1.5 mV (ff) away from their level after the bisection's larger jumps.
 # The sources drop to 10 ohm (4.8 ps) from the change to 0.2 ns before the next strobe, which then
 # sees 500 ohm again; the inputs then arrive within 1.1 uV
@@ -66,8 +66,12 @@ SETTLE_OHM = 10
 SETTLE_LEAD = 0.2e-9
 # gate leakage through 500 ohm moves an input by about 1 uV
 SETTLED = 10e-6
-STROBE_PERIOD = 1.25e-9
-STROBE_HIGH = 0.4e-9
+# 0.7 ns against 1.25 ns moved the trim step by -0.4, -1.2 and -0.3 % at tt, ss and ff (the trim ends
+# by at most one 0.5 mV bracket), the offset not at all and the delay by -0.25 ps, for 45 to 55 % less
+# CPU (tt 42 to 23 s). At 0.6 ns the strobe's fall came with the 500 ohm phase and the inputs arrived
+# 21 uV off; it now falls while the sources are at 10 ohm
+STROBE_PERIOD = 0.7e-9
+STROBE_HIGH = 0.35e-9
 STROBE_EDGE = 15e-12
 DECISION_DELAY = 0.3e-9
 STROBE_COUNT = 48
