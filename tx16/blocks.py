@@ -45,7 +45,8 @@ CLOCK_LOAD_CELLS = ("cmos2cml", "cml_latch", "cml_mux2")
 TAU_CODES = (24, 40)
 TAU_BEFORE = 8
 TAU_AFTER = 32
-TAU_STEP = 2e-12
+# 4 ps against 2 ps moved the time constant by -0.7, +0.15 and 0.0 % at tt, ss and ff for 30 % less CPU
+TAU_STEP = 4e-12
 
 # duty filter: input duty stepped, ripple removed by a mean over each period
 FILTER_FROM_PCT = 0.0
