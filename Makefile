@@ -7,8 +7,8 @@ CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cm
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop model-table plots unit signoff test clean rtl-check logic model-build logic-build \
-	dcc-build
+.PHONY: all venv netlists channel lane dcc-closed-loop model-table reset-release plots unit signoff test clean rtl-check \
+	logic model-build logic-build dcc-build
 
 all: netlists channel model-build logic-build dcc-build
 
@@ -40,6 +40,10 @@ model-table: all
 # closed-loop transistor DCC search of one seed at ss and -8 %, the logic in the loop, against the dcc bench
 dcc-closed-loop: all
 	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
+
+# rst_n released across one ck8 period on the clock path and the tree at ss and ff: chain shift, divided clock phases and bit order
+reset-release: all
+	signoff sim signoff/tx16.toml reset_release --corner ss,ff --out build/signoff/reset_release
 
 plots: all model-build
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png

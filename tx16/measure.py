@@ -201,6 +201,66 @@ def delays(reference, events):
     return events - reference[index]
 
 
+def chain_phases(reference, chain, origin, start):
+    """Reference edge and delay of the first rising edge after start of each clock of a ripple chain.
+
+    chain holds the rising edges of each divided clock in chain order, the
+    first clocked by reference and each later one by the clock before it. An
+    edge is traced back through the last rising edge of its parent before it,
+    down to a reference edge. Reference edges are counted from the last one at
+    or before origin, which is 0. Returns one (count, delay) a clock, the
+    delay running from the counted reference edge to the clock's first edge,
+    so it can exceed a reference period further down the chain.
+    """
+    reference = np.sort(_times(reference, "reference"))
+    origin = _finite(origin, "origin")
+    start = _finite(start, "start")
+    if len(chain) == 0:
+        raise ValueError("the chain holds no clock")
+    base = int(np.searchsorted(reference, origin, side="right")) - 1
+    if base < 0:
+        raise ValueError("no reference edge at or before the origin %.4g s" % origin)
+
+    parent, source = reference, np.arange(reference.size)
+    phases = []
+    for number, rises in enumerate(chain):
+        rises = np.sort(_times(rises, "clock %d" % number))
+        rises = rises[rises > start]
+        if rises.size == 0:
+            raise ValueError("clock %d has no rising edge after %.4g s" % (number, start))
+        index = np.searchsorted(parent, rises, side="left") - 1
+        if np.any(index < 0):
+            raise ValueError("clock %d rises at %.4g s before its parent does"
+                             % (number, rises[index < 0][0]))
+        source = source[index]
+        phases.append((int(source[0]) - base, float(rises[0] - reference[source[0]])))
+        parent = rises
+    return phases
+
+
+def chain_shift(phases, first, tolerance):
+    """Whole reference periods by which a chain moved against the first release, and whether it held.
+
+    phases and first are lists of (count, delay) from chain_phases. The
+    shift is the count change of the first clock. The chain held when every
+    clock's count changed by that shift and every delay by at most tolerance.
+    """
+    tolerance = _finite(tolerance, "tolerance")
+    if tolerance < 0:
+        raise ValueError("tolerance must not be negative, got %r" % tolerance)
+    if len(phases) == 0 or len(phases) != len(first):
+        raise ValueError("phases of %d clocks against %d" % (len(phases), len(first)))
+    for pair in list(phases) + list(first):
+        if len(pair) != 2:
+            raise ValueError("a phase must be a (count, delay) pair, got %r" % (pair,))
+        _count(pair[0], "count", minimum=-(1 << 30))
+        _finite(pair[1], "delay")
+    shift = phases[0][0] - first[0][0]
+    held = all(count - first_count == shift and abs(delay - first_delay) <= tolerance
+               for (count, delay), (first_count, first_delay) in zip(phases, first))
+    return shift, held
+
+
 # decisions and alignment
 
 def sample_at(t, v, times, threshold=0.0):
