@@ -1,6 +1,5 @@
 import csv
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -23,9 +22,9 @@ STEPS = 13
 FIRST_RELEASE = 0.5e-9
 RELEASES = [FIRST_RELEASE + number * PERIOD / STEPS for number in range(STEPS + 1)]
 
-# d8 from the logic: the logic's flops and its 16:8 mux change d8 after every ck1 edge. 200 ps
-# after the ck1 crossing puts the change about 230 to 250 ps after ck2 rising, the middle of the
-# 150 to 350 ps that the tree takes, and the window check below fails a run that misses it
+# the logic's flops and 16:8 mux change d8 after every ck1 edge. 200 ps after the ck1 crossing
+# puts the change about 230 to 260 ps after ck2 rising, near the middle of the 150 to 350 ps that
+# the tree takes, and the window check fails a run that misses it
 D8_DELAY = 200e-12
 WINDOW = (150e-12, 350e-12)
 
@@ -44,8 +43,8 @@ CLOCK_STOP = STOP - FILL
 # and the next whole-period phase is 125 ps away, so a tenth of the period parts the two
 SHIFT_TOLERANCE = PERIOD / 10
 
-# the clock path's 5 ps step: against 2 ps it moved the ff ck8 duty by -0.38 % and took the
-# fewest Newton iterations; the tree's own bench takes 6 ps
+# the clock path bench's 5 ps step, which moved the ff ck8 duty by -0.38 % against 2 ps with
+# the fewest Newton iterations. The tree bench's 6 ps moved its delays by at most 0.26 ps
 STEP = 5e-12
 SOLVER_SETS = ["gminsteps=0 noopiter", "gminsteps=1"]
 

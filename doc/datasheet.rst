@@ -183,6 +183,309 @@ mismatch moves ``tail1`` between the two half periods, and the charge of
 that node (twelve 128-fin unit drains) flows into the load that the pair
 switches to.
 
+Dividers and reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Four ``div2`` stages in a ripple chain make ck4, ck2, ck1 and ck500 from
+ck8. Each stage toggles on the rising edge of its own input, and ``rst_n``
+holds every stage's output low. After a release each stage starts at a
+rising edge of its input, so the release can only move the whole chain by
+whole ck8 periods, and the divided clocks keep their phases to each other.
+The 8:2 tree takes its order from ck2 and ck4 and ``d8`` follows ck1, so the
+bit order does not depend on when ``rst_n`` is released, and no retimer is
+used.
+
+The ``reset_release`` bench (``bench/reset_release.py``, run by ``make
+reset-release`` at ss and ff) releases ``rst_n`` at 14 times 9.6 ps apart,
+the last exactly one ck8 period after the first. The deck holds the clock
+path at DCC code 32 and the tree, loaded as in the ``clockpath`` and
+``tree`` benches (60 fF and the duty filter on ck8 and ck8b, 2 fF on odd and
+even) and with 5 fF on ck1 and ck500 for the logic. ``ck8_p`` and ``ck8_n``
+come from 50 % sources with 15 ps edges through 100 ohm, and ``rst_n`` from
+a 20 ps edge through 1 kohm.
+
+The logic is not in the deck, so the bench stands in for it. A first run
+with ``d8`` held low finds the ck1 edges, and a second run launches each
+500 ps slot of ``d8`` 200 ps after one of them, the first slot at a falling
+edge, through 200 ohm with 15 ps edges. A launch more than 5 ps away from
+the second run's own ck1 edge, or a ``d8`` change outside 150 to 350 ps after
+ck2 rising, fails the bench. Odd and even are sampled as in the ``tree``
+bench over 32 ck8 periods and compared with the PRBS7 line sent.
+
+The first rising edge of each divided clock after the release is traced
+back through the last rising edge of its parent before it to a ck8 rising
+edge. That edge is counted from the last ck8 rising edge before the first
+release, which is 0, and the delay runs from it. The chain shift is the
+change of the ck4 count against the first release. A release counts in
+``phase_errors`` when any clock's count changes by another amount, or when a
+first edge lies more than 12.5 ps (a tenth of the period) from its delay at
+the first release. ``second_edge_errors`` makes the same test on the second
+rising edge of each clock.
+
+The figures below come from the schematic (transistor-level) netlists, run
+by ``make reset-release`` on commit a55c1c7. The release is given as the
+time from the ck8 rising crossing to the ``rst_n`` crossing, both at half
+the supply, and each divided clock as the ck8 edge count and the delay of its
+first rising edge. The bench writes the same table, with the second-edge
+result and the latency, into ``reset_release.csv`` in each corner's run
+folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rst_n after ck8 (ps)
+     - Shift (periods)
+     - ck4 edge, delay (ps)
+     - ck2 edge, delay (ps)
+     - ck1 edge, delay (ps)
+     - ck500 edge, delay (ps)
+     - Bit errors in 64
+   * - ss
+     - 29.5
+     - 0
+     - 1, 36.8
+     - 1, 78.1
+     - 1, 124.9
+     - 1, 172.1
+     - 0
+   * - ss
+     - 39.1
+     - 0
+     - 1, 36.7
+     - 1, 78.1
+     - 1, 124.9
+     - 1, 172.0
+     - 0
+   * - ss
+     - 48.8
+     - 0
+     - 1, 36.8
+     - 1, 78.1
+     - 1, 124.9
+     - 1, 172.1
+     - 0
+   * - ss
+     - 58.4
+     - 0
+     - 1, 36.8
+     - 1, 78.1
+     - 1, 124.9
+     - 1, 172.1
+     - 0
+   * - ss
+     - 68.0
+     - 0
+     - 1, 36.7
+     - 1, 78.1
+     - 1, 124.9
+     - 1, 172.1
+     - 0
+   * - ss
+     - 77.6
+     - 0
+     - 1, 36.7
+     - 1, 78.1
+     - 1, 124.9
+     - 1, 172.1
+     - 0
+   * - ss
+     - 87.2
+     - 0
+     - 1, 36.9
+     - 1, 78.2
+     - 1, 125.0
+     - 1, 172.2
+     - 0
+   * - ss
+     - 96.8
+     - 0
+     - 1, 37.0
+     - 1, 78.3
+     - 1, 125.1
+     - 1, 172.3
+     - 0
+   * - ss
+     - 106.4
+     - 0
+     - 1, 38.0
+     - 1, 79.5
+     - 1, 126.2
+     - 1, 173.4
+     - 0
+   * - ss
+     - 116.1
+     - 0
+     - 1, 40.6
+     - 1, 86.1
+     - 1, 131.9
+     - 1, 179.1
+     - 0
+   * - ss
+     - 0.7
+     - 0
+     - 1, 55.0
+     - 1, 107.1
+     - 1, 149.7
+     - 1, 197.3
+     - 0
+   * - ss
+     - 10.4
+     - 1
+     - 2, 36.7
+     - 2, 78.1
+     - 2, 124.9
+     - 2, 172.0
+     - 0
+   * - ss
+     - 19.9
+     - 1
+     - 2, 36.7
+     - 2, 78.1
+     - 2, 124.9
+     - 2, 172.1
+     - 0
+   * - ss
+     - 29.5
+     - 1
+     - 2, 36.8
+     - 2, 78.1
+     - 2, 124.9
+     - 2, 172.1
+     - 0
+   * - ff
+     - 50.8
+     - 0
+     - 1, 20.1
+     - 1, 44.1
+     - 1, 69.4
+     - 1, 95.3
+     - 0
+   * - ff
+     - 60.4
+     - 0
+     - 1, 20.2
+     - 1, 44.2
+     - 1, 69.5
+     - 1, 95.4
+     - 0
+   * - ff
+     - 70.1
+     - 0
+     - 1, 20.8
+     - 1, 44.7
+     - 1, 70.0
+     - 1, 95.9
+     - 0
+   * - ff
+     - 79.6
+     - 0
+     - 1, 20.0
+     - 1, 44.0
+     - 1, 69.3
+     - 1, 95.2
+     - 0
+   * - ff
+     - 89.3
+     - 0
+     - 1, 20.2
+     - 1, 44.3
+     - 1, 69.6
+     - 1, 95.4
+     - 0
+   * - ff
+     - 98.9
+     - 0
+     - 1, 20.1
+     - 1, 44.1
+     - 1, 69.4
+     - 1, 95.2
+     - 0
+   * - ff
+     - 108.5
+     - 0
+     - 1, 20.6
+     - 1, 44.4
+     - 1, 69.7
+     - 1, 95.6
+     - 0
+   * - ff
+     - 118.1
+     - 0
+     - 1, 23.7
+     - 1, 50.1
+     - 1, 74.7
+     - 1, 100.9
+     - 0
+   * - ff
+     - 3.1
+     - 1
+     - 2, 20.0
+     - 2, 44.1
+     - 2, 69.4
+     - 2, 95.2
+     - 0
+   * - ff
+     - 12.4
+     - 1
+     - 2, 20.0
+     - 2, 44.0
+     - 2, 69.3
+     - 2, 95.2
+     - 0
+   * - ff
+     - 22.0
+     - 1
+     - 2, 20.0
+     - 2, 44.1
+     - 2, 69.4
+     - 2, 95.2
+     - 0
+   * - ff
+     - 31.6
+     - 1
+     - 2, 20.1
+     - 2, 44.1
+     - 2, 69.4
+     - 2, 95.3
+     - 0
+   * - ff
+     - 41.2
+     - 1
+     - 2, 20.2
+     - 2, 44.3
+     - 2, 69.6
+     - 2, 95.4
+     - 0
+   * - ff
+     - 50.8
+     - 1
+     - 2, 20.1
+     - 2, 44.1
+     - 2, 69.4
+     - 2, 95.3
+     - 0
+
+The divided clocks kept their phases to each other at every release, the
+chain moved by 0 or 1 ck8 period, and no bit was wrong in 896 at either
+corner. The latency from a word's ``d8`` change to its first bit on odd was
+860.2 ps at every ss release and 883.9 to 884.0 ps at ff, and ``d8`` changed
+254 to 258 ps (ss) and 233 to 235 ps (ff) after ck2 rising.
+
+At ss the release 0.7 ps after a ck8 rising edge started the chain on that
+edge, with the first edges 18 ps (ck4) to 29 ps (ck2) late against the first
+release. This counts as the one phase error at ss (``phase_errors = 1``). The
+second edge of every clock was on time at that release too
+(``second_edge_errors = 0``), and its bit order and latency did not change.
+At ff no release counted (``phase_errors = 0``), and the largest change of a
+first edge was 6.0 ps, at the release 7 ps before a ck8 edge.
+
+The sweep took 973 CPU seconds at ss and 1,138 at ff, one ngspice run at a
+time at each corner and the two corners side by side, in about 20 minutes of
+wall time. It was not run at tt, with mismatch, with another input duty or
+DCC code, or with the final stage's CML clock inputs in place of the 60 fF
+loads.
+
 Comparator and trim
 -------------------
 

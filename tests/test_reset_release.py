@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 
 import reset_release
-from tx16 import measure
+from tx16 import measure, spice
 
 PERIOD = 125e-12
 STAGE = 40e-12
@@ -145,3 +146,27 @@ def test_d8_carries_each_slot_from_its_launch():
         level = np.array([float(value) for value in text[1::2]] + [float(text[-1])])
         sampled = measure.sample_at(time, level, launches + 0.25e-9, 0.35)
         assert list(sampled) == list(line[lane::8][:6])
+
+
+def point(start_edge, late=0.0, miss=None):
+    chain = ripple(start_edge, miss=miss)
+    first = measure.chain_phases(CK8, chain, ORIGIN, 0.6e-9)
+    second = measure.chain_phases(CK8, [edges[1:] for edges in chain], ORIGIN, 0.6e-9)
+    return {"phases": [(count, delay + late) for count, delay in first], "second": second}
+
+
+def test_judge_tells_late_first_edges_from_a_moved_chain():
+    points = [point(7), point(8), point(7, late=20e-12), point(7, miss=1)]
+    reset_release.judge(points)
+    assert [entry["shift"] for entry in points] == [0, 1, 0, 0]
+    assert [entry["held"] for entry in points] == [True, True, False, False]
+    assert [entry["second_held"] for entry in points] == [True, True, True, False]
+    assert points[2]["moved_ps"] == pytest.approx(20)
+
+
+def test_deck_saves_what_it_writes(signoff_files):
+    text = reset_release.deck(0.7, 0.5e-9, reset_release.STOP)
+    saved = re.search(r"^\.save (.*)$", text, re.MULTILINE).group(1).split()
+    written = re.search(r"^write reset_release\.raw (.*)$", text, re.MULTILINE).group(1).split()
+    assert saved == written == [f"v({name})" for name in reset_release.PROBES]
+    assert f".option {spice.SOLVER}" in text

@@ -165,8 +165,9 @@ Verilator binaries of the model bench, the logic bench and the dcc bench into
 binaries and stop if one is older than its sources. `make rtl-check` lints and synthesises the
 logic, and `make logic` runs the logic bench by hand. `make plots` redraws the
 committed plots. `make dcc-closed-loop` runs the logic on one seed's
-transistor clock path and detector at ss, and `make crossed` runs each block's shortest bench
-at the crossed corners; neither is part of CI.
+transistor clock path and detector at ss, `make reset-release` sweeps the release of `rst_n`
+over one ck8 period on the transistor clock path and tree at ss and ff, and `make crossed` runs
+each block's shortest bench at the crossed corners; none of these is part of CI.
 
 ## Layout of the sources
 
