@@ -7,8 +7,8 @@ CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cm
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep plots unit signoff test clean rtl-check logic model-build logic-build \
-	dcc-build
+.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release plots unit signoff test \
+	clean rtl-check logic model-build logic-build dcc-build
 
 all: netlists channel model-build logic-build dcc-build
 
@@ -41,9 +41,15 @@ model-table: all
 dcc-closed-loop: all
 	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
 
+<<<<<<< HEAD
 # the lane's block runs and training on the model at every input from -8 to +8 % in 1 % steps
 training-sweep: all
 	signoff sim signoff/tx16.toml training --corner ss,tt,ff --out build/signoff/training
+=======
+# rst_n released across one ck8 period on the clock path and the tree at ss and ff: chain shift, divided clock phases and bit order
+reset-release: all
+	signoff sim signoff/tx16.toml reset_release --corner ss,ff --out build/signoff/reset_release
+>>>>>>> resetsweep
 
 plots: all model-build
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
