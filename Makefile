@@ -41,15 +41,13 @@ model-table: all
 dcc-closed-loop: all
 	signoff sim signoff/tx16.toml dcc_closed_loop --corner ss
 
-<<<<<<< HEAD
 # the lane's block runs and training on the model at every input from -8 to +8 % in 1 % steps
 training-sweep: all
 	signoff sim signoff/tx16.toml training --corner ss,tt,ff --out build/signoff/training
-=======
+
 # rst_n released across one ck8 period on the clock path and the tree at ss and ff: chain shift, divided clock phases and bit order
 reset-release: all
 	signoff sim signoff/tx16.toml reset_release --corner ss,ff --out build/signoff/reset_release
->>>>>>> resetsweep
 
 plots: all model-build
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
