@@ -419,6 +419,29 @@ Failed solver sets ahead of the one that converged
    straight to source stepping (15 s of operating point against 22 s at tt,
    nodes within 17 uV), and the earlier sets follow as fallbacks.
 
+Operating point at inputs outside CI
+   The DCC table's first run, part of the lane's training, found no operating
+   point under any of its solver sets at -4, +1, +5 and +7 % input at ff and
+   at +2 % at tt, with either wire setting; CI had only run -8, 0 and +8 %.
+   The run held the duty filter's four nodes by ``.ic`` at the input's means
+   through the operating point, so each input set ngspice a different DC
+   problem while the circuit's own state in reset is the same at every input.
+   That problem converges only narrowly at ff. KLU reports singular pivots at
+   ``ck8`` and at device-internal nodes (the thermal node of the calibration
+   short ``Nshort_n``, the drain nodes of the clock buffer's MOS capacitors),
+   and gmin and source stepping then end with a time step too small at the
+   bias replica. A 0.1 mV change of one held node (+8 % at ff), or another
+   value of the reference resistor, turned a failure into a pass and back, and
+   holding the final stage's latches at a line of zeros only moved the
+   failures to other inputs. The first run now holds the filter at mid-rail
+   through the operating point, as the lane does, so the DC problem is the
+   same at every input and CI's own runs prove it. The filter then charges to
+   the input's means in the run, which moved the ck8 duty at mid-scale by at
+   most 0.02 % at the inputs that converged both ways. With the reference resistor
+   varied, one of eight variants of that DC problem at ff still failed, so a
+   later change of the circuit can break it at every input at once, where CI
+   sees it.
+
 A 100 nS shunt lowered the eye
    A shunt of 100 nS on every node made the ff operating point converge but
    pulled the far-end eye down. Source stepping with a 200 nS shunt serves

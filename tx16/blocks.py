@@ -212,7 +212,8 @@ def table_deck(vdd, duty_pct, code, periods, start=None):
               "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd vss dccsense"]
     # the first run holds the filter at mid-rail through the operating point, as the lane does,
     # so that every input poses ngspice the same DC problem. Held at each input's means, four
-    # of the 17 inputs of the 1 % grid at ff and one at tt found no operating point
+    # of the 17 inputs of the 1 % grid at ff and one at tt found no operating point; mid-rail
+    # moved the mid-scale ck8 duty by at most 0.02 % where both converged
     nodes = dict(start) if start else transistor_search.filter_start((vdd / 2, vdd / 2), {}, False)
     lines += ic_lines(nodes)
     written = stop - 2 * CK8 - 10e-12
