@@ -8,7 +8,8 @@ specification added the cases R1 to R4. A reading of the first transistor lane
 (netlists, decks, saved waveforms and short runs of single cells) added C1 to
 C7, and a reading of that lane's tests, benches and documents added T1 to T4.
 A reading of the trained lane, the ``dcc`` bench and the comparator's netlist
-after the logic and model were built added D1 to D4.
+after the logic and model were built added D1 to D6, and a held-out input
+duty error tried as a new user would added N1.
 The table keeps each finding, its fix
 and the test or run that covers it. A run named here is a bench of
 ``signoff/tx16.toml`` unless it is called a pytest test. Where the covering
@@ -395,3 +396,42 @@ part is not built yet, the row says so and the item stands in
        a middle outside the window, a known comparator offset); the make
        target ``dcc-closed-loop`` (seed 1, ss, -8 %), whose agreement with
        the bench is recorded in the datasheet.
+   * - D5
+     - The logic's flow adds about 1,000 CPU seconds to CI, and a planted
+       fault that reruns it about 10 minutes more, on a CI that already
+       took 1,295 s of wall time (8,912 CPU seconds) alone on eight cores.
+     - serious
+     - CPU cut from the rows where the figures hold, each cut with its
+       measured reason beside the constant: CPU_CUTS.
+     - The CPU seconds of every bench run of CI's sign-off report, CI_CPU.
+   * - D6
+     - A retimer on ``rst_n`` was planned because a release near a ck8 edge
+       could shift the divider chain by one ck8 period.
+     - withdrawn
+     - No retimer. The dividers form a ripple chain, each stage toggling on
+       its own input's rising edge, so a late release delays the chain by
+       whole ck8 periods and the divided clocks keep their phases and the
+       tree its bit order.
+     - ``make reset-release`` (bench ``reset_release``): 14 releases 9.6 ps
+       apart across one ck8 period at ss and ff on the transistor clock path
+       and tree, with ``d8`` launched from each run's own ck1. No divided
+       clock changed its phase to the others by other than whole ck8
+       periods, and no bit of 896 at each corner came out wrong or out of
+       order. At ss a release 0.7 ps after a ck8 rising edge still started
+       the chain on that edge, with each divided clock's first edge 18 to
+       29 ps late and its second edge on time. The result is in the
+       datasheet under Dividers and reset release.
+   * - N1
+     - With an input duty error inside the specification but not one of
+       CI's inputs (-4, +1, +5 and +7 % at ff, +2 % at tt), the lane's
+       training stopped: the DCC table's first run found no operating point
+       under any of its solver sets, with either wire setting.
+     - serious
+     - The first table run holds the duty filter at mid-rail through the
+       operating point, as the lane does, so the DC problem is the same at
+       every input and CI's runs at -8, 0 and +8 % prove it; the cause is a
+       note under Lane in the design failures.
+     - ``make training-sweep`` (bench ``training``): the lane's block runs and
+       training at every input from -8 to +8 % in 1 % steps at ss, tt and
+       ff, TRAINING_RESULT. The points are in the datasheet under Training
+       across the input range.
