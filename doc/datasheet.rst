@@ -2332,6 +2332,58 @@ without the filter's ripple. One trim step (1.96 mV at ss) then moved the
 tracked pair by one code, 0.42 % at ss. The loop took 498 CPU seconds and
 the whole target 590.
 
+Training across the input range
+-------------------------------
+
+The ``training`` bench (``bench/training.py``, run by ``make
+training-sweep``) trains the lane at every input duty error from -8 to +8 %
+in 1 % steps at ss, tt and ff. At each input it makes the lane's own block
+runs on transistors and trains the logic on the model from them, as the
+``lane`` bench does before its transient. The lane's transient is not run
+at these inputs. The DCC table's first run at each input holds the duty
+filter at mid-rail through the operating point, so that every input sets the
+simulator the same DC problem (see the design failures under Lane).
+
+The table gives the DCC code, comparator trim and FFE code that the logic
+trained, and the ck8 duty error (%) at the trained code from the DCC table's
+transistor run of the clock path at that code and input. The codes and the
+trim come from the logic on the model, and the error from the schematic.
+All 51 points trained, from ``make training-sweep`` on commit e29bf4a; the
+table is printed by ``python -m tx16.sweeps training`` from that run's
+folder.
+
+======  =====  =====  ====  =======  =====  =====  ====  =======  =====  =====  ====  =======
+Input   ss                           tt                           ff
+------  ---------------------------  ---------------------------  ---------------------------
+(%)     DCC    Trim   FFE   Error    DCC    Trim   FFE   Error    DCC    Trim   FFE   Error
+======  =====  =====  ====  =======  =====  =====  ====  =======  =====  =====  ====  =======
+-8      53     1      6     +0.202   52     1      5     -0.121   51     1      4     +0.093
+-7      50     1      6     -0.003   50     1      5     +0.104   49     1      4     +0.218
+-6      48     1      6     +0.136   47     1      5     -0.125   46     1      4     -0.092
+-5      45     1      6     +0.036   45     1      5     +0.068   44     1      4     +0.001
+-4      42     1      6     -0.102   42     1      5     -0.103   42     1      4     +0.245
+-3      40     1      6     +0.115   40     1      5     +0.111   39     1      4     +0.039
+-2      37     1      6     +0.015   37     1      5     +0.009   37     1      4     +0.158
+-1      34     1      6     -0.089   34     1      5     -0.105   34     1      4     +0.005
++0      32     1      6     +0.209   32     1      5     +0.194   32     1      4     +0.219
++1      29     1      6     +0.063   29     1      5     +0.059   29     1      4     -0.034
++2      26     1      6     -0.040   26     1      5     -0.056   27     1      4     +0.249
++3      24     1      6     +0.206   24     1      5     +0.173   24     1      4     -0.116
++4      21     1      6     +0.078   21     1      5     +0.059   22     1      4     +0.132
++5      18     1      6     -0.057   18     1      5     -0.113   19     1      4     -0.055
++6      16     1      6     +0.265   16     1      5     +0.206   17     1      4     +0.064
++7      13     1      6     -0.026   14     1      4     +0.289   15     1      4     +0.225
++8      11     1      6     +0.238   11     1      5     +0.064   12     1      4     -0.149
+======  =====  =====  ====  =======  =====  =====  ====  =======  =====  =====  ====  =======
+
+The largest ck8 duty error at a trained code was 0.265, 0.289 and 0.249 % at
+ss, tt and ff, within one DAC step. The trim was 1 at every point. The model's
+eye height at the trained codes, a model estimate, stayed within 245.6 to
+246.0 mV at ss, 250.7 to 252.7 mV at tt and 241.6 to 242.0 mV at ff. A point
+took 96 to 191 CPU seconds (2,291, 2,501 and 2,686 CPU seconds for the 17
+points at ss, tt and ff), with the three corners and other runs sharing the
+machine.
+
 Open items
 ----------
 

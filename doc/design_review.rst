@@ -433,5 +433,5 @@ part is not built yet, the row says so and the item stands in
        note under Lane in the design failures.
      - ``make training-sweep`` (bench ``training``): the lane's block runs and
        training at every input from -8 to +8 % in 1 % steps at ss, tt and
-       ff, TRAINING_RESULT. The points are in the datasheet under Training
-       across the input range.
+       ff; all 51 points trained on commit e29bf4a. The points are in the
+       datasheet under Training across the input range.

@@ -36,15 +36,16 @@ def sweep(tmp_path, ff=None):
 
 def test_training_table_keeps_each_input_on_its_line(tmp_path):
     lines = sweep(tmp_path).splitlines()
-    assert lines[3].split() == ["-1", "40", "1", "5", "+0.250", "40", "1", "5", "+0.250", "41", "1", "5", "+0.125"]
-    assert lines[4].split() == ["+1", "24", "1", "5", "-0.500", "24", "1", "5", "-0.500", "23", "1", "5", "-0.375"]
-    assert lines[0] == lines[2] == lines[-1]
+    assert lines[1].split() == ["Input", "ss", "tt", "ff"]
+    assert lines[5].split() == ["-1", "40", "1", "5", "+0.250", "40", "1", "5", "+0.250", "41", "1", "5", "+0.125"]
+    assert lines[6].split() == ["+1", "24", "1", "5", "-0.500", "24", "1", "5", "-0.500", "23", "1", "5", "-0.375"]
+    assert lines[0] == lines[4] == lines[-1]
 
 
 def test_a_failed_point_is_printed_as_a_failure(tmp_path):
     failed = {-1: {"input_pct": -1, "failure": "no operating point"}, 1: point(23, -0.375)}
     lines = sweep(tmp_path, failed).splitlines()
-    assert lines[3].split()[-1] == "fail"
+    assert lines[5].split()[-1] == "fail"
 
 
 def test_corners_over_different_inputs_fail(tmp_path):

@@ -37,8 +37,12 @@ def training_table(folder):
         raise ValueError("the corners were swept over different inputs")
     widths = [6] + [5, 5, 4, 7] * len(CORNERS)
     rule = "  ".join("=" * width for width in widths)
-    heads = ["Input"] + ["DCC", "Trim", "FFE", "Error"] * len(CORNERS)
-    lines = [rule, "  ".join(head.ljust(width) for head, width in zip(heads, widths)).rstrip(), rule]
+    span = len("  ".join("=" * width for width in widths[1:5]))
+    corner_line = "  ".join(["Input".ljust(widths[0])] + [corner.ljust(span) for corner in CORNERS]).rstrip()
+    span_rule = "  ".join(["-" * widths[0]] + ["-" * span] * len(CORNERS))
+    heads = ["(%)"] + ["DCC", "Trim", "FFE", "Error"] * len(CORNERS)
+    lines = [rule, corner_line, span_rule,
+             "  ".join(head.ljust(width) for head, width in zip(heads, widths)).rstrip(), rule]
     for duty in inputs:
         cells = [f"{duty:+d}"]
         for corner in CORNERS:
