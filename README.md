@@ -138,8 +138,9 @@ and parameters, the link budget and the ports are in the datasheet,
 
 What is not met or not built yet stands in `signoff/pending`: the logic's
 flow and its fault, CI's wall time and the CPU time of the lane, the model
-bench and the dcc bench, the model's eye at ss, the closed-loop DCC check,
-the reset release, and what missed at the crossed corners outside CI.
+bench and the dcc bench, the CPU cut that CI needs before the flow, the
+model's eye at ss, the closed-loop DCC check, and what missed at the crossed
+corners outside CI.
 
 ## Use
 
@@ -165,9 +166,12 @@ Verilator binaries of the model bench, the logic bench and the dcc bench into
 binaries and stop if one is older than its sources. `make rtl-check` lints and synthesises the
 logic, and `make logic` runs the logic bench by hand. `make plots` redraws the
 committed plots. `make dcc-closed-loop` runs the logic on one seed's
-transistor clock path and detector at ss, `make reset-release` sweeps the release of `rst_n`
-over one ck8 period on the transistor clock path and tree at ss and ff, and `make crossed` runs
-each block's shortest bench at the crossed corners; none of these is part of CI.
+transistor clock path and detector at ss, `make training-sweep` makes the
+lane's block runs and training at every input duty error from -8 to +8 % in
+1 % steps at ss, tt and ff, `make reset-release` sweeps the release of
+`rst_n` over one ck8 period on the transistor clock path and tree at ss and
+ff, and `make crossed` runs each block's shortest bench at the crossed
+corners; none of these is part of CI.
 
 ## Layout of the sources
 
