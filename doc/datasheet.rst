@@ -675,11 +675,12 @@ comparator and in every seed. With the earlier NAND SR latch on ``op`` and
      - within 0.05
      - within 0.05
 
-The model bench measures the comparator through ``trim_decode``. At tt
-(commit 50dd0ad, ``signoff sim``) it gave ``cmp_offset_mv`` -0.25,
-``cmp_trim_step_mv`` 2.1625 and ``cmp_delay_ps`` 96.4 in 41.7 CPU seconds,
-the values that ``make model-table`` wrote into
-``tests/cases/model_tt.params`` on commit c1138bd.
+The model bench measures the comparator through ``trim_decode``, strobed
+every 0.7 ns. At tt (``make model-table`` on commit 51e3795) it gave
+``cmp_offset_mv`` -0.25, ``cmp_trim_step_mv`` 2.1542 and ``cmp_delay_ps``
+96.1 in 22.6 CPU seconds, the values in ``tests/cases/model_tt.params``. With
+a 1.25 ns strobe period it gave 2.1625 mV and 96.4 ps in 41.7 CPU seconds
+(commit 50dd0ad).
 
 Ports of tx16_analog
 --------------------
@@ -1134,8 +1135,8 @@ rebuilt clock buffer and the thermometer comparator trim. The hand-written linea
 
 The case ``short_leak_minus8`` covers the second trim. Its short ratio is
 set from the table, so that 13.5 trim steps of the detector difference at
-code 32 and -8 % input reach the comparator (0.256 of -118.2 mV with the
-2.1625 mV step of the current tt table), and the first trim settles on +14
+code 32 and -8 % input reach the comparator (0.246 of -118.2 mV with the
+2.1542 mV step of the current tt table), and the first trim settles on +14
 steps. Without a second trim the DCC search then stops where the detector
 difference is far from 0. In ``python3 bench/logic.py`` on the current tt
 table the second trim, taken at the searched code, came back to +4 steps, the
