@@ -36,7 +36,9 @@ SETTLED = 10e-6
 # series of a trim_decode line: through the decoder every flip came within 0.2 mV at tt, 0.5 mV at ss
 ENABLE_OHM = 10000
 
-# the strobe of the dcc bench's detector sessions too
+# the strobe of the dcc bench's detector sessions too. Taking 0.1 ns off the time from the fall to the
+# next strobe (a 0.4 ns period, cmp_out read at 0.3 ns) moved the flips at trims +-15 by 0.3 mV toward
+# zero and the mean step by -0.95 % at tt, for a nominal curve of 39 cpu s against 42 s
 STROBE_PERIOD = 0.5e-9
 STROBE_HIGH = 0.25e-9
 STROBE_EDGE = 15e-12
@@ -47,22 +49,45 @@ READ_DELAY = STROBE_HIGH - 0.01e-9
 OUTPUT_DELAY = 0.4e-9
 SESSION_STROBES = 400
 
+# the trim curves strobe high for 0.15 ns, with every time from the fall on as above. Every bracket of the
+# nominal curve and seeds 2 and 5 came out the same at ss with wire 2, and of the nominal curve and seed 2
+# at tt, where op and on parted 110 to 150 ps after the strobe within 25 uV of the flip at ss with wire 2;
+# a decision still open at 0.14 ns is taken again a nudge away. The nominal curve took 17,839 time points
+# and 51,481 iterations against 21,479 and 59,048 (tt), and seeds 2 and 5 at ss with wire 2 took 13.4 and
+# 13.2 cpu s against 16.6 and 15.1 s. The delays are measured on the detector's strobe
+CURVE_HIGH = 0.15e-9
+
 # against 2.5 ps, 5 ps moved the mean step by 0.14, 0.22 and 0.35 % at tt, ss and ff and no single
 # step by more than 0.06 mV; 2.5 ps against 1.25 ps at tt moved no flip by more than 0.04 mV. 10 ps
 # lost its time step at tt. A nominal curve took 42 cpu s at 5 ps and 67 s at 2.5 ps. The fallback
-# gear at 2.5 ps moved no flip by more than 0.07 mV against 5 ps at tt
+# gear at 2.5 ps moved no flip by more than 0.07 mV against 5 ps at tt. 6.25 ps moved the mean step by
+# +0.57 % against 5 ps at tt
 STEP = 5e-12
 SOLVER_SETS = [("rshunt=1e9", STEP), ("rshunt=1e9", STEP / 2), ("rshunt=1e9 method=gear", STEP / 2)]
 
 FLIP_SPAN = 60e-3
 RESOLUTION = 50e-6
 STEP_GUESS = 2.3e-3
+# the nominal curve's trims from +-2 on are searched 0.19 mV either side of the flip that the last
+# step predicts. The prediction missed by up to 0.14 mV at tt (trim -5) as the steps compress, and
+# from there three halvings reach the resolution against five from a quarter step
+NOMINAL_WINDOW = 0.19e-3
 # a seed's trims 0 and +-15 are bracketed from the nominal curve, its other trims verified an eighth
-# of the nominal step either side of the prediction, so a step under a quarter of it is bisected
-END_WINDOW = 8e-3
+# of the nominal step either side of the prediction, so a step under a quarter of it is bisected.
+# Trims +-15 missed the nominal offsets from trim 0 by up to 0.8 mV at tt (seeds 2 and 9), and from
+# +-1.5 mV six halvings reach the resolution against nine from +-8 mV; a miss costs one strobe
+END_WINDOW = 1.5e-3
 MARGIN = 0.125
-# memory: flip points after a forced 0 and a forced 1, 20 mV either side of a 0.5 mV bracket
-COARSE = 0.5e-3
+# memory: flip points after a forced 0 and a forced 1, 20 mV either side of a coarse bracket of
+# 0.13 mV found 16 mV either side of the nominal flip (seed offsets reached 13.5 mV at tt). Both lie
+# within 0.09 mV of it, because the memory was within the 0.05 mV resolution in every run, so each is
+# bisected from +-0.09 mV in four forced decisions against seven and five from +-0.5 and +-0.2 mV
+MEMORY_WINDOW = 16e-3
+COARSE = 0.13e-3
+AFTER_WINDOW = 0.09e-3
+# with these windows, and a strobe dropped after each change of more than one enable line (decide()),
+# a seed's curve took 102 strobes against 111 and the nominal curve 181 against 243 (tt), and every
+# bracket overlapped the one from the earlier windows
 FORCE = 20e-3
 DELAY_OVERDRIVE = 3e-3
 
@@ -223,8 +248,8 @@ def forced(decide, level, high):
 def memory_brackets(decide, centre, window):
     """Flip brackets after a forced 0 and after a forced 1, near a coarse flip found from centre +- window."""
     coarse = middle(flip(decide, centre, window, COARSE))
-    after_low = flip(forced(decide, coarse - FORCE, False), coarse, COARSE)
-    after_high = flip(forced(decide, coarse + FORCE, True), middle(after_low), 4 * RESOLUTION)
+    after_low = flip(forced(decide, coarse - FORCE, False), coarse, AFTER_WINDOW)
+    after_high = flip(forced(decide, coarse + FORCE, True), middle(after_low), AFTER_WINDOW)
     return after_low, after_high
 
 
@@ -248,14 +273,15 @@ class Curve:
 
 def nominal_curve(decide):
     """Every trim bisected, trim 0 after a forced 0 and 1, the others bracketed from their neighbour's step."""
-    after_low, after_high = memory_brackets(lambda level: decide(level, 0), 0.0, FLIP_SPAN / 2)
+    after_low, after_high = memory_brackets(lambda level: decide(level, 0), 0.0, MEMORY_WINDOW)
     flips = {0: (min(after_low[0], after_high[0]), max(after_low[1], after_high[1]))}
     for sign in (1, -1):
-        step = STEP_GUESS
+        step, window = STEP_GUESS, STEP_GUESS / 4
         for trim in range(sign, sign * (UNITS + 1), sign):
             centre = middle(flips[trim - sign]) - sign * step
-            flips[trim] = flip(lambda level, trim=trim: decide(level, trim), centre, step / 4)
+            flips[trim] = flip(lambda level, trim=trim: decide(level, trim), centre, window)
             step = sign * (middle(flips[trim - sign]) - middle(flips[trim]))
+            window = NOMINAL_WINDOW
     return Curve(flips, after_low, after_high)
 
 
@@ -270,7 +296,7 @@ def seed_curve(decide, nominal):
     """
     step = nominal_step(nominal.flips)
     after_low, after_high = memory_brackets(lambda level: decide(level, 0), middle(nominal.flips[0]),
-                                            FLIP_SPAN / 2)
+                                            MEMORY_WINDOW)
     flips = {0: (min(after_low[0], after_high[0]), max(after_low[1], after_high[1]))}
     for end in ENDS:
         centre = middle(flips[0]) + middle(nominal.flips[end]) - middle(nominal.flips[0])
@@ -299,9 +325,16 @@ def enable_levels(trim, vdd):
 ENABLES = [f"pos_b{unit}" for unit in range(1, UNITS + 1)] + [f"neg_b{unit}" for unit in range(1, UNITS + 1)]
 
 
-def block_deck(vdd, netlist, step, strobes=SESSION_STROBES):
+def timing(high):
+    """Period and read, output and restore delays (s) of a strobe high for high, the detector's from its fall on."""
+    shift = high - STROBE_HIGH
+    return STROBE_PERIOD + shift, READ_DELAY + shift, OUTPUT_DELAY + shift, RESTORE_DELAY + shift
+
+
+def block_deck(vdd, netlist, step, strobes=SESSION_STROBES, high=STROBE_HIGH):
     """strongarm alone: inputs through the filter's 480 fF, enable lines from sources, the logic's load."""
-    stop = FIRST_EDGE + strobes * STROBE_PERIOD
+    period = timing(high)[0]
+    stop = FIRST_EDGE + strobes * period
     lines = ["tx16 cmptrim: comparator flip points by trim", spice.corner_header(), netlist,
              f".param supply={vdd}", "vdd vdd 0 {supply}"]
     for side in ("inp", "inn"):
@@ -310,7 +343,7 @@ def block_deck(vdd, netlist, step, strobes=SESSION_STROBES):
     for line in ENABLES:
         lines += [f"v{line} {line}_src 0 {vdd:.6g}", f"r{line} {line}_src {line} {ENABLE_OHM}"]
     lines += [f"vstrobe cmp_clk_src 0 pulse(0 {vdd:.6g} {FIRST_EDGE:.4e} {STROBE_EDGE:.4e} {STROBE_EDGE:.4e} "
-              f"{STROBE_HIGH - STROBE_EDGE:.4e} {STROBE_PERIOD:.4e})",
+              f"{high - STROBE_EDGE:.4e} {period:.4e})",
               f"rstrobe cmp_clk_src cmp_clk {lane.DATA_SOURCE_OHM}",
               "xcmp inp inn cmp_clk " + " ".join(ENABLES) + " cmp_out vdd 0 strongarm",
               f"ccmp cmp_out 0 {lane.LOGIC_LOAD}",
@@ -327,8 +360,10 @@ class Strobes:
     strobed again in a new session under the next solver set.
     """
 
-    def __init__(self, vdd, netlist, folder, name):
+    def __init__(self, vdd, netlist, folder, name, high=STROBE_HIGH):
         self.vdd, self.netlist, self.folder, self.name = vdd, netlist, Path(folder), name
+        self.high = high
+        self.period, self.read_delay, self.output_delay, self.restore_delay = timing(high)
         self.sets = list(SOLVER_SETS)
         self.session = None
         self.used = 0
@@ -339,7 +374,7 @@ class Strobes:
 
     def open(self):
         options, step = self.sets[0]
-        deck = block_deck(self.vdd, self.netlist, step)
+        deck = block_deck(self.vdd, self.netlist, step, high=self.high)
         self.session = spice.Session(deck, f"{self.name}{self.opened}", options, self.folder)
         self.opened += 1
         self.used = 0
@@ -360,17 +395,17 @@ class Strobes:
             self.alter(f"v{line}", value)
 
     def strobe(self, level, trim):
-        edge = FIRST_EDGE + self.used * STROBE_PERIOD
+        edge = FIRST_EDGE + self.used * self.period
         if self.used:
             self.alter("rinp", SETTLE_OHM)
             self.alter("rinn", SETTLE_OHM)
             self.apply(level, trim)
-            self.session.run_to(edge - STROBE_PERIOD + RESTORE_DELAY)
+            self.session.run_to(edge - self.period + self.restore_delay)
             self.alter("rinp", SOURCE_OHM)
             self.alter("rinn", SOURCE_OHM)
         else:
             self.apply(level, trim)
-        self.session.run_to(edge + OUTPUT_DELAY)
+        self.session.run_to(edge + self.output_delay)
         self.used += 1
         self.edge = edge
         self.settled(level, edge)
@@ -388,9 +423,9 @@ class Strobes:
         """The decision of the strobe at edge: None unless op and on have parted before the strobe falls,
         and cmp_out must then hold the same decision."""
         output, side_p, side_n = (self.session.measure(f"meas tran {name} find v({node}) at={edge + delay:.6e}")
-                                  for name, node, delay in (("output", "cmp_out", OUTPUT_DELAY),
-                                                            ("side_p", "xcmp.op", READ_DELAY),
-                                                            ("side_n", "xcmp.on", READ_DELAY)))
+                                  for name, node, delay in (("output", "cmp_out", self.output_delay),
+                                                            ("side_p", "xcmp.op", self.read_delay),
+                                                            ("side_n", "xcmp.on", self.read_delay)))
         if abs(side_p - side_n) < 0.6 * self.vdd:
             return None
         high = side_p < side_n
@@ -398,13 +433,26 @@ class Strobes:
             raise spice.SimulationError(f"{self.name}: cmp_out at {output:.3f} V does not follow op and on")
         return high
 
+    def moved(self, trim):
+        """Enable lines that a change to trim would switch."""
+        levels = enable_levels(trim, self.vdd)
+        return sum(self.levels.get(f"v{line}") != value for line, value in zip(ENABLES, levels))
+
     def decide(self, level, trim):
-        """True where the comparator decides 1 at input level (V) and trim, None where it does not resolve."""
+        """True where the comparator decides 1 at input level (V) and trim, None where it does not resolve.
+
+        Where the trim switches more than one enable line, the first strobe
+        at it is dropped: after trim 0, seed 7 decided 1 at trim -15 0.7 mV
+        below its flip point (tt), and decided it right from the next strobe.
+        """
         while True:
             try:
-                if self.session is None or self.used >= SESSION_STROBES - 1:
+                if self.session is None or self.used >= SESSION_STROBES - 2:
                     self.close()
                     self.open()
+                if self.moved(trim) > 1:
+                    self.strobe(level, trim)
+                    self.strobed += 1
                 decision = self.strobe(level, trim)
                 self.strobed += 1
                 return decision
@@ -437,7 +485,7 @@ def cpu_seconds():
 
 def measured(vdd, netlist, folder, name, procedure):
     before = cpu_seconds()
-    strobes = Strobes(vdd, netlist, folder, name)
+    strobes = Strobes(vdd, netlist, folder, name, CURVE_HIGH)
     try:
         curve = procedure(strobes.decide)
     finally:

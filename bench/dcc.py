@@ -98,6 +98,15 @@ ALONE_SETS = [f"{options} klu" for options in OP_SETS]
 # 10 ps, and KLU gave the same flips in the same time. No session lost its step in the six dcc runs at 5 ps
 DETECTOR_SETS = [("rshunt=1e9", 5e-12), ("rshunt=1e9", 2.5e-12), ("rshunt=1e9 method=gear", 2.5e-12)]
 
+# Newton from the dc start failed at every session's operating point before dynamic gmin stepping found it,
+# so the sessions go straight to gmin stepping, which took the operating point from 0.12 to 0.08 cpu s at
+# tt (seed 3), for some 220 sessions a run. The filter and comparator nodes came out the same to the last
+# digit; only the output latch, which the session's first strobe sets, came up the other way at -20 mV.
+# Newton from the operating point of the seed's first session took 0.02 s, but the sessions took longer
+# (14.7 cpu s against 13.7 s for seed 2's decisions at tt), and source stepping at once (0.04 s) saved
+# nothing over seeds 2, 5 and 7 (34.3 cpu s against 34.5 s)
+DETECTOR_START = "noopiter"
+
 UNIT = re.compile(r"^(nunit_(therm|bin)(?:\[(\d+)\]|(\d+)))\s", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE | re.MULTILINE)
 NFIN = re.compile(r"\bnfin\s*=\s*\{?\s*([0-9.]+)\s*\}?", re.IGNORECASE)
@@ -354,28 +363,27 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0, start=N
     The filter starts at the ck8 means of the expected first duty error, so
     that its charging current does not pull the buffer's edges. start holds
     node voltages of an earlier operating point at the same code, given as
-    nodesets.
+    nodesets. Parts that load no clock net are left out: the final stage's
+    driver and pads (clock_loads()) and trim_decode, whose enable lines
+    come from sources at trim 0 while the comparator is held in reset.
     """
     stop = schedule_times(segments)[-1]
     lines = ["tx16 dcc: stepped ck8 duty transfer", spice.corner_header(), netlist]
-    lines += [spice.level(name) for name in lane.LEVELS]
+    loads, pins = clock_loads()
+    lines += [spice.level(name) for name in lane.LEVELS] + [loads]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += clock_sources(vdd, segments, edge) + lane.reset_source(vdd, 0.1e-9)
-    lines += code_sources(vdd, segments) + lane.code_sources("trim", 5, 0, vdd)
+    lines += code_sources(vdd, segments) + enable_sources(vdd, 0)
     lines += lane.static_source("short", "cal_short", 0) + lane.static_source("strobe", "cmp_clk", 0)
     lines += lane.static_source("odd", "odd", 0) + lane.static_source("even", "even", 0)
-    lines += lane.code_sources("pe", 15, 0, vdd)
     lines += [
         "xclock ck8_p ck8_n dcc0 dcc1 dcc2 dcc3 dcc4 dcc5 vb_dac rst_n ck8 ck8b ck4 ck4b ck2 ck2b",
         "+ ck1 ck1b ck500 ck500b vdd 0 clockpath",
-        "xfinal odd even ck8 ck8b pe0 pe1 pe2 pe3 pe4 pe5 pe6 pe7 pe8 pe9 pe10 pe11 pe12 pe13 pe14",
-        "+ vb_cml vb_drv txp txn vdd 0 finalstage",
-        "cpadp txp 0 150f",
-        "cpadn txn 0 150f",
-        "rload txp txn 100",
+        "xfinal " + " ".join("0" if pin == "vss" else pin for pin in pins) + " finalstage_loads",
         f"cck1 ck1 0 {lane.LOGIC_LOAD}",
         f"cck500 ck500 0 {lane.LOGIC_LOAD}",
-        "xsense ck8 ck8b cal_short cmp_clk trim0 trim1 trim2 trim3 trim4 cmp_out vdd 0 dccsense",
+        f"xsense ck8 ck8b cal_short cmp_clk {' '.join(cmptrim.ENABLES)} cmp_out vdd 0 sense",
+        SENSE.format(enables=" ".join(cmptrim.ENABLES)),
     ]
     first = 0.5 + first_duty_error_pct / 100
     nodes = transistor_search.filter_start((vdd * first, vdd * (1 - first)), {}, False)
@@ -394,6 +402,31 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0, start=N
         "",
     ]
     return "\n".join(lines)
+
+
+def clock_loads():
+    """finalstage less its driver, as the subcircuit finalstage_loads, and its pins.
+
+    With the data held, the driver sees only the muxes' glitches through the
+    predrivers. Without it and without trim_decode, every stepped point moved
+    by at most 0.00008 % and 0.0007 mV at tt, and the nominal transfer took
+    62 cpu s against 121 s (trim_decode alone: 0.000007 %, 85 s). At ff with
+    wire 2 the segment that code 16 starts from its operating point moved by
+    0.0006 % and 0.011 mV, and every other point by under 0.00004 %. The pins
+    are those of finalstage that its other instances still use.
+    """
+    lines = spice.level("finalstage").splitlines()
+    kept = [line for line in lines if not line.lower().startswith("xdriver ")]
+    heads = [index for index, line in enumerate(kept) if line.lower().startswith(".subckt finalstage ")]
+    if len(kept) != len(lines) - 1 or len(heads) != 1:
+        raise spice.SimulationError("finalstage must hold one .subckt line and one xdriver line")
+    used = {field for index, line in enumerate(kept) if index != heads[0] and not line.startswith("*")
+            for field in line.split()[1:]}
+    pins = [pin for pin in kept[heads[0]].split()[2:] if pin in used]
+    kept[heads[0]] = ".subckt finalstage_loads " + " ".join(pins)
+    text = "\n".join(".ends finalstage_loads" if line.strip().lower() == ".ends finalstage" else line
+                     for line in kept)
+    return text, pins
 
 
 def segment_figures(time, ck8, ck8b, start, settle, measured):
@@ -663,7 +696,7 @@ def decoder_check(vdd, netlist, folder):
     vdd and as high above nine tenths.
     """
     codes = range(32)
-    text = spice.run(decoder_deck(vdd, netlist, codes), "decoder", folder)
+    text = spice.run(decoder_deck(vdd, netlist, codes).replace(spice.SOLVER, DECODER_SET), "decoder", folder)
     levels = decoder_levels(text, codes)
     for code in codes:
         expected = cmptrim.enable_levels(signed_trim(code), vdd)
@@ -674,10 +707,23 @@ def decoder_check(vdd, netlist, folder):
     return len(codes)
 
 
+# Newton failed from the dc start at every code before gmin stepping found the levels, so each operating
+# point takes source stepping at once: the same levels to 0.1 uV, 3.6 cpu s against 11.9 s at tt
+# (gmin stepping at once took 7.0 s)
+DECODER_SET = "noopiter gminsteps=0"
+
 SENSE = """.subckt sense ck8 ck8b cal_short cmp_clk {enables} cmp_out vdd vss
 xfilter ck8 ck8b cal_short fp fn vdd vss duty_filter
 xcmp fp fn cmp_clk {enables} cmp_out vdd vss strongarm
 .ends sense"""
+
+
+def enable_sources(vdd, trim):
+    """strongarm's enable lines at trim from sources through the decoder's output resistance."""
+    lines = []
+    for line, level in zip(cmptrim.ENABLES, cmptrim.enable_levels(trim, vdd)):
+        lines += [f"v{line} {line}_src 0 {level:.6g}", f"r{line} {line}_src {line} {cmptrim.ENABLE_OHM}"]
+    return lines
 
 
 def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
@@ -700,8 +746,7 @@ def detector_deck(vdd, netlist, difference, trim, cal_short, strobes, step):
               f"vck8 ck8_src 0 {means[0]:.6g}", f"rck8 ck8_src ck8 {CLOCK_SOURCE_OHM}",
               f"vck8b ck8b_src 0 {means[1]:.6g}", f"rck8b ck8b_src ck8b {CLOCK_SOURCE_OHM}",
               "cck8 ck8 0 60f", "cck8b ck8b 0 60f"]
-    for line, level in zip(cmptrim.ENABLES, cmptrim.enable_levels(trim, vdd)):
-        lines += [f"v{line} {line}_src 0 {level:.6g}", f"r{line} {line}_src {line} {cmptrim.ENABLE_OHM}"]
+    lines += enable_sources(vdd, trim)
     lines += lane.static_source("short", "cal_short", vdd if cal_short else 0)
     points = [(0, 0)]
     for edge in strobes:
@@ -735,7 +780,7 @@ class Detector:
         options, step = solver
         strobes = [STROBE_START + index * STROBE_PERIOD for index in range(transistor_search.SESSION_STROBES)]
         deck = detector_deck(self.vdd, self.netlist, difference, trim, cal_short, strobes, step)
-        session = spice.Session(deck, f"{self.prefix}_{self.opened}", options, self.folder)
+        session = spice.Session(deck, f"{self.prefix}_{self.opened}", f"{options} {DETECTOR_START}", self.folder)
         self.opened += 1
         try:
             session.run_to(strobes[0] + DECISION_DELAY)

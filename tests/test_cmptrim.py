@@ -223,3 +223,15 @@ def test_reach_is_the_smaller_margin_past_zero():
     assert cmptrim.reach(flips) == pytest.approx(15 * STEP - 4e-3 - WIDTH / 2, rel=1e-9)
     flips = brackets(straight(offset=40e-3))
     assert cmptrim.reach(flips) < 0
+
+
+def test_a_shorter_strobe_keeps_every_time_from_its_fall(signoff_files):
+    assert cmptrim.timing(cmptrim.STROBE_HIGH) == (cmptrim.STROBE_PERIOD, cmptrim.READ_DELAY,
+                                                   cmptrim.OUTPUT_DELAY, cmptrim.RESTORE_DELAY)
+    period, read, output, restore = cmptrim.timing(0.15e-9)
+    assert period == pytest.approx(0.4e-9)
+    assert read == pytest.approx(0.14e-9)
+    assert output == pytest.approx(0.3e-9)
+    assert restore == pytest.approx(0.38e-9)
+    deck = cmptrim.block_deck(0.7, "* cells\n", 5e-12, strobes=4, high=0.15e-9)
+    assert "1.3500e-10 4.0000e-10)" in deck
