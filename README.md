@@ -113,10 +113,16 @@ schematic.
 | largest trim step over the nominal step | 1.51 | 1.51 | 1.48 | 1.48 | 1.55 | 1.54 | at most 2 |
 | comparator memory (mV) | 0.025 | 0.025 | 0.025 | 0.025 | 0.025 | 0.025 | at most 0.5 |
 | nominal trim step (mV) | 2.17 | 2.07 | 1.96 | 1.85 | 2.72 | 2.63 | |
-| CPU seconds | 550 | 575 | 536 | 553 | 583 | 559 | budget 500 |
+| CPU seconds | 377 | 335 | 367 | 354 | 337 | 347 | budget 500 |
 
-The memory figure is the bisection's resolution, 0.05 mV wide brackets; the
-comparator with its earlier NAND latch on `op` and `on` gave 1.3 to 3.4 mV.
+The CPU seconds are from `signoff sim` runs of this bench alone on commit
+d9061ac, two at a time on the shared machine, where the unchanged bench took
+466 to 544 seconds. Its other figures are unchanged but for the residual at
+ff with wire 2 (0.7584 %, 0.0004 % lower) and the trim rows, which moved
+within the brackets' resolution (memory 0.0225 mV, largest step 1.47 to
+1.57). The memory figure is the bisection's resolution, 0.05 mV wide
+brackets; the comparator with its earlier NAND latch on `op` and `on` gave
+1.3 to 3.4 mV.
 In the CI run of df83954, with the binary trim and the search replayed in
 Python, the ss residual was 1.5025 % against 1.5 %. The closed-loop check
 (`make dcc-closed-loop`, seed 1, ss, -8 %) settles one code away from the
