@@ -570,6 +570,24 @@ def test_detector_deck_drives_the_enables_of_its_trim(signoff_files):
     assert "trim_decode" not in deck and "xcmp fp fn cmp_clk pos_b1" in deck
 
 
+def test_stepped_deck_keeps_the_clock_loads_only(signoff_files):
+    text, pins = dcc.clock_loads()
+    assert pins == ["odd", "even", "ck8", "ck8b", "vb_cml", "vdd", "vss"]
+    assert "xdriver" not in text and text.count("cml_latch") == 7 and text.count("predriver") == 2
+    segments = [dcc.Segment(32, 0.0, 2), dcc.Segment(32, 0.0, 1)]
+    deck = dcc.stepped_deck(0.7, segments, 10e-12, "* cells")
+    assert "xfinal odd even ck8 ck8b vb_cml vdd 0 finalstage_loads" in deck
+    assert "cpadp" not in deck and "vtrim0" not in deck and "vneg_b15 neg_b15_src 0 0.7" in deck
+    assert "xsense ck8 ck8b cal_short cmp_clk pos_b1" in deck and "xcmp fp fn cmp_clk pos_b1" in deck
+
+
+def test_clock_loads_need_the_driver_line(monkeypatch):
+    without = ".subckt finalstage a b vdd vss\nx1 a b vdd vss inv\n.ends finalstage"
+    monkeypatch.setattr(dcc.spice, "level", lambda name: without)
+    with pytest.raises(spice.SimulationError):
+        dcc.clock_loads()
+
+
 def curve(centres, memory=0.0):
     flips = {trim: (centre - 0.02e-3, centre + 0.02e-3) for trim, centre in zip(dcc.cmptrim.TRIMS, centres)}
     zero = flips[0]
