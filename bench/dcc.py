@@ -410,7 +410,9 @@ def clock_loads():
     With the data held, the driver sees only the muxes' glitches through the
     predrivers. Without it and without trim_decode, every stepped point moved
     by at most 0.00008 % and 0.0007 mV at tt, and the nominal transfer took
-    62 cpu s against 121 s (trim_decode alone: 0.000007 %, 85 s). The pins
+    62 cpu s against 121 s (trim_decode alone: 0.000007 %, 85 s). At ff with
+    wire 2 the segment that code 16 starts from its operating point moved by
+    0.0006 % and 0.011 mV, and every other point by under 0.00004 %. The pins
     are those of finalstage that its other instances still use.
     """
     lines = spice.level("finalstage").splitlines()
