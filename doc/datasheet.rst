@@ -569,8 +569,8 @@ The figures below are from the schematic. The nominal comparator's rows
 are from ``cmptrim`` under ``signoff sim`` on commit 50dd0ad, and the
 ``dcc`` bench of the CI run of commit c1138bd gave the same mean steps,
 first steps and delays at trim +-15. The seeds' rows are from that CI run's
-``dcc`` bench, and its CPU row from the runs of commit d9061ac given with
-the ``dcc`` bench's figures. A delay is the longer of a rising and a falling
+``dcc`` bench, and its CPU row from the ``dcc`` bench of the CI run of
+commit 4d3e2cd. A delay is the longer of a rising and a falling
 decision 3 mV from the flip point, strobe at vdd/2 to ``cmp_out`` at vdd/2.
 
 .. list-table::
@@ -640,12 +640,12 @@ decision 3 mV from the flip point, strobe at vdd/2 to ``cmp_out`` at vdd/2.
      - 26.71
      - 25.40
    * - CPU seconds of the nominal curve and ten seeds
+     - 167
+     - 178
+     - 166
+     - 178
+     - 168
      - 180
-     - 149
-     - 179
-     - 165
-     - 147
-     - 165
 
 Each added unit loads its node, so the steps compress from the first to
 the last. The largest step bound of a seed is that first step with the
@@ -1588,15 +1588,17 @@ Results
 
 The lane's figures, run by the ``lane`` bench at every corner and at both
 clock duty errors, and the model bench's are in the README, from the run of
-``.ci/run`` on a clean clone of commit c1138bd (1,978 s of wall time on
-eight cores). The block benches give the figures below, from the same run.
-The DAC's span, step and residual over mismatch are given under Duty-cycle
-correction.
+``.ci/run`` on a clean clone of commit 4d3e2cd (1,695 s of wall time on
+eight cores). The block benches give the figures below, from the run of
+``.ci/run`` on a clean clone of commit c1138bd; their benches and cells did
+not change between the two. The DAC's span, step and residual over mismatch
+are given under Duty-cycle correction.
 
-In that run the model bench met its rows at every corner: eye height 244.1,
-238.5 and 232.2 mV and eye width 0.933, 0.925 and 0.933 UI at tt, ss and ff,
-a ck8 duty error after training of 0.38, 0.61 and 0.59 %, and no error in
-100,032 bits of PRBS31 at each corner. These are model estimates. The logic
+In the run of 4d3e2cd the model bench met its rows at every corner: eye
+height 244.1, 238.7 and 232.2 mV and eye width 0.933, 0.926 and 0.933 UI at
+tt, ss and ff, a ck8 duty error after training of 0.38, 0.32 and 0.59 %, and
+no error in 100,032 bits of PRBS31 at each corner. These are model
+estimates. The logic
 bench passed its 14 cases, and each planted fault failed its row: two
 swapped DAC pins gave model residuals of 2.29 to 2.59 % over tt, ss and ff
 (limit 1.5 %), the wrapping code and the skipped second trim failed 4 and 1
@@ -2240,64 +2242,64 @@ CI. They are from the schematic.
      - 1.07
      - 
    * - ``strobes``
-     - 319
+     - 321
      - 301
      - 325
      - 349
-     - 287
-     - 285
+     - 288
+     - 284
      - 
    * - ``trim_strobes``
-     - 1359
-     - 1359
-     - 1357
-     - 1355
-     - 1367
-     - 1365
+     - 1201
+     - 1201
+     - 1202
+     - 1209
+     - 1205
+     - 1204
      - 
    * - ``transfer_cpu_s``
-     - 77.1
-     - 88.1
-     - 60.0
-     - 62.3
-     - 92.9
-     - 76.4
+     - 93.8
+     - 75.7
+     - 76.1
+     - 71.5
+     - 86.6
+     - 92.2
      - 
    * - ``trim_cpu_s``
-     - 179.7
-     - 149.4
-     - 179.2
-     - 164.6
-     - 147.3
-     - 165.4
+     - 167.0
+     - 177.5
+     - 166.3
+     - 177.6
+     - 167.6
+     - 180.1
      - 
    * - ``cpu_s``
-     - 376.7
-     - 335.4
-     - 367.2
-     - 353.8
-     - 336.9
-     - 347.3
+     - 373.1
+     - 368.5
+     - 362.3
+     - 385.6
+     - 364.3
+     - 384.9
      - 500
 
-The three CPU rows are from ``signoff sim`` runs of the ``dcc`` bench alone on
-commit d9061ac, two runs at a time on the machine's eight shared cores; the
-other rows are from the CI run. On that commit the bench takes 1,201 to
-1,209 trim strobes a run. It gives the same span, window reach, flags and
-buffer figures at all six settings, and the same residual and detector
-error but at ff with wire 2, where they read 0.0004 % and 0.0002 % lower
-(0.7584 and 0.3129 %). Its trim figures moved within the brackets'
-resolution: the memory reads 0.0225 mV, the largest trim step moved by
--0.012 to +0.023 and the mean step by -0.0034 to +0.0012 mV. The unchanged
-bench took 466 to 544 CPU seconds when run the same way at all six
-settings, and the same work took up to a fifth more CPU time in one run
-than in another (``logic_cpu_s`` 8.1 to 9.8 s).
+The strobe and CPU rows are from the ``dcc`` bench of the CI run of commit
+4d3e2cd, and the other rows from the CI run of c1138bd. Between the two the
+bench's stepped runs lost the final stage's driver and ``trim_decode``, which
+load no clock net, its operating points the Newton start that always failed,
+and its trim curves their wider searches and 0.1 ns of strobe. In the run of
+4d3e2cd it gave the same span, window reach, flags and buffer figures at all
+six settings, and the same residual and detector error but at ff with wire
+2, where they read 0.0004 % and 0.0002 % lower (0.7584 and 0.3129 %). Its
+trim figures moved within the brackets' resolution: the memory reads
+0.0225 mV, the largest trim step moved by -0.012 to +0.023 and the mean step
+by -0.0034 to +0.0012 mV. The bench took 536 to 583 CPU seconds a run in the
+CI run of c1138bd and 362 to 386 in that of 4d3e2cd.
 
 Every row holds at every corner and wire setting. The worst residual is at
 ss with the wire loads doubled, 0.992 %, where the detector error of the
 worst seed is 0.61 %; the plan budgets 0.5 % for the trimmed comparator and
-the sense path. The memory figure is the bisection's resolution (0.05 mV
-wide brackets). No run of the logic ends with a flag, and the code window
+the sense path. The memory figure is the bisection's resolution (brackets
+at most 0.05 mV wide). No run of the logic ends with a flag, and the code window
 reaches at least 0.88 % past the input at every seed. Against 1 ps, the
 4 ps step of the stepped transfer runs moved the ck8 duty by up to 0.14 %
 at ss (see the comment beside ``STEP``), which the window's reach and the
@@ -2416,8 +2418,9 @@ Open items
 
 Every row of the specification that is not met yet, and every bench, cell and
 planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The logic's flow is not built, CI's wall time and the CPU
-time of the lane, the model bench and the ``dcc`` bench are over their
-aims, the model's eye at ss reads about 6 % above the transistors', and the
+which CI prints. The logic's flow is not built, the CPU time of the lane
+and the model bench is over its budget, CI's rows have not yet lost the
+1,500 CPU seconds that the flow needs, the model's eye at ss reads about 6 %
+above the transistors', and the
 closed-loop DCC check settles one code away from the ``dcc`` bench's run of
 its seed.

@@ -402,8 +402,18 @@ part is not built yet, the row says so and the item stands in
        took 1,295 s of wall time (8,912 CPU seconds) alone on eight cores.
      - serious
      - CPU cut from the rows where the figures hold, each cut with its
-       measured reason beside the constant: CPU_CUTS.
-     - The CPU seconds of every bench run of CI's sign-off report, CI_CPU.
+       measured reason beside the constant: the ``dcc`` bench's stepped runs
+       without the driver and ``trim_decode``, its decoder and detector
+       operating points without the failing Newton start, narrower
+       trim-curve searches and a 0.15 ns trim strobe; the comparator block
+       run strobed every 0.7 ns; the DAC settling run at a 4 ps step. No row
+       left CI.
+     - The CPU seconds that every bench run of CI's sign-off report prints.
+       In the CI run of 4d3e2cd they summed to 7,817 (9,585 with the lane's
+       block runs and training), 1,893 fewer than in the CI run of c1138bd,
+       but only 1,095 fewer than the 8,912 given for ca9201e against the
+       1,500 needed; the shortfall stands in ``signoff/pending`` as
+       ``ci-cpu``. CI took 1,695 s of wall time.
    * - D6
      - A retimer on ``rst_n`` was planned because a release near a ck8 edge
        could shift the divider chain by one ck8 period.

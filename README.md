@@ -23,12 +23,12 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 ## Results
 
 The figures below are from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit c1138bd, which ended SIGNOFF
+signoff/tx16.toml`) on a clean clone of commit 4d3e2cd, which ended SIGNOFF
 OPEN with 100 of 106 rows met (the six rows of the logic's flow, which is not
-built yet, are the rest) and 5 of 5 planted faults caught. It took 1,978 s of
-wall time on eight cores (1,627 s for the rows, 309 s for the planted
-faults), over the 30 minutes that CI aims at; that overrun stands in
-`signoff/pending`. Each row says whether it comes from the schematic
+built yet, are the rest) and 5 of 5 planted faults caught. It took 1,695 s of
+wall time on eight cores (1,408 s for the rows, 246 s for the planted
+faults) and 11,023 CPU seconds; the CPU cut that CI needs before the flow
+lands is short, and that stands in `signoff/pending`. Each row says whether it comes from the schematic
 (transistor-level ngspice with estimated wire loads) or from the real-number
 model, and the bench that made it.
 
@@ -46,34 +46,33 @@ simulated, so the bit counts prove no low error rate.
 |---|---|---|---|---|---|---|---|---|
 | bit errors | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | schematic | 128 | 128 | 128 | 128 | 128 | 128 | at least 127 |
-| eye height at the far-end pad (mV) | schematic | 242.9 | 243.1 | 231.5 | 231.4 | 239.5 | 239.6 | at least 100 |
-| eye width at the far-end pad (UI) | schematic | 0.933 | 0.936 | 0.922 | 0.921 | 0.947 | 0.952 | at least 0.55 |
-| far-end duty error (%) | schematic | 0.34 | 0.22 | 0.10 | 0.40 | 0.18 | -0.16 | within 1.5 |
-| ck8 duty error at the trained code (%) | schematic | 0.35 | 0.07 | 0.24 | 0.26 | 0.15 | -0.08 | |
+| eye height at the far-end pad (mV) | schematic | 243.1 | 243.1 | 231.5 | 231.4 | 239.5 | 239.6 | at least 100 |
+| eye width at the far-end pad (UI) | schematic | 0.938 | 0.936 | 0.922 | 0.921 | 0.947 | 0.952 | at least 0.55 |
+| far-end duty error (%) | schematic | -0.23 | 0.22 | 0.10 | 0.40 | 0.18 | -0.16 | within 1.5 |
+| ck8 duty error at the trained code (%) | schematic | -0.12 | 0.07 | 0.24 | 0.26 | 0.15 | -0.08 | |
 | energy (pJ/bit) | schematic | 1.004 | 1.004 | 0.854 | 0.855 | 1.188 | 1.188 | at most 2.0 at tt |
-| eye height, same codes and PRBS7 (mV) | model | 250.6 | 250.7 | 245.8 | 245.6 | 241.9 | 241.7 | |
-| eye width, same codes and PRBS7 (UI) | model | 0.947 | 0.953 | 0.944 | 0.942 | 0.957 | 0.955 | |
-| model against schematic, eye height (%) | both | 3.2 | 3.1 | 6.2 | 6.1 | 1.0 | 0.9 | at most 20 |
-| model against schematic, eye width (%) | both | 1.5 | 1.8 | 2.4 | 2.3 | 1.1 | 0.4 | at most 20 |
-| model's ck8 duty at the trained code against the lane's (%) | both | 0.01 | 0.02 | 0.08 | 0.02 | 0.08 | 0.05 | at most 0.3 |
+| eye height, same codes and PRBS7 (mV) | model | 250.7 | 250.7 | 245.7 | 245.7 | 241.9 | 241.7 | |
+| eye width, same codes and PRBS7 (UI) | model | 0.953 | 0.953 | 0.943 | 0.942 | 0.957 | 0.955 | |
+| model against schematic, eye height (%) | both | 3.1 | 3.1 | 6.2 | 6.2 | 1.0 | 0.9 | at most 20 |
+| model against schematic, eye width (%) | both | 1.6 | 1.9 | 2.3 | 2.3 | 1.0 | 0.4 | at most 20 |
+| model's ck8 duty at the trained code against the lane's (%) | both | 0.00 | 0.00 | 0.04 | 0.03 | 0.06 | 0.07 | at most 0.3 |
 | FFE code, chosen on the model | model | 5 | 5 | 6 | 6 | 4 | 4 | |
-| DCC code, trained by the logic | model | 53 | 11 | 53 | 11 | 51 | 12 | |
+| DCC code, trained by the logic | model | 52 | 11 | 53 | 11 | 51 | 12 | |
 | comparator trim, trained by the logic | model | 1 | 1 | 1 | 1 | 1 | 1 | |
-| CPU seconds, lane transient | | 272 | 268 | 266 | 260 | 287 | 285 | budget 250 with training |
-| CPU seconds, block runs and training | | 160 | 174 | 146 | 151 | 174 | 189 | |
+| CPU seconds, lane transient | | 219 | 222 | 218 | 225 | 226 | 230 | budget 250 with training |
+| CPU seconds, block runs and training | | 150 | 163 | 134 | 142 | 161 | 176 | |
 
 With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by at most 0.7 mV, the width by at most 0.004 UI and
-the far-end duty error by at most 0.43 % (ss, +8 %, to -0.04 %), the model's
-agreement stays within 6.1 % on the height, 2.7 % on the width and 0.16 % on
-the ck8 duty, and the logic trains to the same codes except at ss and +8 %
-(10 against 11). At ss the model's eye reads about 6 % above the
+the eye height moves by at most 0.2 mV, the width by at most 0.004 UI and
+the far-end duty error by at most 0.16 % (tt, -8 %, to -0.07 %), the model's
+agreement stays within 6.1 % on the height, 2.6 % on the width and 0.18 % on
+the ck8 duty, and the logic trains to the same codes. At ss the model's eye reads about 6 % above the
 transistors'; that difference is open in `signoff/pending`. The energy rose
 from 0.921 to 1.004 pJ/bit at tt when the clock buffer's limiters were
 widened and their current doubled (1.8 mA more), to cut the buffer's offset.
 The CPU seconds were read with the runs of CI sharing the machine.
 `plots/eye_tt.png` is the far-end eye of the lane at tt and -8 % from the CI
-run of c1138bd, and `plots/training_tt.png` a training trace of the model at
+run of 4d3e2cd, and `plots/training_tt.png` a training trace of the model at
 tt and -8 % on the tt table of `tests/cases/model_tt.params`.
 
 The model bench `model` measures the same parameters at each corner, trains
@@ -85,13 +84,13 @@ computes.
 
 | Model bench figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| eye height at the far-end pad (mV) | 244.1 | 238.5 | 232.2 | at least 100 |
-| eye width at the far-end pad (UI) | 0.933 | 0.925 | 0.933 | at least 0.55 |
-| ck8 duty error after training (%) | 0.38 | 0.61 | 0.59 | at most 1.5 |
+| eye height at the far-end pad (mV) | 244.1 | 238.7 | 232.2 | at least 100 |
+| eye width at the far-end pad (UI) | 0.933 | 0.926 | 0.933 | at least 0.55 |
+| ck8 duty error after training (%) | 0.38 | 0.32 | 0.59 | at most 1.5 |
 | PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 |
 | DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
-| eye width at 1e-12, estimate (UI) | 0.834 | 0.825 | 0.834 | at least 0.55 (stretch) |
-| CPU seconds | 299 | 277 | 328 | budget 150 |
+| eye width at 1e-12, estimate (UI) | 0.834 | 0.827 | 0.834 | at least 0.55 (stretch) |
+| CPU seconds | 252 | 228 | 278 | budget 150 |
 
 The `dcc` bench runs `tx16_logic` itself on ten fixed mismatch seeds. The
 logic trains at every input duty error from -8 to +8 % in 0.5 % steps at both
@@ -105,24 +104,24 @@ schematic.
 
 | dcc bench figure | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
-| residual duty error (%) | 0.785 | 0.859 | 0.895 | 0.992 | 0.763 | 0.759 | at most 1.5 |
+| residual duty error (%) | 0.785 | 0.859 | 0.895 | 0.992 | 0.763 | 0.758 | at most 1.5 |
 | runs of the logic with a range flag | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | DAC span, smaller direction (%) | 13.36 | 13.12 | 13.18 | 13.14 | 14.04 | 14.19 | at least 10 |
 | code window's reach past the input (%) | 1.22 | 1.24 | 1.03 | 0.88 | 1.68 | 1.83 | at least 0.5 |
 | trim steps that reverse, ten seeds | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| largest trim step over the nominal step | 1.51 | 1.51 | 1.48 | 1.48 | 1.55 | 1.54 | at most 2 |
-| comparator memory (mV) | 0.025 | 0.025 | 0.025 | 0.025 | 0.025 | 0.025 | at most 0.5 |
+| largest trim step over the nominal step | 1.51 | 1.50 | 1.47 | 1.47 | 1.57 | 1.56 | at most 2 |
+| comparator memory (mV) | 0.023 | 0.023 | 0.023 | 0.023 | 0.023 | 0.023 | at most 0.5 |
 | nominal trim step (mV) | 2.17 | 2.07 | 1.96 | 1.85 | 2.72 | 2.63 | |
-| CPU seconds | 377 | 335 | 367 | 354 | 337 | 347 | budget 500 |
+| CPU seconds | 373 | 369 | 362 | 386 | 364 | 385 | budget 500 |
 
-The CPU seconds are from `signoff sim` runs of this bench alone on commit
-d9061ac, two at a time on the shared machine, where the unchanged bench took
-466 to 544 seconds. Its other figures are unchanged but for the residual at
-ff with wire 2 (0.7584 %, 0.0004 % lower) and the trim rows, which moved
-within the brackets' resolution (memory 0.0225 mV, largest step 1.47 to
-1.57). The memory figure is the bisection's resolution, 0.05 mV wide
-brackets; the comparator with its earlier NAND latch on `op` and `on` gave
-1.3 to 3.4 mV.
+In the CI run of c1138bd the bench took 536 to 583 CPU seconds a run; the
+stepped runs without the final stage's driver and `trim_decode`, operating
+points without the Newton start that always failed, narrower trim-curve
+searches and a shorter trim strobe cut it to 362 to 386, and its other
+figures held but for the residual at ff with wire 2 (0.7584 %, 0.0004 %
+lower) and the trim rows, which moved within the brackets' resolution. The
+memory figure is the bisection's resolution, brackets 0.045 mV wide; the
+comparator with its earlier NAND latch on `op` and `on` gave 1.3 to 3.4 mV.
 In the CI run of df83954, with the binary trim and the search replayed in
 Python, the ss residual was 1.5025 % against 1.5 %. The closed-loop check
 (`make dcc-closed-loop`, seed 1, ss, -8 %) settles one code away from the
@@ -143,10 +142,9 @@ and parameters, the link budget and the ports are in the datasheet,
 `doc/datasheet.rst`.
 
 What is not met or not built yet stands in `signoff/pending`: the logic's
-flow and its fault, CI's wall time and the CPU time of the lane, the model
-bench and the dcc bench, the CPU cut that CI needs before the flow, the
-model's eye at ss, the closed-loop DCC check, and what missed at the crossed
-corners outside CI.
+flow and its fault, the CPU time of the lane and the model bench, the CPU
+cut that CI needs before the flow, the model's eye at ss, the closed-loop
+DCC check, and what missed at the crossed corners outside CI.
 
 ## Use
 
