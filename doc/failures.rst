@@ -309,6 +309,17 @@ Trim changed 50 ps before the strobe
    trim change pass. The logic itself waits 8 ck500 cycles after a trim
    change.
 
+First decision after a large trim change
+   With the trim curves' end searches narrowed from 8 to 1.5 mV, seed 7 at tt
+   decided 1 at trim -15 right after trim 0 with its input 0.7 mV below its
+   flip point, and decided right from the next strobe on, so its bracket
+   and the trim reach (26.68 against 25.99 mV) came out wrong. The wide
+   search had hidden it by starting far from the flip. The first strobe
+   after a change of more than one enable line is now dropped. The
+   detector sessions of the DCC search change the trim 50 ps before a
+   strobe as well and keep every strobe; whether their first decision after
+   a trim change carries the same error has not been measured.
+
 Stepped runs found a different operating point by gmin stepping
    In the stepped deck dynamic gmin stepping failed in every CI run and,
    where it converged, landed on a different operating point from source
