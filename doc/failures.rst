@@ -313,7 +313,7 @@ First decision after a large trim change
    With the trim curves' end searches narrowed from 8 to 1.5 mV, seed 7 at tt
    decided 1 at trim -15 right after trim 0 with its input 0.7 mV below its
    flip point, and decided right from the next strobe on, so its bracket
-   and the trim reach (26.68 against 25.99 mV) came out wrong. The wide
+   came out wrong and the trim reach moved by about 0.7 mV. The wide
    search had hidden it by starting far from the flip. The first strobe
    after a change of more than one enable line is now dropped. The
    detector sessions of the DCC search change the trim 50 ps before a
