@@ -364,12 +364,13 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0, start=N
     that its charging current does not pull the buffer's edges. start holds
     node voltages of an earlier operating point at the same code, given as
     nodesets. Parts that load no clock net are left out: the final stage's
-    driver and pads (clock_loads()) and trim_decode, whose enable lines
-    come from sources at trim 0 while the comparator is held in reset.
+    driver and pads (finalstage_without_driver()) and trim_decode, whose
+    enable lines come from sources at trim 0 while the comparator is held
+    in reset.
     """
     stop = schedule_times(segments)[-1]
     lines = ["tx16 dcc: stepped ck8 duty transfer", spice.corner_header(), netlist]
-    loads, pins = clock_loads()
+    loads, pins = finalstage_without_driver()
     lines += [spice.level(name) for name in lane.LEVELS] + [loads]
     lines += lane.supply_lines(vdd) + ["xbias iref vb_cml vb_drv vb_dac vdd 0 bias"]
     lines += clock_sources(vdd, segments, edge) + lane.reset_source(vdd, 0.1e-9)
@@ -404,8 +405,11 @@ def stepped_deck(vdd, segments, edge, netlist, first_duty_error_pct=0.0, start=N
     return "\n".join(lines)
 
 
-def clock_loads():
+def finalstage_without_driver():
     """finalstage less its driver, as the subcircuit finalstage_loads, and its pins.
+
+    Unlike blocks.clock_loads(), which keeps only the CML clock pairs, this
+    keeps the predrivers, as the runs below were measured with them.
 
     With the data held, the driver sees only the muxes' glitches through the
     predrivers. Without it and without trim_decode, every stepped point moved

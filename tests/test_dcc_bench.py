@@ -571,7 +571,7 @@ def test_detector_deck_drives_the_enables_of_its_trim(signoff_files):
 
 
 def test_stepped_deck_keeps_the_clock_loads_only(signoff_files):
-    text, pins = dcc.clock_loads()
+    text, pins = dcc.finalstage_without_driver()
     assert pins == ["odd", "even", "ck8", "ck8b", "vb_cml", "vdd", "vss"]
     assert "xdriver" not in text and text.count("cml_latch") == 7 and text.count("predriver") == 2
     segments = [dcc.Segment(32, 0.0, 2), dcc.Segment(32, 0.0, 1)]
@@ -585,7 +585,7 @@ def test_clock_loads_need_the_driver_line(monkeypatch):
     without = ".subckt finalstage a b vdd vss\nx1 a b vdd vss inv\n.ends finalstage"
     monkeypatch.setattr(dcc.spice, "level", lambda name: without)
     with pytest.raises(spice.SimulationError):
-        dcc.clock_loads()
+        dcc.finalstage_without_driver()
 
 
 def curve(centres, memory=0.0):
