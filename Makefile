@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
 .PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release plots unit signoff test \
-	clean rtl-check logic model-build logic-build dcc-build
+	clean rtl-check logic model-build logic-build dcc-build margins
 
 all: netlists channel model-build logic-build dcc-build
 
@@ -56,6 +56,12 @@ plots: all model-build
 	$(MODEL_DIR)/Vmodel_tb +params=tests/cases/model_tt.params +input_duty_pct=-8 +train_only \
 	  +trace=$(MODEL_DIR)/training_tt.trace
 	$(PYTHON) -m tx16.plots training --trace $(MODEL_DIR)/training_tt.trace --out plots/training_tt.png
+
+# margin table and scan of one sign-off run, each row at wire 1 against its copy at wire 2
+RUN ?= build/signoff/tx16
+
+margins: | venv
+	$(PYTHON) -m tx16.margins --run $(RUN) --rst doc/margins_table.rst --png plots/margin_scan.png
 
 # real-number model around the logic, one binary for the model bench and one for the logic bench,
 # and the logic alone for the dcc bench
