@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cm
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release plots unit signoff test \
+.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release datasheet unit signoff test \
 	clean rtl-check logic model-build logic-build dcc-build margins
 
 all: netlists channel model-build logic-build dcc-build
@@ -49,19 +49,21 @@ training-sweep: all
 reset-release: all
 	signoff sim signoff/tx16.toml reset_release --corner ss,ff --out build/signoff/reset_release
 
-plots: all model-build
+# every plot and generated table of the datasheet from one sign-off run (RUN, by default the last
+# full run); the eye is that of the lane run with the least far-end eye height
+RUN ?= build/signoff/tx16
+
+datasheet: all model-build margins
 	$(PYTHON) -m tx16.channel --plot plots/channel_loss.png
 	$(PYTHON) -m tx16.linkbudget --bathtub plots/bathtub.png
-	$(PYTHON) -m tx16.plots eye --run build/signoff/tx16.sim.lane/spec/lane/tt_duty_-8 --out plots/eye_tt.png
+	$(PYTHON) -m tx16.plots eye --worst-of $(RUN) --out plots/eye_worst.png
 	$(MODEL_DIR)/Vmodel_tb +params=tests/cases/model_tt.params +input_duty_pct=-8 +train_only \
 	  +trace=$(MODEL_DIR)/training_tt.trace
 	$(PYTHON) -m tx16.plots training --trace $(MODEL_DIR)/training_tt.trace --out plots/training_tt.png
 
-# margin table and scan of one sign-off run, each row at wire 1 against its copy at wire 2
-RUN ?= build/signoff/tx16
-
 margins: | venv
-	$(PYTHON) -m tx16.margins --run $(RUN) --rst doc/margins_table.rst --png plots/margin_scan.png
+	$(PYTHON) -m tx16.margins --run $(RUN) --pending signoff/pending --rst doc/margins_table.rst \
+	  --png plots/margin_scan.png --rows-rst doc/results_table.rst
 
 # real-number model around the logic, one binary for the model bench and one for the logic bench,
 # and the logic alone for the dcc bench

@@ -11,6 +11,17 @@ is called a model estimate, and each names the bench that made it.
 Operation
 ---------
 
+.. code-block:: text
+
+   word[31:0] on ck500 --> tx16_logic: PRBS7/PRBS31 or data, 32:16 on ck500, 16:8 on ck1 --> d8[7:0]
+   d8[7:0] 8 x 2 Gb/s --> tree8to2 (latch_mux2 on ck2, then on ck4) --> odd, even 8 Gb/s
+   odd, even --> cmos2cml --> cml_latch L, H (and L for even) --> cml_mux2 main --> predriver --> main pair
+                               one UI later --> cml_mux2 post --> predriver --> post pair
+   driver --> txp/txn pads (150 fF) --> channel (coupled RLGC, 5 dB at 8 GHz) --> pads --> 100 ohm receiver
+   ck8_p/n --> ckbuf_dcc (6-bit DAC) --> ck8 --> div2 x 4 --> ck4, ck2, ck1, ck500
+   ck8 --> duty_filter --> strongarm (trim_decode: 15 units a side) --> cmp_out --> tx16_logic
+   iref 50 uA --> bias --> vb_cml, vb_drv, vb_dac
+
 The logic delivers eight 2 Gb/s CMOS streams ``d8[7:0]``. A CMOS tree of
 latch-based 2:1 muxes, clocked at 2 and 4 GHz by divide-by-2 stages, turns
 them into two 8 Gb/s streams, ``odd`` and ``even``. Both are captured on the
@@ -54,6 +65,48 @@ selected while ck8 is low; the odd stream leaves first.
 The ``tree`` bench checks that odd carries line bits 0, 2, 4 and even 1, 3, 5,
 the ``finalstage`` bench that odd leaves first, and the lane drives ``d8`` by
 this map and compares the line with the PRBS7 sent.
+
+Corners
+-------
+
+Every row is judged at the three corners below. Resistors and capacitors are
+ideal elements scaled by the corner, every local net carries 0.15 fF times
+the wire setting and the capacitor scale, and each device's threshold is
+offset by a seeded draw of sigma 25 mV divided by the square root of its fin
+count where a bench runs mismatch seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - vdd (V)
+     - Temperature (°C)
+     - R and C
+   * - tt
+     - typical
+     - 0.700
+     - 25
+     - nominal
+   * - ss
+     - slow
+     - 0.665
+     - 100
+     - +15 %
+   * - ff
+     - fast
+     - 0.735
+     - 0
+     - -15 %
+
+No analog block is drawn on this kit, so doubled wire loads (wire setting 2,
+0.30 fF a net) stand in for layout. Every bench that holds a row runs at
+both wire settings, and every row has a copy at wire 2 (the rows whose names
+end in ``_wire2x``). The move of each margin is given under Doubled wire
+loads. The specification's ranges also allow four crossings of these
+corners (slow devices cold, fast devices hot at the low supply, and each with
+the other extreme of R and C). They are run outside CI by ``make crossed``
+and given under Crossed corners.
 
 Clock buffer and DCC DAC
 ------------------------
@@ -1791,7 +1844,8 @@ changed by ``--at`` (``make crossed`` repeats these runs). The ``tree``
 figures are from commit 579b871, the ``bias_loops``, ``finalstage`` and
 ``ffe`` figures from commit 3d6c75c (the wider CML tails), the ``clockpath``
 and ``dcc`` figures from commit 9f6efa9, before the detector filter change
-below and the clock buffer's rebuild, and the ``ckbuf_step`` figures from
+below and the clock buffer's rebuild (the ``dcc`` figures of the two middle
+columns from commit ceba473), and the ``ckbuf_step`` figures from
 commit 3b42e69, after that rebuild. Each entry is the figure of the bench's
 row, and the limits are the rows'. A figure in bold misses its row.
 
@@ -1870,14 +1924,19 @@ row, and the limits are the rows'. A figure in bold misses its row.
      - 32.8 / 74.6
    * - ``dcc`` residual (%), at most 1.5; wire loads doubled
      - 1.20; 1.17
-     - **1.88**; the bench stops
-     - the bench stops
+     - 0.82; 0.78
+     - 0.62; 0.84
      - 1.32; 1.40
    * - ``dcc`` range (%), at least 10
      - 11.6
-     - 15.9
-     - the bench stops
+     - 14.2
+     - 12.0
      - 14.9
+   * - ``dcc`` window reach (%), at least 0.5
+     -
+     - 1.90
+     - 0.58
+     -
 
 Every other row of ``ffe`` holds at every crossing (at least 12 steps, the
 largest de-emphasis at least 8.24 dB, the driver tail 7.91 to 8.31 mA and its
@@ -1893,10 +1952,20 @@ MOS gates and do not follow the resistors. At ff with high resistors the
 mid-scale duty is 53.5 % instead of near 50 %, and the 31/32 jump reaches
 1.98 of its limit. That figure is the change over the first cycle after the
 operating point, and without that cycle it is 0.29. At ff, hot and at low
-supply the residual is 1.88 %. At ss with low resistors, and at ff, hot, low
-supply with the wire loads doubled, the ``dcc`` bench stops: the comparator
-decides the same way across the whole bracket that its flip-point search
-starts from (about -11 to -4 mV). These cases stand in ``signoff/pending``.
+supply the residual was 1.88 % on the detector filter before its change to
+2.5 kohm and 480 fF, and at ss with low resistors, and at ff, hot, low supply
+with the wire loads doubled, the ``dcc`` bench stopped, because the
+comparator decided the same way across the whole bracket that its flip-point
+search started from. On commit ceba473, with the thermometer trim and the
+present filter, both crossings run at both wire settings and every row of
+the ``dcc`` bench holds there: ``signoff sim signoff/tx16.toml dcc --corner
+ff --at temp=100 --at vdd=0.665`` and ``--corner ss --at rscale=0.85 --at
+cscale=0.85`` give the figures in the two middle columns (the trim's largest
+step is 1.53 and 1.47 nominal steps, with no reversal, and the comparator's
+memory 0.02 mV). The LSB and the jump at ff with high resistors stand in
+``signoff/pending``. The ``ckbuf_step`` bench rerun there on ceba473
+(``--corner ff --at rscale=1.15 --at cscale=1.15``) gave the same 0.530 %
+and 1.98.
 
 Duty-cycle correction
 ---------------------

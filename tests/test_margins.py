@@ -110,3 +110,69 @@ def test_table_and_plot(tmp_path):
     assert "     - \n" not in text and not text.rstrip().endswith("-")
     assert png.read_bytes()[:4] == b"\x89PNG"
     assert png.stat().st_size < 100_000
+
+
+RESULTS = CASES / "results.toml"
+RESULT_VALUES = (CASES / "results_values.csv").read_text()
+
+
+def results_from(tmp_path, text, pending=()):
+    values = margins.read_values(run_folder(tmp_path, text) / "spec" / "values.csv")
+    found = margins.row_results(margins.read_rows(RESULTS, ROOT), values, pending)
+    return {row.name: (value, where, margins.source(row), status) for row, value, where, status in found}
+
+
+def test_every_row_with_its_worst_and_source(tmp_path):
+    found = results_from(tmp_path, RESULT_VALUES, ["endcode_*_wire2x"])
+
+    assert list(found) == ["eye_height", "model_height_agreement", "model_eye_height", "dcc_lock",
+                           "logic_failures", "flow_violations", "endcode_errors_wire2x"]
+    assert found["eye_height"] == (231.4, "ss duty=8.0", "schematic", "met")
+    assert found["model_height_agreement"] == (6.2, "ss duty=8.0", "model against schematic", "met")
+    assert found["model_eye_height"] == (238.7, "ss", "model estimate", "met")
+    assert found["dcc_lock"] == (24.5, "ss", "model estimate", "missed (stretch)")
+    assert found["logic_failures"] == (0, "tt", "RTL simulation", "met")
+    assert found["flow_violations"] == (3, "tt", "routed logic", "missed")
+    assert found["endcode_errors_wire2x"] == (3, "ss wire=2", "schematic", "missed, pending")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_every_row_worst_in_either_order(tmp_path, order):
+    header, *lines = RESULT_VALUES.splitlines(keepends=True)
+    found = results_from(tmp_path, header + "".join(lines[::order]))
+
+    assert found["eye_height"][:2] == (231.4, "ss duty=8.0")
+    assert found["model_height_agreement"][:2] == (6.2, "ss duty=8.0")
+
+
+def test_missing_figure_only_when_pending(tmp_path):
+    text = without(RESULT_VALUES, "endcode_errors_wire2x")
+
+    assert results_from(tmp_path, text, ["endcode_*_wire2x"])["endcode_errors_wire2x"] == \
+        (None, "", "schematic", "no figure, pending")
+    with pytest.raises(margins.MarginError, match="endcode_errors_wire2x has no value"):
+        results_from(tmp_path, text, ["endcode_low_*"])
+
+
+def test_pending_keys(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("tx16:spec:flow_*  not routed yet\nlane-cpu  over its budget\n\n"
+                       "tx16:spec:endcode_low15_*_wire2x  stops\n")
+
+    assert margins.read_pending(pending) == ["flow_*", "endcode_low15_*_wire2x"]
+    with pytest.raises(margins.MarginError):
+        margins.read_pending(tmp_path / "absent")
+
+
+def test_rows_table_written(tmp_path):
+    rst = tmp_path / "rows.rst"
+    pending = tmp_path / "pending"
+    pending.write_text("tx16:spec:endcode_*_wire2x  capture errors\n")
+    status = margins.main(["--run", str(run_folder(tmp_path, RESULT_VALUES)), "--config", str(RESULTS),
+                           "--root", str(ROOT), "--rows-rst", str(rst), "--pending", str(pending)])
+
+    assert status == 0
+    text = rst.read_text()
+    flow = text[text.index("``flow_violations``"):].splitlines()[:8]
+    assert [line.split("- ", 1)[1] for line in flow[1:]] == [
+        "violations left by the detailed router", "at most 0", "3", "violations", "tt", "routed logic", "missed"]

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import fnmatch
 import math
 import sys
 import tomllib
@@ -10,6 +11,7 @@ from pathlib import Path
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SUFFIX = "_wire2x"
+NO_FIGURE = "no figure (pending)"
 
 
 class MarginError(Exception):
@@ -26,6 +28,7 @@ class Row:
     corners: tuple
     at: dict
     stretch: bool
+    about: str = ""
 
     def margin(self, value):
         margins = []
@@ -56,6 +59,10 @@ class Pair:
     copy: Row
     worst_1: float
     worst_2: float
+
+    @property
+    def complete(self):
+        return self.worst_1 is not None and self.worst_2 is not None
 
     @property
     def margin_1(self):
@@ -112,7 +119,7 @@ def read_rows(config, root):
                 name=spec["name"], figure=spec["figure"], unit=spec.get("unit", ""),
                 low=spec.get("min"), high=spec.get("max"),
                 corners=tuple(spec.get("corners", ())), at=dict(spec.get("at", {})),
-                stretch=bool(spec.get("stretch", False)))
+                stretch=bool(spec.get("stretch", False)), about=spec.get("about", ""))
     return rows
 
 
@@ -180,9 +187,34 @@ def same_but_wire(row, copy):
         (copy.figure, copy.low, copy.high, copy.unit, copy.corners, settings)
 
 
-def worst(row, values, wire):
-    """The value of the row with the least margin, over every corner and setting."""
+def read_pending(path):
+    """Row names of the pending list's spec keys (NAME:spec:ROW), as shell patterns."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MarginError(f"cannot read {path}: {error}") from None
+    patterns = []
+    for line in lines:
+        key = line.split(maxsplit=1)[0] if line.strip() else ""
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec":
+            patterns.append(parts[2])
+    return patterns
+
+
+def is_pending(row, pending):
+    return any(fnmatch.fnmatchcase(row.name, pattern) for pattern in pending)
+
+
+def worst(row, values, wire, pending=()):
+    """The value of the row with the least margin, over every corner and setting.
+
+    A row that has no value in the run is None if it stands in the pending
+    list, and an error otherwise.
+    """
     if row.name not in values:
+        if is_pending(row, pending):
+            return None
         raise MarginError(f"row {row.name} has no value in the run")
     for where, _, unit in values[row.name]:
         if wire_setting(where) != wire:
@@ -192,12 +224,12 @@ def worst(row, values, wire):
     return min((value for _, value, _ in values[row.name]), key=row.margin)
 
 
-def margins(rows, values, benches=None):
+def margins(rows, values, benches=None, pending=()):
     found = []
     for row, copy in pairs_of(rows):
         if benches and row.figure.split(".")[0] not in benches:
             continue
-        found.append(Pair(row, copy, worst(row, values, 1.0), worst(copy, values, 2.0)))
+        found.append(Pair(row, copy, worst(row, values, 1.0, pending), worst(copy, values, 2.0, pending)))
     if not found:
         raise MarginError("no row with a wire-2 copy to compare")
     return found
@@ -210,8 +242,15 @@ def rst_table(pairs, command):
              ".. list-table::", "   :header-rows: 1", ""]
     body = [header]
     for pair in pairs:
-        percent = "n/a, no margin at wire 1" if pair.move_pct is None else f"{pair.move_pct:+.1f}"
         name = f"``{pair.row.name}`` (stretch)" if pair.row.stretch else f"``{pair.row.name}``"
+        if not pair.complete:
+            figures = [NO_FIGURE if value is None else number(value) for value in (pair.worst_1, pair.worst_2)]
+            margins_known = ["n/a" if value is None else number(row.margin(value))
+                             for row, value in ((pair.row, pair.worst_1), (pair.copy, pair.worst_2))]
+            body.append([name, pair.row.limit_text(), pair.row.unit or "n/a", *figures, *margins_known,
+                         "n/a", "n/a", "no figure, pending"])
+            continue
+        percent = "n/a, no margin at wire 1" if pair.move_pct is None else f"{pair.move_pct:+.1f}"
         body.append([name, pair.row.limit_text(), pair.row.unit or "n/a",
                      number(pair.worst_1), number(pair.worst_2), number(pair.margin_1),
                      number(pair.margin_2), f"{pair.move:+.5g}", percent,
@@ -228,7 +267,7 @@ def scan_plot(pairs, out, title):
     import matplotlib.pyplot as plt
 
     # a zero limit (an error count) gives no scale, so those rows stay in the table alone
-    shown = [pair for pair in pairs if pair.row.binding_limit(pair.worst_1) != 0
+    shown = [pair for pair in pairs if pair.complete and pair.row.binding_limit(pair.worst_1) != 0
              and pair.copy.binding_limit(pair.worst_2) != 0]
     left_out = len(pairs) - len(shown)
     if not shown:
@@ -251,13 +290,57 @@ def scan_plot(pairs, out, title):
     axes.set_ylim(len(shown) - 0.5, -0.5)
     axes.set_xlabel("worst margin / |limit|, 0 at the limit (symmetric log)", fontsize=8)
     if left_out:
-        title += f"\n{left_out} row{'s' if left_out > 1 else ''} with a zero limit in the table only"
+        title += f"\n{left_out} row{'s' if left_out > 1 else ''} with a zero limit or no figure in the table only"
     axes.set_title(title, fontsize=8)
     axes.grid(axis="x", alpha=0.3)
     axes.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.01, 1.0), frameon=False)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
+
+
+SOURCES = {"model": "model estimate", "logic": "RTL simulation", "flow": "routed logic"}
+
+
+def source(row):
+    """Where a row's figure comes from, by the bench that prints it."""
+    bench, figure = row.figure.split(".", 1)
+    if bench == "lane" and figure.startswith("model_"):
+        return "model against schematic"
+    return SOURCES.get(bench, "schematic")
+
+
+def row_results(rows, values, pending=()):
+    """(row, worst value, where, status) for every row, in the configuration's order."""
+    results = []
+    for row in rows.values():
+        value = worst(row, values, wire_setting_of(row), pending)
+        if value is None:
+            results.append((row, None, "", "no figure, pending"))
+            continue
+        where = next(place for place, entry, _ in values[row.name] if entry == value)
+        status = "met" if row.margin(value) >= 0 else ("missed, pending" if is_pending(row, pending) else "missed")
+        results.append((row, value, where, f"{status} (stretch)" if row.stretch else status))
+    return results
+
+
+def wire_setting_of(row):
+    return float(row.at.get("wire", 1))
+
+
+def rows_rst(results, command):
+    header = ["Row", "Figure", "Limit", "Worst", "Unit", "Where", "Source", "Status"]
+    lines = [f".. generated by '{command}', do not edit", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    body = [header]
+    for row, value, where, status in results:
+        body.append([f"``{row.name}``", row.about or "n/a", row.limit_text(),
+                     NO_FIGURE if value is None else number(value), row.unit or "n/a",
+                     where or "n/a", source(row), status])
+    for cells in body:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
@@ -268,20 +351,29 @@ def main(argv=None):
     parser.add_argument("--bench", action="append", help="only the rows of this bench (repeatable)")
     parser.add_argument("--rst", help="table to write")
     parser.add_argument("--png", help="margin scan to write")
+    parser.add_argument("--rows-rst", help="table of every row's worst figure to write")
+    parser.add_argument("--pending", help="pending list whose spec rows may lack a figure")
     args = parser.parse_args(argv)
     command = "python -m tx16.margins " + " ".join(sys.argv[1:] if argv is None else argv)
 
     try:
         values = read_values(Path(args.run) / "spec" / "values.csv")
-        pairs = margins(read_rows(args.config, args.root), values, args.bench)
+        pending = read_pending(args.pending) if args.pending else ()
+        rows = read_rows(args.config, args.root)
+        pairs = margins(rows, values, args.bench, pending) if args.rst or args.png or not args.rows_rst else []
         if args.png:
             scan_plot(pairs, args.png, f"Margins at wire 1 and wire 2, run {args.run}")
         if args.rst:
             Path(args.rst).write_text(rst_table(pairs, command))
+        if args.rows_rst:
+            Path(args.rows_rst).write_text(rows_rst(row_results(rows, values, pending), command))
     except MarginError as error:
         print(f"margins: {error}", file=sys.stderr)
         return 1
     for pair in pairs:
+        if not pair.complete:
+            print(f"{pair.row.name:36s} {'no figure':>21s} {pair.row.unit}")
+            continue
         flag = "  shrinks over a third" if pair.shrinks else ""
         print(f"{pair.row.name:36s} {number(pair.margin_1):>10s} {number(pair.margin_2):>10s} "
               f"{pair.row.unit}{flag}")

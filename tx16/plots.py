@@ -37,6 +37,31 @@ def eye_plot(run_folder, out, title):
     plt.close(figure)
 
 
+EYE_ROWS = ("eye_height", "eye_height_wire2x")
+
+
+def worst_eye(run):
+    """The lane run folder of a sign-off run with the least far-end eye height, and its setting.
+
+    The rows eye_height and eye_height_wire2x count, every corner and duty.
+    A folder is named after its setting, 'ss duty=8.0 wire=2' as
+    ss_duty_8.0_wire_2.
+    """
+    from tx16 import margins
+
+    run = Path(run)
+    values = margins.read_values(run / "spec" / "values.csv")
+    heights = [(value, where) for name, entries in values.items() if name in EYE_ROWS
+               for where, value, _ in entries]
+    if not heights:
+        raise margins.MarginError(f"{run} has no far-end eye height")
+    value, where = min(heights)
+    folder = run / "spec" / "lane" / where.replace(" ", "_").replace("=", "_")
+    if not (folder / "lane_eye.npz").is_file():
+        raise margins.MarginError(f"{folder} holds no lane_eye.npz")
+    return folder, where, value
+
+
 TRACE_FIELDS = ("time_us", "state", "dcc_code", "trim", "cal_short", "cmp_out", "ck8_duty_pct")
 STAGES = {0: "start", 1: "trim", 2: "search", 3: "trim", 4: "refine", 5: "track", 6: "hold"}
 
@@ -133,13 +158,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("kind", choices=["eye", "training"])
     parser.add_argument("--run", help="lane run folder holding lane_eye.npz")
+    parser.add_argument("--worst-of", help="sign-off run whose lane run with the least eye height is drawn")
     parser.add_argument("--trace", help="training trace written by the model bench with +trace")
     parser.add_argument("--out", required=True)
     parser.add_argument("--title")
     args = parser.parse_args(argv)
-    if args.kind == "eye":
+    if args.kind == "eye" and args.worst_of:
+        folder, where, height = worst_eye(args.worst_of)
+        eye_plot(folder, args.out, args.title or f"Far-end eye, transistor lane, least eye height ({where}, "
+                 f"{height:.1f} mV)")
+    elif args.kind == "eye":
         if not args.run:
-            parser.error("eye needs --run")
+            parser.error("eye needs --run or --worst-of")
         eye_plot(args.run, args.out, args.title or "Far-end eye, transistor lane, tt")
     else:
         if not args.trace:
@@ -150,4 +180,10 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    from tx16 import margins
+
+    try:
+        sys.exit(main())
+    except (margins.MarginError, OSError, KeyError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)
