@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
 .PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release plots unit signoff test \
-	clean rtl-check logic model-build logic-build dcc-build
+	clean rtl-check logic model-build logic-build dcc-build flow flow-image
 
 all: netlists channel model-build logic-build dcc-build
 
@@ -102,6 +102,17 @@ rtl-check:
 # self-checking logic bench around the model, and the reset test
 logic: | venv
 	$(PYTHON) bench/logic.py
+
+# the logic through the OpenROAD flow on asap7, routed, then timed at slow and fast
+flow: all
+	signoff sim signoff/tx16.toml flow --out build/signoff/flow
+
+# picture of the routed logic from the GDS of the last make flow, drawn by the KLayout module
+FLOW_GDS := build/signoff/flow/spec/flow/tt/results/asap7/tx16_logic/base/6_final.gds
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+flow-image:
+	$(KLAYOUT_PYTHON) -m tx16.layout_image $(FLOW_GDS) --out plots/routed_logic.png
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
