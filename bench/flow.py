@@ -22,6 +22,9 @@ PIN = re.compile(r"^\s*(-?\d+(?:\.\d+)?)\s+(-?\d+(?:\.\d+)?)\s+[\^v]\s+\S+")
 VIOLATION = re.compile(r"^\s*violation type:", re.IGNORECASE)
 UNIT = re.compile(r"^\s*time\s+1(\S+)\s*$")
 DRC_METRIC = "detailedroute__route__drc_errors"
+# the kit's Liberty has timing groups on some output pins, which OpenSTA skips
+KIT_WARNINGS = ("STA-1212",)
+MESSAGE = re.compile(r"^\[(WARNING|ERROR) (\S+)\]")
 
 
 class BenchError(Exception):
@@ -40,6 +43,14 @@ def time_unit(text):
     if len(units) != 1:
         raise BenchError(f"{len(units)} time units reported")
     return units[0]
+
+
+def check_log(text):
+    """A timing session's log may hold no warning or error but the kit's own."""
+    for line in text.splitlines():
+        match = MESSAGE.match(line)
+        if match and match.group(2) not in KIT_WARNINGS:
+            raise BenchError(f"timing session: {line.strip()}")
 
 
 def worst_slack(text):
@@ -141,6 +152,7 @@ def time_corner(work, corner):
     reports.mkdir(exist_ok=True)
     orfs(work, "run", reports / f"{corner}.log", RUN_SCRIPT=str(ROOT / "flow" / "timing.tcl"),
          TX16_CORNER=corner, TX16_SDC=str(ROOT / "flow" / "constraint.sdc"), TX16_REPORTS=str(reports))
+    check_log(read_report(reports / f"{corner}.log"))
     prefix = reports / corner
     unit = time_unit(read_report(f"{prefix}.units.rpt"))
     if unit != "ps":

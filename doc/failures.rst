@@ -679,3 +679,37 @@ Eye height above the budget at ss
 Channel ladder resonance
    With 12 lossy sections the lumped losses resonated near 20 GHz and left
    1.7 dB of error there. With 16 sections the resonance is at 27 GHz.
+
+Logic flow
+----------
+
+Register clocks left on the ck500 port
+   ``word_clk`` is ck500 passed straight through. The flow's port buffer on
+   ``word_clk`` sat on the ck500 net, so the tree builder took that net as
+   already buffered and skipped it. About 280 registers were then driven by
+   the input port itself, hold misses after the tree reached 720 ps, and the
+   hold repair stopped at its buffer limit. Only the inputs get port
+   buffers now (``BUFFER_PORTS_ARGS = -inputs``).
+
+Tree builder delayed the d8 selects
+   The d8 muxes and the latch enable gate take ck1 as data, and the tree
+   builder balanced them against the ck1 registers with seven delay buffers
+   in series, which put d8 190 ps past its window at ss. The
+   ``-delay_buffer_derate`` option did not stop it. The delay buffers are
+   taken out of the netlist after the tree is built, before the timing
+   repair.
+
+Latch mux paths timed against the wrong edge
+   The output budget of d8 timed the latch opening and the ``half[7:0]``
+   change on ck1 rising as if they moved d8, which they cannot while the
+   mux shows the other input, and left setup misses of 10 to 69 ps at ss.
+   Only the select moves d8, so the paths from ``late`` and ``half`` to d8
+   are false paths, and the latch's own setup and hold are timed at its
+   closing edge.
+
+d8 ahead of its window at ff
+   d8 changes 74 to 105 ps after ck1 at ff, 99 to 130 ps after ck2, against
+   150 to 350 ps. The select path from ck1 through the clock tree is about
+   twice as slow at ss, where d8 changes 149 to 212 ps after ck1, so delay
+   added for ff would carry ss past the window. This is not fixed in the
+   flow and stands in the pending list.

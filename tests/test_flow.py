@@ -71,6 +71,22 @@ def test_missing_report_raises(tmp_path):
         flow.read_report(tmp_path / "slow.setup.rpt")
 
 
+# timing session log
+
+def test_kit_liberty_warning_passes():
+    flow.check_log("read_liberty x.lib\n[WARNING STA-1212] x.lib line 13156, timing group from output port.\n")
+
+
+@pytest.mark.parametrize("line", [
+    "[WARNING STA-0366] port 'ck2' not found.",
+    "[WARNING STA-0337] instance 'reset1[1]' not found.",
+    "[ERROR STA-0564] report_units positional arguments not supported.",
+])
+def test_any_other_warning_fails(line):
+    with pytest.raises(flow.BenchError):
+        flow.check_log(f"read_sdc constraint.sdc\n{line}\n")
+
+
 # units
 
 def test_time_unit_is_read():
