@@ -34,8 +34,4 @@ export SKIP_CTS_REPAIR_TIMING = 1
 export TX16_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
-# the d8 muxes take ck1 as data, so the tree builder must not delay their
-# select to match the registers' latency
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets
-
 export SKIP_LAST_GASP = 1

@@ -1,4 +1,4 @@
-# one corner's libraries only, so generated latencies stay within the corner
+# one corner's libraries at a time, as sign-off times them
 set corner $::env(TX16_CORNER)
 foreach lib $::env([string toupper $corner]_LIB_FILES) {
   read_liberty $lib
