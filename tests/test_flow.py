@@ -174,3 +174,54 @@ def test_report_and_metrics_must_agree():
 def test_unreadable_route_metrics_raise(text):
     with pytest.raises(flow.BenchError):
         flow.route_violations(text)
+
+
+# whole bench on reports left in a run folder, the flow itself not run
+
+def leave_run(folder, slacks, violations):
+    results, logs, reports = flow.folders(folder)
+    for path in (results, logs, reports, folder / "timing"):
+        path.mkdir(parents=True)
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+        (results / name).write_text("")
+    (logs / "5_2_route.json").write_text(metrics(violations))
+    (reports / "5_route_drc.rpt").write_text(drc_report(violations))
+    for corner in flow.CORNERS:
+        prefix = folder / "timing" / corner
+        (folder / "timing" / f"{corner}.log").write_text("read_sdc constraint.sdc\n")
+        Path(f"{prefix}.units.rpt").write_text(" time 1ps\n capacitance 1fF\n")
+        Path(f"{prefix}.setup.rpt").write_text(setup_path(400.0) + setup_path(slacks[corner, "setup"]))
+        Path(f"{prefix}.hold.rpt").write_text(setup_path(slacks[corner, "hold"]) + setup_path(300.0))
+        Path(f"{prefix}.late_derated.rpt").write_text(setup_path(5, delay=210.0))
+        Path(f"{prefix}.late_plain.rpt").write_text(setup_path(5, delay=200.0))
+        Path(f"{prefix}.early_derated.rpt").write_text(setup_path(5, delay=57.0))
+        Path(f"{prefix}.early_plain.rpt").write_text(setup_path(5, delay=60.0))
+
+
+def figures(output):
+    return dict(line.split(" = ") for line in output.splitlines())
+
+
+def test_bench_prints_each_corner_and_check_in_its_place(tmp_path, monkeypatch, capsys):
+    slacks = {("slow", "setup"): 11.5, ("slow", "hold"): 22.5, ("fast", "setup"): 33.5, ("fast", "hold"): 44.5}
+    leave_run(tmp_path, slacks, 3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
+    flow.main(["--reuse"])
+    printed = figures(capsys.readouterr().out)
+    assert printed["setup_slack_slow_ps"] == "11.5"
+    assert printed["hold_slack_slow_ps"] == "22.5"
+    assert printed["setup_slack_fast_ps"] == "33.5"
+    assert printed["hold_slack_fast_ps"] == "44.5"
+    assert printed["route_violations"] == "3"
+    assert printed["derate_pct"] == "5.00"
+
+
+def test_bench_stops_on_a_missing_corner_report(tmp_path, monkeypatch):
+    slacks = {(corner, check): 10.0 for corner in flow.CORNERS for check in ("setup", "hold")}
+    leave_run(tmp_path, slacks, 0)
+    (tmp_path / "timing" / "fast.hold.rpt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
+    with pytest.raises(flow.BenchError):
+        flow.main(["--reuse"])
