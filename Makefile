@@ -60,6 +60,7 @@ datasheet: all model-build margins
 	$(MODEL_DIR)/Vmodel_tb +params=tests/cases/model_tt.params +input_duty_pct=-8 +train_only \
 	  +trace=$(MODEL_DIR)/training_tt.trace
 	$(PYTHON) -m tx16.plots training --trace $(MODEL_DIR)/training_tt.trace --out plots/training_tt.png
+	$(MAKE) flow-image FLOW_RUN=$(RUN)
 
 margins: | venv
 	$(PYTHON) -m tx16.margins --run $(RUN) --pending signoff/pending --rst doc/margins_table.rst \
@@ -115,8 +116,10 @@ logic: | venv
 flow: all
 	signoff sim signoff/tx16.toml flow --out build/signoff/flow
 
-# picture of the routed logic from the GDS of the last make flow, drawn by the KLayout module
-FLOW_GDS := build/signoff/flow/spec/flow/tt/results/asap7/tx16_logic/base/6_final.gds
+# picture of the routed logic from the GDS of a flow run (make flow, or the flow bench of a sign-off
+# run), drawn by the KLayout module
+FLOW_RUN ?= build/signoff/flow
+FLOW_GDS = $(FLOW_RUN)/spec/flow/tt/results/asap7/tx16_logic/base/6_final.gds
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 flow-image:
