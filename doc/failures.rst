@@ -713,3 +713,41 @@ d8 ahead of its window at ff
    twice as slow at ss, where d8 changes 149 to 212 ps after ck1, so delay
    added for ff would carry ss past the window. This is not fixed in the
    flow and stands in the pending list.
+
+Hold repair skipped the d8 ports
+   On the placed logic after the tree is built, ``repair_timing -hold``
+   reports no hold violation although ``d8[0]`` has -58 ps of hold slack at
+   ff. ck1 reaches d8 through the mux select as a clock, so the timer gives
+   the arrival as clock network delay and takes the d8 ports for clock pins,
+   and the hold repair leaves clock pins alone. Its own guard would refuse
+   the bits anyway, because it pads only where the setup slack exceeds the
+   missing hold slack plus both margins (79 ps against 58 ps and 40 ps of
+   margin for ``d8[0]``). Not fixed.
+
+Delay cells between the d8 muxes and their ports
+   Buffers inserted on each d8 net after the tree is built add 2.1 to 2.9
+   times as much delay at ss as at ff. Three BUFx2 and a BUFx6f add 32 ps at
+   ff and 77 ps at ss, an HB4xp67 and a BUFx6f add 40 ps and 116 ps, and
+   chains of two to six inverters add 2.8 to 4.3 times their ff delay at ss.
+   The earliest bit lacks 58 ps at ff and has 79 ps of setup slack at ss,
+   so its padding may grow by at most 1.36 times from ff to ss, and the
+   padded bits changed 2.6 times as late at ss as at ff. No padding
+   was kept.
+
+d8 window against the kit's corner ratio
+   With the jitter and the derate counted, d8 must change no earlier than
+   135 ps after ck1 at ff and no later than 283 ps at ss, so the path may be
+   at most 2.10 times slower at ss. On the routed logic the earliest change
+   of each bit at ff and its latest at ss are 2.60 to 2.65 times apart
+   (74.2 and 196.8 ps for ``d8[6]``). Before routing the earliest change at
+   ff runs from ck1 rising into the AO21's A1 input and the latest at ss
+   from ck1 falling through the NOR2 into its B input, and the ck1 tree
+   alone, from the port to its leaf buffers, is 2.25 times slower at ss
+   rising and 2.42 falling. The bits differ by no more than 8 ps at ff and
+   16 ps at ss, so placing the ports, the muxes and the ck1 pin together
+   was not run. An RTL retiming of d8 was not run either,
+   because a change timed from ck1 still passes through the kit's cells. In
+   a chain the ss slews are about twice those at ff, and the Liberty tables
+   then give an INVx2 or a BUFx2 2.1 to 2.3 times the ff delay at ss, 2.3 to
+   2.5 times with the derate, which is above the window's 2.10. The window,
+   or the stage that retimes d8, is left to the architecture.
