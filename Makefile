@@ -7,7 +7,7 @@ CELLS := ckbuf_dcc duty_filter strongarm trim_decode div2 latch_mux2 cmos2cml cm
 NETLISTS := $(CELLS:%=build/cells/%.sp)
 CORNER ?= tt
 
-.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release datasheet unit signoff test \
+.PHONY: all venv netlists channel lane dcc-closed-loop model-table training-sweep reset-release d8-window datasheet unit signoff test \
 	clean rtl-check logic model-build logic-build dcc-build margins flow flow-image
 
 all: netlists channel model-build logic-build dcc-build
@@ -44,6 +44,12 @@ dcc-closed-loop: all
 # the lane's block runs and training on the model at every input from -8 to +8 % in 1 % steps
 training-sweep: all
 	signoff sim signoff/tx16.toml training --corner ss,tt,ff --out build/signoff/training
+
+# the tree with d8 launched early and late at ss and ff, both wire settings: where d8 changed after
+# ck2 and the errors of each run, the margin behind d8's window
+d8-window: all
+	-signoff sim signoff/tx16.toml tree --corner ss,ff --at launch_ps=90,110,400,430 --out build/signoff/d8_window
+	$(PYTHON) -m tx16.sweeps d8-window build/signoff/d8_window/spec/tree
 
 # rst_n released across one ck8 period on the clock path and the tree at ss and ff: chain shift, divided clock phases and bit order
 reset-release: all

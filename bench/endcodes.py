@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice  # noqa: E402
-from tx16.stimulus import clock_pwl  # noqa: E402
+from tx16.stimulus import D8_WINDOW, clock_pwl  # noqa: E402
 
 PERIOD = 125e-12
 WORD = 4 * PERIOD
@@ -39,10 +39,10 @@ RETIMING = {"odd2": "high", "even2": "high", "odd3": "low", "even3": "low", "eve
 # estimate, and the window check on d8 catches a wrong one
 BUFFER_DELAY = 50e-12
 
-# d8 changes about 250 ps after ck2 rising, inside the tree bench's 150 to 350 ps, and the
+# d8 changes about 250 ps after ck2 rising, inside its window, and the
 # H latches hold their first pair about 0.9 ns after the chain starts
 LAUNCH = 300e-12
-WINDOW = (150e-12, 350e-12)
+WINDOW = D8_WINDOW
 FILL = 1.0e-9
 CYCLES = 16
 

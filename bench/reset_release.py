@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import lane  # noqa: E402
 from tx16 import measure, spice  # noqa: E402
+from tx16.stimulus import D8_WINDOW  # noqa: E402
 
 PERIOD = 125e-12
 SLOT = 4 * PERIOD
@@ -23,10 +24,10 @@ FIRST_RELEASE = 0.5e-9
 RELEASES = [FIRST_RELEASE + number * PERIOD / STEPS for number in range(STEPS + 1)]
 
 # the logic's flops and 16:8 mux change d8 after every ck1 edge. 200 ps after the ck1 crossing
-# puts the change about 230 to 260 ps after ck2 rising, near the middle of the 150 to 350 ps that
-# the tree takes, and the window check fails a run that misses it
+# puts the change about 230 to 260 ps after ck2 rising, inside d8's window, and the window check
+# fails a run that misses it
 D8_DELAY = 200e-12
-WINDOW = (150e-12, 350e-12)
+WINDOW = D8_WINDOW
 
 # a launch may sit this far from D8_DELAY after the ck1 of the run that it drives
 LAUNCH_SLIP = 5e-12
@@ -177,7 +178,7 @@ def release_point(vdd, release, folder):
     offsets = measure.delays(divided[1], changes)
     if offsets.min() < WINDOW[0] or offsets.max() > WINDOW[1]:
         raise ValueError(f"{name}: d8 changes {offsets.min() * 1e12:.0f} to {offsets.max() * 1e12:.0f} ps "
-                         f"after ck2, outside the 150 to 350 ps window")
+                         f"after ck2, outside {WINDOW[0] * 1e12:.0f} to {WINDOW[1] * 1e12:.0f} ps")
 
     # odd and even sampled as the tree bench does
     start = launches[0] + FILL

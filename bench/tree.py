@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from tx16 import measure, spice
-from tx16.stimulus import clock_pwl
+from tx16.stimulus import D8_WINDOW, clock_pwl
 
 PERIOD = 125e-12
 EDGE = 15e-12
@@ -19,10 +19,11 @@ FIRST_CK8 = 0.1e-9
 SLOTS = 66
 
 # d8 is launched 300 ps after the source edge that makes ck2. The two divider
-# delays (about 50 ps) put that change 250 ps after ck2 rising.
+# delays (about 50 ps) put that change 250 ps after ck2 rising. A launch given
+# as launch_ps probes the tree's own margin, so that run prints where d8 changed
+# instead of holding it to the window
 LAUNCH = 300e-12
 FILL = 1.25e-9
-WINDOW = (150e-12, 350e-12)
 
 # a 6 ps step against 2 ps moved the delays by at most 0.26 ps at tt, ss and ff
 # (4 ps at tt: 0.09 ps) and cut the tt run from 257 to 97 CPU s
@@ -45,11 +46,11 @@ def data_pwl(bits, first_change):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(line, words, edge0, stop):
+def deck(line, words, edge0, stop, launch=LAUNCH):
     sources = []
     for lane in range(8):
         bits = [line[8 * word + lane] for word in range(words)]
-        sources.append(f"Vd{lane} d{lane}_source 0 {data_pwl(bits, edge0 + LAUNCH)}")
+        sources.append(f"Vd{lane} d{lane}_source 0 {data_pwl(bits, edge0 + launch)}")
         sources.append(f"Rd{lane} d{lane}_source d{lane} 200")
     measure_from = edge0 + FILL
     return f"""CMOS 8:2 tree on divided clocks
@@ -107,15 +108,27 @@ write tree.raw v(ck8) v(ck2) v(odd) v(even)
 """
 
 
+def launch_setting():
+    """d8 launch after the source edge that makes ck2, from launch_ps when it is given."""
+    text = os.environ.get("SIGNOFF_LAUNCH_PS")
+    if text is None:
+        return LAUNCH
+    value = float(text) * 1e-12
+    if not 0 < value < WORD:
+        raise ValueError(f"launch_ps {text} is outside one d8 bit")
+    return value
+
+
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
+    launch = launch_setting()
     edge0 = first_edge_after(RELEASE + 50e-12)
     stop = edge0 + FILL + (SLOTS + 2) * PERIOD
     words = math.ceil((stop - edge0) / WORD) + 2
     line = measure.prbs7(8 * words)
 
     folder = spice.workdir()
-    log = spice.run(deck(line, words, edge0, stop), "tree", folder)
+    log = spice.run(deck(line, words, edge0, stop, launch), "tree", folder)
     figures = spice.measures(log, ["div4_current", "div2_current", "div1_current",
                                    "div500_current", "tree_current"])
     waves = spice.read_raw_ascii(folder / "tree.raw")
@@ -129,15 +142,16 @@ def main():
     ck2 = measure.edges(time, waves["v(ck2)"], level, "rise", hysteresis)
 
     # d8 must change inside its window after ck2 rising
-    changes = [edge0 + LAUNCH + EDGE / 2 + index * WORD for index in range(words - 1)]
+    changes = [edge0 + launch + EDGE / 2 + index * WORD for index in range(words - 1)]
     changes = [change for change in changes if ck2[0] < change < stop]
     if not changes:
         raise ValueError("no d8 change follows a ck2 rising edge")
     offsets = measure.delays(ck2, changes)
-    if offsets.min() < WINDOW[0] or offsets.max() > WINDOW[1]:
+    low, high = D8_WINDOW
+    if launch == LAUNCH and (offsets.min() < low or offsets.max() > high):
         raise ValueError(
             f"d8 changes {offsets.min() * 1e12:.0f} to {offsets.max() * 1e12:.0f} ps after "
-            f"ck2, outside the 150 to 350 ps window")
+            f"ck2, outside the {low * 1e12:.0f} to {high * 1e12:.0f} ps window")
 
     start = edge0 + FILL
     found = []
@@ -159,6 +173,8 @@ def main():
     even = measure.sample_at(time, waves["v(even)"], slots + medians["even"] + PERIOD / 2, level)
     _, errors = measure.align_pair(odd, even, line)
 
+    print(f"d8_offset_min_ps = {offsets.min() * 1e12:.1f}")
+    print(f"d8_offset_max_ps = {offsets.max() * 1e12:.1f}")
     print(f"errors = {errors}")
     print(f"bits = {2 * SLOTS}")
     print(f"delay_min_ps = {min(found) * 1e12:.2f}")

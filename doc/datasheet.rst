@@ -261,8 +261,8 @@ The logic is not in the deck, so the bench stands in for it. A first run
 with ``d8`` held low finds the ck1 edges, and a second run launches each
 500 ps slot of ``d8`` 200 ps after one of them, the first slot at a falling
 edge, through 200 ohm with 15 ps edges. A launch more than 5 ps away from
-the second run's own ck1 edge, or a ``d8`` change outside 150 to 350 ps after
-ck2 rising, fails the bench. Odd and even are sampled as in the ``tree``
+the second run's own ck1 edge, or a ``d8`` change outside its window (60 to
+350 ps after ck2 rising), fails the bench. Odd and even are sampled as in the ``tree``
 bench over 32 ck8 periods and compared with the PRBS7 line sent.
 
 The first rising edge of each divided clock after the release is traced
@@ -763,7 +763,7 @@ Ports of tx16_analog
      - asynchronous reset of the dividers, active low
    * - ``d0`` to ``d7``
      - in
-     - ``d8[7:0]``, 2 Gb/s CMOS, changing 150 to 350 ps after ck2 rising
+     - ``d8[7:0]``, 2 Gb/s CMOS, changing 60 to 350 ps after ck2 rising
    * - ``ck1``, ``ck500``
      - out
      - 1 GHz and 500 MHz clocks to the logic
@@ -825,8 +825,13 @@ other.
 A word launched at a ``word_clk`` rising edge reaches ``d8`` at the ck1
 falling edge that follows the second rising edge after it. The pipeline is
 therefore two words, and slot 0 starts 4.5 ns after the launching edge, less
-the divider's delay from ck1 to ck500. The setup and hold of ``word`` against
-``word_clk`` are budgets of the logic's flow, which is not built yet.
+the divider's delay from ck1 to ck500. The host must change ``word`` and
+the register port's inputs no earlier than 100 ps and no later than 1 ns
+after a ``word_clk`` rising edge (input delays of 100 and 1,000 ps on ck500
+in the flow's constraints), and ``d8`` must change 35 to
+303 ps after each ck1 edge, which is 60 to 350 ps after the ck2 rising
+edge that the 8:4 stage samples against. Both are budgets of the logic's
+flow, given under Logic implementation.
 
 With ``prbs_en`` set, which is the reset state, a generator replaces the
 host word. It makes PRBS7 (x^7 + x^6 + 1) or, with ``prbs31`` set, PRBS31

@@ -711,8 +711,11 @@ d8 ahead of its window at ff
    d8 changes 74 to 105 ps after ck1 at ff, 99 to 130 ps after ck2, against
    150 to 350 ps. The select path from ck1 through the clock tree is about
    twice as slow at ss, where d8 changes 149 to 212 ps after ck1, so delay
-   added for ff would carry ss past the window. This is not fixed in the
-   flow and stands in the pending list.
+   added for ff would carry ss past the window. The notes below record what
+   was tried in the flow. The window itself was then measured on the tree,
+   which made no error with every line changing 13 ps after ck2 at ss and
+   50 ps at ff (``make d8-window``), so its early end is now 60 ps, and d8
+   at ff meets it.
 
 Hold repair skipped the d8 ports
    On the placed logic after the tree is built, ``repair_timing -hold``
@@ -749,5 +752,7 @@ d8 window against the kit's corner ratio
    because a change timed from ck1 still passes through the kit's cells. In
    a chain the ss slews are about twice those at ff, and the Liberty tables
    then give an INVx2 or a BUFx2 2.1 to 2.3 times the ff delay at ss, 2.3 to
-   2.5 times with the derate, which is above the window's 2.10. The window,
-   or the stage that retimes d8, is left to the architecture.
+   2.5 times with the derate, which is above the window's 2.10. The window's
+   early end of 150 ps was a plan figure that no bench had probed. The tree
+   takes d8 much earlier, so the early end moved to 60 ps (see d8 ahead of
+   its window at ff above).

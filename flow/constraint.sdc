@@ -42,15 +42,15 @@ set slow_outputs [get_ports {reg_rdata[*] post_en[*] dcc_code[*] cmp_trim[*] cmp
 set_output_delay -clock ck500 -max 1000 $slow_outputs
 set_output_delay -clock ck500 -min 0 $slow_outputs
 
-# d8 must change 150 to 350 ps after ck2 rises, and ck1 follows ck2 by one
+# d8 must change 60 to 350 ps after ck2 rises, and ck1 follows ck2 by one
 # divider delay (25 ps at ff, 47 ps at ss in the same runs), so from ck1 at the
-# port it must change no earlier than 125 ps and no later than 303 ps after
+# port it must change no earlier than 35 ps and no later than 303 ps after
 # each ck1 edge
 set d8_ports [get_ports {d8[*]}]
 set_output_delay -clock ck1 -max 197 $d8_ports
 set_output_delay -clock ck1 -max 197 -clock_fall -add_delay $d8_ports
-set_output_delay -clock ck1 -min -125 -add_delay $d8_ports
-set_output_delay -clock ck1 -min -125 -clock_fall -add_delay $d8_ports
+set_output_delay -clock ck1 -min -35 -add_delay $d8_ports
+set_output_delay -clock ck1 -min -35 -clock_fall -add_delay $d8_ports
 
 # the mux passes late to d8 only while ck1 is high, and late is caught while
 # ck1 is low, so d8 moves with the select and never with the latch opening

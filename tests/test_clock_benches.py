@@ -66,3 +66,16 @@ def test_clockpath_saves_what_it_writes(signoff_files):
     written = re.search(r"^write clockpath\.raw (.*)$", text, re.MULTILINE).group(1).split()
     assert saved == written == [f"v({name})" for name in clockpath.CLOCKS]
     assert f".option {spice.SOLVER}" in text
+
+
+def test_tree_launch_setting(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_LAUNCH_PS", raising=False)
+    assert tree.launch_setting() == tree.LAUNCH
+
+    monkeypatch.setenv("SIGNOFF_LAUNCH_PS", "110.0")
+    assert tree.launch_setting() == pytest.approx(110e-12)
+
+    for text in ("0", "500", "-20"):
+        monkeypatch.setenv("SIGNOFF_LAUNCH_PS", text)
+        with pytest.raises(ValueError):
+            tree.launch_setting()

@@ -69,3 +69,46 @@ def test_training_runs_the_grid_or_one_input_on_it(monkeypatch):
     monkeypatch.setenv("SIGNOFF_DUTY", "2.5")
     with pytest.raises(ValueError):
         training.inputs()
+
+
+def launch_run(folder, name, low, high, errors, extra=""):
+    run = folder / name
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(f"d8_offset_min_ps = {low}\nd8_offset_max_ps = {high}\n"
+                                     f"errors = {errors}\n{extra}")
+    return run
+
+
+def test_d8_window_known_answer(tmp_path):
+    launch_run(tmp_path, "ss_launch_ps_90.0_wire_2", 13.4, 16.5, 0)
+    launch_run(tmp_path, "ff_launch_ps_90.0", 53.2, 55.0, 2)
+    launch_run(tmp_path, "ss_launch_ps_90.0", 23.9, 26.6, 0)
+    (tmp_path / "unrelated").mkdir()
+
+    lines = sweeps.d8_window_table(tmp_path).splitlines()
+
+    assert [line.split() for line in lines[3:6]] == [
+        ["ss", "1", "90", "23.9", "to", "26.6", "0"],
+        ["ss", "2", "90", "13.4", "to", "16.5", "0"],
+        ["ff", "1", "90", "53.2", "to", "55.0", "2"],
+    ]
+
+
+@pytest.mark.parametrize("extra, message", [("errors = 0\n", "printed twice"), ("", None)])
+def test_d8_window_repeated_or_missing_figure(tmp_path, extra, message):
+    run = launch_run(tmp_path, "ff_launch_ps_110.0", 73.2, 75.0, 0, extra)
+    if message is None:
+        (run / "command.log").write_text("d8_offset_min_ps = 73.2\nerrors = 0\n")
+        message = "not the d8 offsets"
+
+    with pytest.raises(ValueError, match=message):
+        sweeps.d8_window_table(tmp_path)
+
+
+def test_d8_window_garbled_or_empty(tmp_path):
+    with pytest.raises(ValueError, match="no launch run"):
+        sweeps.d8_window_table(tmp_path)
+
+    (tmp_path / "ff_launch_ps_110.0").mkdir()
+    with pytest.raises(ValueError, match="no command.log"):
+        sweeps.d8_window_table(tmp_path)
