@@ -9,7 +9,8 @@ specification added the cases R1 to R4. A reading of the first transistor lane
 C7, and a reading of that lane's tests, benches and documents added T1 to T4.
 A reading of the trained lane, the ``dcc`` bench and the comparator's netlist
 after the logic and model were built added D1 to D6, and a held-out input
-duty error tried as a new user would added N1.
+duty error tried as a new user would added N1. The routed logic's timing
+against the plan's ``d8`` window added F1.
 The table keeps each finding, its fix
 and the test or run that covers it. A run named here is a bench of
 ``signoff/tx16.toml`` unless it is called a pytest test. Where the covering
@@ -46,8 +47,10 @@ part is not built yet, the row says so and the item stands in
        ``word`` on it; the flow holds the port budgets.
      - Logic-bench case ``host_words`` (the testbench as host launches
        PRBS31 words on ``word_clk``, and a PRBS31 checker on the far-end
-       receiver sees them in order with no error). The flow's slack rows on
-       the ``word`` inputs are not built yet.
+       receiver sees them in order with no error), and the flow's slack
+       rows, which time the ``word`` inputs against ``word_clk`` with input
+       delays of 100 and 1,000 ps on ck500 at the kit's slow and fast
+       corners.
    * - L1
      - A delay-based DAC step scales about 2:1 between ss and ff, so a DAC
        sized for range at ss keeps 6.9 % at ff, and one sized at ff has a
@@ -445,3 +448,22 @@ part is not built yet, the row says so and the item stands in
        training at every input from -8 to +8 % in 1 % steps at ss, tt and
        ff; all 51 points trained on commit e29bf4a. The points are in the
        datasheet under Training across the input range.
+   * - F1
+     - The plan gave ``d8`` a window of 150 to 350 ps after ck2 rising. The
+       routed logic changes ``d8`` 74 ps after ck1 at ff (99 ps after ck2),
+       a hold slack of -60.8 ps, while the same paths are 2.6 times slower at
+       ss. With jitter and derate the window allows a ratio of 2.10, and the
+       kit's buffers and inverters add delay 2.1 to 4.3 times slower at ss,
+       so no padding in the flow fits both corners.
+     - serious
+     - The window's early end is taken from the tree's own margin. The tree
+       made no error with every ``d8`` line changing 13 ps after ck2 at ss
+       and 50 ps at ff, so the early end is 60 ps, and the late end stays at
+       350 ps, where the tree ran to 355 ps at ss and 395 ps at ff. The
+       flow's constraints, the benches' window checks and the datasheet
+       follow; the flow's attempts are notes under Logic flow in the design
+       failures.
+     - ``make d8-window`` (bench ``tree`` at ss and ff, both wire settings,
+       launches of 90, 110, 400 and 430 ps, 0 errors in every run on commit
+       33fff7e) and the flow's row ``flow_hold_fast``, 21.1 ps in ``make
+       flow`` on the same commit.
