@@ -30,7 +30,7 @@ def eye_plot(run_folder, out, title):
     axes.axhline(0, color="black", linewidth=0.5)
     axes.set_xlabel("time from sampling point (ps)")
     axes.set_ylabel("far-end differential (mV)")
-    axes.set_title(title)
+    axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
@@ -165,8 +165,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.kind == "eye" and args.worst_of:
         folder, where, height = worst_eye(args.worst_of)
-        eye_plot(folder, args.out, args.title or f"Far-end eye, transistor lane, least eye height ({where}, "
-                 f"{height:.1f} mV)")
+        eye_plot(folder, args.out, args.title or f"Far-end eye, transistor lane, {where}, the least eye height "
+                 f"({height:.1f} mV)")
     elif args.kind == "eye":
         if not args.run:
             parser.error("eye needs --run or --worst-of")
