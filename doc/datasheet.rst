@@ -1277,6 +1277,116 @@ bits with no error, and ``timeouts`` saw no strobe while the code moved.
      - 49.18
      - 1.04
 
+Logic implementation
+~~~~~~~~~~~~~~~~~~~~
+
+``tx16_logic`` is taken through the kit's stock OpenROAD flow on its asap7
+platform by one command bench, ``flow`` (``bench/flow.py``, ``make flow``).
+Its configuration is ``flow/config.mk`` and its constraints
+``flow/constraint.sdc``, in the kit's units (ps and fF). Synthesis uses the
+slow Liberty corner, and placement, the clock tree and routing repair against
+the slow and fast corners together. After routing, the final database and
+its parasitics are timed one corner at a time with an on-chip-variation
+derate of 5 % (early 0.95, late 1.05), and the bench prints the worst setup
+and hold slack of each corner, the detailed router's violations and the
+derate, which it measures as the ratio of one register-to-register path's
+delay with and without it. A missing report or an unread line fails the
+bench. The flow's LVS target fails as installed on this machine and is not
+run.
+
+The clocks are ck1 (1,000 ps) and ck500 (2,000 ps), which follows ck1 by one
+divider delay of 26 ps at ff and 47 ps at ss, from the reset release runs,
+with 20 ps of setup and 10 ps of hold uncertainty. The port budgets are
+those given under Serialiser: the host's inputs change 100 to 1,000 ps after
+``word_clk``, and ``d8`` must change 35 to 303 ps after each ck1 edge. The
+``d8`` muxes take ck1 as their select, so after the clock tree is built the
+delay buffers that the tree builder puts in front of them are removed
+(``flow/post_cts.tcl``), and the paths from ``late`` and ``half`` into
+``d8`` are false paths, because only the select moves ``d8``.
+
+``make flow`` on commit 33fff7e (seed 1) gave the figures below. They are
+from the routed logic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Limit
+   * - worst setup slack (ps)
+     - 70.7
+     - 178.3
+     - at least 0
+   * - worst hold slack (ps)
+     - 45.9
+     - 21.1
+     - at least 0
+   * - detailed router's violations
+     - 0
+     -
+     - 0
+   * - derate applied (%)
+     - 5.00
+     - 5.00
+     - at least 5
+
+The routed logic holds 2,325 cells without fill (1,575 after synthesis, 323
+of them flip-flops and latches), 282.0 um\ :sup:`2` of cells in a core of
+583.9 um\ :sup:`2` (a die of 805.0 um\ :sup:`2`), 48.3 % utilised. One run
+took 499 s of wall time and 677 CPU seconds on two threads.
+``plots/routed_logic.png`` is drawn from the flow's own GDS by ``make
+flow-image`` (``tx16/layout_image.py``, the KLayout module).
+
+``d8`` window
+^^^^^^^^^^^^^
+
+``d8`` changes on every ck1 edge through the latch muxes, so its timing
+rides on the ck1 select path, whose cells are 2.6 times slower at ss than at
+ff once the derate is counted. The window that the 8:4 stage needs was
+therefore measured on the tree. ``make d8-window`` runs the ``tree`` bench
+at ss and ff, at both wire settings, with every ``d8`` line launched 90,
+110, 400 and 430 ps after the source edge that makes ck2, and prints where
+``d8`` changed after ck2 rising and the bit errors. On commit 33fff7e every
+run was free of errors:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, wire
+     - Launch 90 ps
+     - Launch 110 ps
+     - Launch 400 ps
+     - Launch 430 ps
+   * - ss, 1
+     - 23.9 to 26.6
+     - 43.9 to 46.6
+     - 333.9 to 336.6
+     - 363.9 to 366.6
+   * - ss, 2
+     - 13.4 to 16.5
+     - 33.4 to 36.5
+     - 323.4 to 326.6
+     - 353.4 to 356.6
+   * - ff, 1
+     - 53.2 to 55.0
+     - 73.2 to 75.0
+     - 363.2 to 365.0
+     - 393.2 to 395.0
+   * - ff, 2
+     - 49.5 to 51.2
+     - 69.5 to 71.2
+     - 359.5 to 361.2
+     - 389.5 to 391.2
+
+The entries are the ``d8`` change after ck2 rising, in ps, with 0 errors in
+132 bits each. ``d8``'s window is therefore 60 to 350 ps after ck2 rising.
+The runs went 10 ps past its early end at ff and 46 ps at ss, and 3 ps past
+its late end at ss and 39 ps at ff, without an error; where the tree starts
+to fail was not searched. An early end of 150 ps, as first
+planned, could not be met by the routed logic (a hold slack of -60.8 ps at
+ff); the attempts are notes under Logic flow in the design failures.
+
 Real-number model
 -----------------
 

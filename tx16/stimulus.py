@@ -9,9 +9,9 @@ CK8_EDGE_MIN = 10e-12
 CK8_EDGE_MAX = 25e-12
 
 # d8 change after ck2 rising, the logic's budget into the 8:4 stage. The tree ran without an
-# error with every line changing 13 ps after ck2 at ss and 50 ps at ff (make d8-window), so the
-# early end leaves it 35 ps at ff; the cells of the logic's select path are 2.6 times slower at ss
-# than at ff, which an early end of 150 ps could not take
+# error with every line changing 13 ps after ck2 at ss and 50 ps at ff (make d8-window). The cells
+# of the logic's select path are 2.6 times slower at ss than at ff, which an early end of 150 ps
+# could not take
 D8_WINDOW = (60e-12, 350e-12)
 
 
