@@ -1754,13 +1754,25 @@ code alternates between 51 and 52, whose duties lie either side of 50 %.
 Results
 -------
 
-The lane's figures, run by the ``lane`` bench at every corner and at both
-clock duty errors, and the model bench's are in the README, from the run of
-``.ci/run`` on a clean clone of commit 4d3e2cd (1,695 s of wall time on
-eight cores). The block benches give the figures below, from the run of
-``.ci/run`` on a clean clone of commit c1138bd; their benches and cells did
-not change between the two. The DAC's span, step and residual over mismatch
-are given under Duty-cycle correction.
+The table below holds every row of the sign-off configuration with its
+worst figure over every corner, input duty error and wire setting of one run
+of ``.ci/run`` on a clean clone of commit CI_COMMIT, where that figure was
+found, whether it comes from the schematic, the model or the routed logic,
+and its status. It is generated from that run's ``spec/values.csv`` by
+``make margins`` (``tx16/margins.py``). A row whose figure is missing or
+missed stands in ``signoff/pending``. The lane's figures at each corner and
+input are in the README, from the same run.
+
+.. include:: results_table.rst
+
+Further block figures
+~~~~~~~~~~~~~~~~~~~~~
+
+The figures below include some that no row holds. They are from the run of
+``.ci/run`` on a clean clone of commit c1138bd, and the model bench's from
+that of 4d3e2cd. The table above gives each row's figure of the run of
+CI_COMMIT. The DAC's span, step and residual over mismatch are given under Duty-cycle
+correction.
 
 In the run of 4d3e2cd the model bench met its rows at every corner: eye
 height 244.1, 238.7 and 232.2 mV and eye width 0.933, 0.926 and 0.933 UI at
@@ -1945,8 +1957,59 @@ the channel's analytic response, the driver's output capacitance from the
 gives an eye of 208 mV and 0.912 UI at tt (code 6), 212 mV and 0.898 UI at ss
 (code 7) and 210 mV and 0.918 UI at ff (code 6), and 0.706, 0.691 and
 0.712 UI at a bit error ratio of 1e-12 (``plots/bathtub.png``). The
-transistor lane's far-end eye is somewhat larger; the model's agreement rows
-wait for the real-number model.
+transistor lane's far-end eye is somewhat larger. The real-number model, not
+this budget, is the one that the agreement rows hold against the lane.
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+WIRE_SECTION
+
+Figures
+~~~~~~~
+
+Every plot is drawn by ``make datasheet RUN=<run folder>`` from one
+sign-off run, here the run of ``.ci/run`` on a clean clone of commit
+CI_COMMIT, except the channel loss and the bathtub, which come from the
+project's channel model and link budget alone, and the training trace, which
+comes from the model on the committed tt table.
+
+.. figure:: ../plots/channel_loss.png
+
+   Channel loss: the differential insertion loss of the coupled RLGC channel
+   with its pads, from the analytic model and from ngspice
+   (``tx16/channel.py``).
+
+.. figure:: ../plots/eye_worst.png
+
+   Far-end eye of the transistor lane at the corner, input duty error and
+   wire setting with the least eye height of the run, over its compared bits
+   of PRBS7, from the schematic (``tx16/plots.py``). No noise is
+   simulated.
+
+.. figure:: ../plots/bathtub.png
+
+   Bathtub at tt, ss and ff, a model estimate of the link budget with
+   0.5 ps rms of random jitter assumed (``tx16/linkbudget.py``).
+
+.. figure:: ../plots/training_tt.png
+
+   DCC training trace of the real-number model with ``tx16_logic`` at tt and
+   -8 % input duty error on ``tests/cases/model_tt.params``: the
+   comparator trim, the DCC search, the second trim, the refine and the
+   tracking, with the model's ck8 duty. It is a model result.
+
+.. figure:: ../plots/margin_scan.png
+
+   Margin of every row that has a wire-2 copy, at wire 1 and wire 2,
+   normalised to its limit, from the run's values (``tx16/margins.py``).
+   Rows with a zero limit are in the table under Doubled wire loads only.
+
+.. figure:: ../plots/routed_logic.png
+
+   ``tx16_logic`` routed by the stock flow on asap7, drawn from the flow's
+   own GDS of the run's ``flow`` bench by the KLayout module
+   (``tx16/layout_image.py``).
 
 Crossed corners
 ---------------

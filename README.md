@@ -149,8 +149,10 @@ DCC check, and what missed at the crossed corners outside CI.
 ## Use
 
 The project needs ngspice 45 with the ASAP7 BSIM-CMG OSDI model, xschem,
-Verilator 5, Icarus Verilog, Yosys with `read_slang`, Python 3.11 and
-`signoff`, the project's sign-off tool. `signoff run` ends in one verdict
+Verilator 5, Icarus Verilog, Yosys with `read_slang`, OpenROAD with the
+OpenROAD flow scripts and their asap7 platform in `$FLOW_HOME`, KLayout's
+Python module (for the routed logic's picture), Python 3.11 and `signoff`,
+the project's sign-off tool. `signoff run` ends in one verdict
 line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the list `signoff/pending`, which CI prints.
 
@@ -168,13 +170,18 @@ lint and synthesis and `signoff run` on every configuration in `signoff/`):
 Verilator binaries of the model bench, the logic bench and the dcc bench into
 `build/model/`, `build/logic/` and `build/dcc/`; the benches use these
 binaries and stop if one is older than its sources. `make rtl-check` lints and synthesises the
-logic, and `make logic` runs the logic bench by hand. `make plots` redraws the
-committed plots. `make dcc-closed-loop` runs the logic on one seed's
+logic, and `make logic` runs the logic bench by hand. `make flow` takes the
+logic through the stock OpenROAD flow on asap7 and times it, and `make
+flow-image` draws the routed logic. `make datasheet RUN=<folder>` redraws every
+committed plot and writes the datasheet's generated tables from one sign-off
+run (by default `build/signoff/tx16`, the last `make test`), and `make
+margins` writes the tables alone. `make dcc-closed-loop` runs the logic on one seed's
 transistor clock path and detector at ss, `make training-sweep` makes the
 lane's block runs and training at every input duty error from -8 to +8 % in
 1 % steps at ss, tt and ff, `make reset-release` sweeps the release of
 `rst_n` over one ck8 period on the transistor clock path and tree at ss and
-ff, and `make crossed` runs each block's shortest bench at the crossed
+ff, `make d8-window` launches `d8` early and late into the transistor tree at
+ss and ff, and `make crossed` runs each block's shortest bench at the crossed
 corners; none of these is part of CI.
 
 ## Layout of the sources
@@ -190,5 +197,6 @@ corners; none of these is part of CI.
 | `tx16/` | netlister, channel and receiver models, link budget, block measurements for the model, measurements, plots |
 | `tests/` | pytest tests of the project's own code, the planted faults (`tests/faults/`) and test inputs (`tests/cases/`) |
 | `doc/` | datasheet, design review, design failures |
-| `plots/` | channel loss, bathtub, far-end eye and the model's training trace, drawn by `tx16/channel.py`, `tx16/linkbudget.py` and `tx16/plots.py` (`make plots`) |
+| `flow/` | the logic's OpenROAD flow: configuration, constraints and the flow's own Tcl steps |
+| `plots/` | channel loss, bathtub, far-end eye at the run's least eye height, the model's training trace, the margin scan across wire settings and the routed logic, drawn by `tx16/channel.py`, `tx16/linkbudget.py`, `tx16/plots.py`, `tx16/margins.py` and `tx16/layout_image.py` (`make datasheet`) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
