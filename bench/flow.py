@@ -122,12 +122,23 @@ def route_violations(metrics_text, drc_text=None):
     return count
 
 
+# a make above the sign-off run (make test) leaves its job server in MAKEFLAGS, and the flow's
+# make then ran its steps side by side and stopped at once on a floorplan file not yet written
+PARENT_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
+
+
+def flow_environment(base, work, **extra):
+    env = {name: value for name, value in base.items() if name not in PARENT_MAKE}
+    env.update(TMPDIR="/tmp", NUM_CORES=str(CORES), OR_SEED=str(SEED), WORK_HOME=str(work))
+    env.update(extra)
+    return env
+
+
 def orfs(work, target, log, **extra):
     flow_home = os.environ.get("FLOW_HOME")
     if not flow_home or not Path(flow_home, "Makefile").is_file():
         raise BenchError("FLOW_HOME does not hold the OpenROAD flow")
-    env = dict(os.environ, TMPDIR="/tmp", NUM_CORES=str(CORES), OR_SEED=str(SEED), WORK_HOME=str(work))
-    env.update(extra)
+    env = flow_environment(os.environ, work, **extra)
     command = ["make", "-f", str(Path(flow_home, "Makefile")),
                f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}", target]
     with open(log, "w") as handle:

@@ -225,3 +225,15 @@ def test_bench_stops_on_a_missing_corner_report(tmp_path, monkeypatch):
     monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
     with pytest.raises(flow.BenchError):
         flow.main(["--reuse"])
+
+
+def test_flow_environment_drops_the_parent_make():
+    base = {"PATH": "/usr/bin", "MAKEFLAGS": " -j3 --jobserver-auth=fifo:/tmp/x", "MFLAGS": "-j3",
+            "MAKELEVEL": "2", "MAKEOVERRIDES": "", "TMPDIR": "/a/long/folder"}
+
+    env = flow.flow_environment(base, "/work/run", TX16_CORNER="slow")
+
+    assert not {"MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES"} & set(env)
+    assert env["PATH"] == "/usr/bin" and env["TMPDIR"] == "/tmp" and env["WORK_HOME"] == "/work/run"
+    assert env["NUM_CORES"] == str(flow.CORES) and env["TX16_CORNER"] == "slow"
+    assert base["MAKEFLAGS"].startswith(" -j3")
