@@ -23,14 +23,13 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 ## Results
 
 The figures below are from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit 4d3e2cd, which ended SIGNOFF
-OPEN with 100 of 106 rows met (the six rows of the logic's flow, which is not
-built yet, are the rest) and 5 of 5 planted faults caught. It took 1,695 s of
-wall time on eight cores (1,408 s for the rows, 246 s for the planted
-faults) and 11,023 CPU seconds; the CPU cut that CI needs before the flow
-lands is short, and that stands in `signoff/pending`. Each row says whether it comes from the schematic
-(transistor-level ngspice with estimated wire loads) or from the real-number
-model, and the bench that made it.
+signoff/tx16.toml`) on a clean clone of commit CI_COMMIT, which ended
+CI_VERDICT. CI_TIME Each figure says whether it comes from the schematic
+(transistor-level ngspice with estimated wire loads), from the real-number
+model or from the routed logic, and names the bench that made it. Every row
+with its worst figure is in the datasheet, `doc/datasheet.rst`, under
+Results, and the move of every margin with the wire loads doubled under
+Doubled wire loads.
 
 The lane bench `lane` first measures the model's parameters on transistors
 at its corner, trains the real logic `tx16_logic` on the model at its input
@@ -46,7 +45,7 @@ simulated, so the bit counts prove no low error rate.
 |---|---|---|---|---|---|---|---|---|
 | bit errors | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | PRBS7 bits compared | schematic | 128 | 128 | 128 | 128 | 128 | 128 | at least 127 |
-| eye height at the far-end pad (mV) | schematic | 243.1 | 243.1 | 231.5 | 231.4 | 239.5 | 239.6 | at least 100 |
+| eye height at the far-end pad (mV) | schematic | 243.1 | 243.1 | 231.4 | 231.4 | 239.5 | 239.6 | at least 100 |
 | eye width at the far-end pad (UI) | schematic | 0.938 | 0.936 | 0.922 | 0.921 | 0.947 | 0.952 | at least 0.55 |
 | far-end duty error (%) | schematic | -0.23 | 0.22 | 0.10 | 0.40 | 0.18 | -0.16 | within 1.5 |
 | ck8 duty error at the trained code (%) | schematic | -0.12 | 0.07 | 0.24 | 0.26 | 0.15 | -0.08 | |
@@ -59,21 +58,29 @@ simulated, so the bit counts prove no low error rate.
 | FFE code, chosen on the model | model | 5 | 5 | 6 | 6 | 4 | 4 | |
 | DCC code, trained by the logic | model | 52 | 11 | 53 | 11 | 51 | 12 | |
 | comparator trim, trained by the logic | model | 1 | 1 | 1 | 1 | 1 | 1 | |
-| CPU seconds, lane transient | | 219 | 222 | 218 | 225 | 226 | 230 | budget 250 with training |
-| CPU seconds, block runs and training | | 150 | 163 | 134 | 142 | 161 | 176 | |
 
-With every wire load doubled the lane also runs error-free at every corner:
-the eye height moves by at most 0.2 mV, the width by at most 0.004 UI and
-the far-end duty error by at most 0.16 % (tt, -8 %, to -0.07 %), the model's
-agreement stays within 6.1 % on the height, 2.6 % on the width and 0.18 % on
-the ck8 duty, and the logic trains to the same codes. At ss the model's eye reads about 6 % above the
-transistors'; that difference is open in `signoff/pending`. The energy rose
-from 0.921 to 1.004 pJ/bit at tt when the clock buffer's limiters were
-widened and their current doubled (1.8 mA more), to cut the buffer's offset.
-The CPU seconds were read with the runs of CI sharing the machine.
-`plots/eye_tt.png` is the far-end eye of the lane at tt and -8 % from the CI
-run of 4d3e2cd, and `plots/training_tt.png` a training trace of the model at
-tt and -8 % on the tt table of `tests/cases/model_tt.params`.
+With every wire load doubled the lane runs error-free at every corner and
+input and the logic trains to the same codes:
+
+| Lane figure, wire loads doubled | Source | tt, -8 % | tt, +8 % | ss, -8 % | ss, +8 % | ff, -8 % | ff, +8 % | Limit |
+|---|---|---|---|---|---|---|---|---|
+| bit errors in 128 bits | schematic | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| eye height (mV) | schematic | 242.9 | 243.1 | 231.3 | 231.2 | 239.5 | 239.5 | at least 100 |
+| eye width (UI) | schematic | 0.938 | 0.938 | 0.919 | 0.919 | 0.951 | 0.952 | at least 0.55 |
+| far-end duty error (%) | schematic | -0.07 | 0.09 | 0.12 | 0.49 | 0.03 | -0.04 | within 1.5 |
+| energy (pJ/bit) | schematic | 1.006 | 1.006 | 0.857 | 0.857 | 1.190 | 1.190 | at most 2.0 at tt |
+| model against schematic, eye height (%) | both | 3.2 | 3.1 | 6.1 | 6.1 | 1.0 | 0.9 | at most 20 |
+| model against schematic, eye width (%) | both | 1.5 | 1.5 | 2.6 | 2.4 | 0.6 | 0.4 | at most 20 |
+| model's ck8 duty against the lane's (%) | both | 0.04 | 0.06 | 0.01 | 0.07 | 0.04 | 0.17 | at most 0.3 |
+
+At ss the model's eye reads about 6 % above the transistors', well inside
+the 20 % of the agreement rows; once the lane started from its trained
+state the transistor eye at ss fell by about 15 mV, and what is left of the
+difference has not been traced. The lane's run cost CPU_LANE CPU seconds
+(transient and block runs with training together), against a budget of 250.
+`plots/eye_worst.png` is the far-end eye of the lane run with the least eye
+height of that CI run, and `plots/training_tt.png` a training trace of the
+model at tt and -8 % on the tt table of `tests/cases/model_tt.params`.
 
 The model bench `model` measures the same parameters at each corner, trains
 the logic at -8, 0 and +8 % input duty error, chooses the FFE code on the
@@ -82,15 +89,15 @@ worst over the three inputs; the 1e-12 eye width assumes 0.3 ps rms of
 random jitter and 2 ps of other deterministic jitter besides what the model
 computes.
 
-| Model bench figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| eye height at the far-end pad (mV) | 244.1 | 238.7 | 232.2 | at least 100 |
-| eye width at the far-end pad (UI) | 0.933 | 0.926 | 0.933 | at least 0.55 |
-| ck8 duty error after training (%) | 0.38 | 0.32 | 0.59 | at most 1.5 |
-| PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 |
-| DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
-| eye width at 1e-12, estimate (UI) | 0.834 | 0.827 | 0.834 | at least 0.55 (stretch) |
-| CPU seconds | 252 | 228 | 278 | budget 150 |
+| Model bench figure | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 | Limit |
+|---|---|---|---|---|---|---|---|
+| eye height at the far-end pad (mV) | 244.1 | 244.2 | 238.7 | 238.2 | 232.2 | 232.3 | at least 100 |
+| eye width at the far-end pad (UI) | 0.933 | 0.933 | 0.926 | 0.925 | 0.933 | 0.935 | at least 0.55 |
+| ck8 duty error after training (%) | 0.38 | 0.35 | 0.32 | 0.59 | 0.59 | 0.53 | at most 1.5 |
+| PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
+| eye width at 1e-12, estimate (UI) | 0.834 | 0.833 | 0.827 | 0.826 | 0.834 | 0.835 | at least 0.55 (stretch) |
+| CPU seconds | CPU_MODEL | | | | | | budget 150 |
 
 The `dcc` bench runs `tx16_logic` itself on ten fixed mismatch seeds. The
 logic trains at every input duty error from -8 to +8 % in 0.5 % steps at both
@@ -112,39 +119,30 @@ schematic.
 | largest trim step over the nominal step | 1.51 | 1.50 | 1.47 | 1.47 | 1.57 | 1.56 | at most 2 |
 | comparator memory (mV) | 0.023 | 0.023 | 0.023 | 0.023 | 0.023 | 0.023 | at most 0.5 |
 | nominal trim step (mV) | 2.17 | 2.07 | 1.96 | 1.85 | 2.72 | 2.63 | |
-| CPU seconds | 373 | 369 | 362 | 386 | 364 | 385 | budget 500 |
 
-In the CI run of c1138bd the bench took 536 to 583 CPU seconds a run; the
-stepped runs without the final stage's driver and `trim_decode`, operating
-points without the Newton start that always failed, narrower trim-curve
-searches and a shorter trim strobe cut it to 362 to 386, and its other
-figures held but for the residual at ff with wire 2 (0.7584 %, 0.0004 %
-lower) and the trim rows, which moved within the brackets' resolution. The
-memory figure is the bisection's resolution, brackets 0.045 mV wide; the
+The memory figure is the bisection's resolution, brackets 0.045 mV wide; the
 comparator with its earlier NAND latch on `op` and `on` gave 1.3 to 3.4 mV.
-In the CI run of df83954, with the binary trim and the search replayed in
-Python, the ss residual was 1.5025 % against 1.5 %. The closed-loop check
-(`make dcc-closed-loop`, seed 1, ss, -8 %) settles one code away from the
-bench's run of that seed, 0.424 % apart against the 0.2 % it is meant to
-hold; that item stands in `signoff/pending`.
+The closed-loop check (`make dcc-closed-loop`, seed 1, ss, -8 %) settles one
+code away from the bench's run of that seed, 0.424 % apart against the
+0.2 % it is meant to hold; that item stands in `signoff/pending`.
+
+The logic's flow bench `flow` takes `tx16_logic` through the stock OpenROAD
+flow on asap7 and times the routed logic one corner at a time with a 5 %
+derate: FLOW_SENTENCE These figures are from the routed logic. `d8` must
+change 60 to 350 ps after ck2 rising; the tree made no error from 13 to
+395 ps (`make d8-window`), and the window's early end of 150 ps, first
+planned, could not be met by the kit's cells at both corners.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
-table of `tests/cases/model_tt.params`, regenerated on the rebuilt clock
-buffer and comparator by `make model-table`, and its reset test in Icarus
-finds no unknown bit among the 53 output bits of `tx16_logic`. The planted
-faults (two swapped DAC pins, a tracking code that wraps, a skipped second
-trim, a register without reset and a post unit on the wrong enable) each
-fail the row they are aimed at; the swapped DAC pins leave the model's
-residual at 2.29 to 2.59 % over tt, ss and ff.
+table of `tests/cases/model_tt.params`, and its reset test in Icarus finds
+no unknown bit among the 53 output bits of `tx16_logic`. FAULT_SENTENCE
 
-The block benches, the logic's registers and sequence, the model's equations
-and parameters, the link budget and the ports are in the datasheet,
-`doc/datasheet.rst`.
+The block benches, the logic's registers and sequence, the logic's
+implementation, the model's equations and parameters, the link budget and
+the ports are in the datasheet.
 
-What is not met or not built yet stands in `signoff/pending`: the logic's
-flow and its fault, the CPU time of the lane and the model bench, the CPU
-cut that CI needs before the flow, the model's eye at ss, the closed-loop
-DCC check, and what missed at the crossed corners outside CI.
+What is not met stands in `signoff/pending`, each with its best figure:
+PENDING_SENTENCE
 
 ## Use
 
