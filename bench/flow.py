@@ -152,17 +152,29 @@ def folders(work):
     return work / "results" / tail, work / "logs" / tail, work / "reports" / tail
 
 
-def run_flow(work):
-    for name in ("results", "logs", "reports", "objects"):
-        shutil.rmtree(work / name, ignore_errors=True)
-    orfs(work, "finish", work / "flow.log")
+# the database timed after each stage, with its parasitics (none: estimated from placement)
+STAGES = {"cts": ("4_cts.odb", ""), "finish": ("6_final.odb", "6_final.spef")}
 
 
-def time_corner(work, corner):
-    reports = work / "timing"
-    reports.mkdir(exist_ok=True)
+def run_stage(work, stage):
+    if stage == "cts":
+        for name in ("results", "logs", "reports", "objects", "timing"):
+            shutil.rmtree(work / name, ignore_errors=True)
+    orfs(work, stage, work / f"flow_{stage}.log")
+
+
+def misses(timing):
+    """True when any corner's setup or hold slack is negative."""
+    return any(figures[kind] < 0 for figures in timing.values() for kind in ("setup", "hold"))
+
+
+def time_corner(work, corner, stage="finish"):
+    odb, spef = STAGES[stage]
+    reports = work / "timing" / stage
+    reports.mkdir(parents=True, exist_ok=True)
     orfs(work, "run", reports / f"{corner}.log", RUN_SCRIPT=str(ROOT / "flow" / "timing.tcl"),
-         TX16_CORNER=corner, TX16_SDC=str(ROOT / "flow" / "constraint.sdc"), TX16_REPORTS=str(reports))
+         TX16_CORNER=corner, TX16_SDC=str(ROOT / "flow" / "constraint.sdc"), TX16_REPORTS=str(reports),
+         TX16_ODB=odb, TX16_SPEF=spef)
     check_log(read_report(reports / f"{corner}.log"))
     prefix = reports / corner
     unit = time_unit(read_report(f"{prefix}.units.rpt"))
@@ -184,22 +196,33 @@ def main(argv=None):
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
     work.mkdir(parents=True, exist_ok=True)
     start = time.monotonic()
-    if not args.reuse:
-        run_flow(work)
     results, logs, reports = folders(work)
-    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
-        if not (results / name).is_file():
-            raise BenchError(f"the flow left no {name}")
 
-    drc = reports / "5_route_drc.rpt"
-    violations = route_violations(read_report(logs / "5_2_route.json"),
-                                  drc.read_text() if drc.is_file() else None)
-    timing = {corner: time_corner(work, corner) for corner in CORNERS}
+    # the logic is timed once the tree is built, and routing only follows if it meets timing
+    # there: a miss after the tree is printed as the figures, since routing does not mend it
+    if not args.reuse:
+        run_stage(work, "cts")
+    timing = {corner: time_corner(work, corner, "cts") for corner in CORNERS}
+    stage = "cts"
+    violations = None
+    if not misses(timing):
+        if not args.reuse:
+            run_stage(work, "finish")
+        for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+            if not (results / name).is_file():
+                raise BenchError(f"the flow left no {name}")
+        drc = reports / "5_route_drc.rpt"
+        violations = route_violations(read_report(logs / "5_2_route.json"),
+                                      drc.read_text() if drc.is_file() else None)
+        timing = {corner: time_corner(work, corner) for corner in CORNERS}
+        stage = "finish"
 
+    print(f"timed after {stage}", file=sys.stderr)
     for corner in CORNERS:
         print(f"setup_slack_{corner}_ps = {timing[corner]['setup']:.1f}")
         print(f"hold_slack_{corner}_ps = {timing[corner]['hold']:.1f}")
-    print(f"route_violations = {violations}")
+    if violations is not None:
+        print(f"route_violations = {violations}")
     print(f"derate_pct = {min(timing[corner]['derate'] for corner in CORNERS):.2f}")
     print(f"wall_s = {time.monotonic() - start:.0f}")
     print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")

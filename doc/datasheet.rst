@@ -1386,14 +1386,20 @@ platform by one command bench, ``flow`` (``bench/flow.py``, ``make flow``).
 Its configuration is ``flow/config.mk`` and its constraints
 ``flow/constraint.sdc``, in the kit's units (ps and fF). Synthesis uses the
 slow Liberty corner, and placement, the clock tree and routing repair against
-the slow and fast corners together. After routing, the final database and
-its parasitics are timed one corner at a time with an on-chip-variation
-derate of 5 % (early 0.95, late 1.05), and the bench prints the worst setup
-and hold slack of each corner, the detailed router's violations and the
-derate, which it measures as the ratio of one register-to-register path's
-delay with and without it. A missing report or an unread line fails the
-bench. The flow's LVS target fails as installed on this machine and is not
-run.
+the slow and fast corners together. Once the clock tree is built, the logic
+is timed one corner at a time with parasitics estimated from placement and
+an on-chip-variation derate of 5 % (early 0.95, late 1.05). Where a slack
+is negative there, the bench prints those figures and stops, because
+routing does not mend a miss of the placed logic. Otherwise the flow
+routes, and the final database and its parasitics are timed the same way.
+The bench prints the worst setup and hold slack of each corner, the
+detailed router's violations and the derate, which it measures as the
+ratio of one register-to-register path's delay with and without it. A
+missing report or an unread line fails the bench. The flow's LVS target
+fails as installed on this machine and is not run. The planted fault of the
+flow (``tests/faults/flow_post_cts.patch``) leaves the post-tree step out
+of a copy of the configuration, and ``flow_setup_slow`` catches it before
+routing.
 
 The clocks are ck1 (1,000 ps) and ck500 (2,000 ps), which follows ck1 by one
 divider delay of 26 ps at ff and 47 ps at ss, from the reset release runs,

@@ -691,6 +691,21 @@ Register clocks left on the ck500 port
    hold repair stopped at its buffer limit. Only the inputs get port
    buffers now (``BUFFER_PORTS_ARGS = -inputs``).
 
+Flow stopped under make test
+   The flow passed when run alone and stopped at once in CI with no rule
+   for the floorplan's constraint file. ``make test`` runs the sign-off
+   under ``make -j3``, whose job server reached the flow's own make through
+   ``MAKEFLAGS``, so the flow's steps ran side by side. The bench now starts
+   the flow without the parent make's variables.
+
+Planted flow fault gave no figure
+   A core too small for the cells stopped placement, so the bench exited
+   without a figure, and the sign-off counts a row with no figure as an
+   error, not as a fault caught. The bench now times the logic once the
+   tree is built and routes only when that meets timing, printing the
+   figures after the tree when it misses. The planted fault leaves out the
+   post-tree step, which a slack row catches before routing.
+
 Tree builder delayed the d8 selects
    The d8 muxes and the latch enable gate take ck1 as data, and the tree
    builder balanced them against the ck1 registers with seven delay buffers

@@ -3,8 +3,15 @@ set corner $::env(TX16_CORNER)
 foreach lib $::env([string toupper $corner]_LIB_FILES) {
   read_liberty $lib
 }
-read_db $::env(RESULTS_DIR)/6_final.odb
-read_spef $::env(RESULTS_DIR)/6_final.spef
+# the routed logic with its parasitics, or the logic after the tree with
+# parasitics estimated from placement
+read_db $::env(RESULTS_DIR)/$::env(TX16_ODB)
+if {$::env(TX16_SPEF) ne ""} {
+  read_spef $::env(RESULTS_DIR)/$::env(TX16_SPEF)
+} else {
+  source $::env(PLATFORM_DIR)/setRC.tcl
+  estimate_parasitics -placement
+}
 
 set ::clock_tree_built 1
 read_sdc $::env(TX16_SDC)

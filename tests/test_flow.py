@@ -178,17 +178,12 @@ def test_unreadable_route_metrics_raise(text):
 
 # whole bench on reports left in a run folder, the flow itself not run
 
-def leave_run(folder, slacks, violations):
-    results, logs, reports = flow.folders(folder)
-    for path in (results, logs, reports, folder / "timing"):
-        path.mkdir(parents=True)
-    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
-        (results / name).write_text("")
-    (logs / "5_2_route.json").write_text(metrics(violations))
-    (reports / "5_route_drc.rpt").write_text(drc_report(violations))
+def leave_timing(folder, stage, slacks):
+    reports = folder / "timing" / stage
+    reports.mkdir(parents=True)
     for corner in flow.CORNERS:
-        prefix = folder / "timing" / corner
-        (folder / "timing" / f"{corner}.log").write_text("read_sdc constraint.sdc\n")
+        prefix = reports / corner
+        (reports / f"{corner}.log").write_text("read_sdc constraint.sdc\n")
         Path(f"{prefix}.units.rpt").write_text(" time 1ps\n capacitance 1fF\n")
         Path(f"{prefix}.setup.rpt").write_text(setup_path(400.0) + setup_path(slacks[corner, "setup"]))
         Path(f"{prefix}.hold.rpt").write_text(setup_path(slacks[corner, "hold"]) + setup_path(300.0))
@@ -196,6 +191,18 @@ def leave_run(folder, slacks, violations):
         Path(f"{prefix}.late_plain.rpt").write_text(setup_path(5, delay=200.0))
         Path(f"{prefix}.early_derated.rpt").write_text(setup_path(5, delay=57.0))
         Path(f"{prefix}.early_plain.rpt").write_text(setup_path(5, delay=60.0))
+
+
+def leave_run(folder, slacks, violations, tree_slacks=None):
+    results, logs, reports = flow.folders(folder)
+    for path in (results, logs, reports):
+        path.mkdir(parents=True)
+    for name in ("6_final.odb", "6_final.spef", "6_final.gds"):
+        (results / name).write_text("")
+    (logs / "5_2_route.json").write_text(metrics(violations))
+    (reports / "5_route_drc.rpt").write_text(drc_report(violations))
+    leave_timing(folder, "cts", tree_slacks or {key: value + 1.0 for key, value in slacks.items()})
+    leave_timing(folder, "finish", slacks)
 
 
 def figures(output):
@@ -220,7 +227,7 @@ def test_bench_prints_each_corner_and_check_in_its_place(tmp_path, monkeypatch, 
 def test_bench_stops_on_a_missing_corner_report(tmp_path, monkeypatch):
     slacks = {(corner, check): 10.0 for corner in flow.CORNERS for check in ("setup", "hold")}
     leave_run(tmp_path, slacks, 0)
-    (tmp_path / "timing" / "fast.hold.rpt").unlink()
+    (tmp_path / "timing" / "finish" / "fast.hold.rpt").unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
     with pytest.raises(flow.BenchError):
@@ -237,3 +244,50 @@ def test_flow_environment_drops_the_parent_make():
     assert env["PATH"] == "/usr/bin" and env["TMPDIR"] == "/tmp" and env["WORK_HOME"] == "/work/run"
     assert env["NUM_CORES"] == str(flow.CORES) and env["TX16_CORNER"] == "slow"
     assert base["MAKEFLAGS"].startswith(" -j3")
+
+
+@pytest.mark.parametrize("corner, kind", [("slow", "setup"), ("slow", "hold"), ("fast", "setup"), ("fast", "hold")])
+def test_a_negative_slack_after_the_tree_stops_the_flow(corner, kind):
+    timing = {name: {"setup": 12.0, "hold": 3.0, "derate": 5.0} for name in flow.CORNERS}
+    assert not flow.misses(timing)
+
+    timing[corner][kind] = -0.1
+    assert flow.misses(timing)
+
+
+def test_zero_slack_routes_on():
+    assert not flow.misses({name: {"setup": 0.0, "hold": 0.0} for name in flow.CORNERS})
+
+
+def test_bench_prints_the_tree_stage_when_it_misses(tmp_path, monkeypatch, capsys):
+    slacks = {(corner, check): 10.0 for corner in flow.CORNERS for check in ("setup", "hold")}
+    tree = {("slow", "setup"): -41.5, ("slow", "hold"): 2.5, ("fast", "setup"): 63.5, ("fast", "hold"): 4.5}
+    leave_run(tmp_path, slacks, 0, tree)
+    stages = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
+    monkeypatch.setattr(flow, "run_stage", lambda work, stage: stages.append(stage))
+
+    flow.main([])
+    printed = figures(capsys.readouterr().out)
+
+    assert stages == ["cts"]
+    assert printed["setup_slack_slow_ps"] == "-41.5"
+    assert printed["hold_slack_fast_ps"] == "4.5"
+    assert "route_violations" not in printed
+
+
+def test_bench_routes_when_the_tree_stage_meets(tmp_path, monkeypatch, capsys):
+    slacks = {(corner, check): 7.0 for corner in flow.CORNERS for check in ("setup", "hold")}
+    leave_run(tmp_path, slacks, 2)
+    stages = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
+    monkeypatch.setattr(flow, "run_stage", lambda work, stage: stages.append(stage))
+
+    flow.main([])
+    printed = figures(capsys.readouterr().out)
+
+    assert stages == ["cts", "finish"]
+    assert printed["setup_slack_slow_ps"] == "7.0"
+    assert printed["route_violations"] == "2"
