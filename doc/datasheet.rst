@@ -2813,11 +2813,20 @@ machine.
 Open items
 ----------
 
-Every row of the specification that is not met yet, and every bench, cell and
-planted fault not built yet, is listed with its reason in ``signoff/pending``,
-which CI prints. The logic's flow is not built, the CPU time of the lane
-and the model bench is over its budget, CI's rows have not yet lost the
-1,500 CPU seconds that the flow needs, the model's eye at ss reads about 6 %
-above the transistors', and the
-closed-loop DCC check settles one code away from the ``dcc`` bench's run of
-its seed.
+Every row of the specification and every project row that is not met is
+listed with its best figure in ``signoff/pending``, which CI prints. In the
+run of CI_COMMIT these are the end-code rows at ss with the wire loads
+doubled and 15 % input at codes 0 and 63 (under Doubled wire loads), the
+DAC's LSB and 31/32 jump at ff with high resistors, a crossed corner
+outside CI (under Crossed corners), the CPU time of the lane and of the
+model bench against their budgets, CI's CPU and wall time against its aim,
+and the closed-loop DCC check, which settles one code away from the ``dcc``
+bench's run of its seed.
+
+The model's eye at ss reads about 6 % above the transistor lane's, inside
+the 20 % that the agreement rows allow. Once the lane started from its
+trained state (duty filter at mid-rail, final stage holding zeros) the
+transistor eye at ss and +8 % fell from 247.3 to 232.2 mV at FFE code 6 and
+its supply current settled 0.7 mA lower. The model read 5.9 % high there in
+the CI run of df83954 once its code-15 step ran with the post enables held
+from the start, and what is left of the difference has not been traced.

@@ -623,6 +623,15 @@ Decks ran on the sparse solver
    bench's stepped runs), so there the operating point is found first with
    the sparse solver.
 
+Chained table runs without an operating point
+   Each DCC table entry that the model asks for is a 250 ps run of the
+   clock path with its ck8 loads and the detector, chained from the last
+   entry's node voltages, about 4.8 CPU seconds. Started with ``uic`` from
+   the same node voltages, which skips the operating point, it took
+   3.3 CPU seconds, but the devices' internal nodes started from zero and
+   the ck8 duty read 41.49 % against 49.88 % (tt, -8 % input, code 52), so
+   the operating point stays.
+
 Final stage aborted at a 10 ps step
    At ff the final-stage bench stopped 50 ps after its operating point with
    "timestep too small" at ``iref`` when its maximum step was raised to
