@@ -416,7 +416,11 @@ part is not built yet, the row says so and the item stands in
        block runs and training), 1,893 fewer than in the CI run of c1138bd,
        but only 1,095 fewer than the 8,912 given for ca9201e against the
        1,500 needed; the shortfall stands in ``signoff/pending`` as
-       ``ci-cpu``. CI took 1,695 s of wall time.
+       ``ci-cpu``. CI took 1,695 s of wall time. With the wire-2 copies and
+       the flow, the CI run of 19265f5 took 1,831 s (``ci-time`` in
+       ``signoff/pending``), and the flow's planted fault, the post-tree
+       step left out, failed ``flow_setup_slow`` after the clock tree in
+       123 s beside the other faults.
    * - D6
      - A retimer on ``rst_n`` was planned because a release near a ck8 edge
        could shift the divider chain by one ck8 period.

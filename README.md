@@ -23,8 +23,13 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 ## Results
 
 The figures below are from one run of `.ci/run` (its `signoff run
-signoff/tx16.toml`) on a clean clone of commit CI_COMMIT, which ended
-CI_VERDICT. CI_TIME Each figure says whether it comes from the schematic
+signoff/tx16.toml`) on a clean clone of commit 19265f5, which ended
+SIGNOFF OPEN with 154 of the 161 items of its rows passed and 6 of 6 planted
+faults caught; the seven items
+left are end-code rows at ss with the wire loads doubled, which stand in
+`signoff/pending`. It took 1,831 s of wall time on eight cores (1,574 s
+for the rows, 219 s for the planted faults) and 13,415 CPU seconds (user and
+system), 31 s over CI's aim of 30 minutes, which stands in `signoff/pending`. Each figure says whether it comes from the schematic
 (transistor-level ngspice with estimated wire loads), from the real-number
 model or from the routed logic, and names the bench that made it. Every row
 with its worst figure is in the datasheet, `doc/datasheet.rst`, under
@@ -76,7 +81,7 @@ input and the logic trains to the same codes:
 At ss the model's eye reads about 6 % above the transistors', well inside
 the 20 % of the agreement rows; once the lane started from its trained
 state the transistor eye at ss fell by about 15 mV, and what is left of the
-difference has not been traced. The lane's run cost CPU_LANE CPU seconds
+difference has not been traced. The lane's run cost 319 to 374 CPU seconds
 (transient and block runs with training together), against a budget of 250.
 `plots/eye_worst.png` is the far-end eye of the lane run with the least eye
 height of that CI run, and `plots/training_tt.png` a training trace of the
@@ -87,7 +92,7 @@ the logic at -8, 0 and +8 % input duty error, chooses the FFE code on the
 model and runs 100,032 bits of PRBS31. Its figures are model estimates, the
 worst over the three inputs; the 1e-12 eye width assumes 0.3 ps rms of
 random jitter and 2 ps of other deterministic jitter besides what the model
-computes.
+computes. A run took 210 to 269 CPU seconds against a budget of 150.
 
 | Model bench figure | tt | tt, wire 2 | ss | ss, wire 2 | ff | ff, wire 2 | Limit |
 |---|---|---|---|---|---|---|---|
@@ -97,7 +102,6 @@ computes.
 | PRBS31 errors in 100,032 bits | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | DCC lock time from reset (us) | 2.96 | 2.96 | 2.96 | 2.96 | 2.96 | 2.96 | at most 20 (stretch) |
 | eye width at 1e-12, estimate (UI) | 0.834 | 0.833 | 0.827 | 0.826 | 0.834 | 0.835 | at least 0.55 (stretch) |
-| CPU seconds | CPU_MODEL | | | | | | budget 150 |
 
 The `dcc` bench runs `tx16_logic` itself on ten fixed mismatch seeds. The
 logic trains at every input duty error from -8 to +8 % in 0.5 % steps at both
@@ -128,21 +132,37 @@ code away from the bench's run of that seed, 0.424 % apart against the
 
 The logic's flow bench `flow` takes `tx16_logic` through the stock OpenROAD
 flow on asap7 and times the routed logic one corner at a time with a 5 %
-derate: FLOW_SENTENCE These figures are from the routed logic. `d8` must
+derate: a worst setup slack of 70.7 ps at the slow corner and
+178.3 ps at the fast, a worst hold slack of 45.9 and 21.1 ps, no violation
+left by the router and a measured derate of 5.00 %, on 2,325 cells in a
+core of 584 um². The run took 663 CPU seconds on two threads. These figures are from the routed logic. `d8` must
 change 60 to 350 ps after ck2 rising; the tree made no error from 13 to
 395 ps (`make d8-window`), and the window's early end of 150 ps, first
 planned, could not be met by the kit's cells at both corners.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
 table of `tests/cases/model_tt.params`, and its reset test in Icarus finds
-no unknown bit among the 53 output bits of `tx16_logic`. FAULT_SENTENCE
+no unknown bit among the 53 output bits of `tx16_logic`. Six planted faults
+come with their parts, and each fails its row: two swapped DAC pins in
+`ckbuf_dcc` leave the model's residual at 2.29 to 2.59 % over tt, ss and ff
+(`model_dcc_residual`, limit 1.5 %), a post unit on the wrong enable leaves
+no monotonic de-emphasis step (`deemph_steps`), a tracking code that wraps
+and a skipped second trim fail 4 and 1 cases (`logic_failures`), a
+register without reset leaves 19 output bits unknown
+(`logic_reset_unknowns`), and the flow's post-tree step left out gives a
+slow setup slack of -184.1 ps once the clock tree is built, before routing
+(`flow_setup_slow`, 123 s).
 
 The block benches, the logic's registers and sequence, the logic's
 implementation, the model's equations and parameters, the link budget and
 the ports are in the datasheet.
 
 What is not met stands in `signoff/pending`, each with its best figure:
-PENDING_SENTENCE
+the end-code rows at ss with the wire loads doubled and 15 % input at
+codes 0 and 63 (codes that the logic never applies), the DAC's LSB and
+31/32 jump at ff with high resistors (a crossed corner outside CI), the CPU
+time of the lane and the model bench against their budgets, CI's CPU and
+wall time against its aim, and the closed-loop DCC check.
 
 ## Use
 
