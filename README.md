@@ -136,9 +136,10 @@ derate: a worst setup slack of 70.7 ps at the slow corner and
 178.3 ps at the fast, a worst hold slack of 45.9 and 21.1 ps, no violation
 left by the router and a measured derate of 5.00 %, on 2,325 cells in a
 core of 584 um². The run took 663 CPU seconds on two threads. These figures are from the routed logic. `d8` must
-change 60 to 350 ps after ck2 rising; the tree made no error from 13 to
-395 ps (`make d8-window`), and the window's early end of 150 ps, first
-planned, could not be met by the kit's cells at both corners.
+change 60 to 350 ps after ck2 rising; the tree made no error with `d8`
+changing as early as 13 ps after ck2 at ss and as late as 395 ps at ff
+(`make d8-window`), and the early end of 150 ps that was first planned
+could not be met by the kit's cells at both corners.
 
 The logic bench `logic` passes all 14 of its cases on the model with the tt
 table of `tests/cases/model_tt.params`, and its reset test in Icarus finds
