@@ -1639,7 +1639,7 @@ With ``+trace=FILE`` the bench writes one line for each comparator decision
 and each change of state, code, trim or short, from the release of
 ``rst_n`` to 3 us after lock. Each line holds the time from release in us,
 the sequencer state (register 7), ``dcc_code``, the signed trim,
-``cal_short``, ``cmp_out`` and D in %. ``make plots`` draws it as
+``cal_short``, ``cmp_out`` and D in %. ``make datasheet`` draws it as
 ``plots/training_tt.png``.
 
 Parameters
