@@ -22,6 +22,12 @@ iref --> bias --> vb_cml, vb_drv, vb_dac
 
 ## Results
 
+tx16 is not released. `signoff run signoff/tx16.toml --release` was run once,
+on a clean clone of commit 0c2d803 after `make all`, and ended SIGNOFF FAIL:
+a release admits no open item, and the seven end-code items at ss with the
+wire loads doubled were open (154 of the 161 items of its rows passed, and
+6 of 6 planted faults were caught).
+
 The figures below are from one run of `.ci/run` (its `signoff run
 signoff/tx16.toml`) on a clean clone of commit 19265f5, which ended
 SIGNOFF OPEN with 154 of the 161 items of its rows passed and 6 of 6 planted
