@@ -35,7 +35,9 @@ faults caught; the seven items
 left are end-code rows at ss with the wire loads doubled, which stand in
 `signoff/pending`. It took 1,831 s of wall time on eight cores (1,574 s
 for the rows, 219 s for the planted faults) and 13,415 CPU seconds (user and
-system), 31 s over CI's aim of 30 minutes, which stands in `signoff/pending`. Each figure says whether it comes from the schematic
+system), 31 s over CI's aim of 30 minutes; the same run on 5dee109, whose
+changes after 19265f5 are documents only, took 1,735 s. That item stands in
+`signoff/pending`. Each figure says whether it comes from the schematic
 (transistor-level ngspice with estimated wire loads), from the real-number
 model or from the routed logic, and names the bench that made it. Every row
 with its worst figure is in the datasheet, `doc/datasheet.rst`, under
