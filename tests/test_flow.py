@@ -259,17 +259,21 @@ def test_zero_slack_routes_on():
     assert not flow.misses({name: {"setup": 0.0, "hold": 0.0} for name in flow.CORNERS})
 
 
+def run_stages(folder, monkeypatch, capsys):
+    """The bench's main on a left run, its flow stages recorded instead of run."""
+    stages = []
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
+    monkeypatch.setattr(flow, "run_stage", lambda work, stage: stages.append(stage))
+    flow.main([])
+    return stages, figures(capsys.readouterr().out)
+
+
 def test_bench_prints_the_tree_stage_when_it_misses(tmp_path, monkeypatch, capsys):
     slacks = {(corner, check): 10.0 for corner in flow.CORNERS for check in ("setup", "hold")}
     tree = {("slow", "setup"): -41.5, ("slow", "hold"): 2.5, ("fast", "setup"): 63.5, ("fast", "hold"): 4.5}
     leave_run(tmp_path, slacks, 0, tree)
-    stages = []
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
-    monkeypatch.setattr(flow, "run_stage", lambda work, stage: stages.append(stage))
-
-    flow.main([])
-    printed = figures(capsys.readouterr().out)
+    stages, printed = run_stages(tmp_path, monkeypatch, capsys)
 
     assert stages == ["cts"]
     assert printed["setup_slack_slow_ps"] == "-41.5"
@@ -280,13 +284,7 @@ def test_bench_prints_the_tree_stage_when_it_misses(tmp_path, monkeypatch, capsy
 def test_bench_routes_when_the_tree_stage_meets(tmp_path, monkeypatch, capsys):
     slacks = {(corner, check): 7.0 for corner in flow.CORNERS for check in ("setup", "hold")}
     leave_run(tmp_path, slacks, 2)
-    stages = []
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(flow, "orfs", lambda *args, **kwargs: None)
-    monkeypatch.setattr(flow, "run_stage", lambda work, stage: stages.append(stage))
-
-    flow.main([])
-    printed = figures(capsys.readouterr().out)
+    stages, printed = run_stages(tmp_path, monkeypatch, capsys)
 
     assert stages == ["cts", "finish"]
     assert printed["setup_slack_slow_ps"] == "7.0"
